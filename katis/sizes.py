@@ -1,0 +1,85 @@
+"""Reads and checks a committed sizes file (design/CELL.sizes.json).
+
+A sizes file names every device of a cell with its model, total width, length,
+gate fingers and layout units.  Anything missing, mistyped or inconsistent is a
+SizesError that names the file and the field; nothing downstream runs on it.
+"""
+import json
+from pathlib import Path
+
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+GRID_UM = 0.005  # SG13G2 manufacturing grid
+
+
+class SizesError(ValueError):
+    pass
+
+
+def _positive(path, where, value, kind):
+    if isinstance(value, bool) or not isinstance(value, kind) or value <= 0:
+        what = "number" if isinstance(kind, tuple) else kind.__name__
+        raise SizesError(f"{path}: {where} must be a positive {what}, got {value!r}")
+    return value
+
+
+def _on_grid(path, where, value_um):
+    steps = value_um / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizesError(f"{path}: {where} = {value_um} um is off the {GRID_UM} um grid")
+
+
+def load(path):
+    """Load and check a sizes file; return its dictionary."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise SizesError(f"{path}: cannot read sizes file ({err.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as err:
+        raise SizesError(f"{path}: not valid JSON ({err.msg}, line {err.lineno})") from None
+    if not isinstance(data, dict):
+        raise SizesError(f"{path}: top level must be an object")
+    for key in ("cell", "devices", "dummies", "pattern", "reasons"):
+        if key not in data:
+            raise SizesError(f"{path}: missing key '{key}'")
+    devices = data["devices"]
+    if not isinstance(devices, dict) or not devices:
+        raise SizesError(f"{path}: 'devices' must name at least one device")
+    for name, dev in devices.items():
+        where = f"devices.{name}"
+        if not isinstance(dev, dict):
+            raise SizesError(f"{path}: {where} must be an object")
+        for key in ("model", "w_um", "l_um", "ng", "units"):
+            if key not in dev:
+                raise SizesError(f"{path}: {where} lacks '{key}'")
+        if dev["model"] not in MODELS:
+            raise SizesError(f"{path}: {where}.model '{dev['model']}' is not one of {sorted(MODELS)}")
+        _positive(path, f"{where}.w_um", dev["w_um"], (int, float))
+        _positive(path, f"{where}.l_um", dev["l_um"], (int, float))
+        _positive(path, f"{where}.ng", dev["ng"], int)
+        _positive(path, f"{where}.units", dev["units"], int)
+        if dev["ng"] % dev["units"]:
+            raise SizesError(f"{path}: {where}: ng = {dev['ng']} is not a whole number of fingers per unit ({dev['units']} units)")
+        _on_grid(path, f"{where}.l_um", dev["l_um"])
+        _on_grid(path, f"{where}.w_um / ng", dev["w_um"] / dev["ng"])
+    pattern = data["pattern"]
+    if not isinstance(pattern, list) or not pattern:
+        raise SizesError(f"{path}: 'pattern' must be a list of device names")
+    for name in pattern:
+        if name not in devices:
+            raise SizesError(f"{path}: pattern names '{name}', which is not a device")
+    for name, dev in devices.items():
+        if pattern.count(name) != dev["units"]:
+            raise SizesError(f"{path}: pattern holds {pattern.count(name)} units of {name}, devices.{name}.units = {dev['units']}")
+    dummies = data["dummies"]
+    if not isinstance(dummies, dict) or "per_row_end" not in dummies:
+        raise SizesError(f"{path}: 'dummies' must give 'per_row_end'")
+    _positive(path, "dummies.per_row_end", dummies["per_row_end"], int)
+    if not isinstance(data["reasons"], dict):
+        raise SizesError(f"{path}: 'reasons' must be an object")
+    for key in ("w_um", "l_um", "ng", "units", "dummies"):
+        if not data["reasons"].get(key):
+            raise SizesError(f"{path}: reasons.{key} is missing: every size carries its reason")
+    return data

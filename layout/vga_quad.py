@@ -1,0 +1,264 @@
+# vga_quad: the input quad M1 to M4 of vga_core, drawn from design/vga_quad.sizes.json.
+#
+# Run:  klayout -zz -r layout/vga_quad.py -rd sizes=design/vga_quad.sizes.json -rd out=build/gds/vga_quad.gds
+# with KLAYOUT_PATH on the kit's klayout folder (the Makefile sets it), so that the SG13_dev
+# PCell library is registered.
+#
+# One row of units, each an nmos PCell of two gate fingers (source-drain-source), in the
+# sizes file's pattern (ABCD DCBA ABCD DCBA: every device's centroid on the array's), a
+# dummy unit at each row end with gate, source and drain on vss, and a closed ring of ptap1
+# segments around the row.  Source and drain stripes reach four Metal2 tracks over the
+# active (t1, fp, fn, t2) through Via1; gates are strapped in poly above the active and rise
+# in Metal1 to two Metal2 buses (vinp, vinn).  Units of one device are one cell,
+# vga_quad_<device>_unit, which layout/check_layout.py reads.
+import json
+import os
+import sys
+
+import klayout.db as db
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import quad_geometry as qg  # noqa: E402  (plain arithmetic, shared with the tests)
+
+# Terminals (drain, gate, source) from the VGA paper's Fig. 1; the schematic template has the same.
+NETS = {
+    "M1": ("fp", "vinp", "t1"),
+    "M2": ("fn", "vinn", "t1"),
+    "M3": ("fp", "vinn", "t2"),
+    "M4": ("fn", "vinp", "t2"),
+}
+TRACKS = ["t1", "fp", "fn", "t2"]   # Metal2 over the active, bottom to top
+BUSES = ["vinp", "vinn"]            # Metal2 above the gate straps, bottom to top
+
+L_ACTIV = (1, 0)
+L_GATPOLY = (5, 0)
+L_CONT = (6, 0)
+L_M1 = (8, 0)
+L_M1_PIN = (8, 2)
+L_M1_TEXT = (8, 25)
+L_VIA1 = (19, 0)
+L_M2 = (10, 0)
+L_M2_PIN = (10, 2)
+L_M2_TEXT = (10, 25)
+
+# Rules used (SG13G2 layout rules, nm): Cont 160, Cont space 180, GatPoly around Cont 70,
+# Cont on GatPoly to Activ 140; Via1 190, Via1 space 220, Metal1 and Metal2 around Via1 50
+# on two opposite sides; Metal1 space 180, Metal2 space 210.
+CONT = 160
+CONT_SPACE = 200
+POLY_ENC_CONT = 70
+VIA1 = 190
+VIA1_SPACE = 220
+VIA_ENC = 50
+M1_PAD_W = VIA1 + 2 * VIA_ENC          # 290: a stripe widened where a via lands
+STRAP_H = 440                          # poly strap above the active
+TRACK_H = 1300                         # Metal2 track over the active
+TRACK_GAP = 500
+BUS_H = 500
+BUS_GAP = 500
+UNIT_GAP = 600                         # Activ to Activ between units
+RING_W = 500                           # ptap1 width
+RING_CLEAR = 1200                      # from the drawn row to the ring's Activ
+
+
+def fail(msg):
+    print(f"vga_quad.py: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(layer).insert(db.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1))))
+
+
+def via1_column(cell, lay, xc, y0, y1):
+    """Via1 cuts centred on xc between y0 and y1, with the Metal1 pad under them."""
+    ys = qg.cut_positions(y0 + VIA_ENC, y1 - VIA_ENC, VIA1, VIA1_SPACE)
+    if not ys:
+        fail(f"no room for a Via1 between y = {y0} and {y1} nm")
+    for y in ys:
+        box(cell, lay["via1"], xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1)
+    box(cell, lay["m1"], xc - M1_PAD_W // 2, ys[0] - VIA_ENC, xc + M1_PAD_W // 2, ys[-1] + VIA1 + VIA_ENC)
+
+
+def pcell_geometry(ly, pcell, lay):
+    """Activ box, gate-finger x spans and source/drain stripe x spans of a unit PCell."""
+    act = pcell.bbox_per_layer(lay["activ"])
+    gates = sorted({(s.shape().bbox().transformed(s.trans()).left, s.shape().bbox().transformed(s.trans()).right)
+                    for s in pcell.begin_shapes_rec(lay["gatpoly"])})
+    stripes = sorted({(b.left, b.right) for b in (s.shape().bbox().transformed(s.trans())
+                                                  for s in pcell.begin_shapes_rec(lay["m1"]))
+                      if b.bottom <= act.bottom and b.top >= act.top})
+    if len(stripes) != len(gates) + 1:
+        fail(f"PCell {pcell.name}: {len(gates)} gates but {len(stripes)} source/drain stripes")
+    return act, gates, stripes
+
+
+def draw_gate_strap(cell, lay, act, gates):
+    """Poly strap over the finger ends above the active, contacts and their Metal1 pad."""
+    sx0, sx1 = gates[0][0], gates[-1][1]
+    sy0 = act.top + 180
+    box(cell, lay["gatpoly"], sx0, sy0, sx1, sy0 + STRAP_H)
+    cy = sy0 + STRAP_H // 2
+    xs = qg.cut_positions(sx0 + POLY_ENC_CONT, sx1 - POLY_ENC_CONT, CONT, CONT_SPACE)
+    for x in xs:
+        box(cell, lay["cont"], x, cy - CONT // 2, x + CONT, cy + CONT // 2)
+    pad = db.Box(xs[0] - VIA_ENC, cy - CONT // 2 - 60, xs[-1] + CONT + VIA_ENC, cy + CONT // 2 + 60)
+    cell.shapes(lay["m1"]).insert(pad)
+    return pad
+
+
+def make_unit(ly, lay, name, dev, nets, tracks_y, buses_y):
+    """One unit of a device: the PCell, its gate strap, its track vias and its gate riser."""
+    unit_ng = dev["ng"] // dev["units"]
+    finger_w = dev["w_um"] / dev["ng"]
+    pcell = ly.create_cell("nmos", "SG13_dev", {
+        "model": dev["model"], "w": f"{finger_w * unit_ng:.4f}u", "l": f"{dev['l_um']:.4f}u", "ng": str(unit_ng)})
+    if pcell is None:
+        fail("the SG13_dev PCell library is not registered: run under klayout with KLAYOUT_PATH on the kit")
+    cell = ly.create_cell(name)
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    act, gates, stripes = pcell_geometry(ly, pcell, lay)
+    pad = draw_gate_strap(cell, lay, act, gates)
+    if nets is None:
+        return cell, act, stripes, pad
+    drain, gate, source = nets
+    for i, (x0, x1) in enumerate(stripes):
+        net = source if i % 2 == 0 else drain
+        y0, y1 = tracks_y[net]
+        via1_column(cell, lay, (x0 + x1) // 2, y0, y1)
+    # Gate riser: Metal1 from the pad up to the gate's bus, one Via1 column there.
+    xc = (stripes[len(stripes) // 2][0] + stripes[len(stripes) // 2][1]) // 2
+    by0, by1 = buses_y[gate]
+    box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, by1)
+    via1_column(cell, lay, xc, by0, by1)
+    return cell, act, stripes, pad
+
+
+def tie_dummy(cell, lay, act, stripes, pad):
+    """Gate, sources and drains of a dummy unit joined in Metal1 on its left side."""
+    bar_y0, bar_y1 = act.bottom - 560, act.bottom - 300
+    for x0, x1 in stripes:
+        box(cell, lay["m1"], x0, bar_y0, x1, act.bottom + 10)
+    sx0 = act.left - 600
+    box(cell, lay["m1"], sx0, bar_y0, stripes[-1][1], bar_y1)
+    box(cell, lay["m1"], sx0, bar_y0, sx0 + 300, pad.top)
+    box(cell, lay["m1"], sx0, pad.bottom, pad.left + 10, pad.top)
+    return sx0
+
+
+def label(top, lay, net, layer_pin, layer_text, x, y, half=100):
+    """A pin shape (inside the metal it marks) and the port's name, in the top cell."""
+    top.shapes(layer_pin).insert(db.Box(x - half, y - half, x + half, y + half))
+    top.shapes(layer_text).insert(db.Text(net, db.Trans(x, y)))
+
+
+def ring(ly, lay, top, x0, y0, x1, y1):
+    """A closed ring of four ptap1 segments whose Activ spans x0..x1, y0..y1 (outer edges)."""
+    def seg(w, l, x, y):
+        c = ly.create_cell("ptap1", "SG13_dev", {"w": f"{w / 1000:.3f}u", "l": f"{l / 1000:.3f}u"})
+        a = c.bbox_per_layer(lay["activ"])
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(x - a.left, y - a.bottom)))
+        return c
+    seg(x1 - x0, RING_W, x0, y0)                                   # bottom
+    seg(x1 - x0, RING_W, x0, y1 - RING_W)                          # top
+    seg(RING_W, y1 - y0 - 2 * RING_W, x0, y0 + RING_W)             # left
+    seg(RING_W, y1 - y0 - 2 * RING_W, x1 - RING_W, y0 + RING_W)    # right
+    # Metal1 all round, over the ptap1 stripes, so that the corners join in metal too.
+    m = 170
+    for bx in (db.Box(x0 + m, y0 + m, x1 - m, y0 + RING_W - m), db.Box(x0 + m, y1 - RING_W + m, x1 - m, y1 - m),
+               db.Box(x0 + m, y0 + m, x0 + RING_W - m, y1 - m), db.Box(x1 - RING_W + m, y0 + m, x1 - m, y1 - m)):
+        top.shapes(lay["m1"]).insert(bx)
+
+
+def build(sizes_path, out_path):
+    try:
+        with open(sizes_path) as fh:
+            data = json.load(fh)
+    except (OSError, ValueError) as err:
+        fail(f"cannot read sizes file {sizes_path}: {err}")
+    devices, pattern = data["devices"], data["pattern"]
+    if set(devices) != set(NETS):
+        fail(f"{sizes_path}: devices {sorted(devices)} are not the quad's {sorted(NETS)}")
+    shapes = {(d["w_um"] / d["ng"], d["l_um"], d["ng"] // d["units"], d["model"]) for d in devices.values()}
+    if len(shapes) != 1:
+        fail(f"{sizes_path}: the quad's units must be alike (finger width, length, fingers per unit), got {sorted(shapes)}")
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    lay = {k: ly.layer(*v) for k, v in {
+        "activ": L_ACTIV, "gatpoly": L_GATPOLY, "cont": L_CONT, "m1": L_M1, "m1pin": L_M1_PIN,
+        "m1text": L_M1_TEXT, "via1": L_VIA1, "m2": L_M2, "m2pin": L_M2_PIN, "m2text": L_M2_TEXT}.items()}
+    top = ly.create_cell("vga_quad")
+
+    # The dummy first: its geometry sets the rows and tracks of all units.
+    ref = next(iter(devices.values()))
+    dummy, act, stripes, pad = make_unit(ly, lay, "vga_quad_dummy_unit", ref, None, None, None)
+    tie_x = tie_dummy(dummy, lay, act, stripes, pad)
+
+    tracks_y = {}
+    span = len(TRACKS) * TRACK_H + (len(TRACKS) - 1) * TRACK_GAP
+    if span > act.height() - 2 * VIA_ENC:
+        fail(f"fingers of {act.height()} nm are too narrow for {len(TRACKS)} tracks of {TRACK_H} nm")
+    y = act.bottom + (act.height() - span) // 2
+    for net in TRACKS:
+        tracks_y[net] = (y, y + TRACK_H)
+        y += TRACK_H + TRACK_GAP
+    buses_y = {}
+    y = pad.top + 700
+    for net in BUSES:
+        buses_y[net] = (y, y + BUS_H)
+        y += BUS_H + BUS_GAP
+
+    units = {name: make_unit(ly, lay, f"vga_quad_{name.lower()}_unit", devices[name], NETS[name], tracks_y, buses_y)[0]
+             for name in NETS}
+
+    pitch = act.width() + UNIT_GAP
+    per_end = data["dummies"]["per_row_end"]
+    row = ["dummy"] * per_end + list(pattern) + ["dummy"] * per_end
+    xs = [i * pitch for i in range(len(row))]
+    for i, (name, x) in enumerate(zip(row, xs)):
+        if name == "dummy":
+            if i < len(row) / 2:
+                trans = db.Trans(x, 0)
+            else:   # mirrored, so that its tie faces the ring on the right
+                trans = db.Trans(db.Trans.M90, x + act.left + act.right, 0)
+            top.insert(db.CellInstArray(dummy.cell_index(), trans))
+        else:
+            top.insert(db.CellInstArray(units[name].cell_index(), db.Trans(x, 0)))
+
+    # Tracks and buses span the real units' outer stripes.
+    first = xs[per_end] + stripes[0][0] - M1_PAD_W
+    last = xs[-1 - per_end] + stripes[-1][1] + M1_PAD_W
+    for net, (y0, y1) in list(tracks_y.items()) + list(buses_y.items()):
+        box(top, lay["m2"], first, y0, last, y1)
+        label(top, lay, net, lay["m2pin"], lay["m2text"], first + 400, (y0 + y1) // 2)
+
+    # Ring around the row, its tie strips and its buses.
+    rx0 = xs[0] + tie_x - RING_CLEAR - RING_W
+    rx1 = xs[-1] + act.left + act.right - tie_x + RING_CLEAR + RING_W
+    ry0 = act.bottom - 560 - RING_CLEAR - RING_W
+    ry1 = buses_y[BUSES[-1]][1] + RING_CLEAR + RING_W
+    ring(ly, lay, top, rx0, ry0, rx1, ry1)
+    # Each dummy's tie strip joins the ring's Metal1 on its own side.
+    tie_y0, tie_y1 = act.bottom - 560, act.bottom - 300
+    box(top, lay["m1"], rx0 + 170, tie_y0, xs[0] + tie_x + 10, tie_y1)
+    box(top, lay["m1"], xs[-1] + act.left + act.right - tie_x - 10, tie_y0, rx1 - 170, tie_y1)
+    label(top, lay, "vss", lay["m1pin"], lay["m1text"], rx0 + RING_W // 2, (ry0 + ry1) // 2, half=70)
+
+    out_dir = os.path.dirname(out_path)
+    if out_dir:
+        os.makedirs(out_dir, exist_ok=True)
+    tmp = out_path + ".part.gds"
+    ly.write(tmp)
+    os.replace(tmp, out_path)
+    print(f"vga_quad.py: wrote {out_path} ({len(row)} units, pitch {pitch} nm)")
+
+
+try:
+    sizes  # noqa: F821  (set by -rd)
+    out    # noqa: F821
+except NameError:
+    fail("usage: klayout -zz -r layout/vga_quad.py -rd sizes=SIZES.json -rd out=OUT.gds")
+build(sizes, out)  # noqa: F821

@@ -1,0 +1,50 @@
+# Katis
+
+Kit-Aware Transconductance and IIP3 Sizer: sizes analog blocks on IHP SG13G2 from
+equations, proves the sizes in ngspice over corners and mismatch, emits the netlists, draws
+the layouts in KLayout Python over the kit's PCells, and records why every device has its
+size. The first release is the constant-bandwidth VGA of "A Novel CMOS Constant-Bandwidth
+Variable-Gain Amplifier for WiMAX Receivers" (ELECO 2017), core and HBT control generator,
+signed off to the locked specification in `signoff/vga.limits.toml`.
+
+## Status
+
+| cell | what | schematic | layout | signed off |
+|---|---|---|---|---|
+| `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
+| `vga_core` | the VGA paper's Fig. 1 core | not yet | not yet | pending |
+| `vga_ctrl` | HBT control generator | not yet | not yet | pending |
+
+Everything not met or not built stands in `signoff/pending`, with its reason.
+
+## Two commands on a fresh machine
+
+    make          # builds every netlist and layout from source, then runs `signoff run signoff/vga.toml`
+    make test     # the project's tests (builds the netlists and layouts they read first)
+
+`.ci/run` does both on a clean clone, after installing what they use.
+
+## What the project needs
+
+- `signoff`, the machine's sign-off command (`signoff help`). It is the project's sign-off:
+  only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+  that failed is listed in `signoff/pending`.
+- The IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout with the kit's SG13_dev
+  PCells, ngspice 45, Magic and Netgen (through `signoff`).
+- Python 3.11 with numpy, scipy, Jinja2, pytest and the klayout module, in `.venv`
+  (`python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `design/*.sizes.json` | committed sizes, each with its reason |
+| `katis/` | the `katis` command (`katis emit CELL` writes `cells/CELL.spice` from the sizes, Jinja2 path) |
+| `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |
+| `layout/vga_quad.py` | KLayout Python that draws the quad from its sizes file |
+| `layout/check_layout.py` | `make check-layout`: common centroid within 5 nm, a dummy at each row end, a closed guard ring |
+| `benches/` | ngspice decks; `benches/probes/` holds the probes behind first sizes |
+| `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
+| `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |
+| `docs/review.md` | the project's table of the plan's design review findings |
+| `doc/design_review.rst` | cases of the second review of the plan |
