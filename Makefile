@@ -4,6 +4,7 @@
 #   make emit          rewrite the committed netlists cells/*.spice from design/*.sizes.json
 #   make check-layout  common centroid, dummies and guard ring of the built GDS
 #   make probe-quad    the gm/ID probe behind the quad's first width (design/vga_quad.sizes.json)
+#   make study-review2 the studies of the second review of the plan (doc/design_review.rst)
 SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KATIS := $(PYTHON) -m katis.cli
@@ -11,7 +12,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad
 
-.PHONY: all netlists layout check-layout test signoff emit probe-quad clean
+.PHONY: all netlists layout check-layout test signoff emit probe-quad study-review2 clean
 all: netlists layout signoff
 
 netlists: $(CELLS:%=build/cells/%.spice)
@@ -40,3 +41,6 @@ probe-quad:
 
 clean:
 	rm -rf build
+
+study-review2:
+	PYTHON=$(PYTHON) bash studies/review2/run.sh

@@ -48,3 +48,4 @@ Everything not met or not built stands in `signoff/pending`, with its reason.
 | `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |
 | `docs/review.md` | the project's table of the plan's design review findings |
 | `doc/design_review.rst` | cases of the second review of the plan |
+| `studies/review2/` | the short simulations behind those cases (`make study-review2`); not part of the product or of CI |
