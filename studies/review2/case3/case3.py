@@ -11,21 +11,8 @@ Part C: the same with the npn13G2 pair's simulated share I_C1 / (I_C1 + I_C2) at
 """
 import sys
 import numpy as np
+from scipy.optimize import brentq
 
-
-def brentq(f, a, b, tol=1e-10):
-    """Bisection (numpy only): a root of f in [a, b], f(a) and f(b) of opposite sign."""
-    fa = f(a)
-    if fa * f(b) > 0:
-        raise ValueError("no sign change")
-    while b - a > tol:
-        m = 0.5 * (a + b)
-        fm = f(m)
-        if fa * fm <= 0:
-            b = m
-        else:
-            a, fa = m, fm
-    return 0.5 * (a + b)
 
 SPAN_DB = 24.0      # c1
 OVER = 0.05         # c4

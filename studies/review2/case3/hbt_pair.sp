@@ -1,7 +1,6 @@
 hbt_pair: npn13G2 differential pair, ideal tail, collectors held at 0.9 V, 85 C, differential drive swept
 .lib cornerHBT.lib hbt_typ
 .temp 85
-.option seed=1
 .param it = 65u
 Vc1 c1 0 0.9
 Vc2 c2 0 0.9
@@ -19,8 +18,6 @@ let ic2 = -i(Vc2)
 let ve = v(e)
 wrdata hbt_pair_85c.dat ic1 ic2 ve
 let vt = 1.380649e-23*(273.15+85)/1.602176634e-19
-* share of the tail at vd = 0 and at +-3 VT, read in the sweep
-meas dc ic1_at0 find ic1 at = 0
 let vt_mv = vt*1e3
 echo "vt_mv = $&vt_mv"
 .endc
