@@ -1,25 +1,32 @@
-# Katis: builds every netlist and layout from committed sources, checks, tests, signs off.
-#   make               netlists, layouts, then `signoff run signoff/vga.toml`
-#   make test          the project's tests (builds what they read first)
-#   make emit          rewrite the committed netlists cells/*.spice from design/*.sizes.json
-#   make check-layout  common centroid, dummies and guard ring of the built GDS
-#   make probe-quad    the gm/ID probe behind the quad's first width (design/vga_quad.sizes.json)
-#   make study-review2 the studies of the second review of the plan (doc/design_review.rst)
 SHELL := /bin/bash
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON_311 ?= python3.11
+VENV := .venv
+VENV_STAMP := $(VENV)/.installed
+PYTHON := $(VENV)/bin/python
 KATIS := $(PYTHON) -m katis.cli
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad
 
-.PHONY: all netlists layout check-layout test signoff emit probe-quad study-review2 clean
+.PHONY: all venv netlists layout check-layout test signoff emit probe-quad study-review2 clean
 all: netlists layout signoff
 
+# python 3.11 venv from pyproject.toml
+venv: $(VENV_STAMP)
+$(VENV_STAMP): pyproject.toml
+	@command -v $(PYTHON_311) >/dev/null || { echo "make: $(PYTHON_311) is not on PATH; .venv needs Python 3.11 (set PYTHON_311=...)" >&2; exit 2; }
+	@$(PYTHON_311) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "make: $(PYTHON_311) is not Python 3.11" >&2; exit 2; }
+	rm -f $@
+	$(PYTHON_311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -c 'import numpy, scipy, jinja2, klayout.db, pytest'
+	touch $@
+
 netlists: $(CELLS:%=build/cells/%.spice)
-build/cells/%.spice: design/%.sizes.json katis/templates/%.spice.j2 katis/emit.py katis/sizes.py
+build/cells/%.spice: design/%.sizes.json katis/templates/%.spice.j2 katis/emit.py katis/sizes.py | $(VENV_STAMP)
 	$(KATIS) emit $* --sizes $< --out $@
 
-emit:
+emit: | $(VENV_STAMP)
 	for c in $(CELLS); do $(KATIS) emit $$c || exit 1; done
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -27,10 +34,10 @@ build/gds/vga_quad.gds: design/vga_quad.sizes.json layout/vga_quad.py layout/qua
 	@test -d "$(KIT_KLAYOUT)" || { echo "make: the kit's klayout folder $(KIT_KLAYOUT) is missing (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 2; }
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/vga_quad.py -rd sizes=$< -rd out=$@
 
-check-layout: build/gds/vga_quad.gds
+check-layout: build/gds/vga_quad.gds | $(VENV_STAMP)
 	$(PYTHON) layout/check_layout.py $< --sizes design/vga_quad.sizes.json
 
-test: netlists layout
+test: netlists layout | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: netlists layout
@@ -39,8 +46,8 @@ signoff: netlists layout
 probe-quad:
 	bash benches/probes/run_probe.sh benches/probes/quad_gmid.sp build/probes/quad_gmid "tt 27" "ss 85" "ss 0"
 
+study-review2: | $(VENV_STAMP)
+	PYTHON=$(PYTHON) bash studies/review2/run.sh
+
 clean:
 	rm -rf build
-
-study-review2:
-	PYTHON=$(PYTHON) bash studies/review2/run.sh

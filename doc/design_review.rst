@@ -1,17 +1,233 @@
-Design review: second reading of the plan
-==========================================
+Design review
+=============
 
-Cases from a second reading of the plan (Katis: architecture) and the specification, each checked
-by the shortest calculation or ngspice run that answers it. vga_core and vga_ctrl are not built
-yet, so the runs use the input quad ``vga_quad`` with ideal tails, or an npn13G2 pair alone, as
-stand-ins. Runs: ngspice-45, IHP SG13G2 models, one thread, no mismatch unless stated. Only the
-cases that held for the plan are entered here; each sets a rule for the part not yet built.
-The decks and scripts of every run named below are in ``studies/review2``; ``make study-review2``
-reruns them all into ``build/studies/review2`` (last run 2026-12-22, figures below from it).
-They are studies: they gate nothing.
+The plan (Katis: architecture) and the specification have been read three times. The first
+review, "Design review of the Katis plan", gave eleven findings. A second reading gave three
+cases, studied below with short ngspice runs. A third reading covered the rewritten control
+generator, "Design review of the Katis plan", section on ``vga_ctrl``, and gave four findings.
+Every finding is fixed in the plan or the locked specification, and none eases a limit.
+
+Each row below names the failing case, its severity, the fix (or the reason for none) and what
+covers it. "Covered by" names a test or run that exists and passes in CI today. Where the part is
+not built yet, the row names the item of the plan's order of work (Katis: architecture, section
+10) and the row of ``signoff/pending`` that keeps it open. The first review did not grade its
+findings, so their severities are graded here: serious where a binding row or CI would fail,
+minor otherwise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 22 24
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - I_L = I_D5 - I_B is a 5 % remainder of two mirrored currents
+     - serious
+     - hand check at seven corners: I_L 30.4 to 80.7 uA against 90 uA meant, rows 1 and 2 fail
+       at opposite corners
+     - I_L set by construction, one reference for M5, M6 and the tails, I_L reported per corner
+       and sample, refine holds it within 15 %
+     - not built: item 2 (core schematic, I_L per corner), item 6 (refine); pending
+       ``vga:spec:gain_max``, ``vga:spec:bw_min``
+   * - 2
+     - gain equations leave out the current lost at the fold node
+     - serious
+     - ss_lv_hot top step: 27.1 dB predicted, 17.97 dB simulated
+     - eta = gm7 / (gm7 + gds1 + gds3 + gds5) in every gain equation, fold-node conductance under
+       gm7 / 3
+     - the quad's L = 0.5 um is taken from it (``design/vga_quad.sizes.json``, reason
+       ``l_um``), held by LVS in ``signoff run``; eta in the procedure: item 4, pending
+       ``katis:step:gmid_tables``; fold-node conductance: item 2, pending ``vga_core:cell``
+   * - 3
+     - Eq. (9) driven by stretch row 8 spends binding rows, no input common mode stated
+     - serious
+     - V_DSAT = 0.27 V: tail node at 6 mV at ss_lv_cold, top gain 13.6 dB, 4.7 mA to recover
+     - binding rows first, Eq. (9) capped by them, one stated input common mode, headroom at
+       ss_lv_cold a hard constraint
+     - the quad's width is set from row 1's gm, not row 8 (``make probe-quad``: gm/ID 9.97 S/A at
+       tt 27 C, 8.43 S/A at ss 85 C); common mode and headroom: item 2, pending
+       ``vga_core:cell``; Eq. (9) capped: item 4, pending ``katis:step:gmid_tables``
+   * - 4
+     - ``vga_ctrl`` delivering I_B +- I_EXP makes rows c2 and c3 unmeasurable
+     - serious
+     - a 0.1 % error in an I_B copy reads as 1.6 to 3.2 % in c2 (limit 2 %)
+     - separate cascoded I_EXP ports, sums made at the core's reference diodes, c3 on a signed
+       figure
+     - not built: item 5; pending ``vga:spec:ctrl_match``, ``vga:spec:ctrl_match_mc``
+   * - 5
+     - simple tail mirrors drift with the gain step
+     - serious
+     - real 1:10 tails at ss, 85 C: bandwidth spread 24 % (row 3 fails), top gain 16.41 dB
+     - cascoded tails, or tail references held at the tail node, drift a sizing constraint at
+       ss_lv_cold and ss_lv_hot
+     - not built: item 2; pending ``vga:spec:bw_spread``
+   * - 6
+     - refinement cost unbounded with Monte Carlo in every evaluation
+     - minor
+     - 36 s an evaluation, 2 h for 200 evaluations on one thread
+     - corners only, mismatch as a margin, Monte Carlo once on the final point, bounded by count,
+       outside CI
+     - not built: item 6; pending ``katis:step:check``
+   * - 7
+     - refine reads an uncommitted extraction, so CI cannot rebuild
+     - serious
+     - a fresh checkout has no ``build/``, refine finds other sizes, ``[[rebuilt]]`` fails
+     - sizes and parasitics committed, emit and layout read only committed files
+     - ``make`` builds ``build/cells/vga_quad.spice`` and ``build/gds/vga_quad.gds`` from
+       ``design/vga_quad.sizes.json`` on a clean clone in ``.ci/run``, and ``[[rebuilt]]`` in
+       ``signoff run`` compares the committed netlist; ``design/*.parasitics.json``: item 6
+   * - 8
+     - the first work item bundled days of work
+     - minor
+     - sizing, the whole layout, DRC, LVS, benches and CI in one item
+     - the order of work split into items of about three hours, each ending green
+     - item 1 was the quad alone, with its check and fault, DRC, LVS and extraction in CI
+   * - 9
+     - nothing bounds I_B1 - I_B2
+     - serious
+     - ss_lv_cold bottom step: -6.89 dB with equal tails, -5.58 dB at 2 % of I_B (row 1 fails)
+     - project row ``tail_match``, tail mirrors and references in common centroid
+     - ``layout/check_layout.py`` finds any array by cell name, so the tail mirrors can be held
+       to common centroid (``tests/test_check_layout.py``); the row: item 2, pending
+       ``katis:row:tail_match``; the tail layout: item 3
+   * - 10
+     - Hdl21 and Jinja2 write different text
+     - minor
+     - ``[[rebuilt]]`` fails whenever the fallback runs
+     - committed netlist from Hdl21, comparison device by device and net by net
+     - the committed netlist is the Jinja2 path's and says so; the Hdl21 path: item 6, pending
+       ``katis:emit:hdl21``
+   * - 11
+     - the corner set missed the lowest-gain corner and never crossed the passives
+     - serious
+     - top-step gain 16.95 dB at ff, 1.08 V, 85 C, below every corner then listed
+     - corners ff_lv_hot, ss_lv_hot_rc_best and ff_lv_hot_rc_worst added to the locked table
+     - the ``lock`` check of ``signoff run`` in CI keeps ``signoff/vga.limits.toml`` equal to the
+       locked one; benches at every corner: item 2, pending ``vga:spec:*``
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 22 24
+
+   * - case
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - the gain can invert inside the control range while rows 1 and 6 pass
+     - serious
+     - I_B1 - I_B2 = -8.4 % of I_B at ss, 0 C: net gm -88.9 uS at step 1, +131.5 uS at step 2
+     - ``ac`` bench reads the signed gain, project row ``gain_polarity``, ``tail_match``
+       one-sided
+     - study ``quad_sign`` (below); not built: item 2, pending ``katis:row:gain_polarity``,
+       ``katis:row:tail_match``
+   * - 2
+     - a mismatch draw could change inside one sample
+     - none for decks that signoff runs
+     - under ``signoff sim`` the draw stays within a sample; plain ngspice without a seed redraws
+       at each ``reset``
+     - none needed under signoff; runs outside signoff step by ``alter`` or set ``.option seed``
+     - study ``case2`` (below); the benches' first-and-last-step print: items 2 and 5, pending
+       ``katis:row:one_chip_per_sample``
+   * - 3
+     - a pair that clamps by saturating cannot give row 7's dB-linear gain
+     - serious
+     - row 7 error 3.53 to 3.72 dB against 1.5 dB
+     - exponential up to vctrl_hi, a separate clamp above it
+     - studies ``case3``, ``hbt_pair``, ``quad_gain`` (below); not built: item 5, pending
+       ``katis:row:ctrl_clamp_linearity``
+
+Findings of the review of the control generator
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 22 24
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - c1
+     - the top of I_EXP cannot be held in c4's 5 % window with a drive made from a current and an
+       rppd resistance
+     - serious
+     - at res bcs the top falls 19.9 % and c4 reads 28.6 %
+     - V0 and V_s from one bandgap inside ``vga_ctrl``, clamp at 1.05 times the least top, pair
+       share about 0.3 at the top
+     - not built: item 5; pending ``vga_ctrl:cell``, ``vga:spec:ctrl_overdrive``
+   * - c2
+     - the one-sided ``tail_match`` bound added port currents to tail currents
+     - minor
+     - with 1:10 tails the written bound was -0.9 % of I_B, the true one -9.0 %
+     - bound written at tail level, I_B1 - I_B2 + N (I_EXP1 + I_EXP2) > 0, the ``mc`` bench
+       prints both terms
+     - not built: item 2; pending ``katis:row:tail_match``
+   * - c3
+     - ``gain_polarity`` asked for a positive sign that the port names did not fix
+     - minor
+     - the fp-side output is inverting with tail 1 dominant
+     - voutp is the fn-side output (M8, M10)
+     - not built: item 2; pending ``katis:row:gain_polarity``
+   * - c4
+     - row 5 could be met on a stand-in that draws none of the control's current
+     - minor
+     - the control draws about 0.7 mA, 23 % of row 5
+     - the stand-in follows the generator's designed curve and draws its budgeted current
+     - not built: item 2; pending ``vga:spec:supply_current``
+
+Checks and what they leave out
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - check
+     - covers
+     - leaves out
+   * - ``signoff run`` drc
+     - the kit's KLayout deck on ``vga_quad``
+     - density rules (the cell is no finished tile), antenna rules
+   * - ``signoff run`` lvs
+     - devices, nets, ports and their order, W and L of M1 to M4
+     - the finger count (only ``m`` multiplies there), which ``make check-layout`` counts against
+       the sizes file instead
+   * - ``make check-layout``
+     - each device's centroid within 5 nm of the array's, a dummy at each row end, a closed p+ tap
+       ring around every unit, finger counts against the sizes file
+     - that a dummy is tied off (LVS drops only shorted dummies, so an untied one fails LVS)
+   * - ``[[fault]] guard_ring_gap``
+     - ``make check-layout`` fails and says "guard ring open" when the ring's left segment is not
+       drawn
+     -
+
+Studies of the second reading
+-----------------------------
+
+Each case was checked by the shortest calculation or ngspice run that answers it. vga_core and
+vga_ctrl are not built yet, so the runs use the input quad ``vga_quad`` with ideal tails, or an
+npn13G2 pair alone, as stand-ins. Runs: ngspice-45, IHP SG13G2 models, one thread, no mismatch
+unless stated. The decks and scripts of every run named below are in ``studies/review2``, and
+``make study-review2`` reruns them all into ``build/studies/review2`` (last run 2026-12-22,
+figures below from it). They are studies and gate nothing.
 
 Case 1: the gain can invert inside the control range while rows 1 and 6 pass
-----------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Tail 1 carries I_B1 + I_EXP and tail 2 carries I_B2 - I_EXP. The quad's net transconductance
 follows the net tail difference n = 2 I_EXP + (I_B1 - I_B2) and takes its sign. The bottom gain
@@ -55,7 +271,7 @@ drove the tail node to 4.56 V (quad_sign). The top of I_EXP must leave tail 2 a 
 zero for the worst tail mismatch; vga_ctrl's anchor fraction is set with ``tail_match``.
 
 Case 3: a pair that clamps by saturating cannot also give row 7's dB-linear gain
---------------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With I_EXP = I_T / (1 + exp(-v / V_T)) and v linear in V_ctrl, c4 (5 %) needs v >= 3.0 V_T at
 vctrl_hi and c1 (24 dB) then needs v <= -2.75 V_T at vctrl_lo. Over that stretch the logistic
@@ -91,7 +307,7 @@ vctrl_hi holds c4. c1, c4 and row 7 are checked together on the schematic, with 
 bench driving the core's ``ac`` bench, before the control is laid out.
 
 Case 2 did not hold for decks that signoff runs
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Runs: *case2* (``studies/review2/case2``): one sg13_lv_nmos (w 0.5 um, l 0.13 um) at a fixed
 bias while an unrelated source is stepped by ``alterparam`` and ``reset``, under

@@ -19,10 +19,13 @@ Everything not met or not built stands in `signoff/pending`, with its reason.
 
 ## Two commands on a fresh machine
 
-    make          # builds every netlist and layout from source, then runs `signoff run signoff/vga.toml`
-    make test     # the project's tests (builds the netlists and layouts they read first)
+    make          # builds .venv, every netlist and layout from source, then runs `signoff run signoff/vga.toml`
+    make test     # the project's tests (builds .venv and what they read first)
 
-`.ci/run` does both on a clean clone, after installing what they use.
+Both build `.venv` from `pyproject.toml` with `python3.11` when it is missing or older than
+`pyproject.toml` (`make PYTHON_311=/path/to/python3.11` names another interpreter); the
+`python3` on PATH is never used. `.ci/run` runs `make test` on a clean clone, after installing
+the apt packages, then the layout check and the sign-off.
 
 ## What the project needs
 
@@ -31,8 +34,8 @@ Everything not met or not built stands in `signoff/pending`, with its reason.
   that failed is listed in `signoff/pending`.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout with the kit's SG13_dev
   PCells, ngspice 45, Magic and Netgen (through `signoff`).
-- Python 3.11 with numpy, scipy, Jinja2, pytest and the klayout module, in `.venv`
-  (`python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`).
+- Python 3.11 (`python3.11`, with its venv module). `make venv` installs numpy, scipy,
+  Jinja2, pytest and the klayout module into `.venv` from PyPI.
 
 ## Layout of the repository
 
@@ -46,6 +49,5 @@ Everything not met or not built stands in `signoff/pending`, with its reason.
 | `benches/` | ngspice decks; `benches/probes/` holds the probes behind first sizes |
 | `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
 | `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |
-| `docs/review.md` | the project's table of the plan's design review findings |
-| `doc/design_review.rst` | cases of the second review of the plan |
+| `doc/design_review.rst` | the review record: every finding of the plan's reviews, its fix and what covers it, and the studies of the second reading |
 | `studies/review2/` | the short simulations behind those cases (`make study-review2`); not part of the product or of CI |
