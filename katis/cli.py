@@ -1,4 +1,3 @@
-"""The katis command line."""
 import argparse
 import sys
 

@@ -1,4 +1,3 @@
-"""Writes a cell's schematic netlist from its committed sizes file (Jinja2 path)."""
 import os
 import tempfile
 from pathlib import Path
@@ -10,7 +9,8 @@ from . import sizes as sizes_mod
 TEMPLATES = Path(__file__).parent / "templates"
 ROOT = Path(__file__).resolve().parent.parent
 
-# Terminals of the quad: (drain, gate, source) of each device, from the VGA paper's Fig. 1.
+# drain, gate, source (VGA paper, Fig. 1)
+# Change these only together with NETS in layout/vga_quad.py, which draws the same connections.
 QUAD_NETS = {
     "M1": ("fp", "vinp", "t1"),
     "M2": ("fn", "vinn", "t1"),
@@ -49,7 +49,7 @@ def render(cell, sizes_path):
 
 
 def _shown(path):
-    """The sizes file as the generated header names it: relative to the project's root."""
+    """Name the sizes file relative to the project root, so that the generated header is the same in every checkout."""
     path = Path(path).resolve()
     try:
         return path.relative_to(ROOT).as_posix()
@@ -58,7 +58,7 @@ def _shown(path):
 
 
 def write(cell, sizes_path, out_path):
-    """Render, then replace out_path in one step: a failure leaves the old file whole."""
+    """Replace out_path in one step, so that a failure leaves the old file whole."""
     text = render(cell, sizes_path)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,9 +1,3 @@
-"""Reads and checks a committed sizes file (design/CELL.sizes.json).
-
-A sizes file names every device of a cell with its model, total width, length,
-gate fingers and layout units.  Anything missing, mistyped or inconsistent is a
-SizesError that names the file and the field; nothing downstream runs on it.
-"""
 import json
 from pathlib import Path
 
@@ -29,7 +23,6 @@ def _on_grid(path, where, value_um):
 
 
 def load(path):
-    """Load and check a sizes file; return its dictionary."""
     path = Path(path)
     try:
         text = path.read_text()

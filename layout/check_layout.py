@@ -1,18 +1,3 @@
-"""Layout check of matched arrays: common centroid, end dummies, closed guard ring.
-
-usage: check_layout.py GDS [--top CELL] [--sizes SIZES.json]
-
-An array is the set of unit cells named <array>_<device>_unit (for example vga_quad_m1_unit)
-and <array>_dummy_unit under the top cell.  A unit's gate is GatPoly AND Activ in it.  For
-each array the check fails, naming the fault, when
-  - a device's gate-area centroid lies more than 5 nm from the centroid of all its
-    devices' gates (dummies aside);
-  - a row of units (units whose gates share a y centre) does not begin and end with a dummy;
-  - no closed p+ tap ring (Activ AND pSD, merged) has a hole that holds every unit's gates:
-    "guard ring open";
-  - with --sizes, a device's finger count differs from the sizes file's ng.
-Exit 0 when every array passes, 1 when a fault is found, 2 when the input can't be read.
-"""
 import argparse
 import json
 import math
@@ -36,7 +21,6 @@ def region_of(layout, cell, layer_index, trans):
 
 
 def _shoelace(pts):
-    """Signed area and first moments of a closed point list."""
     a = mx = my = 0.0
     n = len(pts)
     for i in range(n):
@@ -88,7 +72,6 @@ def load(path, top_name=None):
 
 
 def find_units(layout, top):
-    """Every unit instance under top: (array, device, gates region in top's dbu)."""
     li_act = layout.find_layer(*ACTIV)
     li_gat = layout.find_layer(*GATPOLY)
     if li_act is None or li_gat is None:
@@ -116,7 +99,7 @@ def check_array(layout, top, name, units, sizes):
     lines = []
     dbu_nm = layout.dbu * 1000.0
 
-    # 1. Common centroid.
+    # common centroid
     devices = {}
     for device, gates in units:
         if device != "dummy":
@@ -143,7 +126,7 @@ def check_array(layout, top, name, units, sizes):
         if worst[1] > CENTROID_LIMIT_NM:
             faults.append(f"{name}: centroid of {worst[0]} is {worst[1]:.1f} nm off the array's (limit {CENTROID_LIMIT_NM:.0f} nm)")
 
-    # 2. Dummies at both ends of every row.
+    # dummies at both row ends
     placed = []
     for device, gates in units:
         area, c = centroid(gates)
@@ -166,7 +149,7 @@ def check_array(layout, top, name, units, sizes):
                 faults.append(f"{name}: row {i} (y = {y * dbu_nm / 1000:.3f} um) lacks a dummy at its {end} end ({device} there)")
         lines.append(f"{name}: row {i}: {len(row)} units, ends {row[0][1]} and {row[-1][1]}")
 
-    # 3. A closed p+ tap ring around every unit.
+    # closed p+ tap ring
     li_act = layout.find_layer(*ACTIV)
     li_psd = layout.find_layer(*PSD)
     every = db.Region()
@@ -185,7 +168,7 @@ def check_array(layout, top, name, units, sizes):
     else:
         faults.append(f"{name}: guard ring open: no closed p+ tap ring (Activ and pSD) encloses every unit")
 
-    # 4. Finger counts against the sizes file.
+    # finger counts against sizes
     if sizes is not None:
         for device, spec in sorted(sizes.get("devices", {}).items()):
             got = devices.get(device.upper())
@@ -199,7 +182,8 @@ def check_array(layout, top, name, units, sizes):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        description="Layout check of matched arrays: common centroid, end dummies, closed guard ring.")
     ap.add_argument("gds")
     ap.add_argument("--top")
     ap.add_argument("--sizes")

@@ -1,9 +1,5 @@
-"""Plain arithmetic for the quad's layout script (no klayout import), shared with the tests."""
-
-
 def cut_positions(lo, hi, size, space, grid=5):
-    """Lower edges of as many cuts of `size` at pitch size + space as fit in [lo, hi],
-    centred, each edge on the `grid` (nm).  An empty list when none fits."""
+    """Lower edges (nm) of the most cuts that fit in [lo, hi], centred and on the grid, or [] if none fits."""
     n = (hi - lo + space) // (size + space) if hi - lo >= size else 0
     step = size + space
     if step % grid:

@@ -1,16 +1,3 @@
-# vga_quad: the input quad M1 to M4 of vga_core, drawn from design/vga_quad.sizes.json.
-#
-# Run:  klayout -zz -r layout/vga_quad.py -rd sizes=design/vga_quad.sizes.json -rd out=build/gds/vga_quad.gds
-# with KLAYOUT_PATH on the kit's klayout folder (the Makefile sets it), so that the SG13_dev
-# PCell library is registered.
-#
-# One row of units, each an nmos PCell of two gate fingers (source-drain-source), in the
-# sizes file's pattern (ABCD DCBA ABCD DCBA: every device's centroid on the array's), a
-# dummy unit at each row end with gate, source and drain on vss, and a closed ring of ptap1
-# segments around the row.  Source and drain stripes reach four Metal2 tracks over the
-# active (t1, fp, fn, t2) through Via1; gates are strapped in poly above the active and rise
-# in Metal1 to two Metal2 buses (vinp, vinn).  Units of one device are one cell,
-# vga_quad_<device>_unit, which layout/check_layout.py reads.
 import json
 import os
 import sys
@@ -19,9 +6,10 @@ import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-import quad_geometry as qg  # noqa: E402  (plain arithmetic, shared with the tests)
+import quad_geometry as qg  # noqa: E402
 
-# Terminals (drain, gate, source) from the VGA paper's Fig. 1; the schematic template has the same.
+# drain, gate, source (VGA paper, Fig. 1)
+# Change these only together with QUAD_NETS in katis/emit.py, which writes the netlist.
 NETS = {
     "M1": ("fp", "vinp", "t1"),
     "M2": ("fn", "vinn", "t1"),
@@ -51,7 +39,7 @@ POLY_ENC_CONT = 70
 VIA1 = 190
 VIA1_SPACE = 220
 VIA_ENC = 50
-M1_PAD_W = VIA1 + 2 * VIA_ENC          # 290: a stripe widened where a via lands
+M1_PAD_W = VIA1 + 2 * VIA_ENC          # stripe widened under a via
 STRAP_H = 440                          # poly strap above the active
 TRACK_H = 1300                         # Metal2 track over the active
 TRACK_GAP = 500
@@ -72,7 +60,6 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def via1_column(cell, lay, xc, y0, y1):
-    """Via1 cuts centred on xc between y0 and y1, with the Metal1 pad under them."""
     ys = qg.cut_positions(y0 + VIA_ENC, y1 - VIA_ENC, VIA1, VIA1_SPACE)
     if not ys:
         fail(f"no room for a Via1 between y = {y0} and {y1} nm")
@@ -82,7 +69,6 @@ def via1_column(cell, lay, xc, y0, y1):
 
 
 def pcell_geometry(ly, pcell, lay):
-    """Activ box, gate-finger x spans and source/drain stripe x spans of a unit PCell."""
     act = pcell.bbox_per_layer(lay["activ"])
     gates = sorted({(s.shape().bbox().transformed(s.trans()).left, s.shape().bbox().transformed(s.trans()).right)
                     for s in pcell.begin_shapes_rec(lay["gatpoly"])})
@@ -95,7 +81,6 @@ def pcell_geometry(ly, pcell, lay):
 
 
 def draw_gate_strap(cell, lay, act, gates):
-    """Poly strap over the finger ends above the active, contacts and their Metal1 pad."""
     sx0, sx1 = gates[0][0], gates[-1][1]
     sy0 = act.top + 180
     box(cell, lay["gatpoly"], sx0, sy0, sx1, sy0 + STRAP_H)
@@ -109,7 +94,6 @@ def draw_gate_strap(cell, lay, act, gates):
 
 
 def make_unit(ly, lay, name, dev, nets, tracks_y, buses_y):
-    """One unit of a device: the PCell, its gate strap, its track vias and its gate riser."""
     unit_ng = dev["ng"] // dev["units"]
     finger_w = dev["w_um"] / dev["ng"]
     pcell = ly.create_cell("nmos", "SG13_dev", {
@@ -127,7 +111,8 @@ def make_unit(ly, lay, name, dev, nets, tracks_y, buses_y):
         net = source if i % 2 == 0 else drain
         y0, y1 = tracks_y[net]
         via1_column(cell, lay, (x0 + x1) // 2, y0, y1)
-    # Gate riser: Metal1 from the pad up to the gate's bus, one Via1 column there.
+
+    # gate riser to the bus
     xc = (stripes[len(stripes) // 2][0] + stripes[len(stripes) // 2][1]) // 2
     by0, by1 = buses_y[gate]
     box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, by1)
@@ -136,7 +121,7 @@ def make_unit(ly, lay, name, dev, nets, tracks_y, buses_y):
 
 
 def tie_dummy(cell, lay, act, stripes, pad):
-    """Gate, sources and drains of a dummy unit joined in Metal1 on its left side."""
+    """Join the dummy's gate, sources and drains in Metal1 on its left side."""
     bar_y0, bar_y1 = act.bottom - 560, act.bottom - 300
     for x0, x1 in stripes:
         box(cell, lay["m1"], x0, bar_y0, x1, act.bottom + 10)
@@ -148,13 +133,12 @@ def tie_dummy(cell, lay, act, stripes, pad):
 
 
 def label(top, lay, net, layer_pin, layer_text, x, y, half=100):
-    """A pin shape (inside the metal it marks) and the port's name, in the top cell."""
     top.shapes(layer_pin).insert(db.Box(x - half, y - half, x + half, y + half))
     top.shapes(layer_text).insert(db.Text(net, db.Trans(x, y)))
 
 
 def ring(ly, lay, top, x0, y0, x1, y1):
-    """A closed ring of four ptap1 segments whose Activ spans x0..x1, y0..y1 (outer edges)."""
+    """x0, y0, x1, y1 are the outer edges of the ring's Activ."""
     def seg(w, l, x, y):
         c = ly.create_cell("ptap1", "SG13_dev", {"w": f"{w / 1000:.3f}u", "l": f"{l / 1000:.3f}u"})
         a = c.bbox_per_layer(lay["activ"])
@@ -164,7 +148,8 @@ def ring(ly, lay, top, x0, y0, x1, y1):
     seg(x1 - x0, RING_W, x0, y1 - RING_W)                          # top
     seg(RING_W, y1 - y0 - 2 * RING_W, x0, y0 + RING_W)             # left
     seg(RING_W, y1 - y0 - 2 * RING_W, x1 - RING_W, y0 + RING_W)    # right
-    # Metal1 all round, over the ptap1 stripes, so that the corners join in metal too.
+
+    # Draw Metal1 over all four stripes so that the corners also join in metal.
     m = 170
     for bx in (db.Box(x0 + m, y0 + m, x1 - m, y0 + RING_W - m), db.Box(x0 + m, y1 - RING_W + m, x1 - m, y1 - m),
                db.Box(x0 + m, y0 + m, x0 + RING_W - m, y1 - m), db.Box(x1 - RING_W + m, y0 + m, x1 - m, y1 - m)):
@@ -192,7 +177,7 @@ def build(sizes_path, out_path):
         "m1text": L_M1_TEXT, "via1": L_VIA1, "m2": L_M2, "m2pin": L_M2_PIN, "m2text": L_M2_TEXT}.items()}
     top = ly.create_cell("vga_quad")
 
-    # The dummy first: its geometry sets the rows and tracks of all units.
+    # Draw the dummy first, because its geometry sets the rows and tracks of every unit.
     ref = next(iter(devices.values()))
     dummy, act, stripes, pad = make_unit(ly, lay, "vga_quad_dummy_unit", ref, None, None, None)
     tie_x = tie_dummy(dummy, lay, act, stripes, pad)
@@ -211,6 +196,7 @@ def build(sizes_path, out_path):
         buses_y[net] = (y, y + BUS_H)
         y += BUS_H + BUS_GAP
 
+    # Keep the names vga_quad_<device>_unit and vga_quad_dummy_unit, because layout/check_layout.py finds units by them.
     units = {name: make_unit(ly, lay, f"vga_quad_{name.lower()}_unit", devices[name], NETS[name], tracks_y, buses_y)[0]
              for name in NETS}
 
@@ -228,20 +214,19 @@ def build(sizes_path, out_path):
         else:
             top.insert(db.CellInstArray(units[name].cell_index(), db.Trans(x, 0)))
 
-    # Tracks and buses span the real units' outer stripes.
+    # tracks and buses
     first = xs[per_end] + stripes[0][0] - M1_PAD_W
     last = xs[-1 - per_end] + stripes[-1][1] + M1_PAD_W
     for net, (y0, y1) in list(tracks_y.items()) + list(buses_y.items()):
         box(top, lay["m2"], first, y0, last, y1)
         label(top, lay, net, lay["m2pin"], lay["m2text"], first + 400, (y0 + y1) // 2)
 
-    # Ring around the row, its tie strips and its buses.
+    # guard ring and dummy ties
     rx0 = xs[0] + tie_x - RING_CLEAR - RING_W
     rx1 = xs[-1] + act.left + act.right - tie_x + RING_CLEAR + RING_W
     ry0 = act.bottom - 560 - RING_CLEAR - RING_W
     ry1 = buses_y[BUSES[-1]][1] + RING_CLEAR + RING_W
     ring(ly, lay, top, rx0, ry0, rx1, ry1)
-    # Each dummy's tie strip joins the ring's Metal1 on its own side.
     tie_y0, tie_y1 = act.bottom - 560, act.bottom - 300
     box(top, lay["m1"], rx0 + 170, tie_y0, xs[0] + tie_x + 10, tie_y1)
     box(top, lay["m1"], xs[-1] + act.left + act.right - tie_x - 10, tie_y0, rx1 - 170, tie_y1)

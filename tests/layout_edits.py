@@ -1,9 +1,6 @@
-"""Edits applied to copies of a built GDS, for the layout check's tests.
-
-Each function reads a GDS, changes a copy in memory and writes it to a new path: the
-planted faults live here, in the tests, never as switches in the layout script.
-"""
 import klayout.db as db
+
+# Plant faults here on copies of a built GDS, never as switches in the layout script.
 
 
 def _read(src):
@@ -14,14 +11,13 @@ def _read(src):
 
 
 def unit_instances(top, cell_name):
-    """The top cell's instances of cell_name, left to right."""
     ly = top.layout()
     insts = [i for i in top.each_inst() if ly.cell(i.cell_index).name == cell_name]
     return sorted(insts, key=lambda i: (i.bbox().left, i.bbox().bottom))
 
 
 def move_units(src, dst, moves):
-    """moves: list of (cell_name, k, dx_nm, dy_nm): shift the k-th instance (left to right)."""
+    """moves holds (cell_name, k, dx_nm, dy_nm) and shifts the k-th instance from the left."""
     ly, top = _read(src)
     picked = []
     for cell_name, k, dx, dy in moves:
@@ -41,7 +37,6 @@ def delete_unit(src, dst, cell_name, k):
 
 
 def delete_ring_segment(src, dst, which="left"):
-    """Delete one ptap1 segment of the ring (the instance whose box lies furthest to `which`)."""
     ly, top = _read(src)
     taps = [i for i in top.each_inst() if ly.cell(i.cell_index).name.startswith("ptap1")]
     if len(taps) != 4:

@@ -1,9 +1,3 @@
-"""Tests of layout/check_layout.py on the built quad and on edited copies of it.
-
-Units per device: 4 (design/vga_quad.sizes.json).  Moving one unit of M1 by +d and one of
-M2 by -d leaves the array's centroid where it was and puts M1's and M2's centroids d / 4
-off it, so d = 24 nm gives 6 nm and d = 16 nm gives 4 nm.
-"""
 import sys
 
 import pytest
@@ -30,6 +24,8 @@ def test_built_quad_passes(capsys, quad_gds):
     assert "guard ring closed around 18 units" in out
 
 
+# Moving one M1 unit by +d and one M2 unit by -d keeps the array's centroid and moves M1 and M2 by d / 4,
+# because each device has 4 units. So d = 24 nm gives 6 nm and 16 nm gives 4 nm, either side of the 5 nm limit.
 @pytest.mark.parametrize("d_nm, offset_nm, rc_want", [(24, 6.0, 1), (16, 4.0, 0)])
 def test_centroid_just_past_and_inside_limit(capsys, quad_gds, tmp_path, d_nm, offset_nm, rc_want):
     gds = edits.move_units(quad_gds, tmp_path / "moved.gds",
@@ -47,7 +43,7 @@ def test_centroid_just_past_and_inside_limit(capsys, quad_gds, tmp_path, d_nm, o
 ])
 def test_unequal_offsets_report_the_worse_in_both_orders(capsys, quad_gds, tmp_path,
                                                          m1_d, m3_d, worst, worst_nm, other, other_nm):
-    # The array's centroid moves by (m1_d + m3_d) / 16 = 2.5 nm; each device by its d / 4.
+    # Each device moves by its d / 4 and the array by (m1_d + m3_d) / 16 = 2.5 nm, which leaves 17.5 nm and 12.5 nm.
     gds = edits.move_units(quad_gds, tmp_path / "moved.gds",
                            [("vga_quad_m1_unit", 1, m1_d, 0), ("vga_quad_m3_unit", 2, m3_d, 0)])
     rc, out = run(capsys, gds)

@@ -1,10 +1,3 @@
-"""The gm/ID probe behind the quad's first width, against a second simulation.
-
-The probe (benches/probes/quad_gmid.sp) reads gm as the derivative of a DC sweep where the
-drain current is 650 uA.  The second simulation biases the device at the probe's VGS and
-takes the current from an operating point and gm from a small-signal ac run.  A factor of
-two, or a gm read at the wrong current, fails.
-"""
 import os
 import re
 import subprocess
@@ -26,6 +19,8 @@ def probe(tmp_path, deck=DECK, corner="tt 27"):
                           capture_output=True, text=True, cwd=ROOT)
 
 
+# Bias the device at the probe's VGS and read id from op and gm from ac, which must give 650 uA and the probe's gm.
+# A factor of two, or a gm read at the wrong current, then fails.
 def test_probe_against_small_signal(tmp_path):
     res = probe(tmp_path)
     assert res.returncode == 0, res.stderr

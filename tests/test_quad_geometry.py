@@ -26,6 +26,6 @@ def test_no_room_gives_no_cut():
 
 
 def test_grid_rounding_never_pushes_the_last_cut_out():
-    # room - used = 2 nm: rounding the start up to the 5 nm grid would overrun by 3 nm.
+    # Leave 2 nm of slack, where rounding the start up to the 5 nm grid would overrun by 3 nm.
     cuts = cut_positions(3, 3 + 2 * 190 + 220 + 2, 190, 220)
     assert cuts and cuts[-1] + 190 <= 3 + 2 * 190 + 220 + 2

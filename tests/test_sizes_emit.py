@@ -1,4 +1,3 @@
-"""Tests of the sizes reader and the Jinja2 emit path."""
 import copy
 import json
 

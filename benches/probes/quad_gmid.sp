@@ -1,10 +1,6 @@
 quad_gmid: gm/ID of one input-quad device at its first size and top-step current
-* One sg13_lv_nmos at the first size of M1 to M4 in design/vga_quad.sizes.json
-* (w = 64 um, l = 0.5 um, 8 gate fingers), drain at 0.4 V, source and bulk at 0 V.
-* The gate is swept; the figures are read where the drain current equals the
-* top-step share of one device, id_top = 650 uA (I_B of the architecture's hand check).
-* Run by `make probe-quad`, once per corner section; prints name = number.
-.param id_top = 650u
+* XM1 is one quad device at its first size in design/vga_quad.sizes.json.
+* 650 uA is one device's share of the top step (I_B of the architecture's hand check).
 vd d 0 0.4
 vg g 0 0.5
 XM1 d g 0 0 sg13_lv_nmos w=64u l=0.5u ng=8

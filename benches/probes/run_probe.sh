@@ -1,12 +1,11 @@
 #!/usr/bin/env bash
-# Runs a probe deck once per "process temperature" pair with the kit's MOS corner library,
-# in its own run folder, one thread; prints the deck's `name = number` lines per corner.
-# usage: run_probe.sh DECK OUTDIR "tt 27" ["ss 85" ...]
 set -euo pipefail
 deck=$1; outdir=$2; shift 2
 [ -f "$deck" ] || { echo "run_probe.sh: no deck $deck" >&2; exit 2; }
 : "${PDK_ROOT:?run_probe.sh: PDK_ROOT is not set}"
 command -v ngspice >/dev/null || { echo "run_probe.sh: ngspice not found" >&2; exit 2; }
+
+# one run per "process temperature" argument
 for pair in "$@"; do
   read -r proc temp <<<"$pair"
   run="$outdir/${proc}_${temp}"

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Reruns the studies of the second review of the plan (doc/design_review.rst) in
-# build/studies/review2/, one run folder a case, one thread an ngspice run.  Gates nothing;
-# `make study-review2` calls it.  Each step's output is kept beside its deck.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
@@ -16,8 +13,8 @@ cp -r "$here/case1" "$here/case2" "$here/case3" "$out/"
 for c in case1 case3 case2/plain; do cp "$spiceinit" "$out/$c/"; done
 cp "$root/cells/vga_quad.spice" "$out/case1/"; cp "$root/cells/vga_quad.spice" "$out/case3/"
 
-# The step lists in quad_sign.sp and quad_gain.sp are copied from the .dat files that case1.py
-# and case3.py write; stop when a deck's list no longer equals the file's.
+# Stop when a deck's foreach list differs from its .dat file, because the lists in quad_sign.sp
+# and quad_gain.sp are hand copies of what case1.py and case3.py write.
 same_steps() {  # deck, dat file, column
   "$py" - "$@" <<'PY' || { echo "run.sh: the step list in $1 differs from $2; copy it again" >&2; exit 1; }
 import re, sys

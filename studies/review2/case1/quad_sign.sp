@@ -1,5 +1,6 @@
 quad_sign: vga_quad with ideal tails I_B1 + I_EXP and I_B2 - I_EXP, signed net transconductance at 1 MHz, ss, 0 C
-* x = I_EXP / I_B at the nine steps at 0 C for a pair sized at 85 C (case1.py); d = (I_B1 - I_B2) / I_B; the list in the foreach below is copied from case1.py's x_steps_0c.dat
+* x = I_EXP / I_B at 0 C for a pair sized at 85 C, and d = (I_B1 - I_B2) / I_B.
+* Copy the x list again from x_steps_0c.dat when case1.py changes, because run.sh stops when they differ.
 .lib cornerMOSlv.lib mos_ss
 .include vga_quad.spice
 .temp 0

@@ -1,14 +1,3 @@
-"""Issue 7, case 3: can a pair that clamps by saturating meet c1, c4 and row 7 together?
-
-I_EXP = I_T * s(v), s(v) = 1 / (1 + exp(-v / VT)), v linear in V_ctrl.
-Core gain (square law): G ~ sqrt(I_B + I_EXP) - sqrt(I_B - I_EXP) = sqrt(1 + x) - sqrt(1 - x),
-x = I_EXP / I_B.  Row 7: greatest distance of G in dB from its least-squares line in V_ctrl,
-over the nine equal steps from vctrl_lo = 0.2 V to vctrl_hi = 0.8 V.
-Part A: the case's own arithmetic (ideal logistic, I_T = I_B, c4 read against I_T).
-Part B: c4 read exactly at V_ctrl = VDD (1.08 V and 1.32 V), and I_T below I_B.
-Part C: the same with the npn13G2 pair's simulated share I_C1 / (I_C1 + I_C2) at 85 C
-        (hbt_pair.sp -> hbt_pair_85c.dat).
-"""
 import sys
 import numpy as np
 from scipy.optimize import brentq
@@ -20,19 +9,22 @@ VLO, VHI, N = 0.2, 0.8, 9
 VT85 = 1.380649e-23 * (273.15 + 85) / 1.602176634e-19
 
 
+# row 7 error
 def lin_err_db(g_db, vc):
     p = np.polyfit(vc, g_db, 1)
     r = g_db - np.polyval(p, vc)
     return np.max(np.abs(r)), r
 
 
+# square-law core gain, x = I_EXP / I_B
 def gain(x):
     return np.sqrt(1 + x) - np.sqrt(1 - x)
 
 
 vc = np.linspace(VLO, VHI, N)
 
-# ---- Part A: the case as written, v in units of VT
+# part A, the case as written
+# I_EXP = I_T s(u) with u = v / VT linear in V_ctrl and I_T = I_B, and c4 is read against I_T.
 s = lambda u: 1 / (1 + np.exp(-u))
 u_hi = np.log(1 / OVER)                         # 1 + exp(-u) = 1.05
 u_lo = -np.log((1 + np.exp(-u_hi)) * 10 ** (SPAN_DB / 20) - 1)
@@ -46,7 +38,7 @@ print(f"lin_db_err_case_db = {e:.3f}")
 print(f"ctrl_span_case_db = {20*np.log10(s(u_hi)/s(u_lo)):.3f}")
 print(f"gain_span_case_db = {g_db[-1]-g_db[0]:.3f}")
 
-# ---- Part B: c4 exactly at V_ctrl = VDD, and a top below I_B
+# part B, c4 at V_ctrl = VDD and I_T below I_B
 def solve(vdd, shape=s, umax=40.0):
     """u_lo, u_hi with c1 = 24 dB and c4 = 5 % exactly, v linear in V_ctrl, c4 read at V_ctrl = vdd."""
     def c4(uh):
@@ -65,7 +57,7 @@ for vdd in (1.08, 1.32):
         print(f"B {tag}: u_lo = {ul:.3f} VT, u_hi = {uh:.3f} VT, gain span {gd[-1]-gd[0]:.2f} dB")
         print(f"lin_db_err_{tag}_db = {e:.3f}")
 
-# Wider drive than c1 and c4 demand: does any (u_lo, u_hi) beyond both bounds do better?
+# wider drive than c1 and c4 demand
 best = (9e9, None)
 for ul in np.linspace(-12, u_lo, 80):
     for uh in np.linspace(u_hi, 12, 80):
@@ -76,8 +68,9 @@ for ul in np.linspace(-12, u_lo, 80):
 print(f"B: least error with u_lo <= {u_lo:.2f} VT and u_hi >= {u_hi:.2f} VT: at u_lo = {best[1][0]:.2f}, u_hi = {best[1][1]:.2f}")
 print(f"lin_db_err_best_widened_db = {best[0]:.3f}")
 
-# ---- Part C: the simulated npn13G2 pair at 85 C
+# part C, simulated npn13G2 pair at 85 C (hbt_pair.sp)
 d = np.loadtxt(sys.argv[1] if len(sys.argv) > 1 else "hbt_pair_85c.dat")
+# wrdata repeats the sweep before every vector, so ic2 is in column 3.
 vd, ic1, ic2 = d[:, 0], d[:, 1], d[:, 3]
 share = ic1 / (ic1 + ic2)
 ideal = s(vd / VT85)
@@ -97,8 +90,8 @@ for vdd in (1.08, 1.32):
     np.savetxt(f"steps_{tag}.dat", np.c_[vc, shape_sim(np.linspace(ul, uh, N))], fmt="%.6g",
                header="vctrl_v  iexp_over_it")
 
-# ---- Part D: the suggested fix, an exponential kept out of saturation up to vctrl_hi (24 dB of
-# I_EXP over the steps) and a separate clamp above; x_hi = I_EXP(vctrl_hi) / I_B
+# part D, exponential with a separate clamp
+# I_EXP spans 24 dB over the steps without saturating, and x_hi is I_EXP / I_B at vctrl_hi.
 for x_hi in (0.95, 0.8, 0.5):
     x = x_hi * 10 ** (-SPAN_DB / 20 * (VHI - vc) / (VHI - VLO))
     gd = 20 * np.log10(gain(x))

@@ -1,9 +1,9 @@
 quad_gain: vga_quad with ideal tails I_B + I_EXP and I_B - I_EXP, net transconductance at 1 MHz, tt, 85 C
-* I_EXP / I_B at the nine steps from the npn13G2 pair (case3.py, c1 and c4 met at 1.32 V, 85 C); the list in the foreach below is copied from case3.py's steps_vdd1p32.dat
+* x = I_EXP / I_B from the npn13G2 pair with c1 and c4 met at 1.32 V and 85 C.
+* Copy the x list again from steps_vdd1p32.dat when case3.py or hbt_pair.sp changes, because run.sh stops when they differ.
 .lib cornerMOSlv.lib mos_tt
 .include vga_quad.spice
 .temp 85
-.param ib = 650u
 Vfp fp 0 0.8
 Vfn fn 0 0.8
 Vip vinp 0 dc 0.75 ac 0.5

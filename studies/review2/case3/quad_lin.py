@@ -1,4 +1,3 @@
-"""Row 7 error of the quad stand-in's net transconductance over the nine steps (quad_gain.sp output)."""
 import re, sys
 import numpy as np
 rows = [dict(re.findall(r"(\w+) = (\S+)", l)) for l in open(sys.argv[1])]

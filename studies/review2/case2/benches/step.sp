@@ -1,6 +1,5 @@
 step: one device at fixed bias while an unrelated parameter is stepped by alterparam + reset
-* The device X1 sits at a fixed bias at every step; only Vs moves. Its current differs
-* between steps only if the mismatch is drawn again.
+* X1 keeps its bias at every step and only Vs moves, so its current changes only if the mismatch is drawn again.
 .param vstep = 0.1
 Vd d 0 {vdd}
 Vg g 0 0.45
