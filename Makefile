@@ -6,7 +6,8 @@ PYTHON := $(VENV)/bin/python
 KATIS := $(PYTHON) -m katis.cli
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := vga_quad
+CELLS := vga_quad vga_core
+LAID_OUT := vga_quad
 
 .PHONY: all venv netlists layout check-layout test signoff emit probe-quad study-review2 clean
 all: netlists layout signoff
@@ -29,7 +30,7 @@ build/cells/%.spice: design/%.sizes.json katis/templates/%.spice.j2 katis/emit.p
 emit: | $(VENV_STAMP)
 	for c in $(CELLS); do $(KATIS) emit $$c || exit 1; done
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(LAID_OUT:%=build/gds/%.gds)
 build/gds/vga_quad.gds: design/vga_quad.sizes.json layout/vga_quad.py layout/quad_geometry.py
 	@test -d "$(KIT_KLAYOUT)" || { echo "make: the kit's klayout folder $(KIT_KLAYOUT) is missing (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 2; }
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/vga_quad.py -rd sizes=$< -rd out=$@

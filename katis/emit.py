@@ -18,7 +18,43 @@ QUAD_NETS = {
     "M4": ("fn", "vinp", "t2"),
 }
 
-CELLS = {"vga_quad": QUAD_NETS}
+# drain, gate, source, bulk
+CORE_NETS = {
+    "MB0": ("ibias", "ibias", "vss", "vss"),
+    "MNB": ("vbp2", "ibias", "vss", "vss"),
+    "MNL": ("vbl", "ibias", "vss", "vss"),
+    "M11": ("x11", "vbp1", "vdd", "vdd"),
+    "M12": ("vbp1", "vbp2", "x11", "vdd"),
+    "M11L": ("x11l", "vbl", "vdd", "vdd"),
+    "M12L": ("vbl", "vbp2", "x11l", "vdd"),
+    "M5B": ("fp", "vbp1", "vdd", "vdd"),
+    "M5L": ("fp", "vbl", "vdd", "vdd"),
+    "M6B": ("fn", "vbp1", "vdd", "vdd"),
+    "M6L": ("fn", "vbl", "vdd", "vdd"),
+    "M7": ("voutn", "vbp2", "fp", "vdd"),
+    "M8": ("voutp", "vbp2", "fn", "vdd"),
+    "M9": ("voutn", "voutn", "vss", "vss"),
+    "M10": ("voutp", "voutp", "vss", "vss"),
+    "MPT1": ("xt1", "vbp1", "vdd", "vdd"),
+    "MPT1C": ("iexp1", "vbp2", "xt1", "vdd"),
+    "MPT2": ("xt2", "vbp1", "vdd", "vdd"),
+    "MPT2C": ("iexp2", "vbp2", "xt2", "vdd"),
+    "MRA1": ("iexp1", "vinp", "d1", "vss"),
+    "MRB1": ("iexp1", "vinn", "d1", "vss"),
+    "MTD1": ("d1", "iexp1", "vss", "vss"),
+    "MRA2": ("iexp2", "vinp", "d2", "vss"),
+    "MRB2": ("iexp2", "vinn", "d2", "vss"),
+    "MTD2": ("d2", "iexp2", "vss", "vss"),
+    "MT1": ("t1", "iexp1", "vss", "vss"),
+    "MT2": ("t2", "iexp2", "vss", "vss"),
+}
+
+# terminal 1, terminal 2, substrate
+CORE_RESISTORS = {"RB": ("vbp1", "vbp2", "vss")}
+
+CORE_SUBCELLS = {"XQ": ("vga_quad", ("vinp", "vinn", "fp", "fn", "t1", "t2", "vss"))}
+
+CELLS = {"vga_quad": QUAD_NETS, "vga_core": CORE_NETS}
 
 
 class EmitError(ValueError):
@@ -33,6 +69,8 @@ def _um(value):
 def render(cell, sizes_path):
     if cell not in CELLS:
         raise EmitError(f"no template for cell '{cell}' (known: {', '.join(sorted(CELLS))})")
+    if cell == "vga_core":
+        return _render_core(sizes_path)
     data = sizes_mod.load(sizes_path)
     if data["cell"] != cell:
         raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not '{cell}'")
@@ -46,6 +84,32 @@ def render(cell, sizes_path):
     rows = [(name, data["devices"][name], *nets[name]) for name in nets]
     return env.get_template(f"{cell}.spice.j2").render(
         devices=rows, um=_um, sizes_path=_shown(sizes_path))
+
+
+def _same_names(sizes_path, what, wanted, given):
+    missing = sorted(set(wanted) - set(given))
+    extra = sorted(set(given) - set(wanted))
+    if missing or extra:
+        raise EmitError(f"{sizes_path}: {what} differ from vga_core's circuit (missing {missing}, unknown {extra})")
+
+
+def _render_core(sizes_path):
+    data = sizes_mod.load_core(sizes_path)
+    if data["cell"] != "vga_core":
+        raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not 'vga_core'")
+    _same_names(sizes_path, "devices", CORE_NETS, data["devices"])
+    _same_names(sizes_path, "resistors", CORE_RESISTORS, data["resistors"])
+    _same_names(sizes_path, "subcells", CORE_SUBCELLS, data["subcells"])
+    for name, (cell, _) in CORE_SUBCELLS.items():
+        if data["subcells"][name]["cell"] != cell:
+            raise EmitError(f"{sizes_path}: subcells.{name} is '{data['subcells'][name]['cell']}', not '{cell}'")
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    devices = [(name, data["devices"][name], *CORE_NETS[name]) for name in CORE_NETS]
+    resistors = [(name, data["resistors"][name], *CORE_RESISTORS[name]) for name in CORE_RESISTORS]
+    subcells = [(name, cell, " ".join(nets)) for name, (cell, nets) in CORE_SUBCELLS.items()]
+    return env.get_template("vga_core.spice.j2").render(
+        devices=devices, resistors=resistors, subcells=subcells, um=_um, sizes_path=_shown(sizes_path))
 
 
 def _shown(path):

@@ -76,3 +76,80 @@ def load(path):
         if not data["reasons"].get(key):
             raise SizesError(f"{path}: reasons.{key} is missing: every size carries its reason")
     return data
+
+
+RESISTOR_MODELS = {"rppd"}
+
+
+def _read_json(path):
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise SizesError(f"{path}: cannot read sizes file ({err.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as err:
+        raise SizesError(f"{path}: not valid JSON ({err.msg}, line {err.lineno})") from None
+    if not isinstance(data, dict):
+        raise SizesError(f"{path}: top level must be an object")
+    return data
+
+
+def _reason(path, where, entry):
+    if not isinstance(entry.get("reason"), str) or not entry["reason"].strip():
+        raise SizesError(f"{path}: {where}.reason is missing: every size carries its reason")
+
+
+def load_core(path):
+    path = Path(path)
+    data = _read_json(path)
+    for key in ("cell", "conditions", "subcells", "devices", "resistors"):
+        if key not in data:
+            raise SizesError(f"{path}: missing key '{key}'")
+    conditions = data["conditions"]
+    if not isinstance(conditions, dict):
+        raise SizesError(f"{path}: 'conditions' must be an object")
+    for key in ("vcm_v", "ibias_ua", "ibref_ua", "i_b_ua", "i_l_ua"):
+        _positive(path, f"conditions.{key}", conditions.get(key), (int, float))
+    _positive(path, "conditions.tail_ratio", conditions.get("tail_ratio"), int)
+    _reason(path, "conditions", conditions)
+    devices = data["devices"]
+    if not isinstance(devices, dict) or not devices:
+        raise SizesError(f"{path}: 'devices' must name at least one device")
+    for name, dev in devices.items():
+        where = f"devices.{name}"
+        if not isinstance(dev, dict):
+            raise SizesError(f"{path}: {where} must be an object")
+        for key in ("model", "w_um", "l_um", "ng"):
+            if key not in dev:
+                raise SizesError(f"{path}: {where} lacks '{key}'")
+        if dev["model"] not in MODELS:
+            raise SizesError(f"{path}: {where}.model '{dev['model']}' is not one of {sorted(MODELS)}")
+        _positive(path, f"{where}.w_um", dev["w_um"], (int, float))
+        _positive(path, f"{where}.l_um", dev["l_um"], (int, float))
+        _positive(path, f"{where}.ng", dev["ng"], int)
+        _on_grid(path, f"{where}.l_um", dev["l_um"])
+        _on_grid(path, f"{where}.w_um / ng", dev["w_um"] / dev["ng"])
+        _reason(path, where, dev)
+    resistors = data["resistors"]
+    if not isinstance(resistors, dict):
+        raise SizesError(f"{path}: 'resistors' must be an object")
+    for name, res in resistors.items():
+        where = f"resistors.{name}"
+        if not isinstance(res, dict):
+            raise SizesError(f"{path}: {where} must be an object")
+        if res.get("model") not in RESISTOR_MODELS:
+            raise SizesError(f"{path}: {where}.model {res.get('model')!r} is not one of {sorted(RESISTOR_MODELS)}")
+        _positive(path, f"{where}.w_um", res.get("w_um"), (int, float))
+        _positive(path, f"{where}.l_um", res.get("l_um"), (int, float))
+        _on_grid(path, f"{where}.w_um", res["w_um"])
+        _on_grid(path, f"{where}.l_um", res["l_um"])
+        _reason(path, where, res)
+    subcells = data["subcells"]
+    if not isinstance(subcells, dict):
+        raise SizesError(f"{path}: 'subcells' must be an object")
+    for name, sub in subcells.items():
+        if not isinstance(sub, dict) or not isinstance(sub.get("cell"), str):
+            raise SizesError(f"{path}: subcells.{name} must name its cell")
+        _reason(path, f"subcells.{name}", sub)
+    return data

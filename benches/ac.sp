@@ -1,0 +1,71 @@
+ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vga_ctrl
+* the stand-in for vga_ctrl lives in the bench only: the small side of an ideal pair, 0.3 of its
+* tail at vctrl_hi and 30 dB lower at vctrl_lo, clamped at 1.05 of its top, the same at every
+* corner, and its 0.7 mA budget drawn from vdd so that row 5 counts it
+.param vcm = 0.9
+.param ibias = 20u
+.param vctrl = {vctrl_hi}
+.param iexp_top = 36u
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
+Iexp1 vdd iexp1 {iexp}
+Iexp2 iexp2 0 {iexp}
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vip vinp 0 dc {vcm} ac 0.5
+Vin vinn 0 dc {vcm} ac -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+Vlo vlo 0 {vctrl_lo}
+Vhi vhi 0 {vctrl_hi}
+Vsteps vsteps 0 {vctrl_n}
+
+.control
+op
+let lo = v(vlo)
+let hi = v(vhi)
+let steps = v(vsteps)
+set lo = "$&lo"
+set hi = "$&hi"
+set steps = "$&steps"
+set k = 1
+repeat $steps
+  let vc = $lo + ($k - 1) * ($hi - $lo) / ($steps - 1)
+  set vc = "$&vc"
+  alterparam vctrl = $vc
+  reset
+  op
+  * bias of the input reference diode: equal at the first and last step unless the draw changed
+  let chip = v(ibias)
+  set chip = "$&chip"
+  if $k = 1
+    echo "chip first $chip"
+  end
+  if $k = $steps
+    echo "chip last $chip"
+  end
+  ac dec 50 100k 10G
+  let gain = v(voutp) - v(voutn)
+  let gain_mag_db = db(gain)
+  let gain_real = real(gain)
+  meas ac m_gain_db find gain_mag_db at=1e6
+  meas ac m_gain_re find gain_real at=1e6
+  let m_edge = m_gain_db - 3
+  meas ac m_bw when gain_mag_db=m_edge fall=1
+  let m_bw_mhz = m_bw / 1e6
+  echo "step $k vctrl $vc gain_db $&m_gain_db gain_re $&m_gain_re bw_mhz $&m_bw_mhz"
+  let next = $k + 1
+  set k = "$&next"
+end
+.endc
+.end

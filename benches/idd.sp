@@ -1,0 +1,59 @@
+idd: vga_core supply current at every gain step, with the stand-in for vga_ctrl and the bias reference
+* the stand-in draws its 0.7 mA budget and I_EXP1 from vdd, and ibias comes from vdd, so that
+* idd_ma is row 5's core, control and bias reference together
+.param vcm = 0.9
+.param ibias = 20u
+.param vctrl = {vctrl_hi}
+.param iexp_top = 36u
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
+Iexp1 vdd iexp1 {iexp}
+Iexp2 iexp2 0 {iexp}
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vip vinp 0 dc {vcm} ac 0.5
+Vin vinn 0 dc {vcm} ac -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+Vlo vlo 0 {vctrl_lo}
+Vhi vhi 0 {vctrl_hi}
+Vsteps vsteps 0 {vctrl_n}
+
+.control
+op
+let lo = v(vlo)
+let hi = v(vhi)
+let steps = v(vsteps)
+set lo = "$&lo"
+set hi = "$&hi"
+set steps = "$&steps"
+set k = 1
+set idd_max = 0
+repeat $steps
+  let vc = $lo + ($k - 1) * ($hi - $lo) / ($steps - 1)
+  set vc = "$&vc"
+  alterparam vctrl = $vc
+  reset
+  op
+  let idd_step = -i(vdd) * 1e3
+  let idd_more = idd_step - $idd_max
+  if idd_more > 0
+    set idd_max = "$&idd_step"
+  end
+  echo "step $k vctrl $vc idd_ma_step $&idd_step"
+  let next = $k + 1
+  set k = "$&next"
+end
+echo "idd_ma = $idd_max"
+.endc
+.end

@@ -1,0 +1,48 @@
+mc: vga_core tail currents and load current at vctrl_lo, one mismatch sample a run
+* the device currents are read from the schematic's devices, so this bench runs on the schematic
+.param vcm = 0.9
+.param ibias = 20u
+.param vctrl = {vctrl_lo}
+.param iexp_top = 36u
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
+Iexp1 vdd iexp1 {iexp}
+Iexp2 iexp2 0 {iexp}
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vip vinp 0 dc {vcm} ac 0.5
+Vin vinn 0 dc {vcm} ac -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+.param i_b = 800u
+.param tail_ratio = 20
+Vib vib 0 {i_b}
+Vn vn 0 {tail_ratio}
+Vie vie 0 {iexp}
+
+.control
+op
+let i_b = v(vib)
+let ratio = v(vn)
+let iexp_port = v(vie)
+let i_t1 = @n.x1.xmt1.nsg13_lv_nmos[ids]
+let i_t2 = @n.x1.xmt2.nsg13_lv_nmos[ids]
+let i_l = @n.x1.xm10.nsg13_lv_nmos[ids]
+let tail_net_pct = 100 * (i_t1 - i_t2) / i_b
+let tail_mismatch_pct = 100 * (i_t1 - i_t2 - 2 * ratio * iexp_port) / i_b
+let il_ua = i_l * 1e6
+echo "tail_net_pct = $&tail_net_pct"
+echo "tail_mismatch_pct = $&tail_mismatch_pct"
+echo "il_ua = $&il_ua"
+.endc
+.end

@@ -1,0 +1,43 @@
+noise: vga_core input-referred noise density at 10 MHz at vctrl_hi, with the stand-in for vga_ctrl
+* the stand-in's sources are ideal and noiseless, so the generator's own noise is not counted here
+.param vcm = 0.9
+.param ibias = 20u
+.param vctrl = {vctrl_hi}
+.param iexp_top = 36u
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
+Iexp1 vdd iexp1 {iexp}
+Iexp2 iexp2 0 {iexp}
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Vd vd 0 dc 0 ac 1
+Ep vinp vcm vd 0 0.5
+En vinn vcm vd 0 -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+
+.control
+noise v(voutp, voutn) Vd dec 10 1meg 100meg
+setplot noise1
+* index 10 of a 10-per-decade sweep from 1 MHz is 10 MHz; nothing is printed if it is not
+let f_at = frequency[10]
+let f_err = abs(f_at / 1e7 - 1)
+if f_err < 1e-6
+  let vn_nv = inoise_spectrum[10] * 1e9
+  echo "vn_in_nv = $&vn_nv"
+else
+  echo "noise: frequency point 10 is $&f_at Hz, not 10 MHz"
+end
+.endc
+.end
