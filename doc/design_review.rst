@@ -34,8 +34,11 @@ Findings of the first review
        at opposite corners
      - I_L set by construction, one reference for M5, M6 and the tails, I_L reported per corner
        and sample, refine holds it within 15 %
-     - not built: item 2 (core schematic, I_L per corner), item 6 (refine); pending
-       ``vga:spec:gain_max``, ``vga:spec:bw_min``
+     - the core schematic builds I_L from a leg of its own with matched drain voltages
+       (``design/vga_core.sizing.md``); the ``mc`` bench prints I_L per sample, and the core
+       report gives it per corner: 27.8 to 33.9 uA nominal, sigma 21 % under mismatch
+       (``doc/reports/core-schematic.md``); refine's 15 % bound: item 6, pending
+       ``katis:row:il_per_corner``, ``vga:spec:mc_yield/schematic``
    * - 2
      - gain equations leave out the current lost at the fold node
      - serious
@@ -43,8 +46,11 @@ Findings of the first review
      - eta = gm7 / (gm7 + gds1 + gds3 + gds5) in every gain equation, fold-node conductance under
        gm7 / 3
      - the quad's L = 0.5 um is taken from it (``design/vga_quad.sizes.json``, reason
-       ``l_um``), held by LVS in ``signoff run``; eta in the procedure: item 4, pending
-       ``katis:step:gmid_tables``; fold-node conductance: item 2, pending ``vga_core:cell``
+       ``l_um``), held by LVS in ``signoff run``; ``tests/test_core_hand.py`` compares the
+       ``ac`` bench's top-step gain at tt with eta (gm1 - gm3) / gm9 from the operating point;
+       eta is 0.36 to 0.55 over the corners, not 0.75, and row 1 is short
+       (pending ``vga:spec:gain_max/schematic``, item 6); eta in the procedure: item 4, pending
+       ``katis:step:gmid_tables``
    * - 3
      - Eq. (9) driven by stretch row 8 spends binding rows, no input common mode stated
      - serious
@@ -52,8 +58,10 @@ Findings of the first review
      - binding rows first, Eq. (9) capped by them, one stated input common mode, headroom at
        ss_lv_cold a hard constraint
      - the quad's width is set from row 1's gm, not row 8 (``make probe-quad``: gm/ID 9.97 S/A at
-       tt 27 C, 8.43 S/A at ss 85 C); common mode and headroom: item 2, pending
-       ``vga_core:cell``; Eq. (9) capped: item 4, pending ``katis:step:gmid_tables``
+       tt 27 C, 8.43 S/A at ss 85 C); the input common mode is 0.9 V at every corner, and the
+       tail keeps 88 mV of saturation margin at ss_lv_cold, top step
+       (``design/vga_core.sizing.md``), measured by ``signoff run`` through rows 1 and 2 at
+       every corner; Eq. (9) capped: item 4, pending ``katis:step:gmid_tables``
    * - 4
      - ``vga_ctrl`` delivering I_B +- I_EXP makes rows c2 and c3 unmeasurable
      - serious
@@ -67,7 +75,10 @@ Findings of the first review
      - real 1:10 tails at ss, 85 C: bandwidth spread 24 % (row 3 fails), top gain 16.41 dB
      - cascoded tails, or tail references held at the tail node, drift a sizing constraint at
        ss_lv_cold and ss_lv_hot
-     - not built: item 2; pending ``vga:spec:bw_spread``
+     - tail references held at the tail node's voltage by replicas of the quad
+       (``design/vga_core.sizing.md``); row 3 met on the schematic at every corner, 9.7 % at
+       worst (``signoff run``, ``doc/reports/core-schematic.md``); the row stays open for the
+       layout, pending ``vga:spec:bw_spread``
    * - 6
      - refinement cost unbounded with Monte Carlo in every evaluation
      - minor
@@ -94,9 +105,11 @@ Findings of the first review
      - serious
      - ss_lv_cold bottom step: -6.89 dB with equal tails, -5.58 dB at 2 % of I_B (row 1 fails)
      - project row ``tail_match``, tail mirrors and references in common centroid
-     - ``layout/check_layout.py`` finds any array by cell name, so the tail mirrors can be held
-       to common centroid (``tests/test_check_layout.py``); the row: item 2, pending
-       ``katis:row:tail_match``; the tail layout: item 3
+     - project row ``tail_match`` in ``signoff/vga.toml`` (``mc`` bench, 40 samples at
+       ss_lv_cold and ss_lv_hot, 0 to 14 % of I_B at mean +- 3 sigma): missed on the schematic,
+       -2.34 % at ss_lv_cold, pending ``vga:spec:tail_match/schematic``;
+       ``layout/check_layout.py`` finds any array by cell name, so the tail mirrors can be held
+       to common centroid (``tests/test_check_layout.py``); the tail layout: item 3
    * - 10
      - Hdl21 and Jinja2 write different text
      - minor
@@ -131,16 +144,18 @@ Cases of the second reading
      - I_B1 - I_B2 = -8.4 % of I_B at ss, 0 C: net gm -88.9 uS at step 1, +131.5 uS at step 2
      - ``ac`` bench reads the signed gain, project row ``gain_polarity``, ``tail_match``
        one-sided
-     - study ``quad_sign`` (below); not built: item 2, pending ``katis:row:gain_polarity``,
-       ``katis:row:tail_match``
+     - study ``quad_sign`` (below); project row ``gain_polarity`` (``ac`` bench,
+       ``benches/ac_post.py``, tested in ``tests/test_ac_post.py``) met in all 80 samples on the
+       schematic; ``tail_match`` above
    * - 2
      - a mismatch draw could change inside one sample
      - none for decks that signoff runs
      - under ``signoff sim`` the draw stays within a sample; plain ngspice without a seed redraws
        at each ``reset``
      - none needed under signoff; runs outside signoff step by ``alter`` or set ``.option seed``
-     - study ``case2`` (below); the benches' first-and-last-step print: items 2 and 5, pending
-       ``katis:row:one_chip_per_sample``
+     - study ``case2`` (below); project row ``one_chip_per_sample`` on the ``ac`` bench, 0 uV
+       in all 80 samples on the schematic; the ``ctrl`` bench's print: item 5, pending
+       ``katis:row:one_chip_per_sample_ctrl``
    * - 3
      - a pair that clamps by saturating cannot give row 7's dB-linear gain
      - serious
@@ -176,19 +191,22 @@ Findings of the review of the control generator
      - with 1:10 tails the written bound was -0.9 % of I_B, the true one -9.0 %
      - bound written at tail level, I_B1 - I_B2 + N (I_EXP1 + I_EXP2) > 0, the ``mc`` bench
        prints both terms
-     - not built: item 2; pending ``katis:row:tail_match``
+     - the ``mc`` bench prints both terms at tail level (``tail_net_pct``,
+       ``tail_mismatch_pct``); the row is missed on the schematic, pending
+       ``vga:spec:tail_match/schematic``
    * - c3
      - ``gain_polarity`` asked for a positive sign that the port names did not fix
      - minor
      - the fp-side output is inverting with tail 1 dominant
      - voutp is the fn-side output (M8, M10)
-     - not built: item 2; pending ``katis:row:gain_polarity``
+     - ``cells/vga_core.spice`` puts voutp on M8 and M10; ``gain_polarity`` met in every sample
    * - c4
      - row 5 could be met on a stand-in that draws none of the control's current
      - minor
      - the control draws about 0.7 mA, 23 % of row 5
      - the stand-in follows the generator's designed curve and draws its budgeted current
-     - not built: item 2; pending ``vga:spec:supply_current``
+     - the stand-in in the ``ac``, ``idd``, ``noise`` and ``mc`` benches draws 0.7 mA and I_EXP1
+       from vdd; row 5 met on the schematic, 2.82 mA at worst
 
 Checks and what they leave out
 ------------------------------
@@ -215,6 +233,13 @@ Checks and what they leave out
      - ``make check-layout`` fails and says "guard ring open" when the ring's left segment is not
        drawn
      -
+   * - ``ac``, ``idd``, ``noise``, ``mc`` benches
+     - vga_core's schematic at every corner, driven by a stand-in for ``vga_ctrl`` in the benches
+     - the real generator's curve over the corners, its noise and its mismatch (item 5)
+   * - ``mc`` bench
+     - tail and load currents per sample, read from the schematic's devices
+     - an extracted netlist: its devices are renumbered, so the bench needs probes that survive
+       extraction before the layout (item 3)
 
 Studies of the second reading
 -----------------------------

@@ -12,7 +12,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
-| `vga_core` | the VGA paper's Fig. 1 core | not yet | not yet | pending |
+| `vga_core` | the VGA paper's Fig. 1 core, with a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, first sizes) | not yet | rows 1 (gain_min), 3, 4, 5 met on the schematic at every corner; rows 1 (gain_max), 2 and 6 short (`doc/reports/core-schematic.md`) |
 | `vga_ctrl` | HBT control generator | not yet | not yet | pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
@@ -42,11 +42,13 @@ the apt packages, then the layout check and the sign-off.
 | path | what |
 |---|---|
 | `design/*.sizes.json` | committed sizes, each with its reason |
+| `design/vga_core.sizing.md` | the equations and corners behind the core's first sizes |
 | `katis/` | the `katis` command (`katis emit CELL` writes `cells/CELL.spice` from the sizes, Jinja2 path) |
 | `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |
 | `layout/vga_quad.py` | KLayout Python that draws the quad from its sizes file |
 | `layout/check_layout.py` | `make check-layout`: common centroid within 5 nm, a dummy at each row end, a closed guard ring |
-| `benches/` | ngspice decks; `benches/probes/` holds the probes behind first sizes |
+| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`; `benches/probes/` holds the probes behind first sizes |
+| `doc/reports/` | short reports, each naming the run that made its figures |
 | `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
 | `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |
 | `doc/design_review.rst` | the review record: every finding of the plan's reviews, its fix and what covers it, and the studies of the second reading |
