@@ -24,16 +24,7 @@ def _on_grid(path, where, value_um):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise SizesError(f"{path}: cannot read sizes file ({err.strerror})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as err:
-        raise SizesError(f"{path}: not valid JSON ({err.msg}, line {err.lineno})") from None
-    if not isinstance(data, dict):
-        raise SizesError(f"{path}: top level must be an object")
+    data = _read_json(path)
     for key in ("cell", "devices", "dummies", "pattern", "reasons"):
         if key not in data:
             raise SizesError(f"{path}: missing key '{key}'")
