@@ -22,20 +22,14 @@ def _on_grid(path, where, value_um):
         raise SizesError(f"{path}: {where} = {value_um} um is off the {GRID_UM} um grid")
 
 
-def load(path):
-    path = Path(path)
-    data = _read_json(path)
-    for key in ("cell", "devices", "dummies", "pattern", "reasons"):
-        if key not in data:
-            raise SizesError(f"{path}: missing key '{key}'")
-    devices = data["devices"]
+def _check_devices(path, devices, keys):
     if not isinstance(devices, dict) or not devices:
         raise SizesError(f"{path}: 'devices' must name at least one device")
     for name, dev in devices.items():
         where = f"devices.{name}"
         if not isinstance(dev, dict):
             raise SizesError(f"{path}: {where} must be an object")
-        for key in ("model", "w_um", "l_um", "ng", "units"):
+        for key in keys:
             if key not in dev:
                 raise SizesError(f"{path}: {where} lacks '{key}'")
         if dev["model"] not in MODELS:
@@ -43,11 +37,22 @@ def load(path):
         _positive(path, f"{where}.w_um", dev["w_um"], (int, float))
         _positive(path, f"{where}.l_um", dev["l_um"], (int, float))
         _positive(path, f"{where}.ng", dev["ng"], int)
-        _positive(path, f"{where}.units", dev["units"], int)
-        if dev["ng"] % dev["units"]:
-            raise SizesError(f"{path}: {where}: ng = {dev['ng']} is not a whole number of fingers per unit ({dev['units']} units)")
+        if "units" in keys:
+            _positive(path, f"{where}.units", dev["units"], int)
+            if dev["ng"] % dev["units"]:
+                raise SizesError(f"{path}: {where}: ng = {dev['ng']} is not a whole number of fingers per unit ({dev['units']} units)")
         _on_grid(path, f"{where}.l_um", dev["l_um"])
         _on_grid(path, f"{where}.w_um / ng", dev["w_um"] / dev["ng"])
+    return devices
+
+
+def load(path):
+    path = Path(path)
+    data = _read_json(path)
+    for key in ("cell", "devices", "dummies", "pattern", "reasons"):
+        if key not in data:
+            raise SizesError(f"{path}: missing key '{key}'")
+    devices = _check_devices(path, data["devices"], ("model", "w_um", "l_um", "ng", "units"))
     pattern = data["pattern"]
     if not isinstance(pattern, list) or not pattern:
         raise SizesError(f"{path}: 'pattern' must be a list of device names")
@@ -104,24 +109,9 @@ def load_core(path):
         _positive(path, f"conditions.{key}", conditions.get(key), (int, float))
     _positive(path, "conditions.tail_ratio", conditions.get("tail_ratio"), int)
     _reason(path, "conditions", conditions)
-    devices = data["devices"]
-    if not isinstance(devices, dict) or not devices:
-        raise SizesError(f"{path}: 'devices' must name at least one device")
+    devices = _check_devices(path, data["devices"], ("model", "w_um", "l_um", "ng"))
     for name, dev in devices.items():
-        where = f"devices.{name}"
-        if not isinstance(dev, dict):
-            raise SizesError(f"{path}: {where} must be an object")
-        for key in ("model", "w_um", "l_um", "ng"):
-            if key not in dev:
-                raise SizesError(f"{path}: {where} lacks '{key}'")
-        if dev["model"] not in MODELS:
-            raise SizesError(f"{path}: {where}.model '{dev['model']}' is not one of {sorted(MODELS)}")
-        _positive(path, f"{where}.w_um", dev["w_um"], (int, float))
-        _positive(path, f"{where}.l_um", dev["l_um"], (int, float))
-        _positive(path, f"{where}.ng", dev["ng"], int)
-        _on_grid(path, f"{where}.l_um", dev["l_um"])
-        _on_grid(path, f"{where}.w_um / ng", dev["w_um"] / dev["ng"])
-        _reason(path, where, dev)
+        _reason(path, f"devices.{name}", dev)
     resistors = data["resistors"]
     if not isinstance(resistors, dict):
         raise SizesError(f"{path}: 'resistors' must be an object")
