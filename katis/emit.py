@@ -75,40 +75,38 @@ def render(cell, sizes_path):
     if data["cell"] != cell:
         raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not '{cell}'")
     nets = CELLS[cell]
-    missing = sorted(set(nets) - set(data["devices"]))
-    extra = sorted(set(data["devices"]) - set(nets))
-    if missing or extra:
-        raise EmitError(f"{sizes_path}: devices differ from {cell}'s circuit (missing {missing}, unknown {extra})")
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    _same_names(sizes_path, cell, "devices", nets, data["devices"])
     rows = [(name, data["devices"][name], *nets[name]) for name in nets]
-    return env.get_template(f"{cell}.spice.j2").render(
+    return _environment().get_template(f"{cell}.spice.j2").render(
         devices=rows, um=_um, sizes_path=_shown(sizes_path))
 
 
-def _same_names(sizes_path, what, wanted, given):
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def _same_names(sizes_path, cell, what, wanted, given):
     missing = sorted(set(wanted) - set(given))
     extra = sorted(set(given) - set(wanted))
     if missing or extra:
-        raise EmitError(f"{sizes_path}: {what} differ from vga_core's circuit (missing {missing}, unknown {extra})")
+        raise EmitError(f"{sizes_path}: {what} differ from {cell}'s circuit (missing {missing}, unknown {extra})")
 
 
 def _render_core(sizes_path):
     data = sizes_mod.load_core(sizes_path)
     if data["cell"] != "vga_core":
         raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not 'vga_core'")
-    _same_names(sizes_path, "devices", CORE_NETS, data["devices"])
-    _same_names(sizes_path, "resistors", CORE_RESISTORS, data["resistors"])
-    _same_names(sizes_path, "subcells", CORE_SUBCELLS, data["subcells"])
+    _same_names(sizes_path, "vga_core", "devices", CORE_NETS, data["devices"])
+    _same_names(sizes_path, "vga_core", "resistors", CORE_RESISTORS, data["resistors"])
+    _same_names(sizes_path, "vga_core", "subcells", CORE_SUBCELLS, data["subcells"])
     for name, (cell, _) in CORE_SUBCELLS.items():
         if data["subcells"][name]["cell"] != cell:
             raise EmitError(f"{sizes_path}: subcells.{name} is '{data['subcells'][name]['cell']}', not '{cell}'")
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     devices = [(name, data["devices"][name], *CORE_NETS[name]) for name in CORE_NETS]
     resistors = [(name, data["resistors"][name], *CORE_RESISTORS[name]) for name in CORE_RESISTORS]
     subcells = [(name, cell, " ".join(nets)) for name, (cell, nets) in CORE_SUBCELLS.items()]
-    return env.get_template("vga_core.spice.j2").render(
+    return _environment().get_template("vga_core.spice.j2").render(
         devices=devices, resistors=resistors, subcells=subcells, um=_um, sizes_path=_shown(sizes_path))
 
 
