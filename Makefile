@@ -7,7 +7,7 @@ KATIS := $(PYTHON) -m katis.cli
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad vga_core
-LAID_OUT := vga_quad
+LAID_OUT := vga_quad vga_core
 
 .PHONY: all venv netlists layout check-layout test signoff emit probe-quad study-review2 clean
 all: netlists layout signoff
@@ -31,12 +31,23 @@ emit: | $(VENV_STAMP)
 	for c in $(CELLS); do $(KATIS) emit $$c || exit 1; done
 
 layout: $(LAID_OUT:%=build/gds/%.gds)
-build/gds/vga_quad.gds: design/vga_quad.sizes.json layout/vga_quad.py layout/quad_geometry.py
+LAYOUT_COMMON := layout/vga_quad.py layout/draw.py layout/quad_geometry.py
+build/gds/vga_quad.gds: design/vga_quad.sizes.json $(LAYOUT_COMMON)
 	@test -d "$(KIT_KLAYOUT)" || { echo "make: the kit's klayout folder $(KIT_KLAYOUT) is missing (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 2; }
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/vga_quad.py -rd sizes=$< -rd out=$@
 
-check-layout: build/gds/vga_quad.gds | $(VENV_STAMP)
-	$(PYTHON) layout/check_layout.py $< --sizes design/vga_quad.sizes.json
+build/gds/vga_core.gds: design/vga_core.sizes.json cells/vga_core.spice design/vga_quad.sizes.json layout/vga_core.py $(LAYOUT_COMMON)
+	@test -d "$(KIT_KLAYOUT)" || { echo "make: the kit's klayout folder $(KIT_KLAYOUT) is missing (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 2; }
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/vga_core.py -rd sizes=$< -rd netlist=cells/vga_core.spice \
+		-rd quad_sizes=design/vga_quad.sizes.json -rd out=$@
+
+# both files checked before make gives up, so that a shared fault shows in each
+check-layout: build/gds/vga_quad.gds build/gds/vga_core.gds | $(VENV_STAMP)
+	status=0; \
+	$(PYTHON) layout/check_layout.py build/gds/vga_quad.gds --sizes design/vga_quad.sizes.json || status=$$?; \
+	$(PYTHON) layout/check_layout.py build/gds/vga_core.gds \
+		--sizes design/vga_core.sizes.json --sizes design/vga_quad.sizes.json || status=$$?; \
+	exit $$status
 
 test: netlists layout | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q

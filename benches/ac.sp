@@ -45,14 +45,10 @@ repeat $steps
   alterparam vctrl = $vc
   reset
   op
-  * bias of the input reference diode: equal at the first and last step unless the draw changed
-  let chip = v(ibias)
-  set chip = "$&chip"
   if $k = 1
+    let chip = v(ibias)
+    set chip = "$&chip"
     echo "chip first $chip"
-  end
-  if $k = $steps
-    echo "chip last $chip"
   end
   ac dec 50 100k 10G
   let gain = v(voutp) - v(voutn)
@@ -67,5 +63,15 @@ repeat $steps
   let next = $k + 1
   set k = "$&next"
 end
+
+* The first step once more: the input reference diode's bias must come back exactly unless the
+* mismatch draw changed. The last step itself would not do, because the rails' IR drop moves with
+* the steps on an extracted netlist.
+alterparam vctrl = $lo
+reset
+op
+let chip = v(ibias)
+set chip = "$&chip"
+echo "chip last $chip"
 .endc
 .end

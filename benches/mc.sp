@@ -1,5 +1,6 @@
 mc: vga_core tail currents and load current at vctrl_lo, one mismatch sample a run
-* the device currents are read from the schematic's devices, so this bench runs on the schematic
+* run by benches/mc_probe.py, which finds the fingers of MT1, MT2 and M10 in the netlist by their nets
+* and writes their currents i_t1, i_t2 and i_l in place of the line "* finger currents"
 .param vcm = 0.9
 .param ibias = 20u
 .param vctrl = {vctrl_lo}
@@ -31,13 +32,12 @@ Vn vn 0 {tail_ratio}
 Vie vie 0 {iexp}
 
 .control
+set num_threads=1
 op
 let i_b = v(vib)
 let ratio = v(vn)
 let iexp_port = v(vie)
-let i_t1 = @n.x1.xmt1.nsg13_lv_nmos[ids]
-let i_t2 = @n.x1.xmt2.nsg13_lv_nmos[ids]
-let i_l = @n.x1.xm10.nsg13_lv_nmos[ids]
+* finger currents
 let tail_net_pct = 100 * (i_t1 - i_t2) / i_b
 let tail_mismatch_pct = 100 * (i_t1 - i_t2 - 2 * ratio * iexp_port) / i_b
 let il_ua = i_l * 1e6

@@ -3,21 +3,20 @@ import json
 import math
 import re
 import sys
+from collections import namedtuple
 
 import klayout.db as db
 
 CENTROID_LIMIT_NM = 5.0
-UNIT_NAME = re.compile(r"^(?P<array>[a-z0-9]+(?:_[a-z0-9]+)*?)_(?P<device>m\d+|dummy)_unit$")
-ACTIV, GATPOLY, PSD = (1, 0), (5, 0), (14, 0)
+UNIT_NAME = re.compile(r"^(?P<array>[a-z0-9]+(?:_[a-z0-9]+)*)_(?P<device>[a-z0-9]+)_(?P<role>unit|part)$")
+ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
+RINGS = {"nmos": "p+ ring (Activ and pSD, outside NWell)", "pmos": "n+ ring (Activ in NWell, not pSD)"}
+
+Unit = namedtuple("Unit", "array device role gates active kind")
 
 
 class InputError(Exception):
     pass
-
-
-def region_of(layout, cell, layer_index, trans):
-    reg = db.Region(cell.begin_shapes_rec(layer_index))
-    return reg.transformed(trans)
 
 
 def _shoelace(pts):
@@ -71,49 +70,89 @@ def load(path, top_name=None):
     return layout, top
 
 
+def read_sizes(paths):
+    """Device name (upper case) to (ng, model, file) over every sizes file given."""
+    wanted = {}
+    for path in paths:
+        try:
+            with open(path) as fh:
+                devices = json.load(fh)["devices"]
+            specs = {name.upper(): (spec["ng"], spec.get("model", ""), path) for name, spec in devices.items()}
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as err:
+            raise InputError(f"cannot read sizes file {path}: {type(err).__name__} {err}") from None
+        for name, spec in specs.items():
+            if not isinstance(spec[0], int):
+                raise InputError(f"cannot read sizes file {path}: {name} has ng = {spec[0]!r}, not a whole number")
+            if name in wanted:
+                raise InputError(f"{name} is in both {wanted[name][2]} and {path}")
+            wanted[name] = spec
+    return wanted
+
+
+def flat(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
 def find_units(layout, top):
+    nwell = flat(layout, top, NWELL)
     li_act = layout.find_layer(*ACTIV)
     li_gat = layout.find_layer(*GATPOLY)
     if li_act is None or li_gat is None:
         raise InputError("the layout has no Activ (1/0) or GatPoly (5/0) layer")
-    gate_cache = {}
+    shapes = {}
     units = []
     it = top.begin_instances_rec()
     while not it.at_end():
         cell = layout.cell(it.inst_cell().cell_index())
         m = UNIT_NAME.match(cell.name)
         if m:
-            if cell.cell_index() not in gate_cache:
+            if cell.cell_index() not in shapes:
                 act = db.Region(cell.begin_shapes_rec(li_act))
-                gat = db.Region(cell.begin_shapes_rec(li_gat))
-                gate_cache[cell.cell_index()] = act & gat
+                shapes[cell.cell_index()] = (act & db.Region(cell.begin_shapes_rec(li_gat)), act)
             trans = it.trans() * it.inst_trans()
-            gates = gate_cache[cell.cell_index()].transformed(trans)
-            units.append((m.group("array"), m.group("device").upper() if m.group("device") != "dummy" else "dummy", gates))
+            gates, act = (reg.transformed(trans) for reg in shapes[cell.cell_index()])
+            device = m.group("device")
+            units.append(Unit(m.group("array"), "dummy" if device == "dummy" else device.upper(),
+                              m.group("role"), gates, act, kind_of(gates, nwell)))
         it.next()
     return units
 
 
-def check_array(layout, top, name, units, sizes):
-    faults = []
-    lines = []
-    dbu_nm = layout.dbu * 1000.0
+def where(unit, dbu_nm):
+    b = unit.active.bbox()
+    return f"{unit.device} at ({b.center().x * dbu_nm / 1000:.3f}, {b.center().y * dbu_nm / 1000:.3f}) um"
 
-    # common centroid
+
+def kind_of(gates, nwell):
+    if gates.is_empty():
+        return None
+    if (gates - nwell).is_empty():
+        return "pmos"
+    if (gates & nwell).is_empty():
+        return "nmos"
+    return None
+
+
+def check_centroid(name, units, dbu_nm):
+    lines, faults = [], []
     devices = {}
-    for device, gates in units:
-        if device != "dummy":
-            devices.setdefault(device, db.Region()).insert(gates)
+    for unit in units:
+        if unit.device != "dummy":
+            devices.setdefault(unit.device, db.Region()).insert(unit.gates)
     if not devices:
-        faults.append(f"{name}: no device units, only dummies")
-        return lines, faults
+        return lines, [f"{name}: no device units, only dummies"]
     all_gates = db.Region()
     for reg in devices.values():
         all_gates.insert(reg)
     _, array_c = centroid(all_gates)
+    if array_c is None:
+        return lines, [f"{name}: no gate area (GatPoly over Activ) in any device unit"]
     worst = None
     for device in sorted(devices):
-        area, c = centroid(devices[device])
+        _, c = centroid(devices[device])
         if c is None:
             faults.append(f"{name}: {device} has no gate area (GatPoly over Activ)")
             continue
@@ -124,18 +163,23 @@ def check_array(layout, top, name, units, sizes):
     if worst is not None:
         lines.append(f"{name}: worst centroid {worst[0]} at {worst[1]:.1f} nm (limit {CENTROID_LIMIT_NM:.0f} nm)")
         if worst[1] > CENTROID_LIMIT_NM:
-            faults.append(f"{name}: centroid of {worst[0]} is {worst[1]:.1f} nm off the array's (limit {CENTROID_LIMIT_NM:.0f} nm)")
+            faults.append(f"{name}: centroid of {worst[0]} is {worst[1]:.1f} nm off the array's "
+                          f"(limit {CENTROID_LIMIT_NM:.0f} nm)")
+    return lines, faults
 
-    # dummies at both row ends
+
+def check_end_dummies(name, units, dbu_nm):
+    lines, faults = [], []
     placed = []
-    for device, gates in units:
-        area, c = centroid(gates)
+    for unit in units:
+        _, c = centroid(unit.gates)
         if c is None:
-            faults.append(f"{name}: a {device} unit has no gate area")
+            faults.append(f"{name}: a {unit.device} unit has no gate area")
             continue
-        h = gates.bbox().height()
-        placed.append((c[1], c[0], h, device))
+        placed.append((c[1], c[0], unit.gates.bbox().height(), unit.device))
     placed.sort()
+
+    # a new row starts half a gate height above the last
     rows = []
     for y, x, h, device in placed:
         if rows and abs(y - rows[-1][0]) <= h / 2:
@@ -146,72 +190,147 @@ def check_array(layout, top, name, units, sizes):
         row.sort()
         for end, (x, device) in (("left", row[0]), ("right", row[-1])):
             if device != "dummy":
-                faults.append(f"{name}: row {i} (y = {y * dbu_nm / 1000:.3f} um) lacks a dummy at its {end} end ({device} there)")
+                faults.append(f"{name}: row {i} (y = {y * dbu_nm / 1000:.3f} um) lacks a dummy at its {end} end "
+                              f"({device} there)")
         lines.append(f"{name}: row {i}: {len(row)} units, ends {row[0][1]} and {row[-1][1]}")
-
-    # closed p+ tap ring
-    li_act = layout.find_layer(*ACTIV)
-    li_psd = layout.find_layer(*PSD)
-    every = db.Region()
-    for _, gates in units:
-        every.insert(gates)
-    closed = False
-    if li_psd is not None:
-        tap = (db.Region(top.begin_shapes_rec(li_act)) & db.Region(top.begin_shapes_rec(li_psd))).merged()
-        for poly in tap.each():
-            for h in range(poly.holes()):
-                hole = db.Region(db.Polygon(list(poly.each_point_hole(h))))
-                if (every - hole).is_empty():
-                    closed = True
-    if closed:
-        lines.append(f"{name}: guard ring closed around {len(units)} units")
-    else:
-        faults.append(f"{name}: guard ring open: no closed p+ tap ring (Activ and pSD) encloses every unit")
-
-    # finger counts against sizes
-    if sizes is not None:
-        for device, spec in sorted(sizes.get("devices", {}).items()):
-            got = devices.get(device.upper())
-            n = 0 if got is None else got.merged().count()
-            want = spec.get("ng")
-            if n != want:
-                faults.append(f"{name}: {device} has {n} gate fingers in the layout, the sizes file says {want}")
-            else:
-                lines.append(f"{name}: {device} has {n} gate fingers, as the sizes file says")
     return lines, faults
+
+
+def tap_holes(layout, top):
+    """The holes of every closed tap ring, p+ under "nmos" and n+ under "pmos"."""
+    act, psd, nwell = flat(layout, top, ACTIV), flat(layout, top, PSD), flat(layout, top, NWELL)
+    holes = {}
+    for kind, taps in (("nmos", (act & psd) - nwell), ("pmos", (act & nwell) - psd)):
+        holes[kind] = []
+        for poly in taps.merged().each():
+            for h in range(poly.holes()):
+                holes[kind].append(db.Region(db.Polygon(list(poly.each_point_hole(h)))))
+    return holes
+
+
+def check_guard_rings(name, units, holes, dbu_nm):
+    lines, faults = [], []
+    by_kind = {}
+    for unit in units:
+        if unit.kind is None:
+            faults.append(f"{name}: {where(unit, dbu_nm)} has no gate, or a gate partly in NWell")
+            continue
+        by_kind.setdefault(unit.kind, []).append(unit)
+    for kind in sorted(by_kind):
+        members = by_kind[kind]
+        outside = [u for u in members if not any((u.active - hole).is_empty() for hole in holes[kind])]
+        outside.sort(key=lambda u: (u.active.bbox().bottom, u.active.bbox().left))
+        if outside:
+            listed = "; ".join(where(u, dbu_nm) for u in outside[:4]) + ("; ..." if len(outside) > 4 else "")
+            faults.append(f"{name}: guard ring open: {len(outside)} of {len(members)} {kind.upper()} units lie in no "
+                          f"closed {RINGS[kind]}: {listed}")
+        else:
+            lines.append(f"{name}: guard ring closed around {len(members)} units, {RINGS[kind]}")
+    return lines, faults
+
+
+def fingers(n):
+    return f"{n} gate finger{'' if n == 1 else 's'}"
+
+
+def check_fingers(arrays, wanted):
+    lines, faults = [], []
+    drawn = {}
+    for name in sorted(arrays):
+        for unit in arrays[name]:
+            if unit.device != "dummy":
+                entry = drawn.setdefault(unit.device, {"arrays": [], "gates": db.Region(), "kinds": set()})
+                if name not in entry["arrays"]:
+                    entry["arrays"].append(name)
+                entry["gates"].insert(unit.gates)
+                entry["kinds"].add(unit.kind)
+    order = sorted(drawn, key=lambda d: (drawn[d]["arrays"], d)) + sorted(set(wanted) - set(drawn))
+    for device in order:
+        if device not in drawn:
+            faults.append(f"{device} is in {wanted[device][2]} but not drawn (no {device.lower()} unit or part cell)")
+            continue
+        entry = drawn[device]
+        in_arrays = "+".join(entry["arrays"])
+        n = entry["gates"].merged().count()
+        if device not in wanted:
+            faults.append(f"{in_arrays}: {device} is drawn ({fingers(n)}) but is in no sizes file given")
+            continue
+        ng, model, path = wanted[device]
+        if n != ng:
+            faults.append(f"{in_arrays}: {device} has {fingers(n)} in the layout, the sizes file says {ng} ({path})")
+        else:
+            lines.append(f"{in_arrays}: {device} has {fingers(n)}, as the sizes file says")
+        for kind in ("nmos", "pmos"):
+            if kind in model and entry["kinds"] != {kind}:
+                faults.append(f"{in_arrays}: {device} is {model} in {path} but its gates are not all "
+                              f"{'in' if kind == 'pmos' else 'outside'} NWell")
+    return lines, faults
+
+
+def check_loose_gates(layout, top, units, dbu_nm):
+    in_units = db.Region()
+    for unit in units:
+        in_units.insert(unit.gates)
+    loose = ((flat(layout, top, ACTIV) & flat(layout, top, GATPOLY)) - in_units).merged()
+    if loose.is_empty():
+        return []
+    b = loose.bbox()
+    return [f"transistor gates outside every unit and part cell: {loose.count()}, within "
+            f"{b.width() * dbu_nm / 1000:.3f} by {b.height() * dbu_nm / 1000:.3f} um around "
+            f"({b.center().x * dbu_nm / 1000:.3f}, {b.center().y * dbu_nm / 1000:.3f}) um"]
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(
-        description="Layout check of matched arrays: common centroid, end dummies, closed guard ring.")
+        description="Layout check of unit arrays: common centroid and end dummies of matched arrays, "
+                    "a closed guard ring of the right kind round every unit, finger counts against the sizes files.")
     ap.add_argument("gds")
     ap.add_argument("--top")
-    ap.add_argument("--sizes")
+    ap.add_argument("--sizes", action="append", default=[],
+                    help="sizes file; give it more than once for a layout that holds several cells")
     args = ap.parse_args(argv)
     try:
         layout, top = load(args.gds, args.top)
-        sizes = None
-        if args.sizes:
-            try:
-                with open(args.sizes) as fh:
-                    sizes = json.load(fh)
-            except (OSError, ValueError) as err:
-                raise InputError(f"cannot read sizes file {args.sizes}: {err}") from None
+        wanted = read_sizes(args.sizes)
         units = find_units(layout, top)
         if not units:
-            raise InputError(f"{args.gds}: no unit cells named <array>_<device>_unit under {top.name}")
+            raise InputError(f"{args.gds}: no unit cells named <array>_<device>_unit or _part under {top.name}")
     except InputError as err:
         print(f"check_layout: ERROR {err}", file=sys.stderr)
         return 2
+    dbu_nm = layout.dbu * 1000.0
     arrays = {}
-    for array, device, gates in units:
-        arrays.setdefault(array, []).append((device, gates))
+    for unit in units:
+        arrays.setdefault(unit.array, []).append(unit)
+    holes = tap_holes(layout, top)
+
     faults = []
     for name in sorted(arrays):
-        lines, f = check_array(layout, top, name, arrays[name], sizes)
+        members = arrays[name]
+        roles = {unit.role for unit in members}
+        checks = []
+        if roles == {"unit"}:
+            checks += [check_centroid(name, members, dbu_nm), check_end_dummies(name, members, dbu_nm)]
+        elif roles == {"part"}:
+            print(f"{name}: not matched (_part cells), no centroid or end dummy check")
+        else:
+            faults.append(f"{name}: mixes _unit and _part cells, so it is neither matched nor unmatched")
+        checks.append(check_guard_rings(name, members, holes, dbu_nm))
+        for lines, found in checks:
+            for line in lines:
+                print(line)
+            faults += found
+
+    # finger counts summed over arrays
+    if args.sizes:
+        lines, found = check_fingers(arrays, wanted)
         for line in lines:
             print(line)
-        faults += f
+        faults += found
+    else:
+        print("finger counts not checked: no --sizes given")
+    faults += check_loose_gates(layout, top, units, dbu_nm)
+
     for f in faults:
         print(f"check_layout: FAIL {f}")
     if faults:

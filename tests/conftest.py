@@ -18,3 +18,12 @@ def quad_gds():
 @pytest.fixture
 def root():
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def core_gds():
+    """The core as `make layout` built it; `make test` builds it first."""
+    built = ROOT / "build" / "gds" / "vga_core.gds"
+    if not built.is_file():
+        pytest.fail(f"{built} is missing: run `make layout` (or `make test`, which builds it)")
+    return built

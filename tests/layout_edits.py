@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 
 # Plant faults here on copies of a built GDS, never as switches in the layout script.
@@ -10,19 +12,31 @@ def _read(src):
     return ly, top
 
 
-def unit_instances(top, cell_name):
-    ly = top.layout()
-    insts = [i for i in top.each_inst() if ly.cell(i.cell_index).name == cell_name]
+def _holder(ly, parents, holder, what):
+    if holder is not None:
+        parents = [p for p in parents if ly.cell(p).name == holder]
+    if len(parents) != 1:
+        names = sorted(ly.cell(p).name for p in parents)
+        raise AssertionError(f"{what} is held by {names or 'no cell'}{'' if holder is None else f' named {holder}'}")
+    return ly.cell(parents[0])
+
+
+def unit_instances(ly, cell_name):
+    """Instances of one unit cell, left to right then bottom to top, in whatever cell holds them."""
+    unit = ly.cell(cell_name)
+    if unit is None:
+        raise AssertionError(f"no cell named {cell_name}")
+    parent = _holder(ly, list(unit.each_parent_cell()), None, cell_name)
+    insts = [i for i in parent.each_inst() if i.cell_index == unit.cell_index()]
     return sorted(insts, key=lambda i: (i.bbox().left, i.bbox().bottom))
 
 
 def move_units(src, dst, moves):
     """moves holds (cell_name, k, dx_nm, dy_nm) and shifts the k-th instance from the left."""
-    ly, top = _read(src)
+    ly, _ = _read(src)
     picked = []
     for cell_name, k, dx, dy in moves:
-        insts = unit_instances(top, cell_name)
-        picked.append((insts[k], dx, dy))
+        picked.append((unit_instances(ly, cell_name)[k], dx, dy))
     for inst, dx, dy in picked:
         inst.transform(db.Trans(int(round(dx / (ly.dbu * 1000))), int(round(dy / (ly.dbu * 1000)))))
     ly.write(str(dst))
@@ -30,21 +44,43 @@ def move_units(src, dst, moves):
 
 
 def delete_unit(src, dst, cell_name, k):
-    ly, top = _read(src)
-    unit_instances(top, cell_name)[k].delete()
+    ly, _ = _read(src)
+    unit_instances(ly, cell_name)[k].delete()
     ly.write(str(dst))
     return dst
 
 
-def delete_ring_segment(src, dst, which="left"):
+def delete_ring_segment(src, dst, which="left", holder=None, tap="ptap1"):
+    """Deletes one side of a ring of ptap1 or ntap1 stripes: the one in holder, or in the only cell that has them."""
+    ly, _ = _read(src)
+    variant = re.compile(rf"^{tap}(\$\d+)?$")
+    tap_cells = {c.cell_index() for c in ly.each_cell() if variant.match(c.name)}
+    parents = sorted({p for t in tap_cells for p in ly.cell(t).each_parent_cell()})
+    cell = _holder(ly, parents, holder, f"{tap} stripes")
+    taps = [i for i in cell.each_inst() if i.cell_index in tap_cells]
+
+    # tie stripes between rows are wide too, but never the lowest or highest
+    tall = [i for i in taps if i.bbox().height() > i.bbox().width()]
+    wide = [i for i in taps if i.bbox().width() > i.bbox().height()]
+    if len(tall) != 2 or len(wide) < 2:
+        raise AssertionError(f"{cell.name}: expected 2 tall and at least 2 wide {tap} stripes, "
+                             f"found {len(tall)} and {len(wide)}")
+    pick = {"left": lambda: min(tall, key=lambda i: i.bbox().left),
+            "right": lambda: max(tall, key=lambda i: i.bbox().right),
+            "bottom": lambda: min(wide, key=lambda i: i.bbox().bottom),
+            "top": lambda: max(wide, key=lambda i: i.bbox().top)}[which]
+    pick().delete()
+    ly.write(str(dst))
+    return dst
+
+
+def place_cell(src, dst, cell_name, x_nm, y_nm):
+    """Places one more instance of cell_name in the top cell, outside any array."""
     ly, top = _read(src)
-    taps = [i for i in top.each_inst() if ly.cell(i.cell_index).name.startswith("ptap1")]
-    if len(taps) != 4:
-        raise AssertionError(f"expected 4 ring segments, found {len(taps)}")
-    key = {"left": lambda i: i.bbox().left, "right": lambda i: -i.bbox().right,
-           "bottom": lambda i: i.bbox().bottom, "top": lambda i: -i.bbox().top}[which]
-    tall = [i for i in taps if i.bbox().height() > i.bbox().width()] if which in ("left", "right") else \
-           [i for i in taps if i.bbox().width() > i.bbox().height()]
-    sorted(tall, key=key)[0].delete()
+    cell = ly.cell(cell_name)
+    if cell is None:
+        raise AssertionError(f"no cell named {cell_name}")
+    nm = ly.dbu * 1000
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(int(round(x_nm / nm)), int(round(y_nm / nm)))))
     ly.write(str(dst))
     return dst

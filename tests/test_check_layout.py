@@ -1,3 +1,4 @@
+import json
 import sys
 
 import pytest
@@ -9,6 +10,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import check_layout  # noqa: E402
 
 SIZES = str(ROOT / "design" / "vga_quad.sizes.json")
+CORE_SIZES = str(ROOT / "design" / "vga_core.sizes.json")
+BOTH = ["--sizes", CORE_SIZES, "--sizes", SIZES]
 
 
 def run(capsys, gds, *extra):
@@ -70,7 +73,6 @@ def test_ring_with_a_segment_removed_fails(capsys, quad_gds, tmp_path, side):
 
 
 def test_finger_count_against_sizes(capsys, quad_gds, tmp_path):
-    import json
     sizes = json.loads(open(SIZES).read())
     sizes["devices"]["M3"]["ng"] = 6
     bad = tmp_path / "sizes.json"
@@ -122,3 +124,106 @@ def test_garbled_sizes_fails(capsys, quad_gds, tmp_path):
     rc, out = run(capsys, quad_gds, "--sizes", str(bad))
     assert rc == 2
     assert "cannot read sizes file" in out
+
+
+def test_built_core_passes(capsys, core_gds):
+    rc, out = run(capsys, core_gds, *BOTH)
+    assert rc == 0, out
+    assert "check_layout: PASS vga_core" in out
+    assert "vga_core_tail: worst centroid" in out
+    assert "vga_core_tail: guard ring closed around 92 units, p+ ring" in out
+    assert "vga_core_m56: guard ring closed around 92 units, n+ ring" in out
+    assert "vga_core_repl: guard ring closed around 6 units, p+ ring" in out
+    assert "vga_core_tail: MT1 has 40 gate fingers, as the sizes file says" in out
+    assert "vga_quad: M1 has 8 gate fingers, as the sizes file says" in out
+
+
+# The tail holds 84 device units of one size, 2 of them MTD1. Moving one MTD1 unit by d moves MTD1 by d / 2
+# and the array by d / 84, which leaves 41 d / 84: 5.37 nm at d = 11 nm and 4.88 nm at d = 10 nm.
+@pytest.mark.parametrize("d_nm, offset_nm, rc_want", [(11, 5.4, 1), (10, 4.9, 0)])
+def test_tail_centroid_just_past_and_inside_limit(capsys, core_gds, tmp_path, d_nm, offset_nm, rc_want):
+    gds = edits.move_units(core_gds, tmp_path / "moved.gds", [("vga_core_tail_mtd1_unit", 0, d_nm, 0)])
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == rc_want, out
+    assert f"vga_core_tail: worst centroid MTD1 at {offset_nm:.1f} nm" in out
+    if rc_want:
+        assert f"vga_core_tail: centroid of MTD1 is {offset_nm:.1f} nm off the array's (limit 5 nm)" in out
+
+
+@pytest.mark.parametrize("mtd1_d, mtd2_d, worst, other", [(84, -42, "MTD1", "MTD2"), (-42, 84, "MTD2", "MTD1")])
+def test_tail_unequal_offsets_report_the_worse_in_both_orders(capsys, core_gds, tmp_path,
+                                                              mtd1_d, mtd2_d, worst, other):
+    # Each device moves by its d / 2 and the array by 42 / 84 = 0.5 nm, which leaves 41.5 nm and 21.5 nm.
+    gds = edits.move_units(core_gds, tmp_path / "moved.gds",
+                           [("vga_core_tail_mtd1_unit", 0, mtd1_d, 0), ("vga_core_tail_mtd2_unit", 1, mtd2_d, 0)])
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == 1, out
+    assert f"vga_core_tail: worst centroid {worst} at 41.5 nm" in out
+    assert f"vga_core_tail: {other} centroid 21.5 nm from the array's" in out
+    assert f"vga_core_tail: centroid of {worst} is 41.5 nm off" in out
+
+
+@pytest.mark.parametrize("k, end, row", [(0, "left", 1), (-1, "right", 4)])
+def test_tail_missing_dummy_fails(capsys, core_gds, tmp_path, k, end, row):
+    gds = edits.delete_unit(core_gds, tmp_path / "nodummy.gds", "vga_core_tail_dummy_unit", k)
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == 1, out
+    assert f"vga_core_tail: row {row} " in out and f"lacks a dummy at its {end} end" in out
+
+
+@pytest.mark.parametrize("holder, tap, side, message", [
+    ("vga_core_tail", "ptap1", "left", "vga_core_tail: guard ring open: 92 of 92 NMOS units lie in no closed p+ ring"),
+    ("vga_core_m56", "ntap1", "bottom", "vga_core_m56: guard ring open: 92 of 92 PMOS units lie in no closed n+ ring"),
+])
+def test_core_ring_with_a_side_removed_fails(capsys, core_gds, tmp_path, holder, tap, side, message):
+    gds = edits.delete_ring_segment(core_gds, tmp_path / "gap.gds", side, holder=holder, tap=tap)
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == 1, out
+    assert message in out
+
+
+def test_pmos_unit_outside_every_n_ring_fails(capsys, core_gds, tmp_path):
+    # 30 um to the left of the m78 array is empty, and the pmos PCell brings its own NWell along.
+    gds = edits.move_units(core_gds, tmp_path / "out.gds", [("vga_core_m78_dummy_unit", 0, -30000, 0)])
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == 1, out
+    fails = [line for line in out.splitlines() if line.startswith("check_layout: FAIL")]
+    assert len(fails) == 1, out
+    assert "vga_core_m78: guard ring open: 1 of 10 PMOS units lie in no closed n+ ring" in fails[0]
+    assert "dummy at (" in fails[0]
+
+
+def test_core_finger_count_against_sizes(capsys, core_gds, tmp_path):
+    sizes = json.loads(open(CORE_SIZES).read())
+    sizes["devices"]["MT1"]["ng"] = 38
+    bad = tmp_path / "sizes.json"
+    bad.write_text(json.dumps(sizes))
+    rc, out = run(capsys, core_gds, "--sizes", str(bad), "--sizes", SIZES)
+    assert rc == 1, out
+    assert "vga_core_tail: MT1 has 40 gate fingers in the layout, the sizes file says 38" in out
+
+
+def test_device_in_no_sizes_file_fails(capsys, core_gds):
+    rc, out = run(capsys, core_gds, "--sizes", CORE_SIZES)
+    assert rc == 1, out
+    assert "vga_quad: M1 is drawn (8 gate fingers) but is in no sizes file given" in out
+
+
+def test_sizes_device_not_drawn_fails(capsys, quad_gds):
+    rc, out = run(capsys, quad_gds, "--sizes", SIZES, "--sizes", CORE_SIZES)
+    assert rc == 1, out
+    assert f"MT1 is in {CORE_SIZES} but not drawn" in out
+
+
+def test_device_in_two_sizes_files_fails(capsys, quad_gds):
+    rc, out = run(capsys, quad_gds, "--sizes", SIZES, "--sizes", SIZES)
+    assert rc == 2
+    assert f"M1 is in both {SIZES} and {SIZES}" in out
+
+
+def test_transistor_outside_every_unit_fails(capsys, core_gds, tmp_path):
+    # left of the quad, clear of every array
+    gds = edits.place_cell(core_gds, tmp_path / "loose.gds", "nmos", 5000, 60000)
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == 1, out
+    assert "transistor gates outside every unit and part cell: 1," in out

@@ -1,0 +1,171 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+DECK = Path(__file__).resolve().parent / "mc.sp"
+CELL = "vga_core"
+INSTANCE = "x1"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PLACEHOLDER = "* finger currents"
+FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                           r"no such (vector|device|command)|unable to open|undefined parameter|too (few|many) parameters|"
+                           r"is not a valid|could not find", re.I)
+
+# drain, gate, source of the devices whose fingers are summed
+PROBED = {
+    "i_t1": ("t1", "iexp1", "vss"),
+    "i_t2": ("t2", "iexp2", "vss"),
+    "i_l": ("voutp", "voutp", "vss"),
+}
+
+Device = namedtuple("Device", "name drain gate source bulk model")
+
+
+class Invalid(Exception):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.sub(r"(\s\$|;|//).*", "", raw).strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise Invalid(f"line {number} continues nothing: {raw.strip()!r}")
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([number, line])
+    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
+
+
+def devices(text, cell=CELL):
+    found, opened, inside = [], 0, False
+    for number, line in logical_lines(text):
+        words = line.split()
+
+        if words[0] == ".subckt":
+            if inside:
+                raise Invalid(f"line {number}: a .subckt opens inside {cell}")
+            inside = len(words) > 1 and words[1] == cell
+            opened += inside
+        elif words[0] == ".ends":
+            inside = False
+
+        elif inside and words[0].startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            if positional[-1] in MOS_MODELS:
+                if len(positional) != 6:
+                    raise Invalid(f"line {number}: {words[0]} has {len(positional) - 2} nodes, not d g s b")
+                found.append(Device(*positional))
+
+    if opened != 1:
+        raise Invalid(f"{opened} definitions of .subckt {cell}, not one")
+    if inside:
+        raise Invalid(f".subckt {cell} has no .ends")
+    return found
+
+
+def base(net):
+    return net.split("__", 1)[0]
+
+
+def fingers(found, drain, gate, source):
+    # drain and source of a symmetric device may come out of extraction either way round
+    return [device for device in found if base(device.gate) == gate
+            and sorted((base(device.drain), base(device.source))) == sorted((drain, source))]
+
+
+def probes(text, cell=CELL):
+    found = devices(text, cell)
+    lines = []
+    for current, (drain, gate, source) in PROBED.items():
+        chosen = fingers(found, drain, gate, source)
+        if not chosen:
+            raise Invalid(f"no MOS device in {cell} has drain, gate and source on {drain}, {gate}, {source}, so {current} has no fingers")
+
+        # psp103 reports ids positive whichever terminal acts as drain, so a swapped finger adds with the same sign
+        lines.append(f"let {current} = 0")
+        lines += [f"let {current} = {current} + @n.{INSTANCE}.{device.name}.n{device.model}[ids]" for device in chosen]
+    return lines
+
+
+def deck(template, header, netlist, probe_lines):
+    lines = template.splitlines()
+    marks = [at for at, line in enumerate(lines) if line.strip().lower() == PLACEHOLDER]
+    if len(marks) != 1:
+        raise Invalid(f"{len(marks)} lines {PLACEHOLDER!r} in {DECK.name}, not one")
+    at = marks[0]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:at], *probe_lines, *lines[at + 1:]]) + "\n"
+
+
+def simulate(text, folder):
+    (folder / "mc.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "mc.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise Invalid("ngspice is not on PATH") from None
+    (folder / "mc.log").write_text(done.stdout + done.stderr)
+
+    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if NGSPICE_ERROR.search(line)]
+    if errors or done.returncode != 0:
+        raise Invalid(f"ngspice failed (exit {done.returncode}): {(errors or ['no error line'])[0]}; see {folder / 'mc.log'}")
+    return done.stdout
+
+
+def figures(text):
+    printed = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match and match[1] in FIGURES:
+            printed.setdefault(match[1], []).append(match[2])
+
+    values = {}
+    for name in FIGURES:
+        if len(printed.get(name, [])) != 1:
+            raise Invalid(f"ngspice printed {name} {len(printed.get(name, []))} times, not once")
+        word = printed[name][0]
+        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+            raise Invalid(f"ngspice printed {name} = {word}, not a finite number")
+        values[name] = word
+    return values
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise Invalid(f"{name} is not set")
+    return Path(value)
+
+
+def main():
+    try:
+        folder, header, netlist = (setting(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        try:
+            netlist_text = netlist.read_text(errors="replace")
+        except OSError as error:
+            raise Invalid(f"can't read {netlist}: {error.strerror}") from None
+        try:
+            probe_lines = probes(netlist_text)
+        except Invalid as error:
+            raise Invalid(f"{netlist}: {error}") from None
+        text = deck(DECK.read_text(), header.resolve(), netlist.resolve(), probe_lines)
+        values = figures(simulate(text, folder))
+    except Invalid as error:
+        print(f"mc_probe: {error}", file=sys.stderr)
+        return 2
+
+    sys.stdout.write("".join(f"{name} = {value}\n" for name, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

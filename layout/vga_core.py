@@ -1,0 +1,379 @@
+import os
+import sys
+
+import klayout.db as db
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import vga_quad  # noqa: E402
+from draw import (LayoutError, M1_PAD_W, box, draw_gate_strap, label, mos_pcell, new_layout,  # noqa: E402
+                  pcell_geometry, ring, tap_stripe, via1_column, via_array, write_gds)
+
+# Arrays from the bottom up, a letter a unit. One dummy is added at each end of every row.
+# Matched arrays are point-symmetric, so that every device in them shares the array's centroid.
+ARRAYS = [
+    {"name": "tail", "kind": "nmos", "fingers": 1, "matched": True, "rail_min": 1200,
+     "devices": {"A": "MT1", "B": "MT2", "C": "MTD1", "D": "MTD2"},
+     "rows": ["ABABABABABCBABABABABA",
+              "BABABABABADABABABABAB",
+              "BABABABABADABABABABAB",
+              "ABABABABABCBABABABABA"]},
+    {"name": "repl", "kind": "nmos", "fingers": 1, "matched": False,
+     "devices": {"A": "MRA1", "B": "MRB1", "C": "MRA2", "D": "MRB2"},
+     "rows": ["ABDC"]},
+    {"name": "quad"},
+    {"name": "load", "kind": "nmos", "fingers": 1, "matched": True,
+     "devices": {"A": "M9", "B": "M10"},
+     "rows": ["ABBA"]},
+    {"name": "nbias", "kind": "nmos", "fingers": 1, "matched": True,
+     "devices": {"A": "MB0", "B": "MNB", "C": "MNL"},
+     "rows": ["ABCBA"]},
+    {"name": "rb"},
+    {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True,
+     "devices": {"A": "M7", "B": "M8"},
+     "rows": ["ABABBABA"]},
+    {"name": "m56", "kind": "pmos", "fingers": 2, "matched": True, "tracks": "row",
+     "devices": {"A": "M5B", "B": "M6B", "p": "MPT1", "q": "MPT2"},
+     "rows": ["AAAAAAAAAApAAAAAAAAAA",
+              "BBBBBBBBBBqBBBBBBBBBB",
+              "BBBBBBBBBBqBBBBBBBBBB",
+              "AAAAAAAAAApAAAAAAAAAA"]},
+    {"name": "pleg", "kind": "pmos", "fingers": 1, "matched": True,
+     "devices": {"A": "M5L", "B": "M6L", "C": "M11L", "D": "M11"},
+     "rows": ["DABABCBABAD"]},
+    {"name": "mptc", "kind": "pmos", "fingers": 2, "matched": True,
+     "devices": {"A": "MPT1C", "B": "MPT2C"},
+     "rows": ["ABABBABA"]},
+    {"name": "pbias", "kind": "pmos", "fingers": 1, "matched": True,
+     "devices": {"A": "M12", "B": "M12L"},
+     "rows": ["ABAABA"]},
+]
+PORTS = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "iexp1", "iexp2"]
+
+# The rails' pins sit at the ring strap of the array that draws most of their current, so that
+# the IR drop from the pin reaches the references and their copies alike.
+RAIL_PINS = {"vdd": "m56", "vss": "tail"}
+
+UNIT_GAP = 600                 # Activ to Activ between units
+ROW_GAP = 800
+TRACK_MARGIN = 100             # Metal2 track to the Activ edge
+TRACK_GAP = 250
+MAX_TRACK_GAP = 1000
+SIGNAL_TRACK_H = 400
+RAIL_TRACK_MIN = 400
+BUS_H = 400
+BUS_GAP = 300
+BUS_START = 500                # gate pad top to the first bus
+RING_CLEAR = 1200
+TAPS = {"nmos": ("ptap1", 800, "vss"), "pmos": ("ntap1", 1000, "vdd")}
+TIE_END_GAP = 600              # the tie stripe's Activ to the ring's, joined in Metal1 only
+WELL_TIE_GAP = 600             # a row's buses or pSD to the n+ tie stripe between PMOS rows
+NWELL_OVER_RING = 400
+PSD_OVER = 180
+ARRAY_GAP = 3000
+WELL_GAP = 5000                # NMOS rings to the first NWell
+CHANNEL_GAP = 2000
+TRUNK_W = {"vdd": 4000, "vss": 4000, "fp": 1200, "fn": 1200, "t1": 1200, "t2": 1200}
+NARROW_TRUNK_W = 600
+TRUNK_SPACE = 600
+
+
+def read_netlist(path, cell):
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as err:
+        raise LayoutError(f"cannot read netlist {path}: {err}") from None
+    devices, resistors, subcells = {}, {}, {}
+    inside = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == cell
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not line or line.startswith("*"):
+            continue
+        words = line.split()
+        nodes = [w for w in words[1:] if "=" not in w]
+        name = words[0][1:].upper() if words[0][0] in "Xx" else None
+        if name is None or len(nodes) < 2:
+            raise LayoutError(f"{path}: cannot read '{line}'")
+        model = nodes[-1]
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nodes) == 5:
+            devices[name] = tuple(nodes[:4])
+        elif model == "rppd" and len(nodes) == 4:
+            resistors[name] = tuple(nodes[:3])
+        else:
+            subcells[words[0].upper()] = (model, tuple(nodes[:-1]))
+    if not devices:
+        raise LayoutError(f"{path}: no transistors in subcircuit {cell}")
+    return devices, resistors, subcells
+
+
+def make_unit(ly, lay, name, kind, dev, fingers, nets, tracks_y, buses_y):
+    pcell = mos_pcell(ly, kind, dev, fingers)
+    cell = ly.create_cell(name)
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    act, gates, stripes = pcell_geometry(pcell, lay)
+    pad = draw_gate_strap(cell, lay, act, gates)
+    if nets is None:
+        return cell, act, stripes, pad
+    drain, gate, source = nets
+    for i, (x0, x1) in enumerate(stripes):
+        net = source if i % 2 == 0 else drain
+        via1_column(cell, lay, (x0 + x1) // 2, *tracks_y[net])
+
+    # gate riser to the bus
+    xc = 5 * round((pad.left + pad.right) / 10)
+    by0, by1 = buses_y[gate]
+    box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, by1)
+    via1_column(cell, lay, xc, by0, by1)
+    return cell, act, stripes, pad
+
+
+def track_layout(name, act, nets, rail, rail_min):
+    """Metal2 tracks over the active: the rail at the bottom and as wide as the rest leaves, then
+    narrow signal tracks spread apart, to keep the signal nets' wiring capacitance low."""
+    signals = [n for n in ordered(nets) if n != rail]
+    avail = act.height() - 2 * TRACK_MARGIN
+    spare = avail - len(signals) * SIGNAL_TRACK_H - rail_min
+    gap = max(TRACK_GAP, min(MAX_TRACK_GAP, spare // max(len(signals), 1) // 10 * 10))
+    rail_h = avail - len(signals) * (SIGNAL_TRACK_H + gap)
+    if rail_h < rail_min:
+        raise LayoutError(f"array {name}: fingers of {act.height()} nm are too narrow for {len(signals)} signal tracks "
+                          f"and a rail track of {rail_min} nm")
+    tracks, y = {rail: (act.bottom + TRACK_MARGIN, act.bottom + TRACK_MARGIN + rail_h)}, act.bottom + TRACK_MARGIN + rail_h
+    for net in signals:
+        y += gap
+        tracks[net] = (y, y + SIGNAL_TRACK_H)
+        y += SIGNAL_TRACK_H
+    return tracks
+
+
+def ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def draw_array(ly, lay, spec, sizes, netlist):
+    name, kind, fingers = spec["name"], spec["kind"], spec["fingers"]
+    tap, tap_w, rail = TAPS[kind]
+    suffix = "unit" if spec["matched"] else "part"
+    letters = spec["devices"]
+    model = f"sg13_lv_{kind}"
+
+    # every unit of an array alike
+    shapes = set()
+    for letter, dev_name in letters.items():
+        dev = sizes[dev_name]
+        units = sum(row.count(letter) for row in spec["rows"])
+        if units * fingers != dev["ng"]:
+            raise LayoutError(f"array {name}: {dev_name} has {units} units of {fingers} fingers, the sizes file says "
+                              f"ng = {dev['ng']}")
+        if dev["model"] != model or netlist[dev_name][3] != rail:
+            raise LayoutError(f"array {name}: {dev_name} is {dev['model']} with bulk {netlist[dev_name][3]}, "
+                              f"the array is {model} with bulk {rail}")
+        shapes.add((round(dev["w_um"] / dev["ng"], 4), dev["l_um"]))
+    if len(shapes) != 1:
+        raise LayoutError(f"array {name}: units differ in finger width or length: {sorted(shapes)}")
+    for row in spec["rows"]:
+        if set(row) - set(letters):
+            raise LayoutError(f"array {name}: row {row} has letters that name no device")
+    ref = sizes[letters[spec["rows"][0][0]]]
+
+    # tracks over the active, buses above the gate straps
+    nets = {dev_name: (netlist[dev_name][0], netlist[dev_name][1], netlist[dev_name][2]) for dev_name in letters.values()}
+    bus_nets = ordered([d[1] for d in nets.values()] + [rail])
+    probe, act, stripes, pad = make_unit(ly, lay, f"vga_core_{name}_probe", kind, ref, fingers, None, None, None)
+    ly.delete_cell(probe.cell_index())
+    if spec.get("tracks") == "row":
+        row_devices = [ordered(letters[c] for c in row) for row in spec["rows"]]
+    else:
+        row_devices = [list(letters.values())] * len(spec["rows"])
+    row_tracks = [track_layout(name, act, [n for d in devs for n in (nets[d][2], nets[d][0])], rail,
+                               spec.get("rail_min", RAIL_TRACK_MIN)) for devs in row_devices]
+    buses_y, y = {}, pad.top + BUS_START
+    for net in bus_nets:
+        buses_y[net] = (y, y + BUS_H)
+        y += BUS_H + BUS_GAP
+
+    # Keep the names vga_core_<array>_<device>_unit, because layout/check_layout.py finds matched units by them.
+    units = {"dummy": make_unit(ly, lay, f"vga_core_{name}_dummy_{suffix}", kind, ref, fingers,
+                                (rail, rail, rail), row_tracks[0], buses_y)[0]}
+    for dev_name, dev_nets in nets.items():
+        layouts = {tuple(sorted(tracks.items())) for devs, tracks in zip(row_devices, row_tracks) if dev_name in devs}
+        if len(layouts) != 1:
+            raise LayoutError(f"array {name}: {dev_name} sits in rows whose tracks differ")
+        units[dev_name] = make_unit(ly, lay, f"vga_core_{name}_{dev_name.lower()}_{suffix}", kind, sizes[dev_name],
+                                    fingers, dev_nets, dict(next(iter(layouts))), buses_y)[0]
+
+    cell = ly.create_cell(f"vga_core_{name}")
+    pitch = act.width() + UNIT_GAP
+    row_bottom = act.bottom - 300
+    row_gap = ROW_GAP if kind == "nmos" else 2 * WELL_TIE_GAP + tap_w
+    row_pitch = buses_y[bus_nets[-1]][1] - row_bottom + row_gap
+    width = max(len(row) for row in spec["rows"]) + 2
+    lines = []
+    for r, row in enumerate(spec["rows"]):
+        y0 = r * row_pitch
+        placed = ["dummy"] + [letters[c] for c in row] + ["dummy"]
+        for i, dev_name in enumerate(placed):
+            cell.insert(db.CellInstArray(units[dev_name].cell_index(), db.Trans(i * pitch, y0)))
+        first = stripes[0][0] - M1_PAD_W
+        last = (len(placed) - 1) * pitch + stripes[-1][1] + M1_PAD_W
+        for net, (ya, yb) in list(row_tracks[r].items()) + list(buses_y.items()):
+            lines.append((net, db.Box(first, y0 + ya, last, y0 + yb)))
+            box(cell, lay["m2"], first, y0 + ya, last, y0 + yb)
+        if kind == "pmos":
+            box(cell, lay["psd"], act.left - PSD_OVER, y0 + act.bottom - 300,
+                (len(placed) - 1) * pitch + act.right + PSD_OVER, y0 + pad.top + 300)
+
+    # guard ring, joined to its rail along the top side
+    x0 = min(stripes[0][0] - M1_PAD_W, act.left) - RING_CLEAR - tap_w
+    x1 = (width - 1) * pitch + max(stripes[-1][1] + M1_PAD_W, act.right) + RING_CLEAR + tap_w
+    y0 = row_bottom - RING_CLEAR - tap_w
+    y1 = (len(spec["rows"]) - 1) * row_pitch + buses_y[bus_nets[-1]][1] + RING_CLEAR + tap_w
+    sides = ring(ly, lay, cell, x0, y0, x1, y1, tap_w, tap)
+
+    # PMOS rows also get an n+ tie between them, joined to the ring at both ends, to keep every
+    # p+ Activ within the 20 um of the kit's latch-up rule (LU.a).
+    if kind == "pmos":
+        for r in range(1, len(spec["rows"])):
+            ty = (r - 1) * row_pitch + buses_y[bus_nets[-1]][1] + WELL_TIE_GAP
+            metal = tap_stripe(ly, lay, cell, x0 + tap_w + TIE_END_GAP, ty, x1 - x0 - 2 * (tap_w + TIE_END_GAP),
+                               tap_w, tap)
+            box(cell, lay["m1"], sides[2].left, metal.bottom, sides[3].right, metal.top)
+    lines.append((rail, rail_strap(cell, lay, sides[1], x1)))
+    if kind == "pmos":
+        box(cell, lay["nwell"], x0 - NWELL_OVER_RING, y0 - NWELL_OVER_RING, x1 + NWELL_OVER_RING, y1 + NWELL_OVER_RING)
+    return cell, db.Box(x0, y0, x1, y1), [(net, b) for net, b in lines]
+
+
+def rail_strap(cell, lay, side, right):
+    """Metal2 over the ring's top side with Via1 all along it, out to x = right, to take the ring to its rail trunk."""
+    yc = (side.bottom + side.top) // 2
+    half = max(side.height() // 2, 150)
+    box(cell, lay["m1"], side.left, yc - half, side.right, yc + half)
+    via_array(cell, lay["via1"], side.left, yc - half, side.right, yc + half)
+    strap = db.Box(side.left, yc - half, right, yc + half)
+    box(cell, lay["m2"], strap.left, strap.bottom, strap.right, strap.top)
+    return strap
+
+
+def draw_rb(ly, lay, res, nets):
+    """The rppd of R_B laid along x, each end brought up to its own Metal2 line."""
+    pcell = ly.create_cell("rppd", "SG13_dev", {"w": f"{res['w_um']:.3f}u", "l": f"{res['l_um']:.3f}u", "b": "0"})
+    if pcell is None:
+        raise LayoutError("the SG13_dev PCell library has no rppd")
+    cell = ly.create_cell("vga_core_rb")
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    pads = sorted((s.shape().bbox().transformed(s.trans()).transformed(db.Trans(db.Trans.R90, 0, 0))
+                   for s in pcell.begin_shapes_rec(lay["m1"])), key=lambda b: b.left)
+    if len(pads) != 2:
+        raise LayoutError(f"rppd PCell: {len(pads)} Metal1 shapes, expected its two ends")
+    body = cell.bbox()
+    lines = []
+    for k, (pad, net) in enumerate(zip(pads, nets)):
+        xc = 5 * round((pad.left + pad.right) / 10)
+        y_line = body.top + 600 + k * 900
+        box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, y_line + 500)
+        via1_column(cell, lay, xc, y_line, y_line + 500)
+        lines.append((net, db.Box(xc - M1_PAD_W // 2, y_line, body.right + 1000, y_line + 500)))
+    for net, b in lines:
+        box(cell, lay["m2"], b.left, b.bottom, b.right, b.top)
+    return cell, db.Box(body.left, body.bottom, body.right + 1000, body.top + 600 + 900 + 500), lines
+
+
+def main(sizes_path, netlist_path, quad_sizes_path, out_path):
+    data = vga_quad.read_sizes(sizes_path)
+    sizes = data["devices"]
+    netlist, resistors, subcells = read_netlist(netlist_path, "vga_core")
+    if set(netlist) != set(sizes):
+        raise LayoutError(f"{netlist_path} and {sizes_path} name different devices: "
+                          f"{sorted(set(netlist) ^ set(sizes))}")
+    placed = [d for spec in ARRAYS for d in spec.get("devices", {}).values()]
+    if sorted(placed) != sorted(sizes):
+        raise LayoutError(f"the arrays place {sorted(placed)}, the sizes file has {sorted(sizes)}")
+    if set(resistors) != {"RB"} or set(subcells) != {"XQ"}:
+        raise LayoutError(f"{netlist_path}: expected resistor RB and subcell XQ, got {sorted(resistors)} and {sorted(subcells)}")
+
+    ly, lay = new_layout()
+    top = ly.create_cell("vga_core")
+    blocks = []
+    for spec in ARRAYS:
+        if spec["name"] == "quad":
+            qcell, qlines, qring, qsides, _, _ = vga_quad.draw_quad(ly, lay, vga_quad.read_sizes(quad_sizes_path), quad_sizes_path)
+            port_map = dict(zip(("vinp", "vinn", "fp", "fn", "t1", "t2", "vss"), subcells["XQ"][1]))
+            lines = [(port_map[net], b) for net, b in qlines.items()]
+            wrap = ly.create_cell("vga_core_quad")
+            wrap.insert(db.CellInstArray(qcell.cell_index(), db.Trans()))
+            lines.append((port_map["vss"], rail_strap(wrap, lay, qsides[1], qring.right)))
+            blocks.append(("quad", "nmos", wrap, qring, lines))
+        elif spec["name"] == "rb":
+            rcell, rbox, rlines = draw_rb(ly, lay, data["resistors"]["RB"], resistors["RB"][:2])
+            blocks.append(("rb", "nmos", rcell, rbox, rlines))
+        else:
+            cell, outline, lines = draw_array(ly, lay, spec, sizes, netlist)
+            blocks.append((spec["name"], spec["kind"], cell, outline, lines))
+
+    # stack the blocks, right edges aligned
+    right = max(outline.width() for _, _, _, outline, _ in blocks)
+    y, last_kind, all_lines, strap_y = 0, "nmos", [], {}
+    for name, kind, cell, outline, lines in blocks:
+        if kind != last_kind:
+            y += WELL_GAP - ARRAY_GAP
+        trans = db.Trans(right - outline.right, y - outline.bottom)
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        all_lines += [(net, b.transformed(trans)) for net, b in lines]
+        strap_y[name] = lines[-1][1].transformed(trans).center().y
+        y += outline.height() + ARRAY_GAP
+        last_kind = kind
+
+    # trunk channel on the right: one Metal3 trunk a net, each Metal2 line run out to its trunk
+    nets = ordered([net for net, _ in sorted(all_lines, key=lambda nb: nb[1].bottom)])
+    missing = set(PORTS) - set(nets)
+    if missing:
+        raise LayoutError(f"ports {sorted(missing)} reach no wire")
+    trunks, x = {}, right + CHANNEL_GAP
+    for net in nets:
+        w = TRUNK_W.get(net, NARROW_TRUNK_W)
+        trunks[net] = (x, x + w)
+        x += w + TRUNK_SPACE
+    for net in nets:
+        tx0, tx1 = trunks[net]
+        ys = []
+        for n, b in all_lines:
+            if n != net:
+                continue
+            box(top, lay["m2"], b.right - 10, b.bottom, tx1, b.top)
+            via_array(top, lay["via2"], tx0, b.bottom, tx1, b.top)
+            ys += [b.bottom, b.top]
+        box(top, lay["m3"], tx0, min(ys), tx1, max(ys))
+        if net in PORTS:
+            pin_y = strap_y[RAIL_PINS[net]] if net in RAIL_PINS else max(ys) - 400
+            label(top, lay, net, lay["m3pin"], lay["m3text"], (tx0 + tx1) // 2, pin_y)
+
+    write_gds(ly, out_path)
+    print(f"vga_core.py: wrote {out_path} ({len(blocks)} blocks, {len(nets)} trunks, "
+          f"{top.bbox().width() / 1000:.1f} um by {top.bbox().height() / 1000:.1f} um)")
+
+
+if __name__ == "__main__":
+    try:
+        sizes, netlist, quad_sizes, out  # noqa: F821  (set by -rd)
+    except NameError:
+        print("vga_core.py: usage: klayout -zz -r layout/vga_core.py -rd sizes=SIZES.json -rd netlist=CELL.spice "
+              "-rd quad_sizes=QUAD.json -rd out=OUT.gds", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(sizes, netlist, quad_sizes, out)  # noqa: F821
+    except LayoutError as err:
+        print(f"vga_core.py: {err}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,86 @@
+import json
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+KIT_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+SIZES = ROOT / "design" / "vga_core.sizes.json"
+NETLIST = ROOT / "cells" / "vga_core.spice"
+QUAD_SIZES = ROOT / "design" / "vga_quad.sizes.json"
+
+
+def draw(tmp_path, sizes=SIZES, netlist=NETLIST, quad_sizes=QUAD_SIZES):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    out = tmp_path / "vga_core.gds"
+    res = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "vga_core.py"),
+                          "-rd", f"sizes={sizes}", "-rd", f"netlist={netlist}",
+                          "-rd", f"quad_sizes={quad_sizes}", "-rd", f"out={out}"],
+                         capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": KIT_KLAYOUT})
+    return res, out
+
+
+def edited_sizes(tmp_path, edit):
+    data = json.loads(SIZES.read_text())
+    edit(data)
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_committed_sizes_draw(tmp_path):
+    res, out = draw(tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert out.is_file() and not (tmp_path / "vga_core.gds.part.gds").exists()
+    assert "11 blocks, 22 trunks" in res.stdout
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda d: d["devices"]["MT1"].update(ng=38, w_um=152.0),
+     "array tail: MT1 has 40 units of 1 fingers, the sizes file says ng = 38"),
+    (lambda d: d["devices"]["M7"].update(l_um=1.0),
+     "array m78: units differ in finger width or length"),
+    (lambda d: d["devices"].pop("MNL"),
+     "name different devices: ['MNL']"),
+])
+def test_sizes_that_the_arrays_cannot_hold_fail(tmp_path, edit, says):
+    res, out = draw(tmp_path, sizes=edited_sizes(tmp_path, edit))
+    assert res.returncode == 2, res.stdout + res.stderr
+    assert says in res.stderr
+    assert not out.exists()
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    res, out = draw(tmp_path, sizes=tmp_path / "absent.json")
+    assert res.returncode == 2
+    assert "cannot read sizes file" in res.stderr
+    assert not out.exists()
+
+
+def test_garbled_netlist_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(NETLIST.read_text().replace("XM9 voutn voutn vss vss sg13_lv_nmos", "XM9 voutn"))
+    res, out = draw(tmp_path, netlist=bad)
+    assert res.returncode == 2
+    assert "cannot read 'XM9 voutn" in res.stderr
+    assert not out.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    res, out = draw(tmp_path, netlist=tmp_path / "absent.spice")
+    assert res.returncode == 2
+    assert "cannot read netlist" in res.stderr
+    assert not out.exists()
+
+
+def test_pmos_bulk_off_the_well_fails(tmp_path):
+    bad = tmp_path / "bulk.spice"
+    bad.write_text(NETLIST.read_text().replace("XM7 voutn vbp2 fp vdd", "XM7 voutn vbp2 fp fp"))
+    res, out = draw(tmp_path, netlist=bad)
+    assert res.returncode == 2
+    assert "array m78: M7 is sg13_lv_pmos with bulk fp, the array is sg13_lv_pmos with bulk vdd" in res.stderr
+    assert not out.exists()

@@ -1,0 +1,169 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "benches" / "mc_probe.py"
+loader = importlib.util.spec_from_file_location("mc_probe", SCRIPT)
+mc_probe = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(mc_probe)
+
+FLAT = ROOT / "tests" / "cases" / "vga_core_flat.spice"
+CORE = ROOT / "cells" / "vga_core.spice"
+QUAD = ROOT / "cells" / "vga_quad.spice"
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 27",
+          ".param vdd=1.2 cl=0.5e-12 vctrl_lo=0.2 vctrl_hi=0.8 vctrl_n=9"]
+
+
+def chosen(text):
+    found = mc_probe.devices(text)
+    return {current: [device.name for device in mc_probe.fingers(found, *nets)] for current, nets in mc_probe.PROBED.items()}
+
+
+def without_line(text, start):
+    return "".join(line for line in text.splitlines(True) if not line.startswith(start))
+
+
+# finder
+def test_flat_netlist_fingers():
+    fingers = chosen(FLAT.read_text())
+    assert [len(fingers[current]) for current in ("i_t1", "i_t2", "i_l")] == [40, 40, 2]
+    assert "x5" in fingers["i_t1"], "the finger written over three lines is missed"
+    assert "x0" in fingers["i_t2"], "the finger written in upper case is missed"
+    assert "x3" in fingers["i_t2"], "the finger with drain and source swapped is missed"
+    assert fingers["i_l"] == ["x73", "x113"]
+
+
+def test_flat_netlist_dummies_excluded():
+    found = mc_probe.devices(FLAT.read_text())
+    dummies = {device.name for device in found if len({mc_probe.base(net) for net in (device.drain, device.gate, device.source)}) == 1}
+    assert dummies == {"x2", "x38", "x50", "x81"}
+    assert not dummies & {name for names in chosen(FLAT.read_text()).values() for name in names}
+
+
+def test_schematic_netlist():
+    assert chosen(CORE.read_text()) == {"i_t1": ["xmt1"], "i_t2": ["xmt2"], "i_l": ["xm10"]}
+    lines = mc_probe.probes(CORE.read_text())
+    assert "let i_t1 = i_t1 + @n.x1.xmt1.nsg13_lv_nmos[ids]" in lines
+
+
+def test_missing_device_fails():
+    with pytest.raises(mc_probe.Invalid, match="i_l has no fingers"):
+        mc_probe.probes(without_line(CORE.read_text(), "XM10 "))
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda text: text.replace("XMT1 t1 iexp1 vss vss", "XMT1 t1 iexp1 vss"), "not d g s b"),
+    (lambda text: "+ w=1u\n" + text, "continues nothing"),
+    (lambda text: without_line(text, ".ends"), "has no .ends"),
+    (lambda text: text.replace(".subckt vga_core", ".subckt vga_core_old"), "0 definitions"),
+    (lambda text: text + text, "2 definitions"),
+    (lambda text: text.replace("XMB0 ", ".subckt inner a b\n.ends inner\nXMB0 "), "opens inside"),
+], ids=["three nodes", "lone continuation", "no ends", "no subckt", "twice", "nested"])
+def test_garbled_netlist_fails(garble, says):
+    with pytest.raises(mc_probe.Invalid, match=says):
+        mc_probe.probes(garble(CORE.read_text()))
+
+
+# script with ngspice at tt, no mismatch
+def run_folder(tmp_path, core_text, header=HEADER):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    tmp_path.mkdir(exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    (tmp_path / "header.spice").write_text("\n".join(header) + "\n")
+    (tmp_path / "cells.spice").write_text(QUAD.read_text() + core_text)
+    return tmp_path
+
+
+def run_script(folder, **change):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
+    env.update(PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=str(folder / "cells.spice"))
+    env.update(change)
+    env = {key: value for key, value in env.items() if value is not None}
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+
+
+def figures(res):
+    assert res.returncode == 0, res.stderr
+    values = {name: float(value) for name, value in FIGURE.findall(res.stdout)}
+    assert sorted(values) == sorted(mc_probe.FIGURES) and all(map(math.isfinite, values.values())), res.stdout
+    return values
+
+
+def assert_fails(res, says):
+    assert res.returncode == 2, res.stdout + res.stderr
+    assert res.stdout == ""
+    assert says in res.stderr
+
+
+def split_into_fingers(text, name):
+    line = re.search(rf"(?m)^{name} (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", text)
+    params = dict(word.split("=") for word in line[6].split())
+    count = int(params.pop("ng"))
+    width_um = float(params.pop("w").removesuffix("u")) / count
+    rest = " ".join(f"{key}={value}" for key, value in params.items())
+    drain, gate, source, bulk, model = line.group(1, 2, 3, 4, 5)
+    fingers = []
+    for k in range(count):
+        ends = (source, drain) if k % 2 else (drain, source)
+        fingers.append(f"{name}F{k} {ends[0]} {gate} {ends[1]} {bulk} {model} w={width_um:g}u {rest} ng=1")
+    return text.replace(line[0], "\n".join(fingers)), count
+
+
+def test_fingers_sum_to_whole_device(tmp_path):
+    whole = figures(run_script(run_folder(tmp_path / "whole", CORE.read_text())))
+    split_text, count = split_into_fingers(CORE.read_text(), "XMT1")
+    assert chosen(split_text)["i_t1"] == [f"xmt1f{k}" for k in range(count)]
+    split = figures(run_script(run_folder(tmp_path / "split", split_text)))
+    assert count > 1
+    assert split["tail_net_pct"] == pytest.approx(whole["tail_net_pct"], rel=1e-4)
+    assert abs(whole["tail_net_pct"]) > 0.1, "the figure is too small to tell a lost finger"
+
+
+def test_flat_netlist_simulates(tmp_path):
+    figures(run_script(run_folder(tmp_path, FLAT.read_text())))
+    deck = (tmp_path / "mc.sp").read_text()
+    assert deck.count("@n.x1.") == 82 and "@n.x1.x113.nsg13_lv_nmos[ids]" in deck
+
+
+def test_ngspice_error_fails(tmp_path):
+    folder = run_folder(tmp_path, CORE.read_text(), header=[".lib nokit.lib mos_tt", *HEADER[1:]])
+    assert_fails(run_script(folder), "ngspice failed")
+
+
+# ngspice prints the error, leaves the vector at 0 and still exits 0
+def test_absent_device_fails(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, CORE.read_text())
+    probe_lines = ["let i_t1 = 0", "let i_t1 = i_t1 + @n.x1.xnone.nsg13_lv_nmos[ids]", "let i_t2 = 0", "let i_l = 0"]
+    text = mc_probe.deck(mc_probe.DECK.read_text(), folder / "header.spice", folder / "cells.spice", probe_lines)
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    with pytest.raises(mc_probe.Invalid, match="no such device"):
+        mc_probe.simulate(text, folder)
+
+
+def test_script_fails_on_garbled_netlist(tmp_path):
+    folder = run_folder(tmp_path, without_line(CORE.read_text(), ".ends"))
+    assert_fails(run_script(folder), "has no .ends")
+    assert not (folder / "mc.sp").exists()
+
+
+def test_script_fails_without_netlist(tmp_path):
+    assert_fails(run_script(run_folder(tmp_path, CORE.read_text()), SIGNOFF_NETLIST=None), "SIGNOFF_NETLIST is not set")
+
+
+def test_deck_without_placeholder_fails():
+    template = mc_probe.DECK.read_text().replace(mc_probe.PLACEHOLDER + "\n", "")
+    with pytest.raises(mc_probe.Invalid, match="not one"):
+        mc_probe.deck(template, "header.spice", "cells.spice", [])
