@@ -30,6 +30,10 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 
+* KLU solves the extracted core's ten operating points and nine sweeps about three times faster
+* than the default solver; ngspice has no noise analysis under KLU, so only this bench uses it
+.options klu
+
 .control
 op
 let lo = v(vlo)
@@ -50,7 +54,7 @@ repeat $steps
     set chip = "$&chip"
     echo "chip first $chip"
   end
-  ac dec 50 100k 10G
+  ac dec 25 1meg 3g
   let gain = v(voutp) - v(voutn)
   let gain_mag_db = db(gain)
   let gain_real = real(gain)

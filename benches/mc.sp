@@ -31,6 +31,9 @@ Vib vib 0 {i_b}
 Vn vn 0 {tail_ratio}
 Vie vie 0 {iexp}
 
+* KLU: about three times faster on the extracted core's operating point
+.options klu
+
 .control
 set num_threads=1
 op

@@ -204,7 +204,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
         buses_y[net] = (y, y + BUS_H)
         y += BUS_H + BUS_GAP
 
-    # Keep the names vga_core_<array>_<device>_unit, because layout/check_layout.py finds matched units by them.
+    # Keep the names vga_core_<array>_<device>_unit and _part, because layout/check_layout.py finds units by them.
     units = {"dummy": make_unit(ly, lay, f"vga_core_{name}_dummy_{suffix}", kind, ref, fingers,
                                 (rail, rail, rail), row_tracks[0], buses_y)[0]}
     for dev_name, dev_nets in nets.items():

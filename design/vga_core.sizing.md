@@ -16,7 +16,7 @@ item 6) moves them, and the rows they leave short are listed at the end.
 | I_PB, leg B of the PMOS reference | 20 uA | MNB, 1:1 copy of MB0 |
 | I_PL, leg L of the PMOS reference | 10 uA | MNL, 1:2 copy of MB0 |
 | I_Bref, each tail reference | 40 uA | MPT1, MPT2: 4 fingers of M11 (10 uA a finger) |
-| I_B, each tail at balance | 800 uA | MT1, MT2: 20 fingers of MTD1, MTD2 |
+| I_B, each tail at balance | 800 uA | MT1, MT2: 20 times MTD1, MTD2 (40 fingers against 2) |
 | I_D5 = I_B + I_L, each fold source | 840 uA | M5B (80 fingers of M11) and M5L (4 fingers of M11L) |
 | I_L, each load | 40 uA | M5L alone, 4 x I_PL |
 | I_EXP at vctrl_hi, port level | 36 uA | the stand-in, 0.9 I_Bref |
@@ -40,7 +40,11 @@ from a leg of its own, M11L with M5L. The drain voltages that the lever would am
   of the input devices (MRA, MRB, 1/20 of M1's width, gates on vinp and vinn, so that the signal
   cancels). A replica runs at M1's current density, so its source sits at the tail node's voltage
   at every step (finding 5). The replicas need the reference's gate at least vcm - V_th above
-  ground, so MTD1, MTD2 are narrow (4 um by 1 um).
+  ground, so MTD1, MTD2 keep W/L = 4. The first sizes drew them as one finger of 4 um by 1 um,
+  whose mismatch failed the project row `tail_match` (mean - 3 sigma -2.34 % of I_B). They are now
+  two fingers of 4 um by 2 um, and MT1, MT2 forty fingers of the same, which keeps every current
+  density and quarters the threshold variance; the layout places all four in one common-centroid
+  array.
 
 The lever (I_B + I_L) / I_L is 21. Over the ten corners the nominal I_L runs from 27.8 uA
 (ff_lv_hot) to 33.9 uA (ss_lv_cold) at the top step (scratch operating points), against 40 uA
@@ -55,12 +59,14 @@ sits I_PB R_B plus a saturation voltage below 1.08 V.
 
 | constraint at the top step | ss_lv_cold | ff_lv_hot |
 |---|---|---|
-| MT1: V_DS - V_DSAT (plan: at least 50 mV at ss_lv_cold) | 88 mV | 105 mV |
-| M1: V_DS - V_DSAT | 242 mV | 75 mV |
-| M5B: V_DS - V_DSAT | 128 mV | 113 mV |
+| MT1: V_DS - V_DSAT (plan: at least 50 mV at ss_lv_cold) | 90 mV | 106 mV |
+| M1: V_DS - V_DSAT | 259 mV | 59 mV |
+| M5B: V_DS - V_DSAT | 110 mV | 130 mV |
+| MRA1: V_DS - V_DSAT | 74 mV | -117 mV |
 
-At ss_lv_hot the tail keeps 21 mV, and at the ff corners the tail references' replicas leave
-saturation by about 0.1 V, so their drains sit a little off the tail node there.
+These are scratch operating points of the schematic with the 4 um by 2 um tails (ngspice-45,
+2026-12-22). At ss_lv_hot the tail keeps 21 mV. The replicas leave saturation at ff_lv_hot by
+117 mV and at tt by 16 mV, so the references' drains sit a little off the tail nodes there.
 
 ## Gain
 
