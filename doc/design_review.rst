@@ -106,10 +106,10 @@ Findings of the first review
      - ss_lv_cold bottom step: -6.89 dB with equal tails, -5.58 dB at 2 % of I_B (row 1 fails)
      - project row ``tail_match``, tail mirrors and references in common centroid
      - project row ``tail_match`` in ``signoff/vga.toml`` (``mc`` bench, 40 samples at
-       ss_lv_cold and ss_lv_hot, 0 to 14 % of I_B at mean +- 3 sigma): missed on the schematic,
-       -2.34 % at ss_lv_cold, pending ``vga:spec:tail_match/schematic``;
-       ``layout/check_layout.py`` finds any array by cell name, so the tail mirrors can be held
-       to common centroid (``tests/test_check_layout.py``); the tail layout: item 3
+       ss_lv_cold and ss_lv_hot, 0 to 14 % of I_B at mean +- 3 sigma): met after extraction,
+       +1.55 % at ss_lv_cold (``doc/reports/core-extracted.md``), with the tail references at
+       two fingers of 4 um by 2 um; ``make check-layout`` holds the tail array (MT1, MT2, MTD1,
+       MTD2) to common centroid (``tests/test_check_layout.py``)
    * - 10
      - Hdl21 and Jinja2 write different text
      - minor
@@ -153,8 +153,10 @@ Cases of the second reading
      - under ``signoff sim`` the draw stays within a sample; plain ngspice without a seed redraws
        at each ``reset``
      - none needed under signoff; runs outside signoff step by ``alter`` or set ``.option seed``
-     - study ``case2`` (below); project row ``one_chip_per_sample`` on the ``ac`` bench, 0 uV
-       in all 80 samples on the schematic; the ``ctrl`` bench's print: item 5, pending
+     - study ``case2`` (below); project row ``one_chip_per_sample`` on the ``ac`` bench, which
+       takes the first step again after the last: 0 uV in all 80 samples on the schematic and
+       after extraction (the last step itself read up to 3 uV there, from the rails' IR drop);
+       the ``ctrl`` bench's print: item 5, pending
        ``katis:row:one_chip_per_sample_ctrl``
    * - 3
      - a pair that clamps by saturating cannot give row 7's dB-linear gain
@@ -219,27 +221,36 @@ Checks and what they leave out
      - covers
      - leaves out
    * - ``signoff run`` drc
-     - the kit's KLayout deck on ``vga_quad``
-     - density rules (the cell is no finished tile), antenna rules
+     - the kit's KLayout deck on ``vga_quad`` and ``vga_core``
+     - density rules (neither cell is a finished tile), antenna rules
    * - ``signoff run`` lvs
-     - devices, nets, ports and their order, W and L of M1 to M4
+     - devices, nets, ports and their order, W and L of every transistor, on both cells
      - the finger count (only ``m`` multiplies there), which ``make check-layout`` counts against
-       the sizes file instead
+       the sizes files instead; resistor bodies (R_B's length is the PCell's)
    * - ``make check-layout``
-     - each device's centroid within 5 nm of the array's, a dummy at each row end, a closed p+ tap
-       ring around every unit, finger counts against the sizes file
-     - that a dummy is tied off (LVS drops only shorted dummies, so an untied one fails LVS)
+     - on both cells: each device's centroid within 5 nm of its array's in every matched array
+       (the tail mirrors among them), a dummy at each row end, every transistor inside a closed
+       ring of its kind (p+ for NMOS, n+ in NWell for PMOS), finger counts against the sizes files
+     - that a dummy is tied off (LVS drops only shorted dummies, so an untied one fails LVS);
+       the replica array ``repl``, which is not matched, gets no centroid or dummy check
    * - ``[[fault]] guard_ring_gap``
-     - ``make check-layout`` fails and says "guard ring open" when the ring's left segment is not
+     - ``make check-layout`` fails and says "guard ring open" when the rings' left sides are not
        drawn
      -
+   * - ``[[fault]] open_cascode_gate``
+     - row 2 with the M7, M8 gate on a net of its own (bw_min 1.5 to 46 MHz in the run of
+       ``doc/reports/core-extracted.md``)
+     - no catch counts while row 2 fails on the clean design (pending
+       ``vga:faults:open_cascode_gate``)
    * - ``ac``, ``idd``, ``noise``, ``mc`` benches
-     - vga_core's schematic at every corner, driven by a stand-in for ``vga_ctrl`` in the benches
+     - vga_core's extracted netlist at every corner, driven by a stand-in for ``vga_ctrl`` in the
+       benches
      - the real generator's curve over the corners, its noise and its mismatch (item 5)
-   * - ``mc`` bench
-     - tail and load currents per sample, read from the schematic's devices
-     - an extracted netlist: its devices are renumbered, so the bench needs probes that survive
-       extraction before the layout (item 3)
+   * - ``mc`` bench (``benches/mc_probe.py``)
+     - tail and load currents per sample, summed over the fingers whose drain, gate and source
+       nets are those of MT1, MT2 and M10, on the schematic or the extracted netlist
+     - a net that loses its name in the layout stops the bench rather than being measured; on the
+       extracted netlist every finger has its own mismatch draw
 
 Studies of the second reading
 -----------------------------

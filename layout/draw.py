@@ -102,6 +102,28 @@ def mos_pcell(ly, kind, dev, fingers):
     return pcell
 
 
+def make_unit(ly, lay, name, kind, dev, fingers, nets, tracks_y, buses_y):
+    """A unit cell: the PCell, its gate strap, its stripes taken to their tracks and its gate to its bus."""
+    pcell = mos_pcell(ly, kind, dev, fingers)
+    cell = ly.create_cell(name)
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    act, gates, stripes = pcell_geometry(pcell, lay)
+    pad = draw_gate_strap(cell, lay, act, gates)
+    if nets is None:
+        return cell, act, stripes, pad
+    drain, gate, source = nets
+    for i, (x0, x1) in enumerate(stripes):
+        net = source if i % 2 == 0 else drain
+        via1_column(cell, lay, (x0 + x1) // 2, *tracks_y[net])
+
+    # gate riser to the bus
+    xc = 5 * round((pad.left + pad.right) / 10)
+    by0, by1 = buses_y[gate]
+    box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, by1)
+    via1_column(cell, lay, xc, by0, by1)
+    return cell, act, stripes, pad
+
+
 def label(top, lay, net, layer_pin, layer_text, x, y, half=100):
     top.shapes(layer_pin).insert(db.Box(x - half, y - half, x + half, y + half))
     top.shapes(layer_text).insert(db.Text(net, db.Trans(x, y)))

@@ -6,8 +6,8 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import vga_quad  # noqa: E402
-from draw import (LayoutError, M1_PAD_W, box, draw_gate_strap, label, mos_pcell, new_layout,  # noqa: E402
-                  pcell_geometry, ring, tap_stripe, via1_column, via_array, write_gds)
+from draw import (LayoutError, M1_PAD_W, box, label, make_unit, new_layout, ring, tap_stripe,  # noqa: E402
+                  via1_column, via_array, write_gds)
 
 # Arrays from the bottom up, a letter a unit. One dummy is added at each end of every row.
 # Matched arrays are point-symmetric, so that every device in them shares the array's centroid.
@@ -112,27 +112,6 @@ def read_netlist(path, cell):
     if not devices:
         raise LayoutError(f"{path}: no transistors in subcircuit {cell}")
     return devices, resistors, subcells
-
-
-def make_unit(ly, lay, name, kind, dev, fingers, nets, tracks_y, buses_y):
-    pcell = mos_pcell(ly, kind, dev, fingers)
-    cell = ly.create_cell(name)
-    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
-    act, gates, stripes = pcell_geometry(pcell, lay)
-    pad = draw_gate_strap(cell, lay, act, gates)
-    if nets is None:
-        return cell, act, stripes, pad
-    drain, gate, source = nets
-    for i, (x0, x1) in enumerate(stripes):
-        net = source if i % 2 == 0 else drain
-        via1_column(cell, lay, (x0 + x1) // 2, *tracks_y[net])
-
-    # gate riser to the bus
-    xc = 5 * round((pad.left + pad.right) / 10)
-    by0, by1 = buses_y[gate]
-    box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, by1)
-    via1_column(cell, lay, xc, by0, by1)
-    return cell, act, stripes, pad
 
 
 def track_layout(name, act, nets, rail, rail_min):

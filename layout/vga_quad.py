@@ -6,8 +6,8 @@ import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from draw import (LayoutError, M1_PAD_W, VIA_ENC, box, draw_gate_strap, label, mos_pcell, new_layout,  # noqa: E402
-                  pcell_geometry, ring, via1_column, write_gds)
+from draw import (LayoutError, M1_PAD_W, VIA_ENC, box, label, make_unit, new_layout, ring,  # noqa: E402
+                  write_gds)
 
 # drain, gate, source (VGA paper, Fig. 1)
 # Change these only together with QUAD_NETS in katis/emit.py, which writes the netlist.
@@ -27,28 +27,6 @@ BUS_GAP = 500
 UNIT_GAP = 600                         # Activ to Activ between units
 RING_W = 500                           # ptap1 width
 RING_CLEAR = 1200                      # from the drawn row to the ring's Activ
-
-
-def make_unit(ly, lay, name, dev, nets, tracks_y, buses_y):
-    pcell = mos_pcell(ly, "nmos", dev, dev["ng"] // dev["units"])
-    cell = ly.create_cell(name)
-    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
-    act, gates, stripes = pcell_geometry(pcell, lay)
-    pad = draw_gate_strap(cell, lay, act, gates)
-    if nets is None:
-        return cell, act, stripes, pad
-    drain, gate, source = nets
-    for i, (x0, x1) in enumerate(stripes):
-        net = source if i % 2 == 0 else drain
-        y0, y1 = tracks_y[net]
-        via1_column(cell, lay, (x0 + x1) // 2, y0, y1)
-
-    # gate riser to the bus
-    xc = (stripes[len(stripes) // 2][0] + stripes[len(stripes) // 2][1]) // 2
-    by0, by1 = buses_y[gate]
-    box(cell, lay["m1"], xc - M1_PAD_W // 2, pad.bottom, xc + M1_PAD_W // 2, by1)
-    via1_column(cell, lay, xc, by0, by1)
-    return cell, act, stripes, pad
 
 
 def tie_dummy(cell, lay, act, stripes, pad):
@@ -76,7 +54,8 @@ def draw_quad(ly, lay, data, sizes_path):
 
     # Draw the dummy first, because its geometry sets the rows and tracks of every unit.
     ref = next(iter(devices.values()))
-    dummy, act, stripes, pad = make_unit(ly, lay, "vga_quad_dummy_unit", ref, None, None, None)
+    fingers = ref["ng"] // ref["units"]
+    dummy, act, stripes, pad = make_unit(ly, lay, "vga_quad_dummy_unit", "nmos", ref, fingers, None, None, None)
     tie_x = tie_dummy(dummy, lay, act, stripes, pad)
 
     tracks_y = {}
@@ -94,7 +73,8 @@ def draw_quad(ly, lay, data, sizes_path):
         y += BUS_H + BUS_GAP
 
     # Keep the names vga_quad_<device>_unit and vga_quad_dummy_unit, because layout/check_layout.py finds units by them.
-    units = {name: make_unit(ly, lay, f"vga_quad_{name.lower()}_unit", devices[name], NETS[name], tracks_y, buses_y)[0]
+    units = {name: make_unit(ly, lay, f"vga_quad_{name.lower()}_unit", "nmos", devices[name], fingers, NETS[name],
+                             tracks_y, buses_y)[0]
              for name in NETS}
 
     pitch = act.width() + UNIT_GAP

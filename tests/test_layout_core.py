@@ -61,12 +61,17 @@ def test_missing_sizes_file_fails(tmp_path):
     assert not out.exists()
 
 
-def test_garbled_netlist_fails(tmp_path):
+@pytest.mark.parametrize("old, new, says", [
+    ("XM9 voutn voutn vss vss sg13_lv_nmos", "XM9 voutn", "cannot read 'XM9 voutn"),
+    ("XM7 voutn vbp2 fp vdd", "XM7 voutn vbp2 fp fp",
+     "array m78: M7 is sg13_lv_pmos with bulk fp, the array is sg13_lv_pmos with bulk vdd"),
+], ids=["garbled line", "pmos bulk off the well"])
+def test_netlists_that_cannot_be_drawn_fail(tmp_path, old, new, says):
     bad = tmp_path / "bad.spice"
-    bad.write_text(NETLIST.read_text().replace("XM9 voutn voutn vss vss sg13_lv_nmos", "XM9 voutn"))
+    bad.write_text(NETLIST.read_text().replace(old, new))
     res, out = draw(tmp_path, netlist=bad)
     assert res.returncode == 2
-    assert "cannot read 'XM9 voutn" in res.stderr
+    assert says in res.stderr
     assert not out.exists()
 
 
@@ -74,13 +79,4 @@ def test_missing_netlist_fails(tmp_path):
     res, out = draw(tmp_path, netlist=tmp_path / "absent.spice")
     assert res.returncode == 2
     assert "cannot read netlist" in res.stderr
-    assert not out.exists()
-
-
-def test_pmos_bulk_off_the_well_fails(tmp_path):
-    bad = tmp_path / "bulk.spice"
-    bad.write_text(NETLIST.read_text().replace("XM7 voutn vbp2 fp vdd", "XM7 voutn vbp2 fp fp"))
-    res, out = draw(tmp_path, netlist=bad)
-    assert res.returncode == 2
-    assert "array m78: M7 is sg13_lv_pmos with bulk fp, the array is sg13_lv_pmos with bulk vdd" in res.stderr
     assert not out.exists()

@@ -12,7 +12,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
-| `vga_core` | the VGA paper's Fig. 1 core, with a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, first sizes) | not yet | rows 1 (gain_min), 3, 4, 5 met on the schematic at every corner; rows 1 (gain_max), 2 and 6 short (`doc/reports/core-schematic.md`) |
+| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, first sizes) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 3, 4 and 5 (on the stand-in) met after extraction at every corner; rows 1 (gain_max), 2 and 6 short (`doc/reports/core-extracted.md`) |
 | `vga_ctrl` | HBT control generator | not yet | not yet | pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
@@ -45,9 +45,10 @@ the apt packages, then the layout check and the sign-off.
 | `design/vga_core.sizing.md` | the equations and corners behind the core's first sizes |
 | `katis/` | the `katis` command (`katis emit CELL` writes `cells/CELL.spice` from the sizes, Jinja2 path) |
 | `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |
-| `layout/vga_quad.py` | KLayout Python that draws the quad from its sizes file |
-| `layout/check_layout.py` | `make check-layout`: common centroid within 5 nm, a dummy at each row end, a closed guard ring |
-| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`; `benches/probes/` holds the probes behind first sizes |
+| `layout/vga_quad.py`, `layout/vga_core.py` | KLayout Python that draws each cell from its sizes file (the core also reads its committed netlist for the connections); `layout/draw.py` holds what both draw with |
+| `layout/net_caps.py` | wiring capacitance of named nets in an extracted netlist, for reports |
+| `layout/check_layout.py` | `make check-layout` on both cells: common centroid within 5 nm in every matched array, a dummy at each row end, every transistor inside a closed p+ or n+ ring of its kind, finger counts against the sizes files |
+| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`, and `mc_probe.py`, which runs the `mc` deck with the tail and load fingers found by their nets (so that it also runs on the extracted netlist); `benches/probes/` holds the probes behind first sizes |
 | `doc/reports/` | short reports, each naming the run that made its figures |
 | `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
 | `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |

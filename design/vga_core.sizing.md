@@ -94,24 +94,27 @@ against 3 mA.
 
 ## Figures on the schematic
 
-`signoff run signoff/vga.toml` at commit 5f63317, schematic of vga_core, ten corners:
+Schematic of vga_core at commit fe9705f (tails of 4 um by 2 um), ten corners, from
+`signoff run` of a copy of `signoff/vga.toml` with no layout for vga_core
+(`doc/reports/core-extracted.md` gives the run and the figures after extraction):
 
 | row | limit | worst corner | worst figure | met |
 |---|---|---|---|---|
-| 1 gain_max | >= 18 dB | ff_lv_hot_rc_worst | 14.49 dB | no, 9 of 10 corners short |
-| 1 gain_min | <= -6 dB | ss_lv_cold | -14.22 dB | yes |
-| 2 bw_min | >= 100 MHz | ff_lv_hot_rc_worst | 91.68 MHz | no, 5 of 10 corners short |
-| 3 bw_spread | <= 20 % | ss_lv_hot_rc_best | 9.68 % | yes |
-| 4 noise_in | <= 10 nV/rtHz | ff_hv_hot | 6.37 nV/rtHz | yes |
-| 5 supply_current | <= 3 mA | ff_hv_hot | 2.82 mA | yes |
-| 6 mc_yield | >= 0.9 | ss_lv_hot | 0 | no (0.35 at ss_lv_cold) |
+| 1 gain_max | >= 18 dB | ff_lv_hot_rc_worst | 14.54 dB | no, 9 of 10 corners short |
+| 1 gain_min | <= -6 dB | ss_lv_cold | -14.28 dB | yes |
+| 2 bw_min | >= 100 MHz | ff_lv_hot_rc_worst | 95.15 MHz | no, 4 of 10 corners short |
+| 3 bw_spread | <= 20 % | ff_lv_hot_rc_worst | 8.79 % | yes |
+| 4 noise_in | <= 10 nV/rtHz | ff_hv_hot | 6.34 nV/rtHz | yes |
+| 5 supply_current | <= 3 mA | ff_hv_hot | 2.81 mA | yes |
+| 6 mc_yield | >= 0.9 | ss_lv_hot | 0 | no (0.5 at ss_lv_cold) |
 
 ## What stays short
 
 Rows 1 (gain_max) and 2 fail together, so the gain-bandwidth product is short, about
-5.3 x 92 MHz = 490 MHz at ff_lv_hot_rc_worst against 8 x 100 MHz. It is set by eta gm_eff / C_L.
+5.3 x 95 MHz = 500 MHz at ff_lv_hot_rc_worst on the schematic against 8 x 100 MHz, and
+extraction takes another 8 % to 12 % of the bandwidth. It is set by eta gm_eff / C_L.
 The fix is eta, and that is the refinement step's work: longer M1 to M4 and M5, or more V_DS
 on M1, lower G_fold, and a wider M7 at the same I_L raises gm7. Row 6 also needs the mismatch of
-I_L (sigma 21 %) and of the tails (sigma 2.8 % of I_B) reduced: larger tail references and fold
-sources, and common centroid (finding 9). The replica loop of the plan, section 3.1, is the
+I_L (sigma 21 % with the first sizes) reduced, through larger fold sources. The tails now meet
+`tail_match` with their 4 um by 2 um fingers in common centroid (finding 9). The replica loop of the plan, section 3.1, is the
 recorded alternative for I_L.

@@ -3,7 +3,9 @@
 The core's schematic (`cells/vga_core.spice`, emitted from `design/vga_core.sizes.json`) was
 measured by the benches `ac`, `noise`, `idd` and `mc` at all ten corners of the specification,
 and row 6 and the project rows at 40 mismatch samples at ss_lv_cold and ss_lv_hot. The equations
-behind the sizes are in `design/vga_core.sizing.md`.
+behind the sizes are in `design/vga_core.sizing.md`. The tail references were resized with the
+layout; `doc/reports/core-extracted.md` gives the present sizes' figures, before and after
+extraction.
 
 Run: `signoff run signoff/vga.toml` on the netlist and benches of commit 5f63317, 2026-12-22,
 ngspice-45, IHP SG13G2 models, schematic only (vga_core has no layout yet). The figures below

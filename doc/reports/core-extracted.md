@@ -1,0 +1,155 @@
+# vga_core after layout and RC extraction: rows 1 to 6 at every corner
+
+The core is drawn whole by `layout/vga_core.py` from `design/vga_core.sizes.json` and the
+committed netlist, with `vga_quad` as a subcell. It is clean in the kit's KLayout DRC deck and
+in LVS, and every bench of the schematic report (`doc/reports/core-schematic.md`) runs on its
+RC-extracted netlist at all ten corners. The bench conditions and the stand-in for `vga_ctrl`
+are those of the schematic report.
+
+Runs, both on commit fe9705f, 2026-12-22, ngspice-45, IHP SG13G2 models:
+
+- after extraction: `signoff run signoff/vga.toml` (parasitics "rc"), 10 min 7 s on eight cores;
+- schematic of the same sizes: `signoff run build/scratch/vga_sch.toml --only spec`, a copy of
+  `signoff/vga.toml` with `layout = ""` for vga_core and no faults, named `vga_sch`, run
+  alongside. The copy is not committed.
+
+The figures below are from `build/signoff/vga/spec/values.csv` and
+`build/signoff/vga_sch/spec/values.csv` of these runs.
+
+## Layout
+
+Every block is an array of unit cells drawn over the kit's SG13_dev PCells, with one dummy at
+each row end, in its own guard ring: p+ (ptap1) around NMOS, n+ (ntap1) in NWell around PMOS.
+Each array's source and drain nets run as Metal2 tracks over the active, the rail as the wide
+bottom track and the signals as 400 nm tracks spread apart; gate nets run as Metal2 buses above
+the gate straps. All tracks leave the array on the right into a channel of Metal3 trunks, one a
+net. Port pins are on the trunks, and the rails' pins sit at the arrays that draw most of their
+current (vdd at M5B, vss at the tails).
+
+| array (bottom to top) | devices | unit | pattern |
+|---|---|---|---|
+| tail | MT1, MT2, MTD1, MTD2 | 1 finger, 4 um by 2 um | 4 rows of 21, point-symmetric, MTD1 and MTD2 on the centre column |
+| repl | MRA1, MRB1, MRA2, MRB2 | 1 finger, 3.2 um by 0.5 um | one row, not matched |
+| vga_quad | M1 to M4 | as `layout/vga_quad.py` | as the quad's own layout |
+| load | M9, M10 | 1 finger, 4 um by 0.5 um | ABBA |
+| nbias | MB0, MNB, MNL | 1 finger, 4 um by 1 um | ABCBA |
+| R_B | rppd, 0.5 um by 25 um | | |
+| m78 | M7, M8 | 2 fingers, 8 um by 0.5 um | ABABBABA |
+| m56 | M5B, M6B, MPT1, MPT2 | 2 fingers, 8 um by 1 um | rows M5B, M6B, M6B, M5B; MPT1, MPT2 on the centre column |
+| pleg | M11, M11L, M5L, M6L | 1 finger, 8 um by 1 um | M11 at both ends, M11L at the centre |
+| mptc | MPT1C, MPT2C | 2 fingers, 8 um by 0.5 um | ABABBABA |
+| pbias | M12, M12L | 1 finger, 8 um by 0.5 um | ABAABA |
+
+The cell is 125.8 um by 229.7 um (28,905 um2 as signoff measures it). The four-row m56 array
+also has an n+ tie between its rows, because the kit's latch-up rule LU.a allows no p+ Activ
+in NWell more than 20 um from a tie. `make check-layout` finds every array's centroid
+0.0 nm from its devices' and every transistor inside a closed ring of its kind.
+
+The tail references were resized for this layout. A single finger of 4 um by 1 um cannot share
+a centroid with its mirror, and its mismatch failed `tail_match` on the schematic. MTD1, MTD2
+are now two fingers of 4 um by 2 um and MT1, MT2 forty (W/L and every current density as
+before). On the schematic this moved `tail_match` from -2.34 % to +1.76 %, the worst bw_min
+from 91.7 MHz to 95.2 MHz and the worst gain_max from 14.49 dB to 14.54 dB (commit 5f63317
+against fe9705f; the `ac` sweep also changed between them).
+
+## Rows before and after extraction
+
+Margin is the distance to the limit, positive where the row is met.
+
+| row | limit | schematic: worst corner, figure, margin | extracted: worst corner, figure, margin |
+|---|---|---|---|
+| 1 gain_max | >= 18 dB | ff_lv_hot_rc_worst, 14.54 dB, -3.46 dB | ff_lv_hot_rc_worst, 14.25 dB, -3.75 dB |
+| 1 gain_min | <= -6 dB | ss_lv_cold, -14.28 dB, +8.28 dB | ss_lv_cold, -14.19 dB, +8.19 dB |
+| 2 bw_min | >= 100 MHz | ff_lv_hot_rc_worst, 95.15 MHz, -4.85 MHz | ff_lv_hot, 85.35 MHz, -14.65 MHz |
+| 3 bw_spread | <= 20 % | ff_lv_hot_rc_worst, 8.79 %, +11.21 % | ff_lv_hot_rc_worst, 9.92 %, +10.08 % |
+| 4 noise_in | <= 10 nV/rtHz | ff_hv_hot, 6.34, +3.66 | ff_hv_hot, 6.45, +3.55 |
+| 5 supply_current | <= 3 mA | ff_hv_hot, 2.814 mA, +0.186 mA | ff_hv_hot, 2.789 mA, +0.211 mA |
+| 6 mc_yield | >= 0.9 | ss_lv_hot, 0 (0.5 at ss_lv_cold) | ss_lv_hot, 0 (0.425 at ss_lv_cold) |
+| tail_match (project) | 0 to 14 % | ss_lv_cold, +1.76 %, +1.76 % | ss_lv_cold, +1.55 %, +1.55 % |
+| gain_polarity (project) | 1 | 1 in all 80 samples | 1 in all 80 samples |
+| one_chip_per_sample (project) | <= 1 uV | 0 uV in all 80 samples | 0 uV in all 80 samples |
+| 7 lin_db_err (stretch) | <= 1.5 dB | ff_hv_cold, 0.39 dB | ss_lv_cold, 0.36 dB |
+
+Row 1's gain_max stays short at 9 of 10 corners and row 2 at 6 of 10 (4 on the schematic), so
+row 6 fails at nominal at ss_lv_hot. Row 5 is met on the stand-in's 0.7 mA budget, not on
+`vga_ctrl`.
+
+| corner | bw_min schematic (MHz) | bw_min extracted (MHz) | gain_max schematic (dB) | gain_max extracted (dB) |
+|---|---|---|---|---|
+| tt | 119.7 | 105.9 | 16.65 | 16.63 |
+| ss_lv_cold | 126.6 | 111.7 | 18.05 | 18.11 |
+| ss_lv_hot | 100.3 | 91.1 | 17.27 | 17.20 |
+| ff_hv_cold | 123.5 | 108.6 | 16.20 | 16.19 |
+| ff_hv_hot | 98.3 | 87.2 | 15.90 | 15.86 |
+| sf_lv_hot | 102.8 | 93.0 | 16.35 | 16.28 |
+| fs_lv_cold | 120.8 | 106.8 | 17.08 | 17.09 |
+| ff_lv_hot | 95.3 | 85.3 | 15.20 | 15.06 |
+| ss_lv_hot_rc_best | 99.0 | 89.6 | 16.93 | 16.83 |
+| ff_lv_hot_rc_worst | 95.2 | 86.1 | 14.54 | 14.25 |
+
+## Wiring capacitance
+
+Extraction keeps the gain within 0.3 dB and takes 8 % to 12 % off the bandwidth at every corner.
+Because the gain holds, I_L and gm9 hold too, so the loss is capacitance. The wiring
+capacitance of each net to everything else, from `layout/net_caps.py` on the extracted netlist
+of the run above:
+
+| net | wiring capacitance | against |
+|---|---|---|
+| voutp, voutn | 33.7 fF, 32.8 fF | C_L = 500 fF a side |
+| fp, fn (fold nodes) | 156.6 fF, 158.3 fF | of which 64 fF and 60 fF to vdd, 21 fF between them |
+| t1, t2 (tail nodes) | 195.1 fF, 197.7 fF | common-mode nodes of the quad's pairs |
+| all wiring | 1719.1 fF | signoff's `vga_core.wiring_fF` of the same run: 1719.1 fF |
+
+The output's 7 % more load accounts for at most 6 % of the bandwidth, and the fold nodes'
+157 fF lower the fold-node pole gm7 / C_fold for the rest. The per-net figures were checked against
+signoff. The sum over every capacitor equals signoff's own wiring total, and
+`tests/test_net_caps.py` checks the per-net sums on a small netlist worked by hand.
+
+## What the first draw showed
+
+The first complete draw (working tree before commit 270c34d, `signoff run`, 2026-12-22 23:04)
+was DRC and LVS clean but lost more. Its M5B and M6B units alternated in every row, and the
+tracks of each array were of equal height (1.32 um in the PMOS arrays). The pins sat at the
+trunks' tops, on 1.2 um trunks.
+
+- The fold nodes carried 343 fF and 354 fF of wiring, with 115 fF between fp and fn, because
+  both tracks ran side by side through all four rows of the M5/M6 array. The outputs carried 56 fF.
+- At tt, top step, the sources of M5B sat 11.6 mV below the vdd pin and those of M11L 3.7 mV
+  below it. I_L at vctrl_lo fell from 34.0 uA on the schematic to 30.9 uA (`mc` bench, tt, no
+  mismatch), because I_L = I_D5 - I_B multiplies a source-voltage difference by the lever of 21.
+  At ss_lv_cold the top step's gain rose to 21.1 dB and its bandwidth fell to 60.2 MHz, the mark
+  of a smaller I_L, so bw_spread rose to 39.9 %.
+- The ac bench's chip check read 3 uV, because the rails' IR drop moves with the steps.
+
+The drawn fixes were these:
+
+- M5B and M6B now fill whole rows, which still shares one centroid. Each fold track then runs
+  through two rows only, 400 nm high and 1 um from its neighbours.
+- M11L, M5L, M6L and M11 now share one array, so the I_L leg's reference and copies see one
+  vdd.
+- The vdd and vss trunks are 4 um wide, and the rails' pins sit at the arrays that draw most.
+- The chip check now repeats the first step after the last and compares the two (`benches/ac.sp`).
+
+## Fault `open_cascode_gate`
+
+The patch `tests/faults/open_cascode_gate.patch` moves the gates of M7 and M8 to a net of their
+own in `katis/emit.py` and in `cells/vga_core.spice`, so the layout drawn from the netlist
+carries the same cut and LVS passes. In the run above, bw_min on the faulted design was 1.52 MHz
+(ss_lv_cold) to 46.1 MHz (ff_hv_hot), with 9.21 MHz at tt. The clean design measured 85.3 MHz to
+111.7 MHz. The design review measured 1.4 to 22 MHz. `signoff run` cannot count it as caught
+while row 2 fails on the clean design too, so the fault stays pending as
+`vga:faults:open_cascode_gate`.
+
+## Not run or not covered
+
+- Antenna and density rules: signoff runs neither on this cell (density only on finished
+  tiles).
+- No crossings beyond the ten corners were run, so the corners are not closed.
+- On the extracted netlist each finger carries its own mismatch draw, and on the schematic each
+  device carries one. The mismatch rows therefore agree with the schematic's only statistically.
+- The `mc` bench finds the tail and load fingers by the names of their nets, so a layout that
+  loses a net's name fails the bench instead of measuring it.
+- One `ac` run at tt takes 28 s on one core on the extracted netlist, against 1.6 s on the
+  schematic, mostly in the ten operating points and nine sweeps. The decks
+  use KLU for that reason (`benches/ac.sp`, `benches/mc.sp`).
