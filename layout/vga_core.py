@@ -32,12 +32,14 @@ ARRAYS = [
     {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True,
      "devices": {"A": "M7", "B": "M8"},
      "rows": ["ABABBABA"]},
+    # M5B and M6B fill whole rows, so that each fold node's track runs through two rows only
     {"name": "m56", "kind": "pmos", "fingers": 2, "matched": True, "tracks": "row",
      "devices": {"A": "M5B", "B": "M6B", "p": "MPT1", "q": "MPT2"},
      "rows": ["AAAAAAAAAApAAAAAAAAAA",
               "BBBBBBBBBBqBBBBBBBBBB",
               "BBBBBBBBBBqBBBBBBBBBB",
               "AAAAAAAAAApAAAAAAAAAA"]},
+    # the I_L leg's reference and its copies on one piece of vdd
     {"name": "pleg", "kind": "pmos", "fingers": 1, "matched": True,
      "devices": {"A": "M5L", "B": "M6L", "C": "M11L", "D": "M11"},
      "rows": ["DABABCBABAD"]},
@@ -221,8 +223,8 @@ def draw_array(ly, lay, spec, sizes, netlist):
     y1 = (len(spec["rows"]) - 1) * row_pitch + buses_y[bus_nets[-1]][1] + RING_CLEAR + tap_w
     sides = ring(ly, lay, cell, x0, y0, x1, y1, tap_w, tap)
 
-    # PMOS rows also get an n+ tie between them, joined to the ring at both ends, to keep every
-    # p+ Activ within the 20 um of the kit's latch-up rule (LU.a).
+    # PMOS rows also get an n+ tie between them, joined to the ring in Metal1 at both ends, to keep
+    # every p+ Activ within the 20 um of the kit's latch-up rule (LU.a).
     if kind == "pmos":
         for r in range(1, len(spec["rows"])):
             ty = (r - 1) * row_pitch + buses_y[bus_nets[-1]][1] + WELL_TIE_GAP
@@ -232,7 +234,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
     lines.append((rail, rail_strap(cell, lay, sides[1], x1)))
     if kind == "pmos":
         box(cell, lay["nwell"], x0 - NWELL_OVER_RING, y0 - NWELL_OVER_RING, x1 + NWELL_OVER_RING, y1 + NWELL_OVER_RING)
-    return cell, db.Box(x0, y0, x1, y1), [(net, b) for net, b in lines]
+    return cell, db.Box(x0, y0, x1, y1), lines
 
 
 def rail_strap(cell, lay, side, right):

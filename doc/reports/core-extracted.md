@@ -14,7 +14,9 @@ Runs, both on commit fe9705f, 2026-12-22, ngspice-45, IHP SG13G2 models:
   alongside. The copy is not committed.
 
 The figures below are from `build/signoff/vga/spec/values.csv` and
-`build/signoff/vga_sch/spec/values.csv` of these runs.
+`build/signoff/vga_sch/spec/values.csv` of these runs. CI on a clean clone of commit 663bc73,
+whose quad differs only in where each unit's gate riser sits, printed the same worst figures
+(bw_min 85.3499 MHz against 85.3497 MHz) in 38 min on two cores.
 
 ## Layout
 
@@ -104,7 +106,7 @@ of the run above:
 The output's 7 % more load accounts for at most 6 % of the bandwidth, and the fold nodes'
 157 fF lower the fold-node pole gm7 / C_fold for the rest. The per-net figures were checked against
 signoff. The sum over every capacitor equals signoff's own wiring total, and
-`tests/test_net_caps.py` checks the per-net sums on a small netlist worked by hand.
+`tests/test_net_caps.py` checks the per-net sums on a small netlist whose sums are written out in the test.
 
 ## What the first draw showed
 
@@ -145,7 +147,20 @@ while row 2 fails on the clean design too, so the fault stays pending as
 
 - Antenna and density rules: signoff runs neither on this cell (density only on finished
   tiles).
-- No crossings beyond the ten corners were run, so the corners are not closed.
+- Six crossings beyond the ten corners were run once on the extracted netlist, outside CI, with
+  the `ac` and `idd` benches (`signoff sim` on a copy of `signoff/vga.toml` with the corners added,
+  commit 663bc73, no mismatch). The core works at each of them, and no row is worse there than at
+  the table's worst corner. Rows 1 (gain_max) and 2 stay short as elsewhere, so the corners are
+  not closed.
+
+| crossing | gain_max (dB) | bw_min (MHz) | bw_spread (%) | supply current (mA) |
+|---|---|---|---|---|
+| ss, 1.32 V, 0 C, rc wcs | 17.23 | 113.7 | 4.2 | 2.581 |
+| ss, 1.08 V, 0 C, rc bcs | 17.62 | 111.8 | 3.0 | 2.426 |
+| ff, 1.08 V, 0 C, rc bcs | 16.38 | 103.6 | 8.7 | 2.581 |
+| ff, 1.08 V, 0 C, rc wcs | 16.62 | 102.7 | 10.7 | 2.541 |
+| ss, 1.32 V, 85 C, rc wcs | 17.09 | 87.4 | 10.8 | 2.619 |
+| ff, 1.32 V, 85 C, rc wcs | 16.07 | 86.4 | 3.8 | 2.754 |
 - On the extracted netlist each finger carries its own mismatch draw, and on the schematic each
   device carries one. The mismatch rows therefore agree with the schematic's only statistically.
 - The `mc` bench finds the tail and load fingers by the names of their nets, so a layout that
