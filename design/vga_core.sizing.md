@@ -112,7 +112,7 @@ Schematic of vga_core at commit fe9705f (tails of 4 um by 2 um), ten corners, fr
 
 Rows 1 (gain_max) and 2 fail together, so the gain-bandwidth product is short, about
 5.3 x 95 MHz = 500 MHz at ff_lv_hot_rc_worst on the schematic against 8 x 100 MHz, and
-extraction takes another 8 % to 12 % of the bandwidth. It is set by eta gm_eff / C_L.
+extraction takes another 9 % to 12 % of the bandwidth. It is set by eta gm_eff / C_L.
 The fix is eta, and that is the refinement step's work: longer M1 to M4 and M5, or more V_DS
 on M1, lower G_fold, and a wider M7 at the same I_L raises gm7. Row 6 also needs the mismatch of
 I_L (sigma 21 % with the first sizes) reduced, through larger fold sources. The tails now meet

@@ -6,9 +6,10 @@ in LVS, and every bench of the schematic report (`doc/reports/core-schematic.md`
 RC-extracted netlist at all ten corners. The bench conditions and the stand-in for `vga_ctrl`
 are those of the schematic report.
 
-Runs, both on commit fe9705f, 2026-12-22, ngspice-45, IHP SG13G2 models:
+Runs, both on commit fe9705f, started 2026-12-23 at 00:00 UTC, ngspice-45, IHP SG13G2 models:
 
-- after extraction: `signoff run signoff/vga.toml` (parasitics "rc"), 10 min 7 s on eight cores;
+- after extraction: `signoff run signoff/vga.toml` (parasitics "rc"), 10 min 7 s on eight cores
+  that it shared with the next run;
 - schematic of the same sizes: `signoff run build/scratch/vga_sch.toml --only spec`, a copy of
   `signoff/vga.toml` with `layout = ""` for vga_core and no faults, named `vga_sch`, run
   alongside. The copy is not committed.
@@ -91,7 +92,7 @@ row 6 fails at nominal at ss_lv_hot. Row 5 is met on the stand-in's 0.7 mA budge
 
 ## Wiring capacitance
 
-Extraction keeps the gain within 0.3 dB and takes 8 % to 12 % off the bandwidth at every corner.
+Extraction keeps the gain within 0.3 dB and takes 9 % to 12 % off the bandwidth at every corner.
 Because the gain holds, I_L and gm9 hold too, so the loss is capacitance. The wiring
 capacitance of each net to everything else, from `layout/net_caps.py` on the extracted netlist
 of the run above:
