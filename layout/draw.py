@@ -41,18 +41,13 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.shapes(layer).insert(db.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1))))
 
 
-def via_column(cell, cut_layer, pad_layer, xc, y0, y1):
+def via1_column(cell, lay, xc, y0, y1):
     ys = qg.cut_positions(y0 + VIA_ENC, y1 - VIA_ENC, VIA1, VIA1_SPACE)
     if not ys:
-        raise LayoutError(f"no room for a via between y = {y0} and {y1} nm")
+        raise LayoutError(f"no room for a Via1 between y = {y0} and {y1} nm")
     for y in ys:
-        box(cell, cut_layer, xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1)
-    if pad_layer is not None:
-        box(cell, pad_layer, xc - M1_PAD_W // 2, ys[0] - VIA_ENC, xc + M1_PAD_W // 2, ys[-1] + VIA1 + VIA_ENC)
-
-
-def via1_column(cell, lay, xc, y0, y1):
-    via_column(cell, lay["via1"], lay["m1"], xc, y0, y1)
+        box(cell, lay["via1"], xc - VIA1 // 2, y, xc + VIA1 // 2, y + VIA1)
+    box(cell, lay["m1"], xc - M1_PAD_W // 2, ys[0] - VIA_ENC, xc + M1_PAD_W // 2, ys[-1] + VIA1 + VIA_ENC)
 
 
 def via_array(cell, cut_layer, x0, y0, x1, y1):

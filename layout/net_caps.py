@@ -31,7 +31,7 @@ def read_caps(path):
     caps = []
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if not words or not words[0][0] in "Cc":
+        if not words or words[0][0] not in "Cc":
             continue
         if len(words) < 4:
             raise InputError(f"{path}:{number}: a capacitor needs two nets and a value: '{line.strip()}'")

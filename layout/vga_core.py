@@ -231,10 +231,11 @@ def draw_array(ly, lay, spec, sizes, netlist):
             metal = tap_stripe(ly, lay, cell, x0 + tap_w + TIE_END_GAP, ty, x1 - x0 - 2 * (tap_w + TIE_END_GAP),
                                tap_w, tap)
             box(cell, lay["m1"], sides[2].left, metal.bottom, sides[3].right, metal.top)
-    lines.append((rail, rail_strap(cell, lay, sides[1], x1)))
+    strap = rail_strap(cell, lay, sides[1], x1)
+    lines.append((rail, strap))
     if kind == "pmos":
         box(cell, lay["nwell"], x0 - NWELL_OVER_RING, y0 - NWELL_OVER_RING, x1 + NWELL_OVER_RING, y1 + NWELL_OVER_RING)
-    return cell, db.Box(x0, y0, x1, y1), lines
+    return cell, db.Box(x0, y0, x1, y1), lines, strap
 
 
 def rail_strap(cell, lay, side, right):
@@ -274,7 +275,11 @@ def draw_rb(ly, lay, res, nets):
 
 def main(sizes_path, netlist_path, quad_sizes_path, out_path):
     data = vga_quad.read_sizes(sizes_path)
-    sizes = data["devices"]
+    sizes = data.get("devices", {})
+    lacking = [f"{name}.{key}" for name, dev in sizes.items() for key in ("model", "w_um", "l_um", "ng") if key not in dev]
+    if not sizes or "RB" not in data.get("resistors", {}) or lacking:
+        raise LayoutError(f"{sizes_path}: needs devices with model, w_um, l_um and ng, and resistor RB "
+                          f"(lacking: {', '.join(lacking) or 'devices or RB'})")
     netlist, resistors, subcells = read_netlist(netlist_path, "vga_core")
     if set(netlist) != set(sizes):
         raise LayoutError(f"{netlist_path} and {sizes_path} name different devices: "
@@ -295,25 +300,26 @@ def main(sizes_path, netlist_path, quad_sizes_path, out_path):
             lines = [(port_map[net], b) for net, b in qlines.items()]
             wrap = ly.create_cell("vga_core_quad")
             wrap.insert(db.CellInstArray(qcell.cell_index(), db.Trans()))
-            lines.append((port_map["vss"], rail_strap(wrap, lay, qsides[1], qring.right)))
-            blocks.append(("quad", "nmos", wrap, qring, lines))
+            strap = rail_strap(wrap, lay, qsides[1], qring.right)
+            lines.append((port_map["vss"], strap))
+            blocks.append(("quad", "nmos", wrap, qring, lines, strap))
         elif spec["name"] == "rb":
             rcell, rbox, rlines = draw_rb(ly, lay, data["resistors"]["RB"], resistors["RB"][:2])
-            blocks.append(("rb", "nmos", rcell, rbox, rlines))
+            blocks.append(("rb", "nmos", rcell, rbox, rlines, None))
         else:
-            cell, outline, lines = draw_array(ly, lay, spec, sizes, netlist)
-            blocks.append((spec["name"], spec["kind"], cell, outline, lines))
+            blocks.append((spec["name"], spec["kind"], *draw_array(ly, lay, spec, sizes, netlist)))
 
     # stack the blocks, right edges aligned
-    right = max(outline.width() for _, _, _, outline, _ in blocks)
+    right = max(outline.width() for _, _, _, outline, _, _ in blocks)
     y, last_kind, all_lines, strap_y = 0, "nmos", [], {}
-    for name, kind, cell, outline, lines in blocks:
+    for name, kind, cell, outline, lines, strap in blocks:
         if kind != last_kind:
             y += WELL_GAP - ARRAY_GAP
         trans = db.Trans(right - outline.right, y - outline.bottom)
         top.insert(db.CellInstArray(cell.cell_index(), trans))
         all_lines += [(net, b.transformed(trans)) for net, b in lines]
-        strap_y[name] = lines[-1][1].transformed(trans).center().y
+        if strap is not None:
+            strap_y[name] = strap.transformed(trans).center().y
         y += outline.height() + ARRAY_GAP
         last_kind = kind
 
@@ -358,3 +364,4 @@ if __name__ == "__main__":
     except LayoutError as err:
         print(f"vga_core.py: {err}", file=sys.stderr)
         sys.exit(2)
+

@@ -46,6 +46,8 @@ def test_committed_sizes_draw(tmp_path):
      "array m78: units differ in finger width or length"),
     (lambda d: d["devices"].pop("MNL"),
      "name different devices: ['MNL']"),
+    (lambda d: d["devices"]["M9"].pop("l_um"), "(lacking: M9.l_um)"),
+    (lambda d: d.pop("resistors"), "(lacking: devices or RB)"),
 ])
 def test_sizes_that_the_arrays_cannot_hold_fail(tmp_path, edit, says):
     res, out = draw(tmp_path, sizes=edited_sizes(tmp_path, edit))
