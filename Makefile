@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad vga_core
 LAID_OUT := vga_quad vga_core
 
-.PHONY: all venv netlists layout check-layout test signoff emit probe-quad study-review2 clean
+.PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 bench-tables clean
 all: netlists layout signoff
 
 # python 3.11 venv from pyproject.toml
@@ -30,6 +30,16 @@ build/cells/%.spice: design/%.sizes.json katis/templates/%.spice.j2 katis/emit.p
 emit: | $(VENV_STAMP)
 	for c in $(CELLS); do $(KATIS) emit $$c || exit 1; done
 
+# gm/ID tables of every locked corner, a worker a corner (never committed)
+tables: build/gmid/.built
+build/gmid/.built: signoff/vga.limits.toml katis/gmid.py katis/spiceraw.py katis/templates/gmid.spice.j2 | $(VENV_STAMP)
+	rm -f $@
+	$(KATIS) tables
+	touch $@
+
+bench-tables: | $(VENV_STAMP)
+	PYTHON=$(PYTHON) bash scripts/bench_tables.sh build/bench_tables
+
 layout: $(LAID_OUT:%=build/gds/%.gds)
 LAYOUT_COMMON := layout/vga_quad.py layout/draw.py layout/quad_geometry.py
 build/gds/vga_quad.gds: design/vga_quad.sizes.json $(LAYOUT_COMMON)
@@ -49,7 +59,7 @@ check-layout: build/gds/vga_quad.gds build/gds/vga_core.gds | $(VENV_STAMP)
 		--sizes design/vga_core.sizes.json --sizes design/vga_quad.sizes.json || status=$$?; \
 	exit $$status
 
-test: netlists layout | $(VENV_STAMP)
+test: netlists tables layout | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: netlists layout

@@ -1,7 +1,8 @@
 import argparse
+import os
 import sys
 
-from . import emit, sizes
+from . import emit, gmid, sizes
 
 
 def main(argv=None):
@@ -11,7 +12,23 @@ def main(argv=None):
     p_emit.add_argument("cell")
     p_emit.add_argument("--sizes", help="sizes file (default design/CELL.sizes.json)")
     p_emit.add_argument("--out", help="netlist to write (default cells/CELL.spice)")
+    p_tables = sub.add_parser("tables", help="build the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in ngspice")
+    p_tables.add_argument("--corner", action="append", help="a locked corner (repeat for more; default all)")
+    p_tables.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="corners built at once")
+    p_tables.add_argument("--limits", default=str(gmid.LIMITS), help="specification that locks the corners")
+    p_tables.add_argument("--out", default=str(gmid.TABLES), help="folder of the tables (default build/gmid)")
+    p_tables.add_argument("--split", action="store_true",
+                          help="one ngspice process per (L, VSB) point instead of one per corner (benchmark)")
     args = parser.parse_args(argv)
+    if args.step == "tables":
+        try:
+            seconds = gmid.build(args.corner, limits=args.limits, out_root=args.out, jobs=args.jobs,
+                                 split=args.split, progress=lambda line: print(line, flush=True))
+        except gmid.TableError as err:
+            print(f"katis tables: {err}", file=sys.stderr)
+            return 2
+        print(f"tables_total_s = {sum(seconds.values()):.2f}")
+        return 0
     if args.step == "emit":
         sizes_path = args.sizes or f"design/{args.cell}.sizes.json"
         out = args.out or f"cells/{args.cell}.spice"

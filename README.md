@@ -20,7 +20,7 @@ Everything not met or not built stands in `signoff/pending`, with its reason.
 ## Two commands on a fresh machine
 
     make          # builds .venv, every netlist and layout from source, then runs `signoff run signoff/vga.toml`
-    make test     # the project's tests (builds .venv and what they read first)
+    make test     # the project's tests (builds .venv, the gm/ID tables, netlists and layouts first)
 
 Both build `.venv` from `pyproject.toml` with `python3.11` when it is missing or older than
 `pyproject.toml` (`make PYTHON_311=/path/to/python3.11` names another interpreter); the
@@ -43,7 +43,9 @@ the apt packages, then the layout check and the sign-off.
 |---|---|
 | `design/*.sizes.json` | committed sizes, each with its reason |
 | `design/vga_core.sizing.md` | the equations and corners behind the core's first sizes |
-| `katis/` | the `katis` command (`katis emit CELL` writes `cells/CELL.spice` from the sizes, Jinja2 path) |
+| `katis/` | the `katis` command: `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path), `katis tables` builds the gm/ID tables |
+| `katis/gmid.py`, `katis/templates/gmid.spice.j2` | the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every locked corner (`make tables`, into `build/gmid/CORNER/`) and their lookup; `doc/reports/tables.md` |
+| `scripts/bench_tables.sh` | the tables' benchmark (`make bench-tables`), not part of CI |
 | `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |
 | `layout/vga_quad.py`, `layout/vga_core.py` | KLayout Python that draws each cell from its sizes file (the core also reads its committed netlist for the connections); `layout/draw.py` holds what both draw with |
 | `layout/net_caps.py` | wiring capacitance of named nets in an extracted netlist, for reports |
