@@ -3,9 +3,9 @@ ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vg
 * tail at vctrl_hi and 30 dB lower at vctrl_lo, clamped at 1.05 of its top, the same at every
 * corner, and its 0.7 mA budget drawn from vdd so that row 5 counts it
 .param vcm = 0.9
-.param ibias = 20u
+.param ibias = 20.3u
 .param vctrl = {vctrl_hi}
-.param iexp_top = 36u
+.param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
 .param ctrl_budget = 0.7m

@@ -2,9 +2,9 @@ idd: vga_core supply current at every gain step, with the stand-in for vga_ctrl 
 * the stand-in draws its 0.7 mA budget and I_EXP1 from vdd, and ibias comes from vdd, so that
 * idd_ma is row 5's core, control and bias reference together
 .param vcm = 0.9
-.param ibias = 20u
+.param ibias = 20.3u
 .param vctrl = {vctrl_hi}
-.param iexp_top = 36u
+.param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
 .param ctrl_budget = 0.7m

@@ -2,9 +2,9 @@ mc: vga_core tail currents and load current at vctrl_lo, one mismatch sample a r
 * run by benches/mc_probe.py, which finds the fingers of MT1, MT2 and M10 in the netlist by their nets
 * and writes their currents i_t1, i_t2 and i_l in place of the line "* finger currents"
 .param vcm = 0.9
-.param ibias = 20u
+.param ibias = 20.3u
 .param vctrl = {vctrl_lo}
-.param iexp_top = 36u
+.param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
 .param ctrl_budget = 0.7m

@@ -1,9 +1,9 @@
 noise: vga_core input-referred noise density at 10 MHz at vctrl_hi, with the stand-in for vga_ctrl
 * the stand-in's sources are ideal and noiseless, so the generator's own noise is not counted here
 .param vcm = 0.9
-.param ibias = 20u
+.param ibias = 20.3u
 .param vctrl = {vctrl_hi}
-.param iexp_top = 36u
+.param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
 .param ctrl_budget = 0.7m

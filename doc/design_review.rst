@@ -35,7 +35,7 @@ Findings of the first review
      - I_L set by construction, one reference for M5, M6 and the tails, I_L reported per corner
        and sample, refine holds it within 15 %
      - the core schematic builds I_L from a leg of its own with matched drain voltages
-       (``design/vga_core.sizing.md``); the ``mc`` bench prints I_L per sample, and the core
+       (``doc/reports/first-sizes.md``); the ``mc`` bench prints I_L per sample, and the core
        report gives it per corner: 27.8 to 33.9 uA nominal, sigma 21 % under mismatch
        (``doc/reports/core-schematic.md``); refine's 15 % bound: item 6, pending
        ``katis:row:il_per_corner``, ``vga:spec:mc_yield/schematic``
@@ -60,7 +60,7 @@ Findings of the first review
      - the quad's width is set from row 1's gm, not row 8 (``make probe-quad``: gm/ID 9.97 S/A at
        tt 27 C, 8.43 S/A at ss 85 C); the input common mode is 0.9 V at every corner, and the
        tail keeps 88 mV of saturation margin at ss_lv_cold, top step
-       (``design/vga_core.sizing.md``), measured by ``signoff run`` through rows 1 and 2 at
+       (``doc/reports/first-sizes.md``), measured by ``signoff run`` through rows 1 and 2 at
        every corner; Eq. (9) capped: item 4, pending ``katis:step:gmid_tables``
    * - 4
      - ``vga_ctrl`` delivering I_B +- I_EXP makes rows c2 and c3 unmeasurable
@@ -76,7 +76,7 @@ Findings of the first review
      - cascoded tails, or tail references held at the tail node, drift a sizing constraint at
        ss_lv_cold and ss_lv_hot
      - tail references held at the tail node's voltage by replicas of the quad
-       (``design/vga_core.sizing.md``); row 3 met on the schematic at every corner, 9.7 % at
+       (``doc/reports/first-sizes.md``); row 3 met on the schematic at every corner, 9.7 % at
        worst (``signoff run``, ``doc/reports/core-schematic.md``); the row stays open for the
        layout, pending ``vga:spec:bw_spread``
    * - 6

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import emit, gmid, sizes
+from . import emit, gmid, paper, size_core, sizes
 
 
 def main(argv=None):
@@ -19,7 +19,38 @@ def main(argv=None):
     p_tables.add_argument("--out", default=str(gmid.TABLES), help="folder of the tables (default build/gmid)")
     p_tables.add_argument("--split", action="store_true",
                           help="one ngspice process per (L, VSB) point instead of one per corner (benchmark)")
+    p_paper = sub.add_parser("paper", help="the VGA paper's procedure in square-law mode on its own inputs")
+    p_paper.add_argument("--inputs", default=str(paper.INPUTS), help="the paper's inputs (TOML)")
+    p_size = sub.add_parser("size", help="size a cell by the VGA paper's procedure on the gm/ID tables")
+    p_size.add_argument("cell")
+    p_size.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
+    p_size.add_argument("--limits", default=str(gmid.LIMITS), help="the locked specification")
     args = parser.parse_args(argv)
+    if args.step == "size":
+        if args.cell != "vga_core":
+            print(f"katis size: no procedure for cell {args.cell!r}; known: vga_core", file=sys.stderr)
+            return 2
+        try:
+            design, entry, feasible = size_core.run(args.limits, args.tables,
+                                                    progress=lambda line: print(line, flush=True))
+        except (size_core.SizeError, gmid.TableError) as err:
+            print(f"katis size: {err}", file=sys.stderr)
+            return 2
+        print(f"katis size: wrote design/vga_core.sizes.json, design/vga_quad.sizes.json and design/vga_core.sizing.md")
+        print(f"ibias_ua = {design['ibias'] * 1e6:.1f}")
+        print(f"w1_um = {design['w1_um']:g}")
+        print(f"l1_um = {design['l1_um']:g}")
+        print(f"w9_um = {design['w9_um']:g}")
+        print(f"rows_met = {1 if feasible else 0}")
+        return 0
+    if args.step == "paper":
+        try:
+            values = paper.read_inputs(args.inputs)
+        except paper.PaperError as err:
+            print(f"katis paper: {err}", file=sys.stderr)
+            return 2
+        print(paper.report(values, paper.square_law(values)))
+        return 0
     if args.step == "tables":
         try:
             seconds = gmid.build(args.corner, limits=args.limits, out_root=args.out, jobs=args.jobs,

@@ -5,16 +5,15 @@ import shutil
 import subprocess
 import tempfile
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq
 
 from . import spiceraw
+from .files import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).parent / "templates"
@@ -27,20 +26,20 @@ DEVICES = {
     "sg13_lv_pmos": {"file": "pmos", "instance": "xmp.nsg13_lv_pmos"},
 }
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-FORMAT = 1
+FORMAT = 2
 
 # grid; lengths are dense where the device changes fastest and hold the design's 0.5, 1 and 2 um
 LENGTHS_UM = ("0.13", "0.15", "0.18", "0.25", "0.35", "0.5", "0.7", "1", "1.4", "2")
-VSBS_V = ("0", "0.1", "0.2", "0.3", "0.4")
+VSBS_V = ("0", "0.1", "0.2", "0.3", "0.4", "0.5", "0.6")
 VGS_STEP_V = 0.01
 VDS_STEP_V = 0.04
 W_REF_UM = 5.0
 
 # the model's cgg, cgs, cgd and cdd are intrinsic, so overlap and junction terms are added
-OPVARS = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "sid")
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "sid")
+OPVARS = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss", "sid")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdss", "sid")
 UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "cgg": "F/um", "cgs": "F/um",
-         "cgd": "F/um", "cdd": "F/um", "vth": "V", "sid": "A^2/Hz/um"}
+         "cgd": "F/um", "cdd": "F/um", "vth": "V", "vdss": "V", "sid": "A^2/Hz/um"}
 BOLTZMANN = 1.380649e-23
 
 
@@ -53,12 +52,7 @@ class TableError(Exception):
 def locked_corners(limits=LIMITS):
     """Kit name and corners, by name, of a specification file."""
     limits = Path(limits)
-    try:
-        spec = tomllib.loads(limits.read_text())
-    except OSError as err:
-        raise TableError(f"{limits}: cannot read ({err.strerror})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise TableError(f"{limits}: not TOML ({err})") from None
+    spec = read_toml(limits, TableError)
     kit = spec.get("kit")
     corners = {}
     for corner in spec.get("corner", []):
@@ -147,7 +141,7 @@ def _read_sweep(path, vgs, vds):
             "cgs": raw["cgs"] + raw["cgsol"],
             "cgd": raw["cgd"] + raw["cgdol"],
             "cdd": raw["cdd"] + raw["cgdol"] + raw["cjd"],
-            "vth": raw["vth"], "sid": raw["sid"],
+            "vth": raw["vth"], "vdss": raw["vdss"], "sid": raw["sid"],
         }
     return arrays
 
@@ -155,7 +149,7 @@ def _read_sweep(path, vgs, vds):
 def _write_table(path, device, name, corner, kit, kit_folder, vgs, vds, data):
     arrays = {quantity: np.stack([np.stack(row) for row in data[quantity]]) for quantity in QUANTITIES}
     for quantity in QUANTITIES:
-        if quantity != "vth":
+        if quantity not in ("vth", "vdss"):
             arrays[quantity] = arrays[quantity] / W_REF_UM
     meta = {"format": FORMAT, "kit": kit, "device": device, "corner": name, "process": corner["process"],
             "vdd_v": corner["vdd"], "temp_c": corner["temp"], "w_ref_um": W_REF_UM,
@@ -309,20 +303,22 @@ class Table:
                 raise TableError(f"{self.path}: {quantity} is not a finite {shape} array")
             self.data[quantity] = array
         self._log_l = np.log(self.axes["l_um"])
+        self._stack = np.stack([self.data[quantity] for quantity in QUANTITIES], axis=3)
 
     def _check(self, name, value):
         axis = self.axes[name]
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
             raise TableError(f"{name} {value!r} is not a number")
         if value < axis[0] - 1e-12 or value > axis[-1] + 1e-12:
             raise TableError(f"{name} {value:g} is outside the table ({axis[0]:g} to {axis[-1]:g}) "
                              f"of {self.device} at {self.corner}")
-        return min(max(value, axis[0]), axis[-1])
+        return float(min(max(value, axis[0]), axis[-1]))
 
-    def _quantity(self, quantity):
-        if quantity not in self.data:
+    @staticmethod
+    def _quantity(quantity):
+        if quantity not in QUANTITIES:
             raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
-        return self.data[quantity]
+        return QUANTITIES.index(quantity)
 
     @staticmethod
     def _weights(axis, value):
@@ -330,79 +326,82 @@ class Table:
         fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
         return index, fraction
 
-    def _across_l(self, values, l_um):
-        # a cubic spline across log L, because the L grid is coarse and short devices bend (halo)
-        return CubicSpline(self._log_l, values, axis=0)(math.log(l_um))
-
-    def curve(self, quantity, l_um, vds_v, vsb_v=0.0):
-        """A quantity over the table's VGS grid at one L, VDS and VSB."""
-        array = self._quantity(quantity)
+    def _curves(self, l_um, vds_v, vsb_v):
+        """Every quantity over the VGS grid at one L, VDS and VSB, shape (quantities, VGS)."""
         l_um = self._check("l_um", l_um)
         vds_v = self._check("vds_v", vds_v)
         vsb_v = self._check("vsb_v", vsb_v)
         ib, fb = self._weights(self.axes["vsb_v"], vsb_v)
         idd, fd = self._weights(self.axes["vds_v"], vds_v)
-        block = array[:, ib:ib + 2, idd:idd + 2, :]
+        block = self._stack[:, ib:ib + 2, idd:idd + 2]
         slices = ((1 - fb) * ((1 - fd) * block[:, 0, 0] + fd * block[:, 0, 1])
                   + fb * ((1 - fd) * block[:, 1, 0] + fd * block[:, 1, 1]))
-        return self._across_l(slices, l_um)
+        # a cubic spline across log L, because the L grid is coarse and short devices bend (halo)
+        return CubicSpline(self._log_l, slices, axis=0)(math.log(l_um))
 
-    def value(self, quantity, l_um, vgs_v, vds_v, vsb_v=0.0):
-        """A quantity (per um of width, vth in V) at one bias, interpolated."""
+    def _at(self, curves, vgs_v):
         vgs_v = self._check("vgs_v", vgs_v)
         ig, fg = self._weights(self.axes["vgs_v"], vgs_v)
-        along = self.curve(quantity, l_um, vds_v, vsb_v)
-        return float((1 - fg) * along[ig] + fg * along[ig + 1])
+        return (1 - fg) * curves[:, ig] + fg * curves[:, ig + 1]
 
-    def vgs_for(self, quantity, target, l_um, vds_v, vsb_v=0.0, ratio_to=None):
-        """VGS at which a quantity (or its ratio to another) reaches a target, on its monotonic stretch."""
-        if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+    def curve(self, quantity, l_um, vds_v, vsb_v=0.0):
+        """A quantity over the table's VGS grid at one L, VDS and VSB."""
+        index = self._quantity(quantity)
+        return self._curves(l_um, vds_v, vsb_v)[index]
+
+    def value(self, quantity, l_um, vgs_v, vds_v, vsb_v=0.0):
+        """A quantity (per um of width; vth and vdss in V) at one bias, interpolated."""
+        index = self._quantity(quantity)
+        return float(self._at(self._curves(l_um, vds_v, vsb_v), vgs_v)[index])
+
+    def _solve(self, curves, quantity, target, where, ratio_to=None):
+        if isinstance(target, bool) or not isinstance(target, (int, float, np.floating)) or not math.isfinite(target) or target <= 0:
             raise TableError(f"target {target!r} of {quantity} must be a positive number")
-        values = self.curve(quantity, l_um, vds_v, vsb_v)
-        if ratio_to is not None:
-            base = self.curve(ratio_to, l_um, vds_v, vsb_v)
+        top = curves[self._quantity(quantity)]
+        base = curves[self._quantity(ratio_to)] if ratio_to else None
+        name = f"{quantity}/{ratio_to}" if ratio_to else quantity
+        if base is not None:
             floor = 1e-12 * np.max(np.abs(base))
             with np.errstate(divide="ignore", invalid="ignore"):
-                values = np.where(base > floor, values / base, np.nan)
+                values = np.where(base > floor, top / base, np.nan)
+        else:
+            values = top
         vgs = self.axes["vgs_v"]
-        valid = np.isfinite(values)
-        if not valid.any():
-            raise TableError(f"{quantity} has no usable values at L {l_um} um, VDS {vds_v} V, VSB {vsb_v} V")
+        if not np.isfinite(values).any():
+            raise TableError(f"{name} has no usable values at {where}")
+
         # a current rises from its leakage floor, a ratio such as gm/ID falls from its weak-inversion peak
         rising = ratio_to is None
         start = int(np.nanargmin(values) if rising else np.nanargmax(values))
-        stretch = slice(start, len(vgs))
-        segment = values[stretch]
-        axis = vgs[stretch]
+        segment = values[start:]
         steps = np.diff(segment)
         if (rising and np.any(steps <= 0)) or (not rising and np.any(steps >= 0)):
-            raise TableError(f"{quantity}{'/' + ratio_to if ratio_to else ''} is not monotonic over VGS "
-                             f"{axis[0]:g} to {axis[-1]:g} V at L {l_um} um")
+            raise TableError(f"{name} is not monotonic over VGS {vgs[start]:g} to {vgs[-1]:g} V at {where}")
         low, high = (segment[0], segment[-1]) if rising else (segment[-1], segment[0])
         if not low <= target <= high:
-            name = f"{quantity}/{ratio_to}" if ratio_to else quantity
-            raise TableError(f"{name} {target:g} is outside the table ({low:g} to {high:g}) at L {l_um} um, "
-                             f"VDS {vds_v} V, VSB {vsb_v} V of {self.device} at {self.corner}")
+            raise TableError(f"{name} {target:g} is outside the table ({low:g} to {high:g}) at {where} "
+                             f"of {self.device} at {self.corner}")
         index = int(np.searchsorted(segment if rising else -segment, target if rising else -target))
-        index = min(max(index, 1), len(segment) - 1)
-        bracket = (axis[index - 1], axis[index])
+        index = start + min(max(index, 1), len(segment) - 1)
 
-        def miss(vgs_v):
-            level = self.value(quantity, l_um, vgs_v, vds_v, vsb_v)
-            if ratio_to is not None:
-                level /= self.value(ratio_to, l_um, vgs_v, vds_v, vsb_v)
-            return level - target
+        # values are linear in VGS between grid points, so the crossing has a closed form
+        left, right = index - 1, index
+        if base is None:
+            span = top[right] - top[left]
+            fraction = (target - top[left]) / span
+        else:
+            span = target * (base[right] - base[left]) - (top[right] - top[left])
+            fraction = (top[left] - target * base[left]) / span
+        fraction = min(max(float(fraction), 0.0), 1.0)
+        return float(vgs[left] + fraction * (vgs[right] - vgs[left]))
 
-        ends = (miss(bracket[0]), miss(bracket[1]))
-        if ends[0] == 0:
-            return float(bracket[0])
-        if ends[1] == 0:
-            return float(bracket[1])
-        return float(brentq(miss, *bracket, xtol=1e-9))
+    def vgs_for(self, quantity, target, l_um, vds_v, vsb_v=0.0, ratio_to=None):
+        """VGS at which a quantity (or its ratio to another) reaches a target, on its monotonic stretch."""
+        curves = self._curves(l_um, vds_v, vsb_v)
+        return self._solve(curves, quantity, target, f"L {l_um} um, VDS {vds_v} V, VSB {vsb_v} V", ratio_to)
 
-    def point(self, l_um, vgs_v, vds_v, vsb_v=0.0):
-        """Every quantity and the figures a sizer reads, at one bias."""
-        values = {quantity: self.value(quantity, l_um, vgs_v, vds_v, vsb_v) for quantity in QUANTITIES}
+    def _point(self, curves, l_um, vgs_v, vds_v, vsb_v):
+        values = dict(zip(QUANTITIES, (float(v) for v in self._at(curves, vgs_v))))
         if values["id"] <= 0 or values["gm"] <= 0:
             raise TableError(f"no drain current at VGS {vgs_v} V, VDS {vds_v} V: gm/ID is undefined")
         kt = BOLTZMANN * (self.temp_c + 273.15)
@@ -418,11 +417,17 @@ class Table:
         }
         return {**values, **figures}
 
+    def point(self, l_um, vgs_v, vds_v, vsb_v=0.0):
+        """Every quantity and the figures a sizer reads, at one bias."""
+        return self._point(self._curves(l_um, vds_v, vsb_v), l_um, vgs_v, vds_v, vsb_v)
+
     def at_gm_id(self, gm_id, l_um, vds_v, vsb_v=0.0):
         """Current density, V_DSAT-equivalent 2 I_D / g_m, fT, intrinsic gain and noise at a gm/ID."""
-        vgs_v = self.vgs_for("gm", gm_id, l_um, vds_v, vsb_v, ratio_to="id")
-        return self.point(l_um, vgs_v, vds_v, vsb_v)
+        curves = self._curves(l_um, vds_v, vsb_v)
+        vgs_v = self._solve(curves, "gm", gm_id, f"L {l_um} um, VDS {vds_v} V, VSB {vsb_v} V", ratio_to="id")
+        return self._point(curves, l_um, vgs_v, vds_v, vsb_v)
 
     def at_current_density(self, id_per_um, l_um, vds_v, vsb_v=0.0):
-        vgs_v = self.vgs_for("id", id_per_um, l_um, vds_v, vsb_v)
-        return self.point(l_um, vgs_v, vds_v, vsb_v)
+        curves = self._curves(l_um, vds_v, vsb_v)
+        vgs_v = self._solve(curves, "id", id_per_um, f"L {l_um} um, VDS {vds_v} V, VSB {vsb_v} V")
+        return self._point(curves, l_um, vgs_v, vds_v, vsb_v)

@@ -28,6 +28,6 @@ def simulate(folder, models, process, temp, device, width_um, length_um, vgs, vd
         if match:
             name = re.sub(r"^@n\.xm1\.n\w+\[(\w+)\]$", r"\1", match.group(1))
             figures[name] = float(match.group(2))
-    for name in ("id_op", "gm", "vth", "sid", "sfl", "gm_ac", "cgg_ac", "gds_ac", "cgd_ac", "cdd_ac", "gmb_ac", "noise_100mhz"):
+    for name in ("id_op", "gm", "vth", "vdss", "sid", "sfl", "gm_ac", "cgg_ac", "gds_ac", "cgd_ac", "cdd_ac", "gmb_ac", "noise_100mhz"):
         assert name in figures, f"{name} not printed:\n{result.stdout}"
     return figures

@@ -31,8 +31,10 @@ def test_core_rows_carry_emit_nets():
     rows = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
     assert rows["XQ"] == ["XQ", "vinp", "vinn", "fp", "fn", "t1", "t2", "vss", "vga_quad"]
     assert rows["XM8"][:6] == ["XM8", "voutp", "vbp2", "fn", "vdd", "sg13_lv_pmos"]
-    assert rows["XM5B"][6:] == ["w=640u", "l=1u", "ng=80"]
-    assert rows["XRB"] == ["XRB", "vbp1", "vbp2", "vss", "rppd", "w=0.5u", "l=25u", "b=0"]
+    data = json.loads(CORE_SIZES.read_text())
+    m5b, rb = data["devices"]["M5B"], data["resistors"]["RB"]
+    assert rows["XM5B"][6:] == [f"w={m5b['w_um']:g}u", f"l={m5b['l_um']:g}u", f"ng={m5b['ng']}"]
+    assert rows["XRB"] == ["XRB", "vbp1", "vbp2", "vss", "rppd", f"w={rb['w_um']:g}u", f"l={rb['l_um']:g}u", "b=0"]
     assert len(rows) == len(emit.CORE_NETS) + len(emit.CORE_RESISTORS) + len(emit.CORE_SUBCELLS)
 
 

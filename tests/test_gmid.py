@@ -37,7 +37,7 @@ def second_simulation(folder, kit_ngspice, corner, device, l_um, vgs, vds, vsb):
     return {
         "id": raw["id_op"] / width, "gm": raw["gm_ac"] / width, "gds": raw["gds_ac"] / width,
         "gmb": raw["gmb_ac"] / width, "cgg": raw["cgg_ac"] / width, "cgd": raw["cgd_ac"] / width,
-        "cdd": raw["cdd_ac"] / width, "vth": raw["vth"], "sid": raw["sid"] / width,
+        "cdd": raw["cdd_ac"] / width, "vth": raw["vth"], "vdss": raw["vdss"], "sid": raw["sid"] / width,
         "noise": (raw["noise_100mhz"] - raw["sfl"] / 1e8) / width,
     }
 
@@ -60,7 +60,7 @@ def test_grid_point_matches_direct_operating_point(built, kit_ngspice, tmp_path,
         assert np.any(np.isclose(table.axes[axis], value, atol=1e-9)), f"{value} is not on the {axis} grid"
     direct = second_simulation(tmp_path, kit_ngspice, "tt", device, *bias)
     point = table.point(*bias)
-    misses = relative_misses(point, direct, ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth", "sid"), "sid")
+    misses = relative_misses(point, direct, ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth", "vdss", "sid"), "sid")
     assert all(abs(miss) < 0.01 for miss in misses.values()), misses
 
 
@@ -80,7 +80,7 @@ def test_interpolation_between_grid_points(built, kit_ngspice, tmp_path, device,
         assert not np.any(np.isclose(table.axes[axis], value, atol=1e-6)), f"{value} is on the {axis} grid"
     direct = second_simulation(tmp_path, kit_ngspice, "tt", device, *bias)
     point = table.point(*bias)
-    misses = relative_misses(point, direct, ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth", "sid"), "noise")
+    misses = relative_misses(point, direct, ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth", "vdss", "sid"), "noise")
     assert all(abs(miss) < 0.02 for miss in misses.values()), misses
 
 
@@ -124,6 +124,7 @@ def write_table(path, corner="tt", device="sg13_lv_nmos", leak=0.0, gidl=0.0, dr
     for name in ("gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid"):
         arrays[name] = 1e-15 + 0 * ll
     arrays["vth"] = 0.3 + 0.1 * bb
+    arrays["vdss"] = 0.1 + 0 * ll
     if nan:
         arrays["gm"][0, 0, 0, 0] = np.nan
     meta = {"format": gmid.FORMAT, "kit": "ihp-sg13g2", "device": device, "corner": corner,

@@ -1,9 +1,9 @@
 core_op_tt: vga_core operating point at vctrl_hi, the figures behind the hand checks of the ac, noise and idd benches
 * stand-in for vga_ctrl exactly as in benches/ac.sp, held at the top step
 .param vcm = 0.9
-.param ibias = 20u
+.param ibias = 20.3u
 .param vctrl = {vctrl_hi}
-.param iexp_top = 36u
+.param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
 .param ctrl_budget = 0.7m

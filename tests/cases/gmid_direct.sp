@@ -11,7 +11,7 @@ hout out 0 vd 1
 op
 let id_op = abs(i(vd))
 print id_op
-print @n.xm1.nDEVICE[gm] @n.xm1.nDEVICE[vth] @n.xm1.nDEVICE[sid] @n.xm1.nDEVICE[sfl]
+print @n.xm1.nDEVICE[gm] @n.xm1.nDEVICE[vth] @n.xm1.nDEVICE[vdss] @n.xm1.nDEVICE[sid] @n.xm1.nDEVICE[sfl]
 
 * gate drive: gm and cgg
 ac lin 1 1e6 1e6

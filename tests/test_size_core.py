@@ -1,0 +1,235 @@
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from katis import gmid, size_core
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "gmid"
+CORE_SIZES = ROOT / "design" / "vga_core.sizes.json"
+QUAD_SIZES = ROOT / "design" / "vga_quad.sizes.json"
+
+
+@pytest.fixture(scope="module")
+def built():
+    for corner in ("tt", "ss_lv_hot", "ss_lv_cold"):
+        for name in ("nmos", "pmos"):
+            if not (TABLES / corner / f"{name}.npz").is_file():
+                pytest.fail(f"{TABLES / corner / name}.npz is missing: run `make tables` (or `make test`)")
+    return TABLES
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return size_core.limits()
+
+
+@pytest.fixture(scope="module")
+def goals(rows):
+    return size_core.targets(rows)
+
+
+@pytest.fixture(scope="module")
+def two_corners(built):
+    return {name: size_core.Corner(name, built) for name in ("tt", "ss_lv_hot")}
+
+
+# the equations worked out
+
+def test_eq9_and_eq10_worked_out():
+    # 12 dBm re 50 ohm is 0.8902 V rms; 9 nV/rtHz at 85 C
+    assert size_core.vdsat_from_iip3(12) == pytest.approx(math.sqrt(10 ** 1.2 * 1e-3 * 50) / 3.3, rel=1e-12)
+    assert size_core.vdsat_from_iip3(12) == pytest.approx(0.2698, abs=1e-4)
+    assert size_core.iip3_from_vdsat(size_core.vdsat_from_iip3(12)) == pytest.approx(12, abs=1e-9)
+    assert size_core.gm_for_noise(9, 85) == pytest.approx(32 * 1.380649e-23 * 358.15 / 81e-18, rel=1e-12)
+
+
+def test_two_equal_poles_give_the_textbook_bandwidth():
+    assert size_core.two_pole_bandwidth(100e6, 100e6) == pytest.approx(100e6 * math.sqrt(math.sqrt(2) - 1), rel=1e-9)
+    assert size_core.two_pole_bandwidth(100e6, 1e12) == pytest.approx(100e6, rel=1e-6)
+    assert size_core.two_pole_bandwidth(100e6, 300e6) == size_core.two_pole_bandwidth(300e6, 100e6)
+
+
+# the greater demand sets the current
+
+@pytest.mark.parametrize("bandwidth, noise, setter", [(30e-6, 20e-6, "row 2"), (20e-6, 30e-6, "row 4")])
+def test_greater_demand_sets_ibias_in_both_orders(bandwidth, noise, setter):
+    name, value = size_core.greatest({"row 2": bandwidth, "row 4": noise})
+    assert name == setter
+    assert value == 30e-6
+
+
+@pytest.mark.parametrize("demands", [{}, {"row 2": float("nan")}, {"row 2": "20u"}])
+def test_greatest_refuses_no_or_garbled_demands(demands):
+    with pytest.raises(size_core.SizeError):
+        size_core.greatest(demands)
+
+
+def entry(vdsat, ibias, score, shortfalls=(), w1=3.0):
+    candidate = size_core.Candidate(0.5, vdsat, 10, w1 * 1e6, 0.4e6)
+    return {"candidate": candidate, "ibias": ibias, "score": score, "shortfalls": list(shortfalls)}
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_choose_takes_the_largest_vdsat_then_the_least_current(first, second):
+    pool = [entry(0.2, 18e-6, 1.1), entry(0.2, 17e-6, 1.0), entry(0.15, 15e-6, 1.2)]
+    pool = [pool[first], pool[second], pool[2]]
+    chosen, feasible = size_core.choose(pool)
+    assert feasible
+    assert chosen["candidate"].vdsat_v == 0.2 and chosen["ibias"] == 17e-6
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_choose_shares_the_shortfall_and_never_trades_headroom(order):
+    short = ["row 1 (gain_max) 16 dB at tt"]
+    pool = [entry(0.10, 20e-6, 0.800, short), entry(0.14, 20e-6, 0.790, short, w1=2.0),
+            entry(0.20, 20e-6, 0.900, short + ["tail headroom 40 mV at ss_lv_cold"])]
+    chosen, feasible = size_core.choose([pool[index] for index in order])
+    assert not feasible
+    assert chosen["candidate"].vdsat_v == 0.14
+    beyond = [entry(0.10, 20e-6, 0.800, short), entry(0.14, 20e-6, 0.780, short)]
+    assert size_core.choose(beyond)[0]["candidate"].vdsat_v == 0.10
+
+
+def test_choose_refuses_when_nothing_has_headroom():
+    with pytest.raises(size_core.SizeError, match="headroom"):
+        size_core.choose([entry(0.2, 20e-6, 1.0, ["M1 headroom 10 mV at ff_lv_hot"])])
+
+
+# each demand just inside and just past its limit, on the tables
+
+def chosen_shape(tt, goals):
+    """The quad and load shape near the committed sizes: L1 0.35 um, V_DSAT 0.13 V, gm/ID9 17 S/A."""
+    shapes = size_core.candidates(tt, goals, l1_choices=(0.35,), gm_id9_choices=(17,))
+    return min(shapes, key=lambda shape: abs(shape.vdsat_v - 0.13))
+
+@pytest.fixture(scope="module")
+def assessed(two_corners, rows, goals):
+    candidate = chosen_shape(two_corners["tt"], goals)
+    return candidate, size_core.assess(two_corners, rows["cl_f"], goals, candidate)
+
+
+def test_gain_just_inside_and_just_past(two_corners, rows, goals, assessed):
+    candidate, result = assessed
+    gain = result["gain"][0]
+    inside = size_core.assess(two_corners, rows["cl_f"], dict(goals, gain_max_db=gain - 0.01), candidate)
+    past = size_core.assess(two_corners, rows["cl_f"], dict(goals, gain_max_db=gain + 0.01), candidate)
+    assert not any(s.startswith("row 1") for s in inside["shortfalls"])
+    assert any(s.startswith("row 1") for s in past["shortfalls"])
+
+
+def test_supply_cap_just_inside_and_just_past(two_corners, rows, goals, assessed):
+    candidate, result = assessed
+    demand = max(result["demands"].values())
+    per_ibias = (goals["supply_ma"] * 1e-3 - size_core.STAND_IN["budget_a"]) / result["ibias_cap"]
+    for factor, capped in ((1.01, False), (0.99, True)):
+        supply = (demand * factor * per_ibias + size_core.STAND_IN["budget_a"]) * 1e3
+        check = size_core.assess(two_corners, rows["cl_f"], dict(goals, supply_ma=supply), candidate)
+        assert any(s.startswith("row 5") for s in check["shortfalls"]) == capped
+
+
+def test_bandwidth_and_noise_demands_are_the_least_currents(two_corners, rows, goals, assessed):
+    candidate, result = assessed
+    parts = {name: size_core.components(corner, candidate.design(size_core.REFERENCE_IBIAS))
+             for name, corner in two_corners.items()}
+    for row, key, holds in (("row 2 (bw_min)", "bw_min_mhz", lambda v: v >= goals["bw_min_mhz"]),
+                            ("row 4 (noise_in)", "noise_nv", lambda v: v <= goals["noise_nv"])):
+        demand = result["demands"][row]
+        at = lambda ibias: [size_core.figures(parts[name], ibias, rows["cl_f"][name])[key] for name in parts]
+        worst = (min if key == "bw_min_mhz" else max)
+        assert holds(worst(at(demand * 1.001)))
+        assert not holds(worst(at(demand * 0.99)))
+
+
+def test_headroom_just_inside_and_just_past(two_corners, rows, goals, monkeypatch):
+    corners = {"ss_lv_cold": size_core.Corner("ss_lv_cold"), **two_corners}
+    candidate = chosen_shape(corners["tt"], goals)
+    margin = size_core.headroom(corners, candidate.design(size_core.REFERENCE_IBIAS))["ss_lv_cold"]["tail_v"]
+    monkeypatch.setattr(size_core, "HEADROOM_V", margin - 0.001)
+    assert not any("tail headroom" in s for s in size_core.assess(corners, rows["cl_f"], goals, candidate)["shortfalls"])
+    monkeypatch.setattr(size_core, "HEADROOM_V", margin + 0.001)
+    assert any("tail headroom" in s for s in size_core.assess(corners, rows["cl_f"], goals, candidate)["shortfalls"])
+
+
+# bad input
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(size_core.SizeError, match="no table"):
+        size_core.Corner("tt", tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "nmos.npz").write_bytes(b"not a table")
+    with pytest.raises(size_core.SizeError, match="not a readable table"):
+        size_core.Corner("tt", tmp_path)
+
+
+def test_garbled_specification_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("kind = [unclosed")
+    with pytest.raises(size_core.SizeError, match="not TOML"):
+        size_core.limits(path)
+    with pytest.raises(size_core.SizeError, match="cannot read"):
+        size_core.limits(tmp_path / "absent.toml")
+
+
+def test_made_up_kit_fails(tmp_path):
+    limits = tmp_path / "nokit.limits.toml"
+    limits.write_text((ROOT / "signoff" / "vga.limits.toml").read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    result = subprocess.run([sys.executable, "-m", "katis.cli", "size", "vga_core", "--limits", str(limits)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "kit 'nokit'" in result.stderr
+
+
+def test_unknown_cell_fails():
+    result = subprocess.run([sys.executable, "-m", "katis.cli", "size", "vga_ctrl"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no procedure for cell 'vga_ctrl'" in result.stderr
+
+
+def test_garbled_measured_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\ngain_max,tt,high\n")
+    with pytest.raises(size_core.SizeError, match="not a signoff values table"):
+        size_core.read_measured(path)
+    assert size_core.read_measured(tmp_path / "absent.csv") is None
+
+
+# the committed sizes are the procedure's, and the benches feed them
+
+def committed_design():
+    core = json.loads(CORE_SIZES.read_text())
+    quad = json.loads(QUAD_SIZES.read_text())
+    ibias = core["conditions"]["ibias_ua"] * 1e-6
+    return core, {"ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
+                  "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"],
+                  "r_b_ohm": size_core.R_B_DROP / ibias}
+
+
+def test_committed_families_follow_their_densities():
+    core, design = committed_design()
+    widths = size_core.family_widths(design["ibias"])
+    for family, devices in size_core.FAMILIES.items():
+        if family not in size_core.FAMILY_DENSITY:
+            continue
+        for name in devices:
+            device = core["devices"][name]
+            assert device["w_um"] == pytest.approx(widths[family] * device["ng"], abs=1e-6), name
+            assert device["l_um"] == size_core.FAMILY_DENSITY[family]["l_um"], name
+
+
+@pytest.mark.parametrize("bench", ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "tests/cases/core_op_tt.sp"])
+def test_benches_feed_the_committed_ibias(bench):
+    core, design = committed_design()
+    text = (ROOT / bench).read_text()
+    match = re.search(r"^\.param ibias = ([0-9.]+)u$", text, re.M)
+    assert match, f"{bench} sets no .param ibias"
+    assert float(match.group(1)) == pytest.approx(core["conditions"]["ibias_ua"], abs=1e-9)
+    assert re.search(r"^\.param iexp_top = \{0\.9 \* 2 \* ibias\}$", text, re.M)

@@ -12,7 +12,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
-| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, first sizes) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 3, 4 and 5 (on the stand-in) met after extraction at every corner; rows 1 (gain_max), 2 and 6 short (`doc/reports/core-extracted.md`) |
+| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 3, 4 and 5 (on the stand-in) met after extraction at every corner; rows 1 (gain_max, 15.86 dB), 2 (78.8 MHz) and 6 short (`doc/reports/core-extracted.md`) |
 | `vga_ctrl` | HBT control generator | not yet | not yet | pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
@@ -42,8 +42,10 @@ the apt packages, then the layout check and the sign-off.
 | path | what |
 |---|---|
 | `design/*.sizes.json` | committed sizes, each with its reason |
-| `design/vga_core.sizing.md` | the equations and corners behind the core's first sizes |
-| `katis/` | the `katis` command: `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path), `katis tables` builds the gm/ID tables |
+| `design/vga_core.sizing.md` | the why-report of `katis size vga_core`: the demand, row and corner behind every size (generated) |
+| `design/measured/` | signoff's values of the binding rows on the schematic, first sizes and the procedure's, for the why-report |
+| `doc/reports/first-sizes.md` | the hand equations behind the first sizes, which the procedure replaced |
+| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path) |
 | `katis/gmid.py`, `katis/templates/gmid.spice.j2` | the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every locked corner (`make tables`, into `build/gmid/CORNER/`) and their lookup; `doc/reports/tables.md` |
 | `scripts/bench_tables.sh` | the tables' benchmark (`make bench-tables`), not part of CI |
 | `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |

@@ -19,6 +19,43 @@ The figures below are from `build/signoff/vga/spec/values.csv` and
 whose quad differs only in where each unit's gate riser sits, printed the same worst figures
 (bw_min 85.3499 MHz against 85.3497 MHz) in 38 min on two cores.
 
+## The procedure's sizes
+
+Since the gm/ID procedure (`katis size vga_core`, why-report `design/vga_core.sizing.md`) the core
+carries new sizes: ibias 20.3 uA, the quad 69.36 um by 0.35 um, M9 and M10 7.65 um by 0.5 um, and
+the NMOS input mirror at 3.045 um by 2 um a finger. The layout is drawn by the same script from
+them, is DRC and LVS clean, and was extracted and simulated by `signoff run signoff/vga.toml` on
+the working tree of the commit that added this section (2026-12-23, 10 min 0 s on eight cores).
+The schematic figures are from the same copy of the configuration as below, run on the same tree.
+
+| corner | gain_max (dB) | gain_min (dB) | bw_min (MHz) | bw_spread (%) | noise_in (nV/rtHz) | supply_current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 17.95 | -13.64 | 102.1 | 2.9 | 4.23 | 2.563 |
+| ss_lv_cold | 18.77 | -13.39 | 111.8 | 2.9 | 3.54 | 2.435 |
+| ss_lv_hot | 18.04 | -14.20 | 90.8 | 5.0 | 4.66 | 2.466 |
+| ff_hv_cold | 17.88 | -13.07 | 100.0 | 7.1 | 4.15 | 2.670 |
+| ff_hv_hot | 17.55 | -13.51 | 78.8 | 8.3 | 5.31 | 2.673 |
+| sf_lv_hot | 17.40 | -14.52 | 91.3 | 4.1 | 4.91 | 2.525 |
+| fs_lv_cold | 18.05 | -13.60 | 105.3 | 6.8 | 3.69 | 2.492 |
+| ff_lv_hot | 16.48 | -15.02 | 80.0 | 12.2 | 5.13 | 2.577 |
+| ss_lv_hot_rc_best | 17.79 | -14.32 | 90.0 | 5.4 | 4.78 | 2.492 |
+| ff_lv_hot_rc_worst | 15.86 | -15.87 | 80.2 | 14.6 | 5.15 | 2.555 |
+
+| row | limit | first sizes, worst | procedure's sizes, worst | met |
+|---|---|---|---|---|
+| 1 gain_max | >= 18 dB | 14.25 dB, 9 of 10 short | 15.86 dB (ff_lv_hot_rc_worst), 7 of 10 short | no |
+| 1 gain_min | <= -6 dB | -14.19 dB | -13.07 dB (ff_hv_cold) | yes |
+| 2 bw_min | >= 100 MHz | 85.35 MHz, 6 of 10 short | 78.83 MHz (ff_hv_hot), 6 of 10 short | no |
+| 3 bw_spread | <= 20 % | 9.92 % | 14.61 % (ff_lv_hot_rc_worst) | yes |
+| 4 noise_in | <= 10 nV/rtHz | 6.45 nV/rtHz | 5.31 nV/rtHz (ff_hv_hot) | yes |
+| 5 supply_current | <= 3 mA | 2.789 mA | 2.673 mA (ff_hv_hot) | yes |
+| 6 mc_yield | >= 0.9 | 0 at ss_lv_hot, 0.425 at ss_lv_cold | 0 at ss_lv_hot, 0.775 at ss_lv_cold | no |
+
+The procedure trades bandwidth for gain where row 5 caps the current. Its own prediction, with the
+first layout's wiring, was 16.12 dB and 78.8 MHz at the worst corners, against 15.86 dB and
+78.83 MHz measured. tail_match, gain_polarity and one_chip_per_sample still hold. The sections
+below describe the first sizes' layout and run, which the later one repeats with the new widths.
+
 ## Layout
 
 Every block is an array of unit cells drawn over the kit's SG13_dev PCells, with one dummy at

@@ -3,7 +3,7 @@
 The core's schematic (`cells/vga_core.spice`, emitted from `design/vga_core.sizes.json`) was
 measured by the benches `ac`, `noise`, `idd` and `mc` at all ten corners of the specification,
 and row 6 and the project rows at 40 mismatch samples at ss_lv_cold and ss_lv_hot. The equations
-behind the sizes are in `design/vga_core.sizing.md`. The tail references were resized with the
+behind the sizes are in `doc/reports/first-sizes.md`. The tail references were resized with the
 layout; `doc/reports/core-extracted.md` gives the present sizes' figures, before and after
 extraction.
 

@@ -23,12 +23,12 @@ finishes.
 | axis | values |
 |---|---|
 | L | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4 and 2 um |
-| VSB | 0 to 0.4 V in 0.1 V steps |
+| VSB | 0 to 0.6 V in 0.1 V steps (the quad's sources sit about 0.45 V above the substrate) |
 | VDS | 0 to the corner's VDD in 40 mV steps |
 | VGS | 0 to the corner's VDD in 10 mV steps |
 
 Voltages are magnitudes, so the PMOS table reads as the NMOS one does. Every device has one
-finger of 5 um, and every quantity but V_th is divided by that width.
+finger of 5 um, and every quantity but the two voltages is divided by that width.
 
 | quantity | unit | what |
 |---|---|---|
@@ -37,6 +37,7 @@ finger of 5 um, and every quantity but V_th is divided by that width.
 | `cgg`, `cgs`, `cgd` | F/um | gate capacitances, intrinsic plus overlap |
 | `cdd` | F/um | drain capacitance, intrinsic plus gate overlap plus drain junction |
 | `vth` | V | threshold voltage |
+| `vdss` | V | the model's drain saturation voltage, for headroom checks |
 | `sid` | A^2/Hz/um | white drain-current noise density |
 
 The PSP 103 operating-point values `cgg`, `cgs`, `cgd` and `cdd` hold only the intrinsic charge.
@@ -111,21 +112,23 @@ VDS = 0.6 V, gm/ID falls from 9.99 to 8.46 S/A for the NMOS at 10 uA/um and from
 `scripts/bench_tables.sh` (`make bench-tables`) builds all ten corners twice in one run, first as
 the product does and then with one ngspice process per (L, VSB) point (`katis tables --split`).
 Both use the same deck and workers, and the script checks that both give the same tables. Run
-on 2026-12-23 with `taskset -c 0,1 env JOBS=2 make bench-tables`, ngspice-45, 2 jobs on 2 cores:
+on 2026-12-23 at 05:25 UTC with `taskset -c 0,1 env JOBS=2 make bench-tables`, ngspice-45, 2 jobs
+on 2 cores, on the grid above (seven VSB values). An earlier run on the grid with five VSB values
+gave 43.7 s against 74.0 s, a ratio of 1.69.
 
 | corner | one process a corner (s) | one process a point (s) | ratio |
 |---|---|---|---|
-| tt | 9.6 | 15.7 | 1.64 |
-| ss_lv_cold | 8.7 | 16.0 | 1.84 |
-| ss_lv_hot | 9.7 | 15.1 | 1.56 |
-| ff_hv_cold | 9.7 | 16.8 | 1.73 |
-| ff_hv_hot | 10.7 | 17.5 | 1.64 |
-| sf_lv_hot | 6.7 | 13.2 | 1.97 |
-| fs_lv_cold | 6.7 | 12.2 | 1.82 |
-| ff_lv_hot | 7.0 | 12.8 | 1.83 |
-| ss_lv_hot_rc_best | 6.7 | 12.4 | 1.85 |
-| ff_lv_hot_rc_worst | 6.7 | 12.1 | 1.81 |
-| all ten, wall clock | 43.7 | 74.0 | 1.69 |
+| tt | 11.6 | 19.0 | 1.64 |
+| ss_lv_cold | 9.6 | 17.9 | 1.86 |
+| ss_lv_hot | 9.3 | 16.7 | 1.80 |
+| ff_hv_cold | 13.2 | 22.1 | 1.67 |
+| ff_hv_hot | 12.8 | 21.4 | 1.67 |
+| sf_lv_hot | 9.1 | 20.5 | 2.25 |
+| fs_lv_cold | 11.0 | 19.0 | 1.73 |
+| ff_lv_hot | 10.1 | 22.3 | 2.21 |
+| ss_lv_hot_rc_best | 9.2 | 20.1 | 2.18 |
+| ff_lv_hot_rc_worst | 9.8 | 19.4 | 1.98 |
+| all ten, wall clock | 54.5 | 104.2 | 1.91 |
 
 The tables of both builds differ by at most 3.0e-5 of each quantity's full scale. The difference
 is zero at the first length and comes from the Newton iterations that start from another
@@ -147,4 +150,4 @@ and one sweep holds 3,900 to 9,000 of them. A ratio of 10 needs t_sweep below t_
 
 The first is kept in the product. The other two give up VDS resolution or the table's own
 quantities and still stay near a ratio of 3, so neither is kept. The goal stays open in
-`signoff/pending` as `katis:bench:tables_speedup`, with the measured 1.69.
+`signoff/pending` as `katis:bench:tables_speedup`, with the measured 1.91.
