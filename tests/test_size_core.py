@@ -233,3 +233,11 @@ def test_benches_feed_the_committed_ibias(bench):
     assert match, f"{bench} sets no .param ibias"
     assert float(match.group(1)) == pytest.approx(core["conditions"]["ibias_ua"], abs=1e-9)
     assert re.search(r"^\.param iexp_top = \{0\.9 \* 2 \* ibias\}$", text, re.M)
+
+
+def test_measured_values_hold_every_binding_row_at_every_corner():
+    figures = size_core.read_measured(ROOT / "design" / "measured" / "procedure.csv")
+    corners = list(gmid.locked_corners()[1])
+    for name, *_ in size_core.BINDING:
+        where = {corner for row, corner in figures if row == name}
+        assert where == ({"ss_lv_cold", "ss_lv_hot"} if name == "mc_yield" else set(corners)), name
