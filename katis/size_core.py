@@ -150,7 +150,8 @@ def rppd_sheet(res):
 
 
 def _device(table, current, width_um, l_um, vds, vsb):
-    # a device with no drain voltage carries no current, so the solve starts 10 mV into triode
+    # a device with no drain voltage carries no current, so the solve starts 10 mV into triode;
+    # the early iterations of a node can overshoot the table, so they are held at its edges
     vds = min(max(vds, 0.01), table.axes["vds_v"][-1])
     vsb = min(max(vsb, 0.0), table.axes["vsb_v"][-1])
     point = table.at_current_density(current / width_um, l_um, vds, vsb)

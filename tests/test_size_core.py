@@ -241,3 +241,13 @@ def test_measured_values_hold_every_binding_row_at_every_corner():
     for name, *_ in size_core.BINDING:
         where = {corner for row, corner in figures if row == name}
         assert where == ({"ss_lv_cold", "ss_lv_hot"} if name == "mc_yield" else set(corners)), name
+
+
+def test_report_and_sizes_name_the_demand_that_set_ibias():
+    report = (ROOT / "design" / "vga_core.sizing.md").read_text()
+    core = json.loads(CORE_SIZES.read_text())
+    rows = re.findall(r"^\| ibias, (row \d \(\w+\)) \| tables, every corner \| ([0-9.]+) uA \|$", report, re.M)
+    assert len(rows) == 2
+    setter = max(rows, key=lambda row: float(row[1]))[0]
+    assert f"{setter} demands" in core["conditions"]["reason"]
+    assert re.search(r"^\| ibias taken \| (the greatest demand|row 5 caps the greatest demand) \|", report, re.M)
