@@ -598,6 +598,9 @@ def write_sizes(design, entry, goals, core_path, quad_path, generator="katis siz
                      "from Katis's gm/ID tables; design/vga_core.sizing.md is the why-report. Do not edit: run the procedure again.")
     quad["reasons"]["w_um"] = (f"{design['w1_um']:g} um: Eq. (9) asks V_DSAT = {goals['vdsat_eq9_v']:.3f} V at minimum gain for row 8; "
                                f"the procedure took {candidate.vdsat_v:.3f} V (2 I_D / g_m at I_B / 2, tt), because larger ones leave rows 1 and 2 shorter")
+    quad["reasons"]["ng"] = (f"{QUAD_FINGERS} fingers of {design['w1_finger_um']:g} um in 4 units of 2 fingers: a unit is "
+                             "source-drain-source, so its centroid is its drain, and 4 units per device fill one "
+                             "common-centroid row.")
     quad["reasons"]["l_um"] = (f"{design['l1_um']:g} um: of {', '.join(f'{l:g}' for l in L1_CHOICES)} um, the length whose quad shares "
                                "the shortfall of rows 1 and 2 best at every corner")
     for path, data in ((core_path, core), (quad_path, quad)):
