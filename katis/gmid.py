@@ -38,8 +38,6 @@ W_REF_UM = 5.0
 # the model's cgg, cgs, cgd and cdd are intrinsic, so overlap and junction terms are added
 OPVARS = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss", "sid")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdss", "sid")
-UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "cgg": "F/um", "cgs": "F/um",
-         "cgd": "F/um", "cdd": "F/um", "vth": "V", "vdss": "V", "sid": "A^2/Hz/um"}
 BOLTZMANN = 1.380649e-23
 
 

@@ -481,13 +481,12 @@ def assess(corners, cl_f, goals, candidate, wiring=WIRING_F):
 
 
 def headroom(corners, design):
-    """Tail, M1 and M5 saturation margins at the top step, against the model's own saturation voltage."""
+    """Tail and M1 saturation margins at the top step, against the model's own saturation voltage."""
     margins = {}
     for name, corner in corners.items():
         op = operating_point(corner, design, "top")
         margins[name] = {"tail_v": op["mt1"]["vds_v"] - op["mt1"]["vdss"],
-                         "m1_v": op["m1"]["vds_v"] - op["m1"]["vdss"],
-                         "m5_v": op["vsd5"] - op["m5"]["vdss"]}
+                         "m1_v": op["m1"]["vds_v"] - op["m1"]["vdss"]}
     return margins
 
 
