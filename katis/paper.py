@@ -2,10 +2,10 @@ import math
 from pathlib import Path
 
 from .files import read_toml
+from .gmid import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = ROOT / "tests" / "cases" / "paper_inputs.toml"
-BOLTZMANN = 1.380649e-23
 NEEDED = ("iip3_dbm", "nf_db", "temp_c", "vdd_v", "gain_span_db", "source_ohm", "un_cox_ua_per_v2")
 PAPER = ("i_b_ma", "w_over_l", "table1_w_um", "table1_l_um")
 

@@ -1,17 +1,14 @@
 import math
 from pathlib import Path
 
-from . import gmid
+from . import emit, gmid, sizes
 from .files import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
-BOLTZMANN = 1.380649e-23
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
-# Every current in the core is a fixed multiple of ibias, because the layout's arrays fix each
-# device's fingers: I_B = 40 ibias, I_L = I_Bref = 2 ibias. The procedure sets ibias, the quad,
-# the load and R_B; the mirror, cascode and tail families keep their per-finger densities, so
-# their finger widths scale with ibias.
+# the layout's arrays fix each device's fingers, so every current is a fixed multiple of ibias
+# (I_B = 40 ibias, I_L = I_Bref = 2 ibias) and only finger widths and lengths are free
 FINGERS = {
     "MB0": 2, "MNB": 2, "MNL": 1, "M11": 2, "M12": 4, "M11L": 1, "M12L": 2, "M5B": 80, "M5L": 4,
     "M6B": 80, "M6L": 4, "M7": 8, "M8": 8, "M9": 2, "M10": 2, "MPT1": 4, "MPT1C": 8, "MPT2": 4,
@@ -53,9 +50,9 @@ VDSAT_STEP = 0.02
 GAIN_MARGIN_DB = 1.0
 MARGIN = 0.10
 HEADROOM_V = 0.05             # the tail's, at ss_lv_cold (architecture 3.1); M1 only has to stay saturated
-# Row 3 is held to half its limit, the first sizes' own reading. The end-step estimate read 10.0 %
-# for the first sizes' quad and load, which measured 8.8 % over the nine steps, and 14.0 % for the
-# procedure's first result (L1 = 0.35 um), which measured 21.3 %: past the first sizes' value it runs low.
+# row 3 is held to half its limit, the first sizes' own reading: the end-step estimate read 10.0 %
+# for the first sizes' quad and load (measured 8.8 % over nine steps) and 14.0 % for the procedure's
+# first result at L1 = 0.35 um (measured 21.3 %), so past the first sizes' value it runs low
 SPREAD_SHARE = 0.5
 # wiring of the first layout, from the report "vga_core after layout and RC extraction"
 WIRING_F = {"fold": 157e-15, "out": 34e-15}
@@ -99,7 +96,7 @@ def iip3_from_vdsat(vdsat, source_ohm=50.0):
 
 def gm_for_noise(vn_nv, temp_c):
     """Eq. (10): V_inN^2 = 32 kT / g_m1,2 at maximum gain."""
-    return 32 * BOLTZMANN * (temp_c + 273.15) / (vn_nv * 1e-9) ** 2
+    return 32 * gmid.BOLTZMANN * (temp_c + 273.15) / (vn_nv * 1e-9) ** 2
 
 
 def greatest(demands):
@@ -107,7 +104,7 @@ def greatest(demands):
     if not demands:
         raise SizeError("no demand to choose from")
     for name, value in demands.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
             raise SizeError(f"demand {name} is {value!r}, not a number")
     name = max(demands, key=lambda key: demands[key])
     return name, demands[name]
@@ -162,7 +159,7 @@ def _device(table, current, width_um, l_um, vds, vsb):
 def family_widths(ibias):
     """Finger width of each fixed-density family at this ibias, on the 5 nm grid."""
     scale = ibias / FIRST_IBIAS
-    return {family: round(first["w_um"] * scale / 0.005) * 0.005 for family, first in FAMILY_DENSITY.items()}
+    return {family: on_grid(first["w_um"] * scale) for family, first in FAMILY_DENSITY.items()}
 
 
 def _scaled(device, fingers):
@@ -356,6 +353,14 @@ def predict(corner, design, cl_f, wiring=WIRING_F):
 
 # the procedure
 
+def design_from_sizes(core_path=ROOT / "design" / "vga_core.sizes.json", quad_path=ROOT / "design" / "vga_quad.sizes.json"):
+    """The model's view of committed sizes: ibias, the quad and the load."""
+    core, quad = sizes.load_core(core_path), sizes.load(quad_path)
+    ibias = core["conditions"]["ibias_ua"] * 1e-6
+    return {"ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
+            "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"], "r_b_ohm": R_B_DROP / ibias}
+
+
 def design_for(ibias, l1_um, w1_per_ibias, w9_per_ibias, l9_um=0.5):
     return {"ibias": ibias, "w1_um": w1_per_ibias * ibias, "l1_um": l1_um, "w9_um": w9_per_ibias * ibias,
             "l9_um": l9_um, "r_b_ohm": R_B_DROP / ibias}
@@ -420,7 +425,7 @@ def candidates(tt, goals, l1_choices=L1_CHOICES, gm_id9_choices=GM_ID9_CHOICES):
             # V_DSAT = 2 I_D / g_m at minimum gain, where M1 carries I_B / 2 (Eq. (8a))
             density1 = _sweep_density(tt.n, 2 / vdsat, l1, 0.4, 0.45)
             if density1:
-                w1 = (I_B_PER_IBIAS / 2) / density1 * 1.0
+                w1 = (I_B_PER_IBIAS / 2) / density1
                 for gm_id9 in gm_id9_choices:
                     density9 = _sweep_density(tt.n, float(gm_id9), 0.5, 0.4, 0.0)
                     if density9:
@@ -452,14 +457,13 @@ def assess(corners, cl_f, goals, candidate, wiring=WIRING_F):
     for row, holds in (("row 2 (bw_min)", bandwidth_holds), ("row 4 (noise_in)", noise_holds)):
         least = _least_ibias(holds, 1e-6, 4 * ibias_cap)
         demands[row] = least if least is not None else math.inf
-    setter, ibias = greatest(demands) if all(math.isfinite(v) for v in demands.values()) else \
-        (next(name for name, value in demands.items() if not math.isfinite(value)), math.inf)
+    setter, ibias = greatest(demands)
 
     chosen = min(ibias, ibias_cap)
     per_corner = rows_at(chosen)
     gain = _worst(per_corner, "gain_max_db", True)
-    margins = headroom(corners, candidate.design(REFERENCE_IBIAS))
-    tail = min(((m["tail_v"], name) for name, m in margins.items() if name == "ss_lv_cold"), default=(math.inf, None))
+    margins = {name: headroom(part["top"]["op"]) for name, part in parts.items()}
+    tail = (margins["ss_lv_cold"]["tail_v"], "ss_lv_cold") if "ss_lv_cold" in margins else (math.inf, None)
     m1 = min(((m["m1_v"], name) for name, m in margins.items()))
     spread = _worst(per_corner, "bw_spread_pct", False)
     shortfalls = []
@@ -480,14 +484,9 @@ def assess(corners, cl_f, goals, candidate, wiring=WIRING_F):
             "tail_headroom": tail, "m1_headroom": m1, "spread": spread, "shortfalls": shortfalls, "score": score}
 
 
-def headroom(corners, design):
+def headroom(op):
     """Tail and M1 saturation margins at the top step, against the model's own saturation voltage."""
-    margins = {}
-    for name, corner in corners.items():
-        op = operating_point(corner, design, "top")
-        margins[name] = {"tail_v": op["mt1"]["vds_v"] - op["mt1"]["vdss"],
-                         "m1_v": op["m1"]["vds_v"] - op["m1"]["vdss"]}
-    return margins
+    return {"tail_v": op["mt1"]["vds_v"] - op["mt1"]["vdss"], "m1_v": op["m1"]["vds_v"] - op["m1"]["vdss"]}
 
 
 SCORE_TIE = 0.02
@@ -515,15 +514,12 @@ def choose(assessed):
 
 # what the procedure writes
 
-GRID = 0.005
-CORE_ORDER = ("MB0", "MNB", "MNL", "M11", "M12", "M11L", "M12L", "M5B", "M5L", "M6B", "M6L", "M7", "M8", "M9", "M10",
-              "MPT1", "MPT1C", "MPT2", "MPT2C", "MRA1", "MRB1", "MTD1", "MRA2", "MRB2", "MTD2", "MT1", "MT2")
-PMOS_DEVICES = {"M11", "M12", "M11L", "M12L", "M5B", "M5L", "M6B", "M6L", "M7", "M8", "MPT1", "MPT1C", "MPT2", "MPT2C"}
-MODELS = {name: PMOS if name in PMOS_DEVICES else NMOS for name in CORE_ORDER}
+CORE_ORDER = tuple(emit.CORE_NETS)
+MODELS = {name: PMOS if nets[3] == "vdd" else NMOS for name, nets in emit.CORE_NETS.items()}
 
 
 def on_grid(value_um):
-    return round(value_um / GRID) * GRID
+    return round(value_um / sizes.GRID_UM) * sizes.GRID_UM
 
 
 def settle(entry):

@@ -364,4 +364,3 @@ if __name__ == "__main__":
     except LayoutError as err:
         print(f"vga_core.py: {err}", file=sys.stderr)
         sys.exit(2)
-

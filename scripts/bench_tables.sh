@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# katis tables built two ways, side by side in one run: one ngspice process per corner
-# (the product) and one per (L, VSB) point; prints the per-corner times and the ratio
 set -euo pipefail
 out=${1:-build/bench_tables}
 python=${PYTHON:-.venv/bin/python}
@@ -18,6 +16,7 @@ build() {
   awk -v a="$start" -v b="$end" 'BEGIN { printf "%.3f\n", b - a }' > "$out/$name.wall"
 }
 
+# the product's way first, then one ngspice process per (L, VSB) point
 echo "bench_tables: $(date -u +%Y-%m-%dT%H:%M:%SZ), $(ngspice --version 2>&1 | grep -m1 -o 'ngspice-[0-9]*'), $jobs jobs on $(nproc) cores"
 build per_corner
 build per_point --split

@@ -1,4 +1,3 @@
-import json
 import re
 import subprocess
 from pathlib import Path
@@ -26,12 +25,7 @@ def predicted():
         for name in ("nmos", "pmos"):
             if not (ROOT / "build" / "gmid" / corner / f"{name}.npz").is_file():
                 pytest.fail("the gm/ID tables are missing: run `make tables` (or `make test`)")
-    core = json.loads((ROOT / "design" / "vga_core.sizes.json").read_text())
-    quad = json.loads((ROOT / "design" / "vga_quad.sizes.json").read_text())
-    ibias = core["conditions"]["ibias_ua"] * 1e-6
-    design = {"ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
-              "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"],
-              "r_b_ohm": size_core.R_B_DROP / ibias}
+    design = size_core.design_from_sizes()
     cl = size_core.limits()["cl_f"][CORNER]
     return size_core.predict(size_core.Corner(CORNER), design, cl, SCHEMATIC)
 

@@ -12,7 +12,6 @@ from katis import gmid, size_core
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
 CORE_SIZES = ROOT / "design" / "vga_core.sizes.json"
-QUAD_SIZES = ROOT / "design" / "vga_quad.sizes.json"
 
 
 @pytest.fixture(scope="module")
@@ -64,7 +63,11 @@ def test_greater_demand_sets_ibias_in_both_orders(bandwidth, noise, setter):
     assert value == 30e-6
 
 
-@pytest.mark.parametrize("demands", [{}, {"row 2": float("nan")}, {"row 2": "20u"}])
+def test_a_demand_no_current_meets_sets_ibias():
+    assert size_core.greatest({"row 2": math.inf, "row 4": 5e-6}) == ("row 2", math.inf)
+
+
+@pytest.mark.parametrize("demands", [{}, {"row 2": float("nan")}, {"row 2": "20u"}, {"row 2": True}])
 def test_greatest_refuses_no_or_garbled_demands(demands):
     with pytest.raises(size_core.SizeError):
         size_core.greatest(demands)
@@ -149,7 +152,8 @@ def test_bandwidth_and_noise_demands_are_the_least_currents(two_corners, rows, g
 def test_headroom_just_inside_and_just_past(two_corners, rows, goals, monkeypatch):
     corners = {"ss_lv_cold": size_core.Corner("ss_lv_cold"), **two_corners}
     candidate = chosen_shape(corners["tt"], goals)
-    margin = size_core.headroom(corners, candidate.design(size_core.REFERENCE_IBIAS))["ss_lv_cold"]["tail_v"]
+    op = size_core.operating_point(corners["ss_lv_cold"], candidate.design(size_core.REFERENCE_IBIAS), "top")
+    margin = size_core.headroom(op)["tail_v"]
     monkeypatch.setattr(size_core, "HEADROOM_V", margin - 0.001)
     assert not any("tail headroom" in s for s in size_core.assess(corners, rows["cl_f"], goals, candidate)["shortfalls"])
     monkeypatch.setattr(size_core, "HEADROOM_V", margin + 0.001)
@@ -204,17 +208,8 @@ def test_garbled_measured_values_fail(tmp_path):
 
 # the committed sizes are the procedure's, and the benches feed them
 
-def committed_design():
-    core = json.loads(CORE_SIZES.read_text())
-    quad = json.loads(QUAD_SIZES.read_text())
-    ibias = core["conditions"]["ibias_ua"] * 1e-6
-    return core, {"ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
-                  "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"],
-                  "r_b_ohm": size_core.R_B_DROP / ibias}
-
-
 def test_committed_families_follow_their_densities():
-    core, design = committed_design()
+    core, design = json.loads(CORE_SIZES.read_text()), size_core.design_from_sizes()
     widths = size_core.family_widths(design["ibias"])
     for family, devices in size_core.FAMILIES.items():
         if family not in size_core.FAMILY_DENSITY:
@@ -227,7 +222,7 @@ def test_committed_families_follow_their_densities():
 
 @pytest.mark.parametrize("bench", ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "tests/cases/core_op_tt.sp"])
 def test_benches_feed_the_committed_ibias(bench):
-    core, design = committed_design()
+    core = json.loads(CORE_SIZES.read_text())
     text = (ROOT / bench).read_text()
     match = re.search(r"^\.param ibias = ([0-9.]+)u$", text, re.M)
     assert match, f"{bench} sets no .param ibias"

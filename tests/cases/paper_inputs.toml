@@ -1,6 +1,4 @@
-# The VGA paper's inputs to its Section 3 procedure, in square-law mode (katis paper).
-# Every value names its source in the paper, with a quote copied by command from the paper's
-# text, or says why it was assumed. The paper's own results are kept apart, for comparison only.
+# quotes copied by command from the paper's text
 
 [inputs.iip3_dbm]
 value = 15
