@@ -1,10 +1,10 @@
 ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vga_ctrl
-* the stand-in for vga_ctrl lives in the bench only: the small side of an ideal pair, 0.3 of its
-* tail at vctrl_hi and 30 dB lower at vctrl_lo, clamped at 1.05 of its top, the same at every
-* corner, and its 0.7 mA budget drawn from vdd so that row 5 counts it
+* the stand-in for vga_ctrl lives in the bench only: the small side of an ideal pair driven from
+* node vctrl, 0.3 of its tail at vctrl_hi and 30 dB lower at vctrl_lo, clamped at 1.05 of its top,
+* the same at every corner, and its 0.7 mA budget drawn from vdd so that row 5 counts it
 .param vcm = 0.9
 .param ibias = 20.3u
-.param vctrl = {vctrl_hi}
+Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
@@ -14,9 +14,8 @@ ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vg
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
-.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
-Iexp1 vdd iexp1 {iexp}
-Iexp2 iexp2 0 {iexp}
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}
@@ -30,15 +29,18 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 
-* KLU solves the extracted core's ten operating points and nine sweeps about three times faster
-* than the default solver; ngspice has no noise analysis under KLU, so only this bench uses it
-.options klu
+* KLU solves the extracted core about three times faster than the default solver (not in the noise
+* bench: ngspice has no noise analysis under KLU)
+* noopiter starts every operating point with gmin stepping, because plain Newton from zero does not
+* converge on this core and only spends ITL1 iterations first
+.options klu noopiter
 
 .control
-op
-let lo = v(vlo)
-let hi = v(vhi)
-let steps = v(vsteps)
+* the steps move the vctrl source by alter: no reset, so the netlist is set up once and the
+* mismatch draw stays; ac solves its own operating point
+let lo = @vlo[dc]
+let hi = @vhi[dc]
+let steps = @vsteps[dc]
 set lo = "$&lo"
 set hi = "$&hi"
 set steps = "$&steps"
@@ -46,10 +48,9 @@ set k = 1
 repeat $steps
   let vc = $lo + ($k - 1) * ($hi - $lo) / ($steps - 1)
   set vc = "$&vc"
-  alterparam vctrl = $vc
-  reset
-  op
+  alter vctrl dc = $vc
   if $k = 1
+    op
     let chip = v(ibias)
     set chip = "$&chip"
     echo "chip first $chip"
@@ -71,8 +72,7 @@ end
 * The first step once more: the input reference diode's bias must come back exactly unless the
 * mismatch draw changed. The last step itself would not do, because the rails' IR drop moves with
 * the steps on an extracted netlist.
-alterparam vctrl = $lo
-reset
+alter vctrl dc = $lo
 op
 let chip = v(ibias)
 set chip = "$&chip"

@@ -3,7 +3,7 @@ idd: vga_core supply current at every gain step, with the stand-in for vga_ctrl 
 * idd_ma is row 5's core, control and bias reference together
 .param vcm = 0.9
 .param ibias = 20.3u
-.param vctrl = {vctrl_hi}
+Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
@@ -13,9 +13,8 @@ idd: vga_core supply current at every gain step, with the stand-in for vga_ctrl 
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
-.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
-Iexp1 vdd iexp1 {iexp}
-Iexp2 iexp2 0 {iexp}
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}
@@ -29,11 +28,14 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 
+* KLU and noopiter as in the ac bench
+.options klu noopiter
+
 .control
-op
-let lo = v(vlo)
-let hi = v(vhi)
-let steps = v(vsteps)
+* the steps move the vctrl source by alter, without reset, as in the ac bench
+let lo = @vlo[dc]
+let hi = @vhi[dc]
+let steps = @vsteps[dc]
 set lo = "$&lo"
 set hi = "$&hi"
 set steps = "$&steps"
@@ -42,8 +44,7 @@ set idd_max = 0
 repeat $steps
   let vc = $lo + ($k - 1) * ($hi - $lo) / ($steps - 1)
   set vc = "$&vc"
-  alterparam vctrl = $vc
-  reset
+  alter vctrl dc = $vc
   op
   let idd_step = -i(vdd) * 1e3
   let idd_more = idd_step - $idd_max

@@ -3,7 +3,7 @@ mc: vga_core tail currents and load current at vctrl_lo, one mismatch sample a r
 * and writes their currents i_t1, i_t2 and i_l in place of the line "* finger currents"
 .param vcm = 0.9
 .param ibias = 20.3u
-.param vctrl = {vctrl_lo}
+Vctrl vctrl 0 {vctrl_lo}
 .param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
@@ -13,9 +13,8 @@ mc: vga_core tail currents and load current at vctrl_lo, one mismatch sample a r
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
-.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
-Iexp1 vdd iexp1 {iexp}
-Iexp2 iexp2 0 {iexp}
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}
@@ -29,17 +28,16 @@ Cn voutn 0 {cl}
 .param tail_ratio = 20
 Vib vib 0 {i_b}
 Vn vn 0 {tail_ratio}
-Vie vie 0 {iexp}
 
-* KLU: about three times faster on the extracted core's operating point
-.options klu
+* KLU and noopiter as in the ac bench
+.options klu noopiter
 
 .control
 set num_threads=1
 op
 let i_b = v(vib)
 let ratio = v(vn)
-let iexp_port = v(vie)
+let iexp_port = @bexp1[i]
 * finger currents
 let tail_net_pct = 100 * (i_t1 - i_t2) / i_b
 let tail_mismatch_pct = 100 * (i_t1 - i_t2 - 2 * ratio * iexp_port) / i_b

@@ -2,7 +2,7 @@ noise: vga_core input-referred noise density at 10 MHz at vctrl_hi, with the sta
 * the stand-in's sources are ideal and noiseless, so the generator's own noise is not counted here
 .param vcm = 0.9
 .param ibias = 20.3u
-.param vctrl = {vctrl_hi}
+Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
@@ -12,9 +12,8 @@ noise: vga_core input-referred noise density at 10 MHz at vctrl_hi, with the sta
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
-.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
-Iexp1 vdd iexp1 {iexp}
-Iexp2 iexp2 0 {iexp}
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}
@@ -26,6 +25,9 @@ Ibias vdd ibias {ibias}
 X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
 Cp voutp 0 {cl}
 Cn voutn 0 {cl}
+
+* noopiter as in the ac bench
+.options noopiter
 
 .control
 noise v(voutp, voutn) Vd dec 10 1meg 100meg

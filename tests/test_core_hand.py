@@ -1,15 +1,11 @@
 import functools
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_deck
 
 TT = {"vdd": 1.2, "cl": 0.5e-12, "vctrl_lo": 0.2, "vctrl_hi": 0.8, "vctrl_n": 9}
 HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27",
@@ -29,17 +25,7 @@ def close(measured, predicted, tolerance):
 
 
 def run_tt(deck, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    folder.mkdir(exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    lines = deck.read_text().splitlines()
-    (folder / "run.sp").write_text("\n".join(lines[:1] + HEADER + lines[1:]) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    res = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env,
-                         timeout=600)
-    assert res.returncode == 0, f"{deck.name} failed at tt:\n{res.stdout[-2000:]}{res.stderr[-2000:]}"
-    return res.stdout
+    return run_deck(deck.read_text(), HEADER, folder)
 
 
 def rows(pattern, text):

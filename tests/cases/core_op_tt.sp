@@ -2,7 +2,7 @@ core_op_tt: vga_core operating point at vctrl_hi, the figures behind the hand ch
 * stand-in for vga_ctrl exactly as in benches/ac.sp, held at the top step
 .param vcm = 0.9
 .param ibias = 20.3u
-.param vctrl = {vctrl_hi}
+Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {0.9 * 2 * ibias}
 .param share_top = 0.3
 .param span_db = 30
@@ -12,9 +12,8 @@ core_op_tt: vga_core operating point at vctrl_hi, the figures behind the hand ch
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
-.param iexp = {min(iexp_top / share_top / (1 + exp(-(vctrl - v0) / vx)), 1.05 * iexp_top)}
-Iexp1 vdd iexp1 {iexp}
-Iexp2 iexp2 0 {iexp}
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}
@@ -32,7 +31,7 @@ op
 * currents drawn from vdd
 let ibias_ua = @ibias[current] * 1e6
 let ctrl_ua = @ictrl[current] * 1e6
-let iexp1_ua = @iexp1[current] * 1e6
+let iexp1_ua = @bexp1[i] * 1e6
 let ids_m11_ua = abs(@n.x1.xm11.nsg13_lv_pmos[ids]) * 1e6
 let ids_m11l_ua = abs(@n.x1.xm11l.nsg13_lv_pmos[ids]) * 1e6
 let ids_mpt1_ua = abs(@n.x1.xmpt1.nsg13_lv_pmos[ids]) * 1e6
