@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad vga_core
 LAID_OUT := vga_quad vga_core
 
-.PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 bench-tables clean
+.PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 bench-tables bench-ac clean
 all: netlists layout signoff
 
 # python 3.11 venv from pyproject.toml
@@ -39,6 +39,9 @@ build/gmid/.built: signoff/vga.limits.toml katis/gmid.py katis/spiceraw.py katis
 
 bench-tables: | $(VENV_STAMP)
 	PYTHON=$(PYTHON) bash scripts/bench_tables.sh build/bench_tables
+
+bench-ac: netlists layout
+	bash scripts/bench_ac.sh build/bench_ac
 
 layout: $(LAID_OUT:%=build/gds/%.gds)
 LAYOUT_COMMON := layout/vga_quad.py layout/draw.py layout/quad_geometry.py

@@ -156,6 +156,9 @@ Cases of the second reading
      - study ``case2`` (below); project row ``one_chip_per_sample`` on the ``ac`` bench, which
        takes the first step again after the last: 0 uV in all 80 samples on the schematic and
        after extraction (the last step itself read up to 3 uV there, from the rails' IR drop);
+       since the benches step by ``alter`` without ``reset`` (``doc/reports/ci-time.md``),
+       ``tests/test_ac_redraw.py`` runs the ``ac`` deck in plain ngspice with mismatch at tt:
+       0 uV as it stands, 600 uV with a planted ``reset`` before the repeated step;
        the ``ctrl`` bench's print: item 5, pending
        ``katis:row:one_chip_per_sample_ctrl``
    * - 3

@@ -7,7 +7,7 @@ from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-START_FILES = ("run.log.cmd", "command.log.cmd")
+RUN_LOGS = ("run.log", "command.log")
 FIGURE_FILES = ("run.log", "post.log", "command.log")
 
 
@@ -24,15 +24,16 @@ def run_folders(spec):
     return folders
 
 
-# a run starts when signoff writes its command file and ends with the last file it writes
+# a run lasts from its command file to its log; a post script's own interval is left out, because
+# it includes the wait for a free worker (up to 20 s seen under -j 1, 0.1 s when a worker is free)
 def seconds(run):
-    starts = [run / name for name in START_FILES if (run / name).is_file()]
+    starts = [name for name in RUN_LOGS if (run / f"{name}.cmd").is_file()]
     if len(starts) != 1:
-        raise Invalid(f"{run}: {len(starts)} of {', '.join(START_FILES)}, not one")
-    ends = [path.stat().st_mtime for path in run.iterdir() if path.is_file() and path.suffix == ".log"]
-    if not ends:
-        raise Invalid(f"{run}: no log, so the run did not finish")
-    return max(ends) - starts[0].stat().st_mtime
+        raise Invalid(f"{run}: {len(starts)} of {', '.join(f'{name}.cmd' for name in RUN_LOGS)}, not one")
+    log = run / starts[0]
+    if not log.is_file():
+        raise Invalid(f"{run}: {log.name} is missing, so the run did not finish")
+    return log.stat().st_mtime - (run / f"{log.name}.cmd").stat().st_mtime
 
 
 def costs(spec):
