@@ -1,7 +1,6 @@
 import argparse
 import math
 import re
-import statistics
 import sys
 from pathlib import Path
 

@@ -4,8 +4,6 @@ import shutil
 import subprocess
 import tomllib
 
-import pytest
-
 from conftest import ROOT, run_deck
 
 DECK = ROOT / "benches" / "ac.sp"
