@@ -125,7 +125,9 @@ the row's 1 uV.
 
 ## Budget
 
-The last measured CI duration is 615 s, on a clean clone of ade0ffb on two cores. The `ac` runs
+The last measured CI duration is 721 s, on a clean clone of 2e725d7 (same decks as ade0ffb) on two
+cores, with the same verdict and every figure equal to ade0ffb's run. The ac runs averaged 9.0 s
+there against 7.3 s in ade0ffb's run, so 615 s and 721 s show the spread between runs. The `ac` runs
 take 658 of the 926 run-seconds left in the spec and faults groups. At tt on one core, the present
 deck takes 5.4 s, of which 0.8 s is loading (the deck with an empty control script). The same deck
 with each `ac` replaced by an `op` takes 5.5 s, so the operating points, not the sweep, set what
