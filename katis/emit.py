@@ -39,18 +39,30 @@ CORE_NETS = {
     "MPT1C": ("iexp1", "vbp2", "xt1", "vdd"),
     "MPT2": ("xt2", "vbp1", "vdd", "vdd"),
     "MPT2C": ("iexp2", "vbp2", "xt2", "vdd"),
-    "MRA1": ("iexp1", "vinp", "d1", "vss"),
-    "MRB1": ("iexp1", "vinn", "d1", "vss"),
-    "MTD1": ("d1", "iexp1", "vss", "vss"),
-    "MRA2": ("iexp2", "vinp", "d2", "vss"),
-    "MRB2": ("iexp2", "vinn", "d2", "vss"),
-    "MTD2": ("d2", "iexp2", "vss", "vss"),
-    "MT1": ("t1", "iexp1", "vss", "vss"),
-    "MT2": ("t2", "iexp2", "vss", "vss"),
+    # tail references: each reference MTDk and its tail MTk share the gate gtk, which the amplifier
+    # MATk, MASk, MARk, MADk, MAOk drives so that the reference's drain (the iexp port) sits at the
+    # tail node tk (issue 18: the replicas this replaces ran in triode)
+    "MTD1": ("iexp1", "gt1", "vss", "vss"),
+    "MTD2": ("iexp2", "gt2", "vss", "vss"),
+    "MT1": ("t1", "gt1", "vss", "vss"),
+    "MT2": ("t2", "gt2", "vss", "vss"),
+    "MAT1": ("sa1", "vbp1", "vdd", "vdd"),
+    "MAS1": ("na1", "iexp1", "sa1", "vdd"),
+    "MAR1": ("gt1", "t1", "sa1", "vdd"),
+    "MAD1": ("na1", "na1", "vss", "vss"),
+    "MAO1": ("gt1", "na1", "vss", "vss"),
+    "MAT2": ("sa2", "vbp1", "vdd", "vdd"),
+    "MAS2": ("na2", "iexp2", "sa2", "vdd"),
+    "MAR2": ("gt2", "t2", "sa2", "vdd"),
+    "MAD2": ("na2", "na2", "vss", "vss"),
+    "MAO2": ("gt2", "na2", "vss", "vss"),
 }
 
 # terminal 1, terminal 2, substrate
-CORE_RESISTORS = {"RB": ("vbp1", "vbp2", "vss")}
+CORE_RESISTORS = {"RB": ("vbp1", "vbp2", "vss"), "RZ1": ("zc1", "iexp1", "vss"), "RZ2": ("zc2", "iexp2", "vss")}
+
+# top plate, bottom plate: each reference loop's compensation, in series with RZk from the port to gtk
+CORE_CAPACITORS = {"CC1": ("zc1", "gt1"), "CC2": ("zc2", "gt2")}
 
 CORE_SUBCELLS = {"XQ": ("vga_quad", ("vinp", "vinn", "fp", "fn", "t1", "t2", "vss"))}
 
@@ -99,15 +111,18 @@ def _render_core(sizes_path):
         raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not 'vga_core'")
     _same_names(sizes_path, "vga_core", "devices", CORE_NETS, data["devices"])
     _same_names(sizes_path, "vga_core", "resistors", CORE_RESISTORS, data["resistors"])
+    _same_names(sizes_path, "vga_core", "capacitors", CORE_CAPACITORS, data["capacitors"])
     _same_names(sizes_path, "vga_core", "subcells", CORE_SUBCELLS, data["subcells"])
     for name, (cell, _) in CORE_SUBCELLS.items():
         if data["subcells"][name]["cell"] != cell:
             raise EmitError(f"{sizes_path}: subcells.{name} is '{data['subcells'][name]['cell']}', not '{cell}'")
     devices = [(name, data["devices"][name], *CORE_NETS[name]) for name in CORE_NETS]
     resistors = [(name, data["resistors"][name], *CORE_RESISTORS[name]) for name in CORE_RESISTORS]
+    capacitors = [(name, data["capacitors"][name], *CORE_CAPACITORS[name]) for name in CORE_CAPACITORS]
     subcells = [(name, cell, " ".join(nets)) for name, (cell, nets) in CORE_SUBCELLS.items()]
     return _environment().get_template("vga_core.spice.j2").render(
-        devices=devices, resistors=resistors, subcells=subcells, um=_um, sizes_path=_shown(sizes_path))
+        devices=devices, resistors=resistors, capacitors=capacitors, subcells=subcells, um=_um,
+        sizes_path=_shown(sizes_path))
 
 
 def _shown(path):

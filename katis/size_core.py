@@ -12,7 +12,8 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 FINGERS = {
     "MB0": 2, "MNB": 2, "MNL": 1, "M11": 2, "M12": 4, "M11L": 1, "M12L": 2, "M5B": 80, "M5L": 4,
     "M6B": 80, "M6L": 4, "M7": 8, "M8": 8, "M9": 2, "M10": 2, "MPT1": 4, "MPT1C": 8, "MPT2": 4,
-    "MPT2C": 8, "MRA1": 1, "MRB1": 1, "MRA2": 1, "MRB2": 1, "MTD1": 2, "MTD2": 2, "MT1": 40, "MT2": 40,
+    "MPT2C": 8, "MTD1": 2, "MTD2": 2, "MT1": 40, "MT2": 40,
+    "MAT1": 1, "MAS1": 2, "MAR1": 2, "MAD1": 2, "MAO1": 2, "MAT2": 1, "MAS2": 2, "MAR2": 2, "MAD2": 2, "MAO2": 2,
 }
 QUAD_FINGERS = 8
 FAMILIES = {
@@ -21,7 +22,9 @@ FAMILIES = {
     "pcascode": ("M12", "M12L", "M7", "M8", "MPT1C", "MPT2C"),
     "tail": ("MTD1", "MTD2", "MT1", "MT2"),
     "load": ("M9", "M10"),
-    "replica": ("MRA1", "MRB1", "MRA2", "MRB2"),
+    "amp_tail": ("MAT1", "MAT2"),
+    "amp_pair": ("MAS1", "MAR1", "MAS2", "MAR2"),
+    "amp_load": ("MAD1", "MAO1", "MAD2", "MAO2"),
 }
 # per finger at ibias = 20 uA: width and length, and current in units of ibias
 FAMILY_DENSITY = {
@@ -32,7 +35,7 @@ FAMILY_DENSITY = {
     "pcascode": {"w_um": 8.0, "l_um": 0.5, "per_finger": 0.25,
                  "reason": "the first sizes' 0.625 uA/um at L = 0.5 um: gm7 near its most for I_L, and M12, M7 and MPT1C at one density"},
     "tail": {"w_um": 4.0, "l_um": 2.0, "per_finger": 1.0,
-             "reason": "the first sizes' 5 uA/um at L = 2 um, whose area meets tail_match and whose gate lifts the replicas' drains"},
+             "reason": "the first sizes' 5 uA/um at L = 2 um, whose area meets tail_match"},
 }
 FIRST_IBIAS = 20e-6
 TAIL_RATIO = 20               # I_B over I_Bref
@@ -40,6 +43,17 @@ I_B_PER_IBIAS = 40
 I_L_PER_IBIAS = 2
 I_BREF_PER_IBIAS = 2
 STAND_IN = {"share_top": 0.9, "span_db": 30.0, "budget_a": 0.7e-3}   # I_EXP at vctrl_hi over I_Bref
+# each tail reference's amplifier (issue 18): its tail is a copy of M11 at this share of ibias, its
+# PMOS pair runs in weak inversion for the least V_SG under the port's highest voltage, and its
+# NMOS mirror is long and narrow so that gt swings over the tails' whole gate range
+AMP_TAIL_PER_IBIAS = 0.025
+AMP_PAIR = {"w_um": 4.0, "l_um": 2.0}      # a finger
+AMP_LOAD = {"w_um": 0.5, "l_um": 4.0}      # a finger
+# the loop's compensation: C_c from the port to gt splits the poles so that the second pole, gm_d over
+# the gate node's capacitance, lies POLE_SPLIT times the unity gain gm_a / C_c out; R_z = 1 / gm_d
+# puts the zero that C_c makes across the reference at infinity
+POLE_SPLIT = 5.0
+CMIM_MIN_SIDE_UM = 5.0
 VCM = 0.9
 R_B_DROP = 0.26               # I_PB R_B, the wide-swing source-drain allowance of M11 and M5
 RPPD_OHM_PER_SQ = 260.0
@@ -215,35 +229,26 @@ def _currents(corner, ibias, w1_um, l1_um, step):
     # fold sources, tail feeders, tails and the quad
     share = STAND_IN["share_top"] * (1 if step == "top" else 10 ** (-STAND_IN["span_db"] / 20))
     i_exp_port = share * I_BREF_PER_IBIAS * ibias
-    def reference_node(i_ref):
-        # the replica pair holds the reference's drain: find the drain voltage at which the replica,
-        # on the reference's gate voltage, carries half the reference current
-        low, high = 0.02, VCM - 0.05
-        for _ in range(22):
-            drain = (low + high) / 2
-            gate = vgs(n, i_ref / FINGERS["MTD1"], wt, lt, drain)
-            replica = current(n, VCM - drain, w1_um / TAIL_RATIO, l1_um, gate - drain, drain)
-            low, high = (drain, high) if replica > i_ref / 2 else (low, drain)
-        return gate, (low + high) / 2
-
+    # each amplifier holds its reference's drain at the tail node, so the tails are exact copies
+    ratio = FINGERS["MT1"] / FINGERS["MTD1"]
     i_l, v_fold, i_bref = I_L_PER_IBIAS * ibias, vdd - R_B_DROP, I_BREF_PER_IBIAS * ibias
-    v_tails, v_refs, tails = [0.45, 0.45], [0.45, 0.45], [0.0, 0.0]
+    v_tails, tails, refs = [0.45, 0.45], [0.0, 0.0], [0.0, 0.0]
     for _ in range(4):
         v_fold = vbp2 + vgs(p, max(i_l, 1e-9) / FINGERS["M7"], wc, lc, v_fold - 0.4, vdd - v_fold)
         v_xt = vbp2 + vgs(p, i_bref / FINGERS["MPT1C"], wc, lc, v_fold - 0.5, vdd - v_fold)
         i_bref = FINGERS["MPT1"] * current(p, vsg11, wp, lp, vdd - v_xt)
         for index, i_ref in enumerate((i_bref + i_exp_port, i_bref - i_exp_port)):
-            gate, v_refs[index] = reference_node(i_ref)
-            for _ in range(3):
-                tails[index] = FINGERS["MT1"] * current(n, gate, wt, lt, v_tails[index])
-                v_tails[index] = VCM - vgs(n, tails[index] / 2, w1_um, l1_um, v_fold - v_tails[index], v_tails[index])
+            refs[index] = i_ref
+            tails[index] = ratio * i_ref
+            v_tails[index] = VCM - vgs(n, tails[index] / 2, w1_um, l1_um, v_fold - v_tails[index], v_tails[index])
         i_5 = (FINGERS["M5B"] * current(p, vsg11, wp, lp, vdd - v_fold)
                + FINGERS["M5L"] * current(p, vsg11l, wp, lp, vdd - v_fold))
         i_l = i_5 - (tails[0] + tails[1]) / 2
-    supply = ibias + i_pb + i_pl + 2 * i_bref + 2 * i_5 + (i_exp_port if step == "top" else 0.0)
+    i_amp = AMP_TAIL_PER_IBIAS * ibias
+    supply = ibias + i_pb + i_pl + 2 * i_bref + 2 * i_5 + 2 * i_amp + (i_exp_port if step == "top" else 0.0)
     return {"i_pb": i_pb, "i_pl": i_pl, "i_bref": i_bref, "i_5": i_5, "i_l": i_l, "tails": tuple(tails),
-            "v_fold": v_fold, "vsd5": vdd - v_fold, "v_tails": tuple(v_tails), "v_refs": tuple(v_refs),
-            "vsg11": vsg11, "supply_a": supply}
+            "refs": tuple(refs), "i_amp": i_amp, "v_fold": v_fold, "vsd5": vdd - v_fold,
+            "v_tails": tuple(v_tails), "vsg11": vsg11, "supply_a": supply}
 
 
 def _output(corner, ibias, i_l, w9_um, l9_um, v_fold):
@@ -492,6 +497,79 @@ def headroom(op):
 SCORE_TIE = 0.02
 
 
+# the tail references' amplifiers and their loops
+
+def amp_tail_finger(ibias):
+    """MATk: a copy of M11's finger at AMP_TAIL_PER_IBIAS of ibias, on the grid."""
+    per_finger = FAMILY_DENSITY["psource"]["per_finger"]
+    return on_grid(family_widths(ibias)["psource"] * AMP_TAIL_PER_IBIAS / per_finger)
+
+
+def cmim_area_cap(res_case="typ"):
+    """cmim's capacitance in F/um^2 in the kit's capacitor corner (cornerCAP.lib, section cap_<case>)."""
+    folder = gmid.models_folder(gmid.KIT) / "models"
+    text = (folder / "cornerCAP.lib").read_text()
+    marker = f".LIB cap_{res_case}\n"
+    start = text.find(marker)
+    if start < 0:
+        raise SizeError(f"cornerCAP.lib has no section cap_{res_case}")
+    section = text[start + len(marker):text.find(".ENDL", start)]
+    for line in section.splitlines():
+        parts = line.replace("=", " ").split()
+        if parts[:2] == [".param", "cap_carea"]:
+            return float(parts[2])      # F/um^2: cmim_core takes its width and length in um
+    raise SizeError(f"cornerCAP.lib section cap_{res_case} sets no cap_carea")
+
+
+def loop_parts(corner, design):
+    """One corner's reference loop at the top step, where tail 2's reference carries its least current:
+    the amplifier's gm, the reference's gm, the gate node's capacitance and the amplifier's headroom."""
+    op = operating_point(corner, design, "top")
+    flow = op["flow"]
+    n, p = corner.n, corner.p
+    wt, lt = family_widths(design["ibias"])["tail"], FAMILY_DENSITY["tail"]["l_um"]
+    i_ref = min(flow["refs"])
+    index = flow["refs"].index(i_ref)
+    v_port = flow["v_tails"][index]
+    ratio = FINGERS["MT1"] / FINGERS["MTD1"]
+    mtd = _scaled(_device(n, i_ref / FINGERS["MTD1"], wt, lt, v_port, 0.0), FINGERS["MTD1"])
+    mt = _scaled(_device(n, ratio * i_ref / FINGERS["MT1"], wt, lt, v_port, 0.0), FINGERS["MT1"])
+    i_half = flow["i_amp"] / 2
+    # the tables stop at L = 2 um: the load's V_GS is read there at the same W / L, which sets MAS's V_SD only
+    l_table = min(AMP_LOAD["l_um"], max(n.axes["l_um"]))
+    load = _device(n, i_half / FINGERS["MAD1"], AMP_LOAD["w_um"] * l_table / AMP_LOAD["l_um"], l_table, 0.3, 0.0)
+    vsg, vsb = 0.4, 0.0
+    for _ in range(4):
+        pair = _device(p, i_half / FINGERS["MAS1"], AMP_PAIR["w_um"], AMP_PAIR["l_um"],
+                       max(v_port + vsg - load["vgs_v"], 0.05), vsb)
+        vsg = pair["vgs_v"]
+        vsb = max(corner.vdd - v_port - vsg, 0.0)
+    pair = _scaled(pair, FINGERS["MAS1"])
+    tail = _device(p, flow["i_amp"], amp_tail_finger(design["ibias"]), FAMILY_DENSITY["psource"]["l_um"],
+                   max(corner.vdd - v_port - vsg, 0.01), 0.0)
+    return {"i_ref": i_ref, "v_port": v_port, "gm_a": pair["gm"], "gm_d": mtd["gm"], "c_g": mtd["cgg"] + mt["cgg"],
+            "vsg_pair": vsg, "vsd_tail": corner.vdd - v_port - vsg, "vdsat_tail": tail["vdss"]}
+
+
+def reference_loop(corners, design):
+    """C_c and R_z of the reference loops: C_c = POLE_SPLIT gm_a C_g / gm_d at the corner that asks most,
+    R_z = 1 / gm_d at the least gm_d; each corner's unity gain and second pole with them."""
+    parts = {name: loop_parts(corner, design) for name, corner in corners.items()}
+    c_c, c_corner = max((POLE_SPLIT * part["gm_a"] * part["c_g"] / part["gm_d"], name) for name, part in parts.items())
+    gm_d, r_corner = min((part["gm_d"], name) for name, part in parts.items())
+    area = cmim_area_cap()
+    side = max(on_grid(math.sqrt(c_c / area)), CMIM_MIN_SIDE_UM)
+    r_z = 1 / gm_d
+    squares = r_z / RPPD_OHM_PER_SQ
+    drawn_c = side ** 2 * area
+    for part in parts.values():
+        part["f_unity_hz"] = part["gm_a"] / (2 * math.pi * drawn_c)
+        part["f_second_hz"] = part["gm_d"] / (2 * math.pi * part["c_g"])
+        part["phase_margin_deg"] = 90 - math.degrees(math.atan(part["f_unity_hz"] / part["f_second_hz"]))
+    return {"c_c_f": c_c, "c_corner": c_corner, "side_um": side, "drawn_c_f": drawn_c, "r_z_ohm": r_z,
+            "r_corner": r_corner, "rz_l_um": on_grid(squares * RPPD_W_UM), "squares": squares, "parts": parts}
+
+
 def choose(assessed):
     """Binding rows first: the largest V_DSAT (Eq. (9)) that meets every binding row, then the least
     current. Where none meets them all, the candidates within 2 % of the best shared margin of rows 1
@@ -522,6 +600,10 @@ def on_grid(value_um):
     return round(value_um / sizes.GRID_UM) * sizes.GRID_UM
 
 
+def ibias_uA(design):
+    return design["ibias"] * 1e6
+
+
 def settle(entry):
     """Round the chosen candidate onto the layout grid; ibias is taken down to 0.1 uA so that row 5 keeps its margin."""
     candidate = entry["candidate"]
@@ -541,6 +623,8 @@ def device_sizes(design, entry, goals):
     setter = entry["setter"] if not any(s.startswith("row 5") for s in entry["shortfalls"]) else "row 5 (supply_current)"
     current = f"ibias = {ibias_ua:.1f} uA, set by {setter}"
     sizes = {}
+    loop = design["loop"]
+    least = loop["parts"][loop["c_corner"]]
     family_of = {device: family for family, devices in FAMILIES.items() for device in devices}
     for name in CORE_ORDER:
         family = family_of[name]
@@ -555,9 +639,25 @@ def device_sizes(design, entry, goals):
             reason = (f"{fingers} fingers of {design['w9_finger_um']:g} um: gm/ID9 = {candidate.gm_id9} S/A at I_L, tt; "
                       f"row 2 sets gm9 with C_L and the output capacitance, and row 1 bounds it by eta gm_eff / gm9 "
                       f"(worst bandwidth {entry['bw'][0]:.1f} MHz at {entry['bw'][1]}, worst gain {entry['gain'][0]:.2f} dB at {entry['gain'][1]})")
+        elif family == "amp_tail":
+            w, l = amp_tail_finger(design["ibias"]), FAMILY_DENSITY["psource"]["l_um"]
+            reason = (f"1 finger of {w:g} um by {l:g} um, a copy of M11's finger at {AMP_TAIL_PER_IBIAS:g} ibias "
+                      f"({AMP_TAIL_PER_IBIAS * ibias_uA(design):.2f} uA): the reference loop's amplifier needs a unity gain of "
+                      f"well under 1 MHz only, and its current counts in row 5; its V_SD is "
+                      f"{least['vsd_tail'] * 1e3:.0f} mV against {least['vdsat_tail'] * 1e3:.0f} mV at {loop['c_corner']}'s top step")
+        elif family == "amp_pair":
+            w, l = AMP_PAIR["w_um"] * fingers, AMP_PAIR["l_um"]
+            reason = (f"{fingers} fingers of {AMP_PAIR['w_um']:g} um by {l:g} um: PMOS, because the port and the tail node "
+                      f"run from about 0.25 V to {max(part['v_port'] for part in loop['parts'].values()):.2f} V; weak inversion at "
+                      f"half the amplifier's tail for the least V_SG ({least['vsg_pair'] * 1e3:.0f} mV at {loop['c_corner']}), "
+                      f"and L = {l:g} um for a small offset")
+        elif family == "amp_load":
+            w, l = AMP_LOAD["w_um"] * fingers, AMP_LOAD["l_um"]
+            reason = (f"{fingers} fingers of {AMP_LOAD['w_um']:g} um by {l:g} um: a long, narrow mirror in strong inversion "
+                      "at half the amplifier's tail, so that its mismatch adds little offset and gt can swing over the "
+                      "tails' whole gate range")
         else:
-            w, l = on_grid(design["w1_um"] / TAIL_RATIO), design["l1_um"]
-            reason = f"replica of M1 at 1/{TAIL_RATIO} of its width, so that it runs at M1's density and holds the tail reference's drain at the tail node (finding 5)"
+            raise SizeError(f"device {name} belongs to no family")
         sizes[name] = {"model": MODELS[name], "w_um": round(w, 3), "l_um": l, "ng": fingers, "reason": reason}
     return sizes
 
@@ -565,6 +665,7 @@ def device_sizes(design, entry, goals):
 def write_sizes(design, entry, goals, core_path, quad_path, generator="katis size vga_core"):
     import json
     ibias = design["ibias"]
+    loop = design["loop"]
     r_b = design["r_b_ohm"]
     squares = r_b / RPPD_OHM_PER_SQ
     core = {
@@ -582,7 +683,22 @@ def write_sizes(design, entry, goals, core_path, quad_path, generator="katis siz
         "devices": device_sizes(design, entry, goals),
         "resistors": {"RB": {"model": "rppd", "w_um": RPPD_W_UM, "l_um": round(on_grid(squares * RPPD_W_UM), 3),
                              "reason": f"R_B = {squares:.1f} squares, {r_b / 1e3:.2f} kohm at {RPPD_OHM_PER_SQ:g} ohm/sq: "
-                                       f"I_PB R_B = {R_B_DROP:g} V sets the source-drain voltage of M11 and M5 (wide-swing cascode of Fig. 1)"}},
+                                       f"I_PB R_B = {R_B_DROP:g} V sets the source-drain voltage of M11 and M5 (wide-swing cascode of Fig. 1)"},
+                      **{name: {"model": "rppd", "w_um": RPPD_W_UM, "l_um": round(loop["rz_l_um"], 3),
+                                "reason": f"R_z = 1 / gm_d = {loop['r_z_ohm'] / 1e3:.1f} kohm, {loop['squares']:.1f} squares at "
+                                          f"{RPPD_OHM_PER_SQ:g} ohm/sq, with gm_d the reference's at its least current "
+                                          f"({loop['parts'][loop['r_corner']]['i_ref'] * 1e6:.2f} uA, top step, {loop['r_corner']}): "
+                                          "the zero that C_c makes across the reference moves to infinity"}
+                         for name in ("RZ1", "RZ2")}},
+        "capacitors": {name: {"model": "cap_cmim", "w_um": round(loop["side_um"], 3), "l_um": round(loop["side_um"], 3),
+                              "reason": f"C_c = {POLE_SPLIT:g} gm_a C_g / gm_d = {loop['c_c_f'] * 1e12:.2f} pF at {loop['c_corner']}'s "
+                                        f"top step (gm_a {loop['parts'][loop['c_corner']]['gm_a'] * 1e6:.2f} uS, C_g "
+                                        f"{loop['parts'][loop['c_corner']]['c_g'] * 1e12:.2f} pF, gm_d "
+                                        f"{loop['parts'][loop['c_corner']]['gm_d'] * 1e6:.1f} uS): the second pole gm_d / C_g "
+                                        f"lies {POLE_SPLIT:g} times the unity gain gm_a / C_c out; a square of "
+                                        f"{loop['side_um']:g} um, {loop['drawn_c_f'] * 1e12:.2f} pF at the typical "
+                                        f"{cmim_area_cap() * 1e15:g} fF/um^2"}
+                       for name in ("CC1", "CC2")},
     }
     quad = json.loads(Path(quad_path).read_text())
     candidate = entry["candidate"]
@@ -727,11 +843,35 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     branches = (("ibias", design["ibias"]), ("leg B of the PMOS reference (I_PB)", flow["i_pb"]),
                 ("leg L of the PMOS reference (I_PL)", flow["i_pl"]), ("tail feeders MPT1, MPT2", 2 * flow["i_bref"]),
                 ("fold sources M5, M6 (B and L parts)", 2 * flow["i_5"]),
+                ("tail reference amplifiers MAT1, MAT2", 2 * flow["i_amp"]),
                 ("I_EXP1 of the stand-in", STAND_IN["share_top"] * I_BREF_PER_IBIAS * design["ibias"]),
                 ("the stand-in's own budget", STAND_IN["budget_a"]))
     for name, value in branches:
         add(f"| {name} | {value * 1e6:.1f} |")
     add(f"| total | {sum(value for _, value in branches) * 1e6:.1f} |")
+    add("")
+    loop = design["loop"]
+    add("## Tail references")
+    add("")
+    add("Each tail MTk and its reference MTDk share a gate gtk, which an amplifier drives so that the reference's")
+    add("drain, the iexp port, sits at the tail node tk. The tails are then exact copies of their references in the")
+    add(f"model, {FINGERS['MT1'] // FINGERS['MTD1']} times I_Bref +- I_EXP. The amplifier is a PMOS pair MASk (gate at the port) and MARk")
+    add("(gate at tk) on the mirror MADk, MAOk, with its tail MATk from vbp1. The loop runs from gtk through MTDk")
+    add("to the port and back through MASk; CCk in series with RZk from the port to gtk splits its poles.")
+    add(f"C_c = {POLE_SPLIT:g} gm_a C_g / gm_d and R_z = 1 / gm_d, at the top step, where tail 2's reference carries its")
+    add(f"least current. C_c is {loop['c_c_f'] * 1e12:.2f} pF ({loop['c_corner']} asks most), drawn as {loop['drawn_c_f'] * 1e12:.2f} pF; "
+        f"R_z is {loop['r_z_ohm'] / 1e3:.1f} kohm ({loop['r_corner']}).")
+    add("")
+    add("| corner | least reference (uA) | port (V) | gm_a (uS) | gm_d (uS) | C_g (pF) | unity gain (MHz) | second pole (MHz) | phase margin, two poles (deg) | MAT V_SD (mV) | MAT V_DSAT (mV) |")
+    add("|---|---|---|---|---|---|---|---|---|---|---|")
+    for name, part in loop["parts"].items():
+        add(f"| {name} | {part['i_ref'] * 1e6:.2f} | {part['v_port']:.3f} | {part['gm_a'] * 1e6:.2f} | {part['gm_d'] * 1e6:.1f} | "
+            f"{part['c_g'] * 1e12:.2f} | {part['f_unity_hz'] / 1e6:.2f} | {part['f_second_hz'] / 1e6:.2f} | "
+            f"{part['phase_margin_deg']:.1f} | {part['vsd_tail'] * 1e3:.0f} | {part['vdsat_tail'] * 1e3:.0f} |")
+    add("")
+    add("The phase margin here counts the two poles only; the tailref bench simulates the loop at every corner.")
+    add("Where MAT's V_SD falls under its V_DSAT, the amplifier's tail leaves saturation at the top step: the")
+    add("port's voltage, which follows tail 2's node up as its current falls, leaves the pair too little room.")
     add("")
     add("## Row 8 by Eq. (9)")
     add("")
@@ -769,7 +909,8 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("The fold-node pole is taken as a second real pole with the output pole, and the wiring is the first")
     add("layout's, not this one's. The noise is the tables' white drain noise, without flicker noise at 10 MHz.")
     add("Row 3 is read from the end steps, and row 6 is not predicted. The control generator is the")
-    add("benches' stand-in, 0.9 I_Bref at vctrl_hi and 30 dB below it at vctrl_lo.")
+    add("benches' stand-in, 0.9 I_Bref at vctrl_hi and 30 dB below it at vctrl_lo. The tail references' amplifiers")
+    add("are taken as ideal in the tails' currents: their offset and finite gain are left to the tailref bench.")
     return "\n".join(lines) + "\n"
 
 
@@ -798,6 +939,7 @@ def run(limits_path=gmid.LIMITS, tables=gmid.TABLES, core_path=ROOT / "design" /
             progress(f"katis size: {index} of {len(found)} assessed")
     entry, feasible = choose(assessed)
     design = settle(entry)
+    design["loop"] = reference_loop(corners, design)
     write_sizes(design, entry, goals, core_path, quad_path)
     text = why_report(design, entry, goals, rows, corners, rows["cl_f"], measured_figures)
     tmp = Path(str(report_path) + ".tmp")

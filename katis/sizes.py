@@ -75,6 +75,7 @@ def load(path):
 
 
 RESISTOR_MODELS = {"rppd"}
+CAPACITOR_MODELS = {"cap_cmim"}
 
 
 def _read_json(path):
@@ -99,7 +100,7 @@ def _reason(path, where, entry):
 def load_core(path):
     path = Path(path)
     data = _read_json(path)
-    for key in ("cell", "conditions", "subcells", "devices", "resistors"):
+    for key in ("cell", "conditions", "subcells", "devices", "resistors", "capacitors"):
         if key not in data:
             raise SizesError(f"{path}: missing key '{key}'")
     conditions = data["conditions"]
@@ -112,20 +113,8 @@ def load_core(path):
     devices = _check_devices(path, data["devices"], ("model", "w_um", "l_um", "ng"))
     for name, dev in devices.items():
         _reason(path, f"devices.{name}", dev)
-    resistors = data["resistors"]
-    if not isinstance(resistors, dict):
-        raise SizesError(f"{path}: 'resistors' must be an object")
-    for name, res in resistors.items():
-        where = f"resistors.{name}"
-        if not isinstance(res, dict):
-            raise SizesError(f"{path}: {where} must be an object")
-        if res.get("model") not in RESISTOR_MODELS:
-            raise SizesError(f"{path}: {where}.model {res.get('model')!r} is not one of {sorted(RESISTOR_MODELS)}")
-        _positive(path, f"{where}.w_um", res.get("w_um"), (int, float))
-        _positive(path, f"{where}.l_um", res.get("l_um"), (int, float))
-        _on_grid(path, f"{where}.w_um", res["w_um"])
-        _on_grid(path, f"{where}.l_um", res["l_um"])
-        _reason(path, where, res)
+    for group, models in (("resistors", RESISTOR_MODELS), ("capacitors", CAPACITOR_MODELS)):
+        _check_passives(path, group, data[group], models)
     subcells = data["subcells"]
     if not isinstance(subcells, dict):
         raise SizesError(f"{path}: 'subcells' must be an object")
@@ -134,3 +123,19 @@ def load_core(path):
             raise SizesError(f"{path}: subcells.{name} must name its cell")
         _reason(path, f"subcells.{name}", sub)
     return data
+
+
+def _check_passives(path, group, entries, models):
+    if not isinstance(entries, dict):
+        raise SizesError(f"{path}: '{group}' must be an object")
+    for name, entry in entries.items():
+        where = f"{group}.{name}"
+        if not isinstance(entry, dict):
+            raise SizesError(f"{path}: {where} must be an object")
+        if entry.get("model") not in models:
+            raise SizesError(f"{path}: {where}.model {entry.get('model')!r} is not one of {sorted(models)}")
+        _positive(path, f"{where}.w_um", entry.get("w_um"), (int, float))
+        _positive(path, f"{where}.l_um", entry.get("l_um"), (int, float))
+        _on_grid(path, f"{where}.w_um", entry["w_um"])
+        _on_grid(path, f"{where}.l_um", entry["l_um"])
+        _reason(path, where, entry)

@@ -27,18 +27,18 @@ mirror at its own drain voltage, and from it rows 1, 2, 4 and 5.
 
 | demand | from | value |
 |---|---|---|
-| V_DSAT of M1 to M4 at minimum gain | Eq. (9), row 8's 12 dBm | 0.270 V asked, 0.150 V taken |
+| V_DSAT of M1 to M4 at minimum gain | Eq. (9), row 8's 12 dBm | 0.270 V asked, 0.130 V taken |
 | g_m1,2 at maximum gain, 85 C | Eq. (10), row 4 | 1.95 mS |
-| ibias, row 2 (bw_min) | tables, every corner | 34.62 uA |
-| ibias, row 4 (noise_in) | tables, every corner | 5.96 uA |
-| ibias, greatest allowed | row 5 with its margin, worst corner | 20.31 uA |
+| ibias, row 2 (bw_min) | tables, every corner | 28.19 uA |
+| ibias, row 4 (noise_in) | tables, every corner | 4.27 uA |
+| ibias, greatest allowed | row 5 with its margin, worst corner | 20.37 uA |
 | ibias taken | row 5 caps the greatest demand | 20.3 uA, I_B = 812 uA |
-| I_EXP at vctrl_lo, port level | Eq. (7): at low gain the gain follows I_EXP; row 1's -7 dB | at most 2.49 uA |
+| I_EXP at vctrl_lo, port level | Eq. (7): at low gain the gain follows I_EXP; row 1's -7 dB | at most 2.14 uA |
 
 No candidate meets every binding row. For the one taken:
 
-- row 5 (supply_current) caps ibias at 20.31 uA, below the 34.62 uA that row 2 (bw_min) demands
-- row 1 (gain_max) 16.12 dB at ff_lv_hot_rc_worst
+- row 5 (supply_current) caps ibias at 20.37 uA, below the 28.19 uA that row 2 (bw_min) demands
+- row 1 (gain_max) 17.26 dB at ff_lv_hot_rc_worst
 
 The procedure took the candidate whose gain and bandwidth fall short by the same share, and
 among those within 2 % of the best, the largest V_DSAT and then the smallest quad.
@@ -47,7 +47,7 @@ among those within 2 % of the best, the largest V_DSAT and then the smallest qua
 
 | device | model | W (um) | L (um) | fingers | set by |
 |---|---|---|---|---|---|
-| M1 to M4 | sg13_lv_nmos | 69.36 | 0.35 | 8 | Eq. (9) V_DSAT 0.150 V at tt, capped by rows 1 and 2 |
+| M1 to M4 | sg13_lv_nmos | 107.16 | 0.35 | 8 | Eq. (9) V_DSAT 0.130 V at tt, capped by rows 1 and 2 |
 | MB0 | sg13_lv_nmos | 6.09 | 2 | 2 | 2 fingers of 3.045 um by 2 um at 0.5 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MNB | sg13_lv_nmos | 6.09 | 2 | 2 | 2 fingers of 3.045 um by 2 um at 0.5 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MNL | sg13_lv_nmos | 3.045 | 2 | 1 | 1 finger of 3.045 um by 2 um at 0.5 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
@@ -61,36 +61,42 @@ among those within 2 % of the best, the largest V_DSAT and then the smallest qua
 | M6L | sg13_lv_pmos | 32.48 | 1 | 4 | 4 fingers of 8.12 um by 1 um at 0.5 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | M7 | sg13_lv_pmos | 64.96 | 0.5 | 8 | 8 fingers of 8.12 um by 0.5 um at 0.25 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | M8 | sg13_lv_pmos | 64.96 | 0.5 | 8 | 8 fingers of 8.12 um by 0.5 um at 0.25 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
-| M9 | sg13_lv_nmos | 7.65 | 0.5 | 2 | 2 fingers of 3.825 um: gm/ID9 = 16 S/A at I_L, tt |
-| M10 | sg13_lv_nmos | 7.65 | 0.5 | 2 | 2 fingers of 3.825 um: gm/ID9 = 16 S/A at I_L, tt |
+| M9 | sg13_lv_nmos | 6.26 | 0.5 | 2 | 2 fingers of 3.13 um: gm/ID9 = 15 S/A at I_L, tt |
+| M10 | sg13_lv_nmos | 6.26 | 0.5 | 2 | 2 fingers of 3.13 um: gm/ID9 = 15 S/A at I_L, tt |
 | MPT1 | sg13_lv_pmos | 32.48 | 1 | 4 | 4 fingers of 8.12 um by 1 um at 0.5 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MPT1C | sg13_lv_pmos | 64.96 | 0.5 | 8 | 8 fingers of 8.12 um by 0.5 um at 0.25 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MPT2 | sg13_lv_pmos | 32.48 | 1 | 4 | 4 fingers of 8.12 um by 1 um at 0.5 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MPT2C | sg13_lv_pmos | 64.96 | 0.5 | 8 | 8 fingers of 8.12 um by 0.5 um at 0.25 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
-| MRA1 | sg13_lv_nmos | 3.47 | 0.35 | 1 | replica of M1 at 1/20 of its width, so that it runs at M1's density and holds the tail reference's drain at the tail node (finding 5) |
-| MRB1 | sg13_lv_nmos | 3.47 | 0.35 | 1 | replica of M1 at 1/20 of its width, so that it runs at M1's density and holds the tail reference's drain at the tail node (finding 5) |
 | MTD1 | sg13_lv_nmos | 8.12 | 2 | 2 | 2 fingers of 4.06 um by 2 um at 1 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
-| MRA2 | sg13_lv_nmos | 3.47 | 0.35 | 1 | replica of M1 at 1/20 of its width, so that it runs at M1's density and holds the tail reference's drain at the tail node (finding 5) |
-| MRB2 | sg13_lv_nmos | 3.47 | 0.35 | 1 | replica of M1 at 1/20 of its width, so that it runs at M1's density and holds the tail reference's drain at the tail node (finding 5) |
 | MTD2 | sg13_lv_nmos | 8.12 | 2 | 2 | 2 fingers of 4.06 um by 2 um at 1 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MT1 | sg13_lv_nmos | 162.4 | 2 | 40 | 40 fingers of 4.06 um by 2 um at 1 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
 | MT2 | sg13_lv_nmos | 162.4 | 2 | 40 | 40 fingers of 4.06 um by 2 um at 1 ibias a finger (ibias = 20.3 uA, set by row 5 (supply_current)) |
+| MAT1 | sg13_lv_pmos | 0.405 | 1 | 1 | 1 finger of 0.405 um by 1 um, a copy of M11's finger at 0.025 ibias (0.51 uA): the reference loop's amplifier needs a unity gain of well under 1 MHz only, and its current counts in row 5 |
+| MAS1 | sg13_lv_pmos | 8 | 2 | 2 | 2 fingers of 4 um by 2 um: PMOS, because the port and the tail node run from about 0.25 V to 0.65 V |
+| MAR1 | sg13_lv_pmos | 8 | 2 | 2 | 2 fingers of 4 um by 2 um: PMOS, because the port and the tail node run from about 0.25 V to 0.65 V |
+| MAD1 | sg13_lv_nmos | 1 | 4 | 2 | 2 fingers of 0.5 um by 4 um: a long, narrow mirror in strong inversion at half the amplifier's tail, so that its mismatch adds little offset and gt can swing over the tails' whole gate range |
+| MAO1 | sg13_lv_nmos | 1 | 4 | 2 | 2 fingers of 0.5 um by 4 um: a long, narrow mirror in strong inversion at half the amplifier's tail, so that its mismatch adds little offset and gt can swing over the tails' whole gate range |
+| MAT2 | sg13_lv_pmos | 0.405 | 1 | 1 | 1 finger of 0.405 um by 1 um, a copy of M11's finger at 0.025 ibias (0.51 uA): the reference loop's amplifier needs a unity gain of well under 1 MHz only, and its current counts in row 5 |
+| MAS2 | sg13_lv_pmos | 8 | 2 | 2 | 2 fingers of 4 um by 2 um: PMOS, because the port and the tail node run from about 0.25 V to 0.65 V |
+| MAR2 | sg13_lv_pmos | 8 | 2 | 2 | 2 fingers of 4 um by 2 um: PMOS, because the port and the tail node run from about 0.25 V to 0.65 V |
+| MAD2 | sg13_lv_nmos | 1 | 4 | 2 | 2 fingers of 0.5 um by 4 um: a long, narrow mirror in strong inversion at half the amplifier's tail, so that its mismatch adds little offset and gt can swing over the tails' whole gate range |
+| MAO2 | sg13_lv_nmos | 1 | 4 | 2 | 2 fingers of 0.5 um by 4 um: a long, narrow mirror in strong inversion at half the amplifier's tail, so that its mismatch adds little offset and gt can swing over the tails' whole gate range |
 | RB | rppd | 0.5 | 24.63 | | I_PB R_B = 0.26 V |
 
 ## Predicted rows at every corner
 
 | corner | gain_max (dB) | gain_min (dB) | bw_min (MHz) | end steps apart (%) | noise_in (nV/rtHz) | supply (mA) | I_L (uA) | eta |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.61 | -13.96 | 99.8 | 1.7 | 3.83 | 2.587 | 34.7 | 0.52 |
-| ss_lv_cold | 18.35 | -13.98 | 107.0 | 4.1 | 3.18 | 2.457 | 37.0 | 0.56 |
-| ss_lv_hot | 17.70 | -14.50 | 88.1 | 4.3 | 4.25 | 2.486 | 35.9 | 0.51 |
-| ff_hv_cold | 17.53 | -13.67 | 98.5 | 4.5 | 3.76 | 2.698 | 31.7 | 0.52 |
-| ff_hv_hot | 17.26 | -13.91 | 78.8 | 5.5 | 4.88 | 2.699 | 30.0 | 0.47 |
-| sf_lv_hot | 17.14 | -14.83 | 88.9 | 3.5 | 4.49 | 2.548 | 34.9 | 0.48 |
-| fs_lv_cold | 17.73 | -13.81 | 102.8 | 3.8 | 3.32 | 2.515 | 34.4 | 0.51 |
-| ff_lv_hot | 16.43 | -15.11 | 80.6 | 7.4 | 4.68 | 2.601 | 30.9 | 0.42 |
-| ss_lv_hot_rc_best | 17.38 | -14.62 | 87.9 | 4.7 | 4.36 | 2.514 | 35.5 | 0.49 |
-| ff_lv_hot_rc_worst | 16.12 | -15.75 | 79.4 | 9.9 | 4.68 | 2.577 | 30.6 | 0.41 |
+| tt | 18.66 | -12.90 | 106.8 | 2.8 | 3.27 | 2.585 | 42.8 | 0.52 |
+| ss_lv_cold | 19.67 | -12.35 | 107.4 | 3.6 | 2.75 | 2.456 | 40.6 | 0.54 |
+| ss_lv_hot | 18.91 | -13.28 | 90.2 | 3.5 | 3.65 | 2.484 | 40.8 | 0.49 |
+| ff_hv_cold | 18.26 | -13.12 | 118.5 | 2.2 | 3.19 | 2.693 | 45.1 | 0.54 |
+| ff_hv_hot | 17.86 | -13.55 | 98.2 | 2.3 | 4.13 | 2.692 | 44.5 | 0.50 |
+| sf_lv_hot | 18.29 | -13.59 | 93.5 | 2.9 | 3.82 | 2.545 | 41.8 | 0.48 |
+| fs_lv_cold | 18.85 | -13.18 | 112.9 | 3.2 | 2.84 | 2.513 | 41.7 | 0.51 |
+| ff_lv_hot | 17.45 | -14.20 | 98.0 | 2.4 | 3.93 | 2.595 | 42.7 | 0.45 |
+| ss_lv_hot_rc_best | 18.59 | -13.37 | 90.3 | 3.2 | 3.74 | 2.511 | 40.7 | 0.48 |
+| ff_lv_hot_rc_worst | 17.25 | -14.29 | 99.2 | 2.2 | 3.91 | 2.573 | 42.8 | 0.44 |
 
 The wiring is the first layout's extraction, 157 fF on each fold node and 34 fF on each output,
 and R_B follows each corner's rppd sheet resistance. Row 3 is read from the end steps only, over
@@ -100,22 +106,50 @@ at ff_lv_hot_rc_worst, and 14.0 % for the procedure's first result (L1 = 0.35 um
 21.3 %. It is trusted only up to the first sizes' reading, so the procedure holds it to half the
 limit.
 
-## Row 5, branch by branch (top step, ff_hv_hot)
+## Row 5, branch by branch (top step, ff_hv_cold)
 
 | branch | current (uA) |
 |---|---|
 | ibias | 20.3 |
 | leg B of the PMOS reference (I_PB) | 21.6 |
-| leg L of the PMOS reference (I_PL) | 11.3 |
-| tail feeders MPT1, MPT2 | 86.2 |
-| fold sources M5, M6 (B and L parts) | 1823.1 |
+| leg L of the PMOS reference (I_PL) | 11.4 |
+| tail feeders MPT1, MPT2 | 86.3 |
+| fold sources M5, M6 (B and L parts) | 1815.9 |
+| tail reference amplifiers MAT1, MAT2 | 1.0 |
 | I_EXP1 of the stand-in | 36.5 |
 | the stand-in's own budget | 700.0 |
-| total | 2699.0 |
+| total | 2693.0 |
+
+## Tail references
+
+Each tail MTk and its reference MTDk share a gate gtk, which an amplifier drives so that the reference's
+drain, the iexp port, sits at the tail node tk. The tails are then exact copies of their references in the
+model, 20 times I_Bref +- I_EXP. The amplifier is a PMOS pair MASk (gate at the port) and MARk
+(gate at tk) on the mirror MADk, MAOk, with its tail MATk from vbp1. The loop runs from gtk through MTDk
+to the port and back through MASk; CCk in series with RZk from the port to gtk splits its poles.
+C_c = 5 gm_a C_g / gm_d and R_z = 1 / gm_d, at the top step, where tail 2's reference carries its
+least current. C_c is 1.33 pF (ss_lv_cold asks most), drawn as 1.33 pF; R_z is 29.7 kohm (ss_lv_cold).
+
+| corner | least reference (uA) | port (V) | gm_a (uS) | gm_d (uS) | C_g (pF) | unity gain (MHz) | second pole (MHz) | phase margin, two poles (deg) | MAT V_SD (mV) | MAT V_DSAT (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.17 | 0.576 | 6.58 | 75.8 | 1.84 | 0.79 | 6.55 | 83.2 | 248 | 183 |
+| ss_lv_cold | 1.26 | 0.539 | 7.10 | 33.7 | 1.26 | 0.85 | 4.24 | 78.7 | 122 | 181 |
+| ss_lv_hot | 1.92 | 0.589 | 5.59 | 35.7 | 1.43 | 0.67 | 3.98 | 80.5 | 132 | 219 |
+| ff_hv_cold | 6.60 | 0.592 | 7.18 | 114.9 | 2.12 | 0.86 | 8.63 | 84.3 | 365 | 169 |
+| ff_hv_hot | 6.60 | 0.653 | 5.69 | 88.0 | 2.09 | 0.68 | 6.70 | 84.2 | 363 | 203 |
+| sf_lv_hot | 3.30 | 0.594 | 5.65 | 53.4 | 1.70 | 0.67 | 5.00 | 82.3 | 188 | 207 |
+| fs_lv_cold | 2.53 | 0.587 | 7.15 | 58.3 | 1.61 | 0.85 | 5.76 | 81.6 | 101 | 187 |
+| ff_lv_hot | 4.43 | 0.652 | 5.65 | 67.1 | 1.89 | 0.67 | 5.65 | 83.2 | 160 | 208 |
+| ss_lv_hot_rc_best | 2.55 | 0.582 | 5.59 | 44.1 | 1.56 | 0.67 | 4.49 | 81.5 | 137 | 217 |
+| ff_lv_hot_rc_worst | 3.90 | 0.653 | 5.65 | 61.3 | 1.82 | 0.67 | 5.35 | 82.8 | 159 | 208 |
+
+The phase margin here counts the two poles only; the tailref bench simulates the loop at every corner.
+Where MAT's V_SD falls under its V_DSAT, the amplifier's tail leaves saturation at the top step: the
+port's voltage, which follows tail 2's node up as its current falls, leaves the pair too little room.
 
 ## Row 8 by Eq. (9)
 
-V_DSAT = 0.150 V predicts IIP3 = 6.9 dBm re 50 ohm at minimum gain,
+V_DSAT = 0.130 V predicts IIP3 = 5.6 dBm re 50 ohm at minimum gain,
 against row 8's 12 dBm (stretch), which Eq. (9) meets at 0.270 V.
 
 ## Before and after, measured
@@ -139,4 +173,5 @@ Row 6 is the share of 40 mismatch samples that meet rows 1 to 3, at its two corn
 The fold-node pole is taken as a second real pole with the output pole, and the wiring is the first
 layout's, not this one's. The noise is the tables' white drain noise, without flicker noise at 10 MHz.
 Row 3 is read from the end steps, and row 6 is not predicted. The control generator is the
-benches' stand-in, 0.9 I_Bref at vctrl_hi and 30 dB below it at vctrl_lo.
+benches' stand-in, 0.9 I_Bref at vctrl_hi and 30 dB below it at vctrl_lo. The tail references' amplifiers
+are taken as ideal in the tails' currents: their offset and finite gain are left to the tailref bench.
