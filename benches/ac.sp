@@ -14,8 +14,12 @@ Vctrl vctrl 0 {vctrl_hi}
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
+* each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
+Vexp2_share exp2_share 0 1
 Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
 Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}

@@ -19,8 +19,8 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|
 
 # drain, gate, source of the devices whose fingers are summed
 PROBED = {
-    "i_t1": ("t1", "iexp1", "vss"),
-    "i_t2": ("t2", "iexp2", "vss"),
+    "i_t1": ("t1", "gt1", "vss"),
+    "i_t2": ("t2", "gt2", "vss"),
     "i_l": ("voutp", "voutp", "vss"),
 }
 
@@ -108,16 +108,20 @@ def deck(template, header, netlist, probe_lines):
 
 def simulate(text, folder):
     (folder / "mc.sp").write_text(text)
+    return simulate_deck("mc", folder)
+
+
+def simulate_deck(name, folder):
     try:
-        done = subprocess.run(["ngspice", "-b", "mc.sp"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise Invalid("ngspice is not on PATH") from None
-    (folder / "mc.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
 
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if NGSPICE_ERROR.search(line)]
     if errors or done.returncode != 0:
-        raise Invalid(f"ngspice failed (exit {done.returncode}): {(errors or ['no error line'])[0]}; see {folder / 'mc.log'}")
+        raise Invalid(f"ngspice failed on {name}.sp (exit {done.returncode}): {(errors or ['no error line'])[0]}; see {folder / f'{name}.log'}")
     return done.stdout
 
 

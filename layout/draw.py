@@ -9,6 +9,7 @@ LAYERS = {
     "m1": (8, 0), "m1pin": (8, 2), "m1text": (8, 25),
     "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "m2text": (10, 25),
     "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25),
+    "m5": (67, 0), "topmetal1": (126, 0),
 }
 
 # Rules used (SG13G2 layout rules, nm): Cont 160, Cont space 180, GatPoly around Cont 70,
@@ -109,7 +110,10 @@ def make_unit(ly, lay, name, kind, dev, fingers, nets, tracks_y, buses_y):
     drain, gate, source = nets
     for i, (x0, x1) in enumerate(stripes):
         net = source if i % 2 == 0 else drain
-        via1_column(cell, lay, (x0 + x1) // 2, *tracks_y[net])
+        y0, y1 = tracks_y[net]
+        if y0 < act.bottom:
+            box(cell, lay["m1"], x0, y0, x1, act.bottom + 10)
+        via1_column(cell, lay, (x0 + x1) // 2, y0, y1)
 
     # gate riser to the bus
     xc = 5 * round((pad.left + pad.right) / 10)

@@ -9,18 +9,29 @@ import vga_quad  # noqa: E402
 from draw import (LayoutError, M1_PAD_W, box, label, make_unit, new_layout, ring, tap_stripe,  # noqa: E402
                   via1_column, via_array, write_gds)
 
-# Arrays from the bottom up, a letter a unit. One dummy is added at each end of every row.
+# Blocks from the bottom up, a letter a unit. One dummy is added at each end of every row.
 # Matched arrays are point-symmetric, so that every device in them shares the array's centroid.
+# The reference amplifiers sit below the tail, to keep their nets off the quad's fold nodes.
 ARRAYS = [
+    # one finger each, so MAT1 and MAT2 cannot share a centroid
+    {"name": "amp_tail", "kind": "pmos", "fingers": 1, "matched": False, "tracks_under": True,
+     "devices": {"A": "MAT1", "B": "MAT2"},
+     "rows": ["AB"]},
+    {"name": "amp_pair", "kind": "pmos", "fingers": 1, "matched": True, "tracks_under": True,
+     "devices": {"A": "MAS1", "B": "MAR1", "C": "MAS2", "D": "MAR2"},
+     "rows": ["ABCDDCBA"]},
+    {"name": "cc", "capacitors": ["CC1", "CC2"]},
+    {"name": "rz1", "resistor": "RZ1"},
+    {"name": "rz2", "resistor": "RZ2"},
+    {"name": "amp_load", "kind": "nmos", "fingers": 1, "matched": True, "tracks_under": True,
+     "devices": {"A": "MAD1", "B": "MAO1", "C": "MAD2", "D": "MAO2"},
+     "rows": ["ABCDDCBA"]},
     {"name": "tail", "kind": "nmos", "fingers": 1, "matched": True, "rail_min": 1200,
      "devices": {"A": "MT1", "B": "MT2", "C": "MTD1", "D": "MTD2"},
      "rows": ["ABABABABABCBABABABABA",
               "BABABABABADABABABABAB",
               "BABABABABADABABABABAB",
               "ABABABABABCBABABABABA"]},
-    {"name": "repl", "kind": "nmos", "fingers": 1, "matched": False,
-     "devices": {"A": "MRA1", "B": "MRB1", "C": "MRA2", "D": "MRB2"},
-     "rows": ["ABDC"]},
     {"name": "quad"},
     {"name": "load", "kind": "nmos", "fingers": 1, "matched": True,
      "devices": {"A": "M9", "B": "M10"},
@@ -28,7 +39,7 @@ ARRAYS = [
     {"name": "nbias", "kind": "nmos", "fingers": 1, "matched": True,
      "devices": {"A": "MB0", "B": "MNB", "C": "MNL"},
      "rows": ["ABCBA"]},
-    {"name": "rb"},
+    {"name": "rb", "resistor": "RB"},
     {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True,
      "devices": {"A": "M7", "B": "M8"},
      "rows": ["ABABBABA"]},
@@ -56,6 +67,8 @@ PORTS = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "iexp1", "iexp
 # the IR drop from the pin reaches the references and their copies alike.
 RAIL_PINS = {"vdd": "m56", "vss": "tail"}
 
+FOLD_NODES = ["fp", "fn"]
+
 UNIT_GAP = 600                 # Activ to Activ between units
 ROW_GAP = 800
 TRACK_MARGIN = 100             # Metal2 track to the Activ edge
@@ -78,6 +91,14 @@ CHANNEL_GAP = 2000
 TRUNK_W = {"vdd": 4000, "vss": 4000, "fp": 1200, "fn": 1200, "t1": 1200, "t2": 1200}
 NARROW_TRUNK_W = 600
 TRUNK_SPACE = 600
+UNDER_GAP = 400                # Activ to the first track under it
+UNDER_TRACK_GAP = 400
+CAP_GAP = 3000                 # Metal5 plate to plate
+CAP_LINE_START = 1500          # plate top to the first line's centre
+CAP_LINE_PITCH = 1600
+CAP_LINE_H = 700
+PLATE_RISER_W = 1000
+TOP_RISER_W = 2000             # TopMetal1 is 1.64 um wide at least
 
 
 def read_netlist(path, cell):
@@ -86,7 +107,7 @@ def read_netlist(path, cell):
             text = fh.read()
     except OSError as err:
         raise LayoutError(f"cannot read netlist {path}: {err}") from None
-    devices, resistors, subcells = {}, {}, {}
+    devices, resistors, capacitors, subcells = {}, {}, {}, {}
     inside = False
     for raw in text.splitlines():
         line = raw.strip()
@@ -109,17 +130,27 @@ def read_netlist(path, cell):
             devices[name] = tuple(nodes[:4])
         elif model == "rppd" and len(nodes) == 4:
             resistors[name] = tuple(nodes[:3])
+        elif model == "cap_cmim" and len(nodes) == 3:
+            capacitors[name] = tuple(nodes[:2])
         else:
             subcells[words[0].upper()] = (model, tuple(nodes[:-1]))
     if not devices:
         raise LayoutError(f"{path}: no transistors in subcircuit {cell}")
-    return devices, resistors, subcells
+    return devices, resistors, capacitors, subcells
 
 
-def track_layout(name, act, nets, rail, rail_min):
+def track_layout(name, act, nets, rail, rail_min, under=False):
     """Metal2 tracks over the active: the rail at the bottom and as wide as the rest leaves, then
-    narrow signal tracks spread apart, to keep the signal nets' wiring capacitance low."""
+    narrow signal tracks spread apart, to keep the signal nets' wiring capacitance low.
+    Under fingers too narrow for that, the signal tracks go under the active and the rail below them."""
     signals = [n for n in ordered(nets) if n != rail]
+    if under:
+        tracks, y = {}, act.bottom - UNDER_GAP
+        for net in signals:
+            tracks[net] = (y - SIGNAL_TRACK_H, y)
+            y -= SIGNAL_TRACK_H + UNDER_TRACK_GAP
+        tracks[rail] = (y - max(rail_min, RAIL_TRACK_MIN), y)
+        return tracks
     avail = act.height() - 2 * TRACK_MARGIN
     spare = avail - len(signals) * SIGNAL_TRACK_H - rail_min
     gap = max(TRACK_GAP, min(MAX_TRACK_GAP, spare // max(len(signals), 1) // 10 * 10))
@@ -179,7 +210,8 @@ def draw_array(ly, lay, spec, sizes, netlist):
     else:
         row_devices = [list(letters.values())] * len(spec["rows"])
     row_tracks = [track_layout(name, act, [n for d in devs for n in (nets[d][2], nets[d][0])], rail,
-                               spec.get("rail_min", RAIL_TRACK_MIN)) for devs in row_devices]
+                               spec.get("rail_min", RAIL_TRACK_MIN), spec.get("tracks_under", False))
+                  for devs in row_devices]
     buses_y, y = {}, pad.top + BUS_START
     for net in bus_nets:
         buses_y[net] = (y, y + BUS_H)
@@ -197,7 +229,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
 
     cell = ly.create_cell(f"vga_core_{name}")
     pitch = act.width() + UNIT_GAP
-    row_bottom = act.bottom - 300
+    row_bottom = min([act.bottom] + [ya for tracks in row_tracks for ya, _ in tracks.values()]) - 300
     row_gap = ROW_GAP if kind == "nmos" else 2 * WELL_TIE_GAP + tap_w
     row_pitch = buses_y[bus_nets[-1]][1] - row_bottom + row_gap
     width = max(len(row) for row in spec["rows"]) + 2
@@ -249,12 +281,14 @@ def rail_strap(cell, lay, side, right):
     return strap
 
 
-def draw_rb(ly, lay, res, nets):
-    """The rppd of R_B laid along x, each end brought up to its own Metal2 line."""
+def draw_rppd(ly, lay, name, res, nets):
+    """An rppd laid along x, each end brought up to its own Metal2 line."""
+    if res["model"] != "rppd":
+        raise LayoutError(f"resistor {name.upper()} is {res['model']}, only rppd is drawn")
     pcell = ly.create_cell("rppd", "SG13_dev", {"w": f"{res['w_um']:.3f}u", "l": f"{res['l_um']:.3f}u", "b": "0"})
     if pcell is None:
         raise LayoutError("the SG13_dev PCell library has no rppd")
-    cell = ly.create_cell("vga_core_rb")
+    cell = ly.create_cell(f"vga_core_{name}")
     cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
     pads = sorted((s.shape().bbox().transformed(s.trans()).transformed(db.Trans(db.Trans.R90, 0, 0))
                    for s in pcell.begin_shapes_rec(lay["m1"])), key=lambda b: b.left)
@@ -273,22 +307,77 @@ def draw_rb(ly, lay, res, nets):
     return cell, db.Box(body.left, body.bottom, body.right + 1000, body.top + 600 + 900 + 500), lines
 
 
+def via_stack(ly, top_layer):
+    params = {"b_layer": "Metal2", "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2}
+    pcell = ly.create_cell("via_stack", "SG13_dev", params)
+    if pcell is None:
+        raise LayoutError("the SG13_dev PCell library has no via_stack")
+    return pcell
+
+
+def draw_cmims(ly, lay, name, caps):
+    """MiM caps side by side, each plate taken up to its own Metal2 line: the Metal5 bottom plate by a Metal5
+    riser, the TopMetal1 top plate by a TopMetal1 riser, each ending on a via stack down to Metal2.
+    caps holds (name, sizes, (top net, bottom net)) from left to right."""
+    cell = ly.create_cell(f"vga_core_{name}")
+    plates, x = [], 0
+    for cap_name, cap, _ in caps:
+        if cap["model"] != "cap_cmim":
+            raise LayoutError(f"capacitor {cap_name} is {cap['model']}, only cap_cmim is drawn")
+        pcell = ly.create_cell("cmim", "SG13_dev", {"w": f"{cap['w_um']:.3f}u", "l": f"{cap['l_um']:.3f}u"})
+        if pcell is None:
+            raise LayoutError("the SG13_dev PCell library has no cmim")
+        plate = pcell.bbox_per_layer(lay["m5"])
+        trans = db.Trans(x - plate.left, -plate.bottom)
+        cell.insert(db.CellInstArray(pcell.cell_index(), trans))
+        plates.append((plate.transformed(trans), pcell.bbox_per_layer(lay["topmetal1"]).transformed(trans)))
+        x += plate.width() + CAP_GAP
+    plate_top = max(plate.top for plate, _ in plates)
+
+    # The right-hand cap takes the lowest lines, so that no riser crosses another cap's line.
+    stacks = {"m5": via_stack(ly, "Metal5"), "topmetal1": via_stack(ly, "TopMetal1")}
+    right = max(plate.right for plate, _ in plates) + 1000
+    lines, level = [], 0
+    for (_, _, (top_net, bottom_net)), (plate, top_metal) in reversed(list(zip(caps, plates))):
+        for layer, net, x_riser, base, w in (
+                ("m5", bottom_net, plate.left + 2000, plate.top - 500, PLATE_RISER_W),
+                ("topmetal1", top_net, plate.right - 3000, top_metal.top - 1000, TOP_RISER_W)):
+            yc = plate_top + CAP_LINE_START + level * CAP_LINE_PITCH
+            box(cell, lay[layer], x_riser - w // 2, base, x_riser + w // 2, yc)
+            cell.insert(db.CellInstArray(stacks[layer].cell_index(), db.Trans(x_riser, yc)))
+            pad = stacks[layer].bbox_per_layer(lay["m2"])
+            line = db.Box(x_riser + pad.left, yc - CAP_LINE_H // 2, right, yc + CAP_LINE_H // 2)
+            box(cell, lay["m2"], line.left, line.bottom, line.right, line.top)
+            lines.append((net, line))
+            level += 1
+    outline = db.Box(min(plate.left for plate, _ in plates), 0, right, max(b.top for _, b in lines))
+    return cell, outline, lines
+
+
 def main(sizes_path, netlist_path, quad_sizes_path, out_path):
     data = vga_quad.read_sizes(sizes_path)
     sizes = data.get("devices", {})
     lacking = [f"{name}.{key}" for name, dev in sizes.items() for key in ("model", "w_um", "l_um", "ng") if key not in dev]
-    if not sizes or "RB" not in data.get("resistors", {}) or lacking:
-        raise LayoutError(f"{sizes_path}: needs devices with model, w_um, l_um and ng, and resistor RB "
-                          f"(lacking: {', '.join(lacking) or 'devices or RB'})")
-    netlist, resistors, subcells = read_netlist(netlist_path, "vga_core")
+    passives = {**data.get("resistors", {}), **data.get("capacitors", {})}
+    lacking += [f"{name}.{key}" for name, part in passives.items() for key in ("model", "w_um", "l_um")
+                if key not in part]
+    if not sizes or lacking:
+        raise LayoutError(f"{sizes_path}: needs devices with model, w_um, l_um and ng, and resistors and capacitors "
+                          f"with model, w_um and l_um (lacking: {', '.join(lacking) or 'devices'})")
+    netlist, resistors, capacitors, subcells = read_netlist(netlist_path, "vga_core")
     if set(netlist) != set(sizes):
         raise LayoutError(f"{netlist_path} and {sizes_path} name different devices: "
                           f"{sorted(set(netlist) ^ set(sizes))}")
     placed = [d for spec in ARRAYS for d in spec.get("devices", {}).values()]
     if sorted(placed) != sorted(sizes):
         raise LayoutError(f"the arrays place {sorted(placed)}, the sizes file has {sorted(sizes)}")
-    if set(resistors) != {"RB"} or set(subcells) != {"XQ"}:
-        raise LayoutError(f"{netlist_path}: expected resistor RB and subcell XQ, got {sorted(resistors)} and {sorted(subcells)}")
+    drawn = [spec["resistor"] for spec in ARRAYS if "resistor" in spec] + \
+        [c for spec in ARRAYS for c in spec.get("capacitors", [])]
+    if sorted(set(resistors) | set(capacitors)) != sorted(passives) or sorted(drawn) != sorted(passives):
+        raise LayoutError(f"{netlist_path} has resistors and capacitors {sorted(set(resistors) | set(capacitors))}, "
+                          f"{sizes_path} has {sorted(passives)} and the blocks draw {sorted(drawn)}")
+    if set(subcells) != {"XQ"}:
+        raise LayoutError(f"{netlist_path}: expected subcell XQ, got {sorted(subcells)}")
 
     ly, lay = new_layout()
     top = ly.create_cell("vga_core")
@@ -303,15 +392,19 @@ def main(sizes_path, netlist_path, quad_sizes_path, out_path):
             strap = rail_strap(wrap, lay, qsides[1], qring.right)
             lines.append((port_map["vss"], strap))
             blocks.append(("quad", "nmos", wrap, qring, lines, strap))
-        elif spec["name"] == "rb":
-            rcell, rbox, rlines = draw_rb(ly, lay, data["resistors"]["RB"], resistors["RB"][:2])
-            blocks.append(("rb", "nmos", rcell, rbox, rlines, None))
+        elif "resistor" in spec:
+            res = spec["resistor"]
+            blocks.append((spec["name"], "nmos",
+                           *draw_rppd(ly, lay, spec["name"], data["resistors"][res], resistors[res][:2]), None))
+        elif "capacitors" in spec:
+            caps = [(c, data["capacitors"][c], capacitors[c]) for c in spec["capacitors"]]
+            blocks.append((spec["name"], "nmos", *draw_cmims(ly, lay, spec["name"], caps), None))
         else:
             blocks.append((spec["name"], spec["kind"], *draw_array(ly, lay, spec, sizes, netlist)))
 
     # stack the blocks, right edges aligned
     right = max(outline.width() for _, _, _, outline, _, _ in blocks)
-    y, last_kind, all_lines, strap_y = 0, "nmos", [], {}
+    y, last_kind, all_lines, strap_y = 0, blocks[0][1], [], {}
     for name, kind, cell, outline, lines, strap in blocks:
         if kind != last_kind:
             y += WELL_GAP - ARRAY_GAP
@@ -325,6 +418,7 @@ def main(sizes_path, netlist_path, quad_sizes_path, out_path):
 
     # trunk channel on the right: one Metal3 trunk a net, each Metal2 line run out to its trunk
     nets = ordered([net for net, _ in sorted(all_lines, key=lambda nb: nb[1].bottom)])
+    nets = [n for n in FOLD_NODES if n in nets] + [n for n in nets if n not in FOLD_NODES]
     missing = set(PORTS) - set(nets)
     if missing:
         raise LayoutError(f"ports {sorted(missing)} reach no wire")

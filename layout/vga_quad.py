@@ -62,7 +62,7 @@ def draw_quad(ly, lay, data, sizes_path):
     span = len(TRACKS) * TRACK_H + (len(TRACKS) - 1) * TRACK_GAP
     if span > act.height() - 2 * VIA_ENC:
         raise LayoutError(f"fingers of {act.height()} nm are too narrow for {len(TRACKS)} tracks of {TRACK_H} nm")
-    y = act.bottom + (act.height() - span) // 2
+    y = act.bottom + 5 * ((act.height() - span) // 10)
     for net in TRACKS:
         tracks_y[net] = (y, y + TRACK_H)
         y += TRACK_H + TRACK_GAP
@@ -109,7 +109,7 @@ def draw_quad(ly, lay, data, sizes_path):
     tie_y0, tie_y1 = act.bottom - 560, act.bottom - 300
     box(top, lay["m1"], rx0 + 170, tie_y0, xs[0] + tie_x + 10, tie_y1)
     box(top, lay["m1"], xs[-1] + act.left + act.right - tie_x - 10, tie_y0, rx1 - 170, tie_y1)
-    label(top, lay, "vss", lay["m1pin"], lay["m1text"], rx0 + RING_W // 2, (ry0 + ry1) // 2, half=70)
+    label(top, lay, "vss", lay["m1pin"], lay["m1text"], rx0 + RING_W // 2, 5 * ((ry0 + ry1) // 10), half=70)
     return top, lines, db.Box(rx0, ry0, rx1, ry1), sides, len(row), pitch
 
 

@@ -35,7 +35,10 @@ def test_core_rows_carry_emit_nets():
     m5b, rb = data["devices"]["M5B"], data["resistors"]["RB"]
     assert rows["XM5B"][6:] == [f"w={m5b['w_um']:g}u", f"l={m5b['l_um']:g}u", f"ng={m5b['ng']}"]
     assert rows["XRB"] == ["XRB", "vbp1", "vbp2", "vss", "rppd", f"w={rb['w_um']:g}u", f"l={rb['l_um']:g}u", "b=0"]
-    assert len(rows) == len(emit.CORE_NETS) + len(emit.CORE_RESISTORS) + len(emit.CORE_SUBCELLS)
+    cc = data["capacitors"]["CC1"]
+    assert rows["XCC1"] == ["XCC1", "zc1", "gt1", "cap_cmim", f"w={cc['w_um']:g}u", f"l={cc['l_um']:g}u"]
+    assert len(rows) == (len(emit.CORE_NETS) + len(emit.CORE_RESISTORS) + len(emit.CORE_CAPACITORS)
+                         + len(emit.CORE_SUBCELLS))
 
 
 # mirror ratios by finger count: I_B = 20 x I_Bref, M5B carries I_B, M5L carries I_L

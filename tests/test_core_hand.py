@@ -112,7 +112,7 @@ def test_noise_vctrl_hi(folder):
 
 def test_supply_current_top_step(folder):
     op, _, _, idd, idd_max = simulate(folder)
-    pmos = ("m11", "m11l", "m5b", "m5l", "m6b", "m6l", "mpt1", "mpt2")
+    pmos = ("m11", "m11l", "m5b", "m5l", "m6b", "m6l", "mpt1", "mpt2", "mat1", "mat2")
     hand_ma = (op["ibias_ua"] + op["ctrl_ua"] + op["iexp1_ua"] + sum(op[f"ids_{d}_ua"] for d in pmos)) / 1e3
     greatest = max(idd, key=lambda row: row["idd_ma"])
     measured = idd[-1]["idd_ma"]

@@ -20,7 +20,7 @@ FLAT = ROOT / "tests" / "cases" / "vga_core_flat.spice"
 CORE = ROOT / "cells" / "vga_core.spice"
 QUAD = ROOT / "cells" / "vga_quad.spice"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
-HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 27",
+HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27",
           ".param vdd=1.2 cl=0.5e-12 vctrl_lo=0.2 vctrl_hi=0.8 vctrl_n=9"]
 
 
@@ -62,7 +62,7 @@ def test_missing_device_fails():
 
 
 @pytest.mark.parametrize("garble, says", [
-    (lambda text: text.replace("XMT1 t1 iexp1 vss vss", "XMT1 t1 iexp1 vss"), "not d g s b"),
+    (lambda text: text.replace("XMT1 t1 gt1 vss vss", "XMT1 t1 gt1 vss"), "not d g s b"),
     (lambda text: "+ w=1u\n" + text, "continues nothing"),
     (lambda text: without_line(text, ".ends"), "has no .ends"),
     (lambda text: text.replace(".subckt vga_core", ".subckt vga_core_old"), "0 definitions"),

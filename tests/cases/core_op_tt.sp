@@ -12,8 +12,12 @@ Vctrl vctrl 0 {vctrl_hi}
 .param x_lo = {ln(share_lo / (1 - share_lo))}
 .param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
 .param v0 = {vctrl_hi - x_hi * vx}
+* each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
+Vexp2_share exp2_share 0 1
 Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
 Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
 Ictrl vdd 0 {ctrl_budget}
 
 Vdd vdd 0 {vdd}
@@ -40,7 +44,9 @@ let ids_m5b_ua = abs(@n.x1.xm5b.nsg13_lv_pmos[ids]) * 1e6
 let ids_m5l_ua = abs(@n.x1.xm5l.nsg13_lv_pmos[ids]) * 1e6
 let ids_m6b_ua = abs(@n.x1.xm6b.nsg13_lv_pmos[ids]) * 1e6
 let ids_m6l_ua = abs(@n.x1.xm6l.nsg13_lv_pmos[ids]) * 1e6
-print ibias_ua ctrl_ua iexp1_ua ids_m11_ua ids_m11l_ua ids_mpt1_ua ids_mpt2_ua ids_m5b_ua ids_m5l_ua ids_m6b_ua ids_m6l_ua
+let ids_mat1_ua = abs(@n.x1.xmat1.nsg13_lv_pmos[ids]) * 1e6
+let ids_mat2_ua = abs(@n.x1.xmat2.nsg13_lv_pmos[ids]) * 1e6
+print ibias_ua ctrl_ua iexp1_ua ids_m11_ua ids_m11l_ua ids_mpt1_ua ids_mpt2_ua ids_m5b_ua ids_m5l_ua ids_m6b_ua ids_m6l_ua ids_mat1_ua ids_mat2_ua
 
 * currents at fn
 let ids_m2_ua = abs(@n.x1.xq.xm2.nsg13_lv_nmos[ids]) * 1e6
@@ -62,7 +68,8 @@ let gm_m8_us = @n.x1.xm8.nsg13_lv_pmos[gm] * 1e6
 let gm_m9_us = @n.x1.xm9.nsg13_lv_nmos[gm] * 1e6
 let gm_m10_us = @n.x1.xm10.nsg13_lv_nmos[gm] * 1e6
 let gmb_m7_us = @n.x1.xm7.nsg13_lv_pmos[gmb] * 1e6
-print gm_m1_us gm_m2_us gm_m3_us gm_m4_us gm_m5b_us gm_m5l_us gm_m6b_us gm_m6l_us gm_m7_us gm_m8_us gm_m9_us gm_m10_us gmb_m7_us
+let gm_mas2_us = @n.x1.xmas2.nsg13_lv_pmos[gm] * 1e6
+print gm_m1_us gm_m2_us gm_m3_us gm_m4_us gm_m5b_us gm_m5l_us gm_m6b_us gm_m6l_us gm_m7_us gm_m8_us gm_m9_us gm_m10_us gmb_m7_us gm_mas2_us
 
 * conductances at fp and voutn
 let gds_m1_us = @n.x1.xq.xm1.nsg13_lv_nmos[gds] * 1e6

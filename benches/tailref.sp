@@ -1,0 +1,82 @@
+tailref: vga_core tail references, operating point at every gain step
+* run by benches/tailref_probe.py, which writes the sums over the fingers of the tails, their
+* references and the load, and the operating points of single devices, in place of the line
+* "* device probes"
+.param vcm = 0.9
+.param ibias = 20.3u
+Vctrl vctrl 0 {vctrl_hi}
+.param iexp_top = {0.9 * 2 * ibias}
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+* each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
+Vexp2_share exp2_share 0 1
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vip vinp 0 dc {vcm} ac 0.5
+Vin vinn 0 dc {vcm} ac -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+Vlo vlo 0 {vctrl_lo}
+Vhi vhi 0 {vctrl_hi}
+Vsteps vsteps 0 {vctrl_n}
+.param tail_ratio = 20
+Vn vn 0 {tail_ratio}
+
+.options klu noopiter
+
+.control
+set num_threads=1
+let lo = @vlo[dc]
+let hi = @vhi[dc]
+let steps = @vsteps[dc]
+set lo = "$&lo"
+set hi = "$&hi"
+set steps = "$&steps"
+set k = 1
+repeat $steps
+  let vc = $lo + ($k - 1) * ($hi - $lo) / ($steps - 1)
+  set vc = "$&vc"
+  alter vctrl dc = $vc
+  op
+* device probes
+  let ratio = v(vn)
+  let fold_share_pct = 100 * ((i_t1 - ratio * i_r1) + (i_t2 - ratio * i_r2)) / 2 / i_l
+  let tail1_err_pct = 100 * (i_t1 / (ratio * i_r1) - 1)
+  let tail2_err_pct = 100 * (i_t2 / (ratio * i_r2) - 1)
+  let il_ua = i_l * 1e6
+  let ref1_ua = i_r1 * 1e6
+  let ref2_ua = i_r2 * 1e6
+  let port1_v = v(iexp1)
+  let port2_v = v(iexp2)
+  let node1_v = v(x1.t1)
+  let node2_v = v(x1.t2)
+  echo "step $k vctrl $vc il_ua $&il_ua fold_share_pct $&fold_share_pct tail1_err_pct $&tail1_err_pct tail2_err_pct $&tail2_err_pct ref1_ua $&ref1_ua ref2_ua $&ref2_ua port1_v $&port1_v port2_v $&port2_v node1_v $&node1_v node2_v $&node2_v mat1_sat_v $&mat1_sat mat2_sat_v $&mat2_sat mptc1_sat_v $&mptc1_sat mptc2_sat_v $&mptc2_sat mt1_sat_v $&mt1_sat mt2_sat_v $&mt2_sat"
+  let next = $k + 1
+  set k = "$&next"
+end
+
+* I_L against a mismatch of I_EXP2 at the top step
+let iexp2_ua = @bexp2[i] * 1e6
+echo "top iexp2_ua $&iexp2_ua"
+foreach share 0.98 1.02
+  alter vexp2_share dc = $share
+  op
+* device probes
+  let il_ua = i_l * 1e6
+  echo "share $share il_ua $&il_ua"
+end
+.endc
+.end

@@ -1,0 +1,79 @@
+tailref_loop: vga_core tail reference loops, loop gain at the end steps
+* run by benches/tailref_probe.py on a copy of the netlist in which the gates of MASk and MARk leave
+* vga_core as ports brksk and brkrk, and the tail node tk as a port; each input is closed at dc
+* through an inductor and opened for ac; the loop gain is what comes back across the amplifier's
+* inputs, port less tail node, for a volt injected at MASk's gate
+.param vcm = 0.9
+.param ibias = 20.3u
+Vctrl vctrl 0 {vctrl_hi}
+.param iexp_top = {0.9 * 2 * ibias}
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+* each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
+Vexp2_share exp2_share 0 1
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vip vinp 0 dc {vcm} ac 0.5
+Vin vinn 0 dc {vcm} ac -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brkr1 brks2 brkr2 tnode1 tnode2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+Lbrks1 iexp1 brks1 1g
+Cbrks1 brks1 inj1 1g
+Vinj1 inj1 0 dc 0 ac 1
+Lbrkr1 tnode1 brkr1 1g
+Cbrkr1 brkr1 0 1g
+Lbrks2 iexp2 brks2 1g
+Cbrks2 brks2 inj2 1g
+Vinj2 inj2 0 dc 0 ac 0
+Lbrkr2 tnode2 brkr2 1g
+Cbrkr2 brkr2 0 1g
+Vlo vlo 0 {vctrl_lo}
+Vhi vhi 0 {vctrl_hi}
+
+.options klu noopiter
+
+.control
+set num_threads=1
+let lo = @vlo[dc]
+let hi = @vhi[dc]
+set lo = "$&lo"
+set hi = "$&hi"
+set end = bottom
+foreach vc $lo $hi
+  alter vctrl dc = $vc
+  foreach tail 1 2
+    if $tail eq 1
+      alter @vinj1[acmag] = 1
+      alter @vinj2[acmag] = 0
+    else
+      alter @vinj1[acmag] = 0
+      alter @vinj2[acmag] = 1
+    end
+    ac dec 20 1 1g
+    let loop_gain = -(v(iexp$tail) - v(tnode$tail)) / v(brks$tail)
+    let loop_mag = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    let dc_db = db(loop_gain[0])
+    let dc_re = real(loop_gain[0])
+    meas ac f_unity when loop_mag=1 fall=1
+    meas ac phase_unity find loop_phase at=f_unity
+    let f_unity_mhz = f_unity / 1e6
+    echo "loop $end tail $tail dc_db $&dc_db dc_re $&dc_re unity_mhz $&f_unity_mhz phase_deg $&phase_unity"
+  end
+  set end = top
+end
+.endc
+.end

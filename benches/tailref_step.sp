@@ -1,0 +1,53 @@
+tailref_step: vga_core tail reference loops, the tails' currents over a step of V_ctrl to the top step
+* run by benches/tailref_probe.py, which saves one finger of each tail in place of the line
+* "* device saves" and names it in place of "* device probes"
+.param vcm = 0.9
+.param ibias = 20.3u
+.param vctrl_from = {vctrl_lo + (vctrl_n - 2) * (vctrl_hi - vctrl_lo) / (vctrl_n - 1)}
+Vctrl vctrl 0 pwl(0 {vctrl_from} 2u {vctrl_from} 2.02u {vctrl_hi})
+.param iexp_top = {0.9 * 2 * ibias}
+.param share_top = 0.3
+.param span_db = 30
+.param ctrl_budget = 0.7m
+.param x_hi = {ln(share_top / (1 - share_top))}
+.param share_lo = {share_top * pwr(10, -span_db / 20)}
+.param x_lo = {ln(share_lo / (1 - share_lo))}
+.param vx = {(vctrl_hi - vctrl_lo) / (x_hi - x_lo)}
+.param v0 = {vctrl_hi - x_hi * vx}
+* each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
+Vexp2_share exp2_share 0 1
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
++ * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
+Ictrl vdd 0 {ctrl_budget}
+
+Vdd vdd 0 {vdd}
+Vip vinp 0 dc {vcm} ac 0.5
+Vin vinn 0 dc {vcm} ac -0.5
+Ibias vdd ibias {ibias}
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
+Cp voutp 0 {cl}
+Cn voutn 0 {cl}
+
+.options klu noopiter
+
+.control
+set num_threads=1
+* device saves
+tran 10n 10u
+* device probes
+foreach tail 1 2
+  if $tail eq 1
+    let tail_current = finger1
+  else
+    let tail_current = finger2
+  end
+  meas tran before avg tail_current from=1.5u to=2u
+  meas tran after avg tail_current from=9.5u to=10u
+  meas tran least min tail_current from=2u to=10u
+  meas tran most max tail_current from=2u to=10u
+  echo "tran tail $tail before $&before after $&after least $&least most $&most"
+end
+.endc
+.end

@@ -1,0 +1,209 @@
+import functools
+import importlib.util
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, run_deck
+from test_core_hand import HEADER as HAND_HEADER, OP_DECK, close, fold
+
+sys.path.insert(0, str(ROOT / "benches"))
+SCRIPT = ROOT / "benches" / "tailref_probe.py"
+loader = importlib.util.spec_from_file_location("tailref_probe", SCRIPT)
+tailref = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(tailref)
+
+CORE = ROOT / "cells" / "vga_core.spice"
+QUAD = ROOT / "cells" / "vga_quad.spice"
+FLAT = ROOT / "tests" / "cases" / "vga_core_flat.spice"
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27",
+          ".param vdd=1.2 cl=0.5e-12 vctrl_lo=0.2 vctrl_hi=0.8 vctrl_n=9"]
+
+
+def step_line(index, **change):
+    values = {key: 0.5 for key in tailref.STEP_KEYS}
+    values.update(vctrl=0.2 + 0.075 * (index - 1), il_ua=40.0, fold_share_pct=-1.0)
+    values.update(change)
+    return f"step {index} " + " ".join(f"{key} {values[key]:g}" for key in tailref.STEP_KEYS)
+
+
+def steps_text(at=None):
+    return "\n".join(step_line(index, **(at or {}).get(index, {})) for index in range(1, 10)) + "\n"
+
+
+LOOPS = "".join(f"loop {end} tail {tail} dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -90\n"
+                for end in ("bottom", "top") for tail in (1, 2))
+TRAN = "tran tail 1 before 1e-3 after 1.5e-3 least 1e-3 most 1.5e-3\ntran tail 2 before 3e-4 after 1e-4 least 1e-4 most 3e-4\n"
+
+
+def reduced(steps=None, loops=LOOPS, tran=TRAN, shares="top iexp2_ua 36.54\nshare 0.98 il_ua 37\nshare 1.02 il_ua 49\n"):
+    text = (steps or steps_text()) + shares
+    return tailref.reduce(tailref.read_steps(text), *tailref.read_shares(text), tailref.read_loops(loops),
+                          tailref.read_tran(tran))
+
+
+# reductions
+def test_fold_share_takes_the_greatest_magnitude_either_way():
+    assert reduced(steps_text({3: {"fold_share_pct": -5.01}, 7: {"fold_share_pct": 4.0}}))["tail_fold_share_pct"] == 5.01
+    assert reduced(steps_text({3: {"fold_share_pct": 4.0}, 7: {"fold_share_pct": -5.01}}))["tail_fold_signed_pct"] == -5.01
+    assert reduced(steps_text({2: {"fold_share_pct": 5.01}, 8: {"fold_share_pct": -4.0}}))["tail_fold_signed_pct"] == 5.01
+
+
+def test_headroom_takes_the_least_margin_either_tail():
+    low1 = reduced(steps_text({9: {"mat1_sat_v": -0.089, "mat2_sat_v": 0.01}}))
+    low2 = reduced(steps_text({9: {"mat1_sat_v": 0.01, "mat2_sat_v": -0.089}}))
+    assert low1["mat_sat_min_mv"] == low2["mat_sat_min_mv"] == pytest.approx(-89)
+
+
+def test_phase_margin_takes_the_least_loop_either_order():
+    first = LOOPS.replace("loop bottom tail 1 dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -90",
+                          "loop bottom tail 1 dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -120.1")
+    last = LOOPS.replace("loop top tail 2 dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -90",
+                         "loop top tail 2 dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -120.1")
+    assert reduced(loops=first)["tailref_phase_margin_deg"] == pytest.approx(59.9)
+    assert reduced(loops=last)["tailref_phase_margin_deg"] == pytest.approx(59.9)
+
+
+def test_overshoot_either_direction_just_past_ten_percent():
+    rising = TRAN.replace("most 1.5e-3", "most 1.5505e-3")
+    falling = TRAN.replace("after 1e-4 least 1e-4", "after 1e-4 least 0.798e-4")
+    assert reduced(tran=rising)["tailref_step_pct"] == pytest.approx(10.1)
+    assert reduced(tran=falling)["tailref_step_pct"] == pytest.approx(10.1)
+    assert reduced()["tailref_step_pct"] == 0
+
+
+def test_positive_feedback_fails():
+    loops = LOOPS.replace("loop top tail 2 dc_db 66 dc_re 2000", "loop top tail 2 dc_db 36 dc_re -65")
+    with pytest.raises(tailref.Invalid, match="not above 1 with negative feedback"):
+        reduced(loops=loops)
+
+
+@pytest.mark.parametrize("text, says", [
+    (steps_text().replace("step 9 ", "step 4 "), "step 4 repeats"),
+    ("".join(steps_text().splitlines(True)[:8]), "not 1 to 9"),
+    (steps_text().replace("step 5 vctrl 0.5 il_ua 40", "step 5 vctrl 0.5 il_ua nan"), "il_ua of step 5"),
+    (steps_text().replace("fold_share_pct -1 tail1_err_pct", "fold_share_pct tail1_err_pct", 1), "does not parse as a step"),
+    (steps_text().replace("step 10", "step 10").replace("step 9 ", "step 10 "), "not a whole number from 1 to 9"),
+])
+def test_garbled_steps_fail(text, says):
+    with pytest.raises(tailref.Invalid, match=says):
+        tailref.read_steps(text)
+
+
+@pytest.mark.parametrize("loops, tran, shares, says", [
+    (LOOPS.replace("loop top tail 2", "loop top tail 1"), TRAN, None, "repeats"),
+    ("".join(LOOPS.splitlines(True)[:3]), TRAN, None, "not both tails"),
+    (LOOPS.replace("unity_mhz 0.9 phase_deg -90\n", "unity_mhz  phase_deg \n", 1), TRAN, None, "does not parse as a loop"),
+    (LOOPS, TRAN.splitlines(True)[0], None, "not 1 and 2"),
+    (LOOPS, TRAN.replace("after 1.5e-3 least 1e-3 most 1.5e-3", "after 1e-3 least 1e-3 most 1e-3"), None, "does not move"),
+    (LOOPS, TRAN, "top iexp2_ua 36.54\nshare 0.98 il_ua 37\n", "not ['0.98', '1.02']"),
+    (LOOPS, TRAN, "share 0.98 il_ua 37\nshare 1.02 il_ua 49\n", "not printed once"),
+])
+def test_garbled_runs_fail(loops, tran, shares, says):
+    with pytest.raises(tailref.Invalid, match=re.escape(says)):
+        reduced(loops=loops, tran=tran, **({"shares": shares} if shares else {}))
+
+
+# netlist
+def test_breaks_move_the_amplifier_inputs_only():
+    found = tailref.mc_probe.devices(CORE.read_text())
+    text = tailref.opened(CORE.read_text(), found)
+    assert ".subckt vga_core vdd vss vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brkr1 brks2 brkr2 t1 t2" in text
+    assert "xmas1 na1 brks1 sa1 vdd" in text and "xmar2 gt2 brkr2 sa2 vdd" in text
+    assert "xmtd1 iexp1 gt1 vss vss" in text and "xrz1 zc1 iexp1 vss" in text
+
+
+def test_flat_netlist_fingers():
+    found = tailref.mc_probe.devices(FLAT.read_text())
+    lines = tailref.probe_lines(found)
+    assert sum("let i_t1 = i_t1 +" in line for line in lines) == 40
+    assert sum("let i_r2 = i_r2 +" in line for line in lines) == 1
+    assert "let mat2_sat = @n.x1.xmat2.nsg13_lv_pmos[vsat]" in lines
+
+
+def test_missing_amplifier_fails():
+    text = "".join(line for line in CORE.read_text().splitlines(True) if not line.startswith("XMAT2 "))
+    with pytest.raises(tailref.Invalid, match="mat2_sat has no fingers"):
+        tailref.probe_lines(tailref.mc_probe.devices(text))
+
+
+# script with ngspice at tt, no mismatch
+def run_folder(tmp_path, core_text):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    tmp_path.mkdir(exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    (tmp_path / "header.spice").write_text("\n".join(HEADER) + "\n")
+    (tmp_path / "cells.spice").write_text(QUAD.read_text() + core_text)
+    return tmp_path
+
+
+def run_script(folder, **change):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
+    env.update(PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=str(folder / "cells.spice"))
+    env.update(change)
+    env = {key: value for key, value in env.items() if value is not None}
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+
+
+@functools.cache
+def schematic_tt(folder):
+    res = run_script(run_folder(folder / "tailref", CORE.read_text()))
+    assert res.returncode == 0, res.stderr
+    values = {name: float(value) for name, value in FIGURE.findall(res.stdout)}
+    assert sorted(values) == sorted(tailref.FIGURES), res.stdout
+    op = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", run_deck(OP_DECK.read_text(), HAND_HEADER, folder / "op"), re.M)}
+    return values, op
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("tailref")
+
+
+def test_schematic_meets_the_rows(folder):
+    values, _ = schematic_tt(folder)
+    assert values["tail_fold_share_pct"] < 5 and values["tailref_phase_margin_deg"] > 60 and values["tailref_step_pct"] < 10
+
+
+# I_EXP2's share moves tail 2 by N dI / 2 at each fold node; the cascode takes eta of it, where the
+# tails' own drains, fed from a current, do not load the fold node
+def test_load_current_against_exp2_share_by_hand(folder):
+    values, op = schematic_tt(folder)
+    g_cascode = op["gm_m7_us"] + op["gmb_m7_us"] + op["gds_m7_us"]
+    eta_cm = g_cascode / (g_cascode + op["gds_m5b_us"] + op["gds_m5l_us"])
+    hand = eta_cm * values["il_exp2_hand_ua"]
+    print(f"I_L over exp2_share 0.98 to 1.02: tailref {values['il_exp2_sens_ua']:.2f} uA, hand {hand:.2f} uA (eta {eta_cm:.3f})")
+    assert close(values["il_exp2_sens_ua"], hand, 0.10)
+    assert fold(op)[0] < eta_cm
+
+
+# the loop's unity gain is gm of the pair over C_c, once C_c has split the poles
+def test_unity_gain_by_hand(folder):
+    values, op = schematic_tt(folder)
+    cc = json.loads((ROOT / "design" / "vga_core.sizes.json").read_text())["capacitors"]["CC2"]
+    c_c = cc["w_um"] * cc["l_um"] * 1.5e-15
+    hand_mhz = op["gm_mas2_us"] * 1e-6 / (2 * math.pi * c_c) / 1e6
+    measured = values["tailref_unity_min_mhz"]
+    print(f"unity gain: tailref {measured:.3f} MHz, hand {hand_mhz:.3f} MHz")
+    assert close(measured, hand_mhz, 0.25)
+
+
+def test_script_fails_without_netlist(tmp_path):
+    res = run_script(run_folder(tmp_path, CORE.read_text()), SIGNOFF_NETLIST=None)
+    assert res.returncode == 2 and res.stdout == "" and "SIGNOFF_NETLIST is not set" in res.stderr
+
+
+def test_script_fails_on_a_netlist_without_amplifiers(tmp_path):
+    text = "".join(line for line in CORE.read_text().splitlines(True) if not line.startswith("XMAS1 "))
+    res = run_script(run_folder(tmp_path, text))
+    assert res.returncode == 2 and res.stdout == "" and "brks1 has no fingers" in res.stderr
+    assert not (tmp_path / "tailref.sp").exists()
