@@ -1,8 +1,10 @@
 tailref_loop: vga_core tail reference loops, loop gain at the end steps
 * run by benches/tailref_probe.py on a copy of the netlist in which the gates of MASk and MARk leave
-* vga_core as ports brksk and brkrk, and the tail node tk as a port; each input is closed at dc
-* through an inductor and opened for ac; the loop gain is what comes back across the amplifier's
-* inputs, port less tail node, for a volt injected at MASk's gate
+* vga_core as ports brksk and brkrk, and the tail node tk as a port; each input follows its node
+* through a buffer whose input is low-passed (1 Gohm, 1 GF) far under 1 Hz, so the loop is closed at dc and open for
+* ac; an inductor there made the operating point fall back to a transient one, which settled in a
+* wrong state at fs_lv_cold; the loop gain is what comes back across the amplifier's inputs, port
+* less tail node, for a volt injected at MASk's gate
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_hi}
@@ -30,16 +32,20 @@ Ibias vdd ibias {ibias}
 X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brkr1 brks2 brkr2 tnode1 tnode2 vga_core
 Cp voutp 0 {cl}
 Cn voutn 0 {cl}
-Lbrks1 iexp1 brks1 1g
-Cbrks1 brks1 inj1 1g
+Rfs1 iexp1 fs1 1g
+Cfs1 fs1 0 1g
+Ebrks1 brks1 inj1 fs1 0 1
 Vinj1 inj1 0 dc 0 ac 1
-Lbrkr1 tnode1 brkr1 1g
-Cbrkr1 brkr1 0 1g
-Lbrks2 iexp2 brks2 1g
-Cbrks2 brks2 inj2 1g
+Rfr1 tnode1 fr1 1g
+Cfr1 fr1 0 1g
+Ebrkr1 brkr1 0 fr1 0 1
+Rfs2 iexp2 fs2 1g
+Cfs2 fs2 0 1g
+Ebrks2 brks2 inj2 fs2 0 1
 Vinj2 inj2 0 dc 0 ac 0
-Lbrkr2 tnode2 brkr2 1g
-Cbrkr2 brkr2 0 1g
+Rfr2 tnode2 fr2 1g
+Cfr2 fr2 0 1g
+Ebrkr2 brkr2 0 fr2 0 1
 Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 

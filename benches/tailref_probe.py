@@ -43,7 +43,7 @@ STEP_KEYS = ("vctrl", "il_ua", "fold_share_pct", "tail1_err_pct", "tail2_err_pct
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("tail_fold_share_pct", "tail_fold_signed_pct", "tail1_err_pct", "tail2_err_pct", "il_min_ua", "il_max_ua",
            "port1_min_v", "port1_max_v", "port2_min_v", "port2_max_v", "mat_sat_min_mv", "mptc_sat_min_mv", "mt_sat_min_mv",
-           "il_exp2_sens_ua", "il_exp2_hand_ua", "il_exp2_err_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
+           "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
            "tailref_unity_max_mhz", "tailref_phase_margin_deg", "tailref_step_pct")
 
 
@@ -226,7 +226,6 @@ def reduce(steps, iexp2_ua, shares, loops, responses):
         "mt_sat_min_mv": 1e3 * min(min(row["mt1_sat_v"], row["mt2_sat_v"]) for row in rows),
         "il_exp2_sens_ua": sens,
         "il_exp2_hand_ua": hand,
-        "il_exp2_err_ua": sens - hand,
         "tailref_loop_dc_db": min(loop["dc_db"] for loop in loops.values()),
         "tailref_unity_min_mhz": min(loop["unity_mhz"] for loop in loops.values()),
         "tailref_unity_max_mhz": max(loop["unity_mhz"] for loop in loops.values()),

@@ -67,6 +67,7 @@ PORTS = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "iexp1", "iexp
 # the IR drop from the pin reaches the references and their copies alike.
 RAIL_PINS = {"vdd": "m56", "vss": "tail"}
 
+# The fold nodes' trunks sit nearest the blocks, so that their lines cross no other trunk.
 FOLD_NODES = ["fp", "fn"]
 
 UNIT_GAP = 600                 # Activ to Activ between units
@@ -99,6 +100,8 @@ CAP_LINE_PITCH = 1600
 CAP_LINE_H = 700
 PLATE_RISER_W = 1000
 TOP_RISER_W = 2000             # TopMetal1 is 1.64 um wide at least
+PLATE_RISER_X = 2000           # plate's left edge to the bottom plate's riser
+TOP_RISER_X = 3000             # plate's right edge to the top plate's riser
 
 
 def read_netlist(path, cell):
@@ -142,7 +145,7 @@ def read_netlist(path, cell):
 def track_layout(name, act, nets, rail, rail_min, under=False):
     """Metal2 tracks over the active: the rail at the bottom and as wide as the rest leaves, then
     narrow signal tracks spread apart, to keep the signal nets' wiring capacitance low.
-    Under fingers too narrow for that, the signal tracks go under the active and the rail below them."""
+    Under, for fingers too narrow to hold them all, the signal tracks go under the active and the rail below them."""
     signals = [n for n in ordered(nets) if n != rail]
     if under:
         tracks, y = {}, act.bottom - UNDER_GAP
@@ -340,8 +343,8 @@ def draw_cmims(ly, lay, name, caps):
     lines, level = [], 0
     for (_, _, (top_net, bottom_net)), (plate, top_metal) in reversed(list(zip(caps, plates))):
         for layer, net, x_riser, base, w in (
-                ("m5", bottom_net, plate.left + 2000, plate.top - 500, PLATE_RISER_W),
-                ("topmetal1", top_net, plate.right - 3000, top_metal.top - 1000, TOP_RISER_W)):
+                ("m5", bottom_net, plate.left + PLATE_RISER_X, plate.top - 500, PLATE_RISER_W),
+                ("topmetal1", top_net, plate.right - TOP_RISER_X, top_metal.top - 1000, TOP_RISER_W)):
             yc = plate_top + CAP_LINE_START + level * CAP_LINE_PITCH
             box(cell, lay[layer], x_riser - w // 2, base, x_riser + w // 2, yc)
             cell.insert(db.CellInstArray(stacks[layer].cell_index(), db.Trans(x_riser, yc)))
@@ -350,7 +353,8 @@ def draw_cmims(ly, lay, name, caps):
             box(cell, lay["m2"], line.left, line.bottom, line.right, line.top)
             lines.append((net, line))
             level += 1
-    outline = db.Box(min(plate.left for plate, _ in plates), 0, right, max(b.top for _, b in lines))
+    outline = db.Box(min(plate.left for plate, _ in plates), min(plate.bottom for plate, _ in plates),
+                     right, max(b.top for _, b in lines))
     return cell, outline, lines
 
 
@@ -358,6 +362,7 @@ def main(sizes_path, netlist_path, quad_sizes_path, out_path):
     data = vga_quad.read_sizes(sizes_path)
     sizes = data.get("devices", {})
     lacking = [f"{name}.{key}" for name, dev in sizes.items() for key in ("model", "w_um", "l_um", "ng") if key not in dev]
+    lacking += [section for section in ("resistors", "capacitors") if section not in data]
     passives = {**data.get("resistors", {}), **data.get("capacitors", {})}
     lacking += [f"{name}.{key}" for name, part in passives.items() for key in ("model", "w_um", "l_um")
                 if key not in part]

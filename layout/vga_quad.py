@@ -62,7 +62,7 @@ def draw_quad(ly, lay, data, sizes_path):
     span = len(TRACKS) * TRACK_H + (len(TRACKS) - 1) * TRACK_GAP
     if span > act.height() - 2 * VIA_ENC:
         raise LayoutError(f"fingers of {act.height()} nm are too narrow for {len(TRACKS)} tracks of {TRACK_H} nm")
-    y = act.bottom + 5 * ((act.height() - span) // 10)
+    y = act.bottom + 5 * ((act.height() - span) // 10)     # centred on the 5 nm grid
     for net in TRACKS:
         tracks_y[net] = (y, y + TRACK_H)
         y += TRACK_H + TRACK_GAP

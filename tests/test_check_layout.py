@@ -133,7 +133,14 @@ def test_built_core_passes(capsys, core_gds):
     assert "vga_core_tail: worst centroid" in out
     assert "vga_core_tail: guard ring closed around 92 units, p+ ring" in out
     assert "vga_core_m56: guard ring closed around 92 units, n+ ring" in out
-    assert "vga_core_repl: guard ring closed around 6 units, p+ ring" in out
+    assert "vga_core_amp_pair: worst centroid" in out
+    assert "vga_core_amp_load: worst centroid" in out
+    assert "vga_core_amp_tail: not matched (_part cells)" in out
+    assert "vga_core_amp_pair: guard ring closed around 10 units, n+ ring" in out
+    assert "vga_core_amp_load: guard ring closed around 10 units, p+ ring" in out
+    assert "vga_core_amp_tail: guard ring closed around 4 units, n+ ring" in out
+    assert "vga_core_amp_pair: MAS1 has 2 gate fingers, as the sizes file says" in out
+    assert "vga_core_amp_tail: MAT2 has 1 gate finger, as the sizes file says" in out
     assert "vga_core_tail: MT1 has 40 gate fingers, as the sizes file says" in out
     assert "vga_quad: M1 has 8 gate fingers, as the sizes file says" in out
 
@@ -148,6 +155,16 @@ def test_tail_centroid_just_past_and_inside_limit(capsys, core_gds, tmp_path, d_
     assert f"vga_core_tail: worst centroid MTD1 at {offset_nm:.1f} nm" in out
     if rc_want:
         assert f"vga_core_tail: centroid of MTD1 is {offset_nm:.1f} nm off the array's (limit 5 nm)" in out
+
+
+# The amplifiers' pair holds 8 device units of one size, 2 of them MAS1. Moving one MAS1 unit by d moves MAS1
+# by d / 2 and the array by d / 8, which leaves 3 d / 8: 6.0 nm at d = 16 nm and 4.5 nm at d = 12 nm.
+@pytest.mark.parametrize("d_nm, offset_nm, rc_want", [(16, 6.0, 1), (12, 4.5, 0)])
+def test_amp_pair_centroid_just_past_and_inside_limit(capsys, core_gds, tmp_path, d_nm, offset_nm, rc_want):
+    gds = edits.move_units(core_gds, tmp_path / "moved.gds", [("vga_core_amp_pair_mas1_unit", 0, d_nm, 0)])
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == rc_want, out
+    assert f"vga_core_amp_pair: worst centroid MAS1 at {offset_nm:.1f} nm" in out
 
 
 @pytest.mark.parametrize("mtd1_d, mtd2_d, worst, other", [(84, -42, "MTD1", "MTD2"), (-42, 84, "MTD2", "MTD1")])
@@ -223,7 +240,7 @@ def test_device_in_two_sizes_files_fails(capsys, quad_gds):
 
 def test_transistor_outside_every_unit_fails(capsys, core_gds, tmp_path):
     # left of the quad, clear of every array
-    gds = edits.place_cell(core_gds, tmp_path / "loose.gds", "nmos", 5000, 60000)
+    gds = edits.place_cell(core_gds, tmp_path / "loose.gds", "nmos", 5000, 150000)
     rc, out = run(capsys, gds, *BOTH)
     assert rc == 1, out
     assert "transistor gates outside every unit and part cell: 1," in out

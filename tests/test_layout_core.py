@@ -36,7 +36,7 @@ def test_committed_sizes_draw(tmp_path):
     res, out = draw(tmp_path)
     assert res.returncode == 0, res.stderr
     assert out.is_file() and not (tmp_path / "vga_core.gds.part.gds").exists()
-    assert "11 blocks, 22 trunks" in res.stdout
+    assert "16 blocks, 28 trunks" in res.stdout
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -47,7 +47,12 @@ def test_committed_sizes_draw(tmp_path):
     (lambda d: d["devices"].pop("MNL"),
      "name different devices: ['MNL']"),
     (lambda d: d["devices"]["M9"].pop("l_um"), "(lacking: M9.l_um)"),
-    (lambda d: d.pop("resistors"), "(lacking: devices or RB)"),
+    (lambda d: d.pop("resistors"), "(lacking: resistors)"),
+    (lambda d: d["capacitors"]["CC2"].pop("w_um"), "(lacking: CC2.w_um)"),
+    (lambda d: d["devices"]["MAS1"].update(ng=4, w_um=16.0),
+     "array amp_pair: MAS1 has 2 units of 1 fingers, the sizes file says ng = 4"),
+    (lambda d: d["capacitors"]["CC1"].update(model="cap_rfcmim"),
+     "capacitor CC1 is cap_rfcmim, only cap_cmim is drawn"),
 ])
 def test_sizes_that_the_arrays_cannot_hold_fail(tmp_path, edit, says):
     res, out = draw(tmp_path, sizes=edited_sizes(tmp_path, edit))
@@ -67,7 +72,9 @@ def test_missing_sizes_file_fails(tmp_path):
     ("XM9 voutn voutn vss vss sg13_lv_nmos", "XM9 voutn", "cannot read 'XM9 voutn"),
     ("XM7 voutn vbp2 fp vdd", "XM7 voutn vbp2 fp fp",
      "array m78: M7 is sg13_lv_pmos with bulk fp, the array is sg13_lv_pmos with bulk vdd"),
-], ids=["garbled line", "pmos bulk off the well"])
+    ("XCC2 zc2 gt2 cap_cmim w=29.805u l=29.805u\n", "",
+     "has resistors and capacitors ['CC1', 'RB', 'RZ1', 'RZ2'], "),
+], ids=["garbled line", "pmos bulk off the well", "capacitor missing"])
 def test_netlists_that_cannot_be_drawn_fail(tmp_path, old, new, says):
     bad = tmp_path / "bad.spice"
     bad.write_text(NETLIST.read_text().replace(old, new))
