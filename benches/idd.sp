@@ -32,8 +32,15 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 
-* KLU and noopiter as in the ac bench
-.options klu noopiter
+* KLU as in the ac bench
+.options klu
+* every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
+* and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
+* loops and ngspice falls back to a transient operating point that takes minutes on the extracted core
+.nodeset v(x1.gt1)=0.47 v(x1.gt2)=0.47 v(iexp1)=0.5 v(iexp2)=0.5 v(x1.t1)=0.5 v(x1.t2)=0.5
++ v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
++ v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
++ v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
 
 .control
 * the steps move the vctrl source by alter, without reset, as in the ac bench

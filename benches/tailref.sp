@@ -1,7 +1,7 @@
 tailref: vga_core tail references, operating point at every gain step
 * run by benches/tailref_probe.py, which writes the sums over the fingers of the tails, their
 * references and the load, and the operating points of single devices, in place of the line
-* "* device probes"
+* "* device probes", and the load's alone in place of "* load saves" and "* load probes"
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_hi}
@@ -33,9 +33,19 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 .param tail_ratio = 20
+.param il_target = {2 * ibias}
 Vn vn 0 {tail_ratio}
+Vilt vilt 0 {il_target}
 
-.options klu noopiter
+* KLU as in the ac bench
+.options klu
+* every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
+* and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
+* loops and ngspice falls back to a transient operating point that takes minutes on the extracted core
+.nodeset v(x1.gt1)=0.47 v(x1.gt2)=0.47 v(iexp1)=0.5 v(iexp2)=0.5 v(x1.t1)=0.5 v(x1.t2)=0.5
++ v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
++ v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
++ v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
 
 .control
 set num_threads=1
@@ -53,7 +63,7 @@ repeat $steps
   op
 * device probes
   let ratio = v(vn)
-  let fold_share_pct = 100 * ((i_t1 - ratio * i_r1) + (i_t2 - ratio * i_r2)) / 2 / i_l
+  let fold_share_pct = 100 * ((i_t1 - ratio * i_r1) + (i_t2 - ratio * i_r2)) / 2 / v(vilt)
   let tail1_err_pct = 100 * (i_t1 / (ratio * i_r1) - 1)
   let tail2_err_pct = 100 * (i_t2 / (ratio * i_r2) - 1)
   let il_ua = i_l * 1e6
@@ -68,15 +78,19 @@ repeat $steps
   set k = "$&next"
 end
 
-* I_L against a mismatch of I_EXP2 at the top step
+* I_L against a mismatch of I_EXP2 at the top step, swept from its own value so that each point
+* starts from the last: alone, the point at 1.02 starves tail 2's reference at the slow corners and
+* its operating point falls back to a transient one that takes minutes on the extracted core
 let iexp2_ua = @bexp2[i] * 1e6
 echo "top iexp2_ua $&iexp2_ua"
-foreach share 0.98 1.02
-  alter vexp2_share dc = $share
-  op
-* device probes
-  let il_ua = i_l * 1e6
-  echo "share $share il_ua $&il_ua"
-end
+* load saves
+dc vexp2_share 1 0.98 -0.005
+* load probes
+let il_ua = i_l[4] * 1e6
+echo "share 0.98 il_ua $&il_ua"
+dc vexp2_share 1 1.02 0.005
+* load probes
+let il_ua = i_l[4] * 1e6
+echo "share 1.02 il_ua $&il_ua"
 .endc
 .end

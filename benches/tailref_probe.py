@@ -10,6 +10,8 @@ HERE = Path(__file__).resolve().parent
 DECKS = {name: HERE / f"{name}.sp" for name in ("tailref", "tailref_loop", "tailref_step")}
 PROBES = "* device probes"
 SAVES = "* device saves"
+LOAD_SAVES = "* load saves"
+LOAD_PROBES = "* load probes"
 STEPS = 9
 SHARES = ("0.98", "1.02")
 TAIL_RATIO = 20
@@ -43,7 +45,7 @@ STEP_KEYS = ("vctrl", "il_ua", "fold_share_pct", "tail1_err_pct", "tail2_err_pct
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("tail_fold_share_pct", "tail_fold_signed_pct", "tail1_err_pct", "tail2_err_pct", "il_min_ua", "il_max_ua",
            "port1_min_v", "port1_max_v", "port2_min_v", "port2_max_v", "mat_sat_min_mv", "mptc_sat_min_mv", "mt_sat_min_mv",
-           "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
+           "il_share_lo_ua", "il_share_hi_ua", "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
            "tailref_unity_max_mhz", "tailref_phase_margin_deg", "tailref_step_pct")
 
 
@@ -64,6 +66,13 @@ def probe_lines(found):
         device = chosen(found, nets, margin)[0]
         lines.append(f"let {margin} = @n.{INSTANCE}.{device.name}.n{device.model}[vsat]")
     return lines
+
+
+def load_lines(found):
+    picked = chosen(found, SUMMED["i_l"], "i_l")
+    saves = [f"save @n.{INSTANCE}.{device.name}.n{device.model}[ids]" for device in picked]
+    sums = ["let i_l = 0"] + [f"let i_l = i_l + @n.{INSTANCE}.{device.name}.n{device.model}[ids]" for device in picked]
+    return saves, sums
 
 
 def finger_names(found):
@@ -89,6 +98,22 @@ def opened(text, found):
             line = " ".join(words)
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def shorted(text):
+    """The netlist with every resistor shorted and each net's pieces (NET__*) joined: the extraction's
+    wires only, since the schematic has no resistor elements."""
+    kept = []
+    for _, line in mc_probe.logical_lines(text):
+        words = line.split()
+        if words[0].startswith("r"):
+            continue
+        if words[0][0] in "xc":
+            words = [words[0]] + [base(word) if "=" not in word else word for word in words[1:]]
+            if words[0].startswith("c") and words[1] == words[2]:
+                continue
+        kept.append(" ".join(words))
+    return "\n".join(kept) + "\n"
 
 
 def deck(template, name, header, netlist, replace):
@@ -224,6 +249,8 @@ def reduce(steps, iexp2_ua, shares, loops, responses):
         "mat_sat_min_mv": 1e3 * min(min(row["mat1_sat_v"], row["mat2_sat_v"]) for row in rows),
         "mptc_sat_min_mv": 1e3 * min(min(row["mptc1_sat_v"], row["mptc2_sat_v"]) for row in rows),
         "mt_sat_min_mv": 1e3 * min(min(row["mt1_sat_v"], row["mt2_sat_v"]) for row in rows),
+        "il_share_lo_ua": shares[SHARES[0]],
+        "il_share_hi_ua": shares[SHARES[1]],
         "il_exp2_sens_ua": sens,
         "il_exp2_hand_ua": hand,
         "tailref_loop_dc_db": min(loop["dc_db"] for loop in loops.values()),
@@ -243,25 +270,29 @@ def main():
         except OSError as error:
             raise Invalid(f"can't read {netlist}: {error.strerror}") from None
         templates = {name: path.read_text() for name, path in DECKS.items()}
-        marks(templates["tailref"], "tailref", {PROBES: 2})
+        marks(templates["tailref"], "tailref", {PROBES: 1, LOAD_SAVES: 1, LOAD_PROBES: 2})
         marks(templates["tailref_step"], "tailref_step", {PROBES: 1, SAVES: 1})
         try:
             found = mc_probe.devices(text)
             probes = probe_lines(found)
+            load_saves, load_sums = load_lines(found)
             tails = finger_names(found)
             broken = opened(text, found)
         except Invalid as error:
             raise Invalid(f"{netlist}: {error}") from None
         (folder / "tailref_open.spice").write_text(broken)
+        (folder / "tailref_short.spice").write_text(shorted(text))
         saves = [f"save @n.{INSTANCE}.{tails[tail].name}.n{tails[tail].model}[ids]" for tail in (1, 2)]
         named = [f"let finger{tail} = @n.{INSTANCE}.{tails[tail].name}.n{tails[tail].model}[ids]" for tail in (1, 2)]
         header, netlist = header.resolve(), netlist.resolve()
-        printed = run("tailref", deck(templates["tailref"], "tailref", header, netlist, {PROBES: probes}), folder)
+        printed = run("tailref", deck(templates["tailref"], "tailref", header, netlist,
+                                       {PROBES: probes, LOAD_SAVES: load_saves, LOAD_PROBES: load_sums}), folder)
         steps = read_steps(printed)
         iexp2_ua, shares = read_shares(printed)
         loops = read_loops(run("tailref_loop", deck(templates["tailref_loop"], "tailref_loop", header,
                                                     folder / "tailref_open.spice", {}), folder))
-        responses = read_tran(run("tailref_step", deck(templates["tailref_step"], "tailref_step", header, netlist,
+        responses = read_tran(run("tailref_step", deck(templates["tailref_step"], "tailref_step", header,
+                                                       folder / "tailref_short.spice",
                                                        {SAVES: saves, PROBES: named}), folder))
         values = reduce(steps, iexp2_ua, shares, loops, responses)
     except Invalid as error:

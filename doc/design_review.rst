@@ -5,6 +5,7 @@ The plan (Katis: architecture) and the specification have been read three times.
 review, "Design review of the Katis plan", gave eleven findings. A second reading gave three
 cases, studied below with short ngspice runs. A third reading covered the rewritten control
 generator, "Design review of the Katis plan", section on ``vga_ctrl``, and gave four findings.
+The review of the tail reference gave r8 to r10 after probes had found r7.
 Every finding is fixed in the plan or the locked specification, and none eases a limit.
 
 Each row below names the failing case, its severity, the fix (or the reason for none) and what
@@ -75,10 +76,10 @@ Findings of the first review
      - real 1:10 tails at ss, 85 C: bandwidth spread 24 % (row 3 fails), top gain 16.41 dB
      - cascoded tails, or tail references held at the tail node, drift a sizing constraint at
        ss_lv_cold and ss_lv_hot
-     - tail references held at the tail node's voltage by replicas of the quad
-       (``doc/reports/first-sizes.md``); row 3 met on the schematic at every corner, 9.7 % at
-       worst (``signoff run``, ``doc/reports/core-schematic.md``); the row stays open for the
-       layout, pending ``vga:spec:bw_spread``
+     - tail references held at the tail node's voltage, first by replicas of the quad
+       (``doc/reports/first-sizes.md``), which ran in triode (r7 below), now by one amplifier a
+       tail (``doc/reports/tail-reference.md``); row 3 is judged by ``signoff run`` at every
+       corner after extraction
    * - 6
      - refinement cost unbounded with Monte Carlo in every evaluation
      - minor
@@ -213,6 +214,64 @@ Findings of the review of the control generator
      - the stand-in in the ``ac``, ``idd``, ``noise`` and ``mc`` benches draws 0.7 mA and I_EXP1
        from vdd; row 5 met on the schematic, 2.82 mA at worst
 
+Findings of the review of the tail reference
+--------------------------------------------
+
+Finding r7 came from probes of the landed core, r8 to r10 from the review of the fix that the plan
+first gave for it. Issue 18 answered all four (``doc/reports/tail-reference.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 22 24
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - r7
+     - the tail references are not held at their tail nodes' voltages: the replicas are in triode
+     - serious
+     - top step: tail 2's replica at 0.4 to 2.7 mV of V_DS, tail 2 17 % (tt) to 25 %
+       (ff_lv_hot_rc_worst) above N times its reference
+     - one amplifier a tail (PMOS pair MAS, MAR on the mirror MAD, MAO, tail MAT) holds the
+       reference's drain, the iexp port, at the tail node and drives the common gate gt of MTD
+       and MT; CC and RZ split the loop's poles; sized by ``katis size vga_core``
+       (``design/vga_core.sizing.md``, "Tail references")
+     - project row ``tail_fold_share`` (``tailref`` bench) at every corner after extraction;
+       figures in ``doc/reports/tail-reference.md``
+   * - r8
+     - a fixed level shift between the replica's drain and the reference diode's gate does not fit
+       under 1.08 V
+     - serious
+     - ss_lv_cold, top step: tail 1's feeder cascode keeps 20 mV of V_SD against 176 mV, I_L
+       +21 %
+     - a loop instead of a shift; operating points at the end steps with the feeders' and ports'
+       V_SD against their saturation voltages; the loop's phase margin at least 60 degrees and a
+       step that settles without ringing
+     - the ``tailref`` bench prints ports, MAT, MPT1C, MPT2C and MT margins at every corner
+       (``mat_sat_min_mv``, ``mptc_sat_min_mv``, ``mt_sat_min_mv``); project rows
+       ``tailref_phase_margin`` and ``tailref_step``; MAT2 and MPT2C leave saturation at the top
+       step at the low-supply corners, pending ``katis:row:tailref_headroom``
+   * - r9
+     - a bound of 2 % on each tail is in the wrong unit
+     - serious
+     - at the bottom step 2 % of each tail is 12.5 % of I_L
+     - (dT1 + dT2) / 2 on each fold node within 5 % of I_L's target at every step and corner,
+       systematic only
+     - project row ``tail_fold_share``, max 5 %, in % of 2 ibias; mismatch stays with
+       ``tail_match`` and ``katis:row:il_per_corner``
+   * - r10
+     - I_L's error budget left out the control's ports
+     - minor
+     - I_EXP2 at 0.98 of I_EXP1, ss_lv_cold, top step: I_L 5.5 % low
+     - the ports in the budget, I_L checked at I_EXP2 0.98 and 1.02 of its value
+     - the ``tailref`` bench prints ``il_share_lo_ua`` and ``il_share_hi_ua``;
+       ``tests/test_tailref_probe.py`` compares their difference at tt with 20 dI_EXP2 / 2 times
+       the fold node's share, from the operating point; refine's 15 % bound: item 6, pending
+       ``katis:row:il_per_corner``
+
 Checks and what they leave out
 ------------------------------
 
@@ -235,7 +294,8 @@ Checks and what they leave out
        (the tail mirrors among them), a dummy at each row end, every transistor inside a closed
        ring of its kind (p+ for NMOS, n+ in NWell for PMOS), finger counts against the sizes files
      - that a dummy is tied off (LVS drops only shorted dummies, so an untied one fails LVS);
-       the replica array ``repl``, which is not matched, gets no centroid or dummy check
+       the amplifier tails' array ``amp_tail`` (MAT1 and MAT2, one finger each), which cannot be
+       common centroid, gets no centroid or dummy check
    * - ``[[fault]] guard_ring_gap``
      - ``make check-layout`` fails and says "guard ring open" when the rings' left sides are not
        drawn
@@ -249,6 +309,14 @@ Checks and what they leave out
      - vga_core's extracted netlist at every corner, driven by a stand-in for ``vga_ctrl`` in the
        benches
      - the real generator's curve over the corners, its noise and its mismatch (item 5)
+   * - ``tailref`` bench (``benches/tailref_probe.py``)
+     - at every corner on the extracted netlist: each tail against 20 times its reference at the
+       nine steps, I_L at I_EXP2 0.98 and 1.02 of its value, the saturation margins of MAT,
+       MPT1C, MPT2C and MT, both loops' gain at the end steps with both amplifier inputs opened,
+       and the tails' currents over a step of V_ctrl to the top step
+     - the step is simulated with the extraction's wire resistors shorted (its capacitances
+       kept); mismatch (the ``mc`` bench's ``tail_match`` and I_L rows); the real control
+       generator's ports
    * - ``mc`` bench (``benches/mc_probe.py``)
      - tail and load currents per sample, summed over the fingers whose drain, gate and source
        nets are those of MT1, MT2 and M10, on the schematic or the extracted netlist

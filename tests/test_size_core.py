@@ -220,7 +220,8 @@ def test_committed_families_follow_their_densities():
             assert device["l_um"] == size_core.FAMILY_DENSITY[family]["l_um"], name
 
 
-@pytest.mark.parametrize("bench", ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "tests/cases/core_op_tt.sp"])
+@pytest.mark.parametrize("bench", ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "benches/tailref.sp",
+                                   "benches/tailref_loop.sp", "benches/tailref_step.sp", "tests/cases/core_op_tt.sp"])
 def test_benches_feed_the_committed_ibias(bench):
     core = json.loads(CORE_SIZES.read_text())
     text = (ROOT / bench).read_text()
@@ -246,3 +247,10 @@ def test_report_and_sizes_name_the_demand_that_set_ibias():
     setter = max(rows, key=lambda row: float(row[1]))[0]
     assert f"{setter} demands" in core["conditions"]["reason"]
     assert re.search(r"^\| ibias taken \| (the greatest demand|row 5 caps the greatest demand) \|", report, re.M)
+
+
+def test_tailref_takes_the_load_target_from_ibias():
+    core = json.loads(CORE_SIZES.read_text())
+    text = (ROOT / "benches" / "tailref.sp").read_text()
+    factor = float(re.search(r"^\.param il_target = \{([0-9.]+) \* ibias\}$", text, re.M)[1])
+    assert factor * core["conditions"]["ibias_ua"] == pytest.approx(core["conditions"]["i_l_ua"])

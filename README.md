@@ -54,7 +54,7 @@ the apt packages, then the layout check and the sign-off.
 | `layout/vga_quad.py`, `layout/vga_core.py` | KLayout Python that draws each cell from its sizes file (the core also reads its committed netlist for the connections); `layout/draw.py` holds what both draw with |
 | `layout/net_caps.py` | wiring capacitance of named nets in an extracted netlist, for reports |
 | `layout/check_layout.py` | `make check-layout` on both cells: common centroid within 5 nm in every matched array, a dummy at each row end, every transistor inside a closed p+ or n+ ring of its kind, finger counts against the sizes files |
-| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`, and `mc_probe.py`, which runs the `mc` deck with the tail and load fingers found by their nets (so that it also runs on the extracted netlist); `benches/probes/` holds the probes behind first sizes |
+| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`, `mc_probe.py`, which runs the `mc` deck with the tail and load fingers found by their nets (so that it also runs on the extracted netlist), and `tailref_probe.py`, which runs the `tailref` decks (the tail references' error, headroom, loop gain and step); `benches/probes/` holds the probes behind first sizes |
 | `doc/reports/` | short reports, each naming the run that made its figures |
 | `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
 | `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |
