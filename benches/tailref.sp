@@ -37,8 +37,8 @@ Vsteps vsteps 0 {vctrl_n}
 Vn vn 0 {tail_ratio}
 Vilt vilt 0 {il_target}
 
-* KLU as in the ac bench
-.options klu
+* the default solver: under KLU, Newton from the node sets failed at some steps of the extracted
+* core that it solves here
 * every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
 * and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
 * loops and ngspice falls back to a transient operating point that takes minutes on the extracted core

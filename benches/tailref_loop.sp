@@ -1,10 +1,9 @@
 tailref_loop: vga_core tail reference loops, loop gain at the end steps
-* run by benches/tailref_probe.py on a copy of the netlist in which the gates of MASk and MARk leave
-* vga_core as ports brksk and brkrk, and the tail node tk as a port; each input follows its node
-* through a buffer whose input is low-passed (1 Gohm, 1 GF) far under 1 Hz, so the loop is closed at dc and open for
-* ac; an inductor there made the operating point fall back to a transient one, which settled in a
-* wrong state at fs_lv_cold; the loop gain is what comes back across the amplifier's inputs, port
-* less tail node, for a volt injected at MASk's gate
+* run by benches/tailref_probe.py on a copy of the netlist in which the gates of MAS1 and MAS2 leave
+* vga_core as ports brks1 and brks2; a source of 0 V dc in series with each injects the ac, so the
+* operating point is the closed loop's; the loop gain is Middlebrook's voltage-injection ratio taken
+* across the amplifier's inputs (port, or MAS's gate, less the tail node), because the tail's own path
+* from gt through MT and the tail node back to MAR is a positive loop of gain well above 1 on its own
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_hi}
@@ -29,28 +28,16 @@ Vdd vdd 0 {vdd}
 Vip vinp 0 dc {vcm} ac 0.5
 Vin vinn 0 dc {vcm} ac -0.5
 Ibias vdd ibias {ibias}
-X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brkr1 brks2 brkr2 tnode1 tnode2 vga_core
+X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brks2 vga_core
 Cp voutp 0 {cl}
 Cn voutn 0 {cl}
-Rfs1 iexp1 fs1 1g
-Cfs1 fs1 0 1g
-Ebrks1 brks1 inj1 fs1 0 1
-Vinj1 inj1 0 dc 0 ac 1
-Rfr1 tnode1 fr1 1g
-Cfr1 fr1 0 1g
-Ebrkr1 brkr1 0 fr1 0 1
-Rfs2 iexp2 fs2 1g
-Cfs2 fs2 0 1g
-Ebrks2 brks2 inj2 fs2 0 1
-Vinj2 inj2 0 dc 0 ac 0
-Rfr2 tnode2 fr2 1g
-Cfr2 fr2 0 1g
-Ebrkr2 brkr2 0 fr2 0 1
+Vinj1 brks1 iexp1 dc 0 ac 1
+Vinj2 brks2 iexp2 dc 0 ac 0
 Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 
-* KLU as in the ac bench
-.options klu
+* the default solver: under KLU, Newton from the node sets failed at some steps of the extracted
+* core that it solves here
 * every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
 * and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
 * loops and ngspice falls back to a transient operating point that takes minutes on the extracted core
@@ -58,8 +45,6 @@ Vhi vhi 0 {vctrl_hi}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
-* the buffers' inputs and outputs as well, or the loops start open
-.nodeset v(fs1)=0.5 v(fr1)=0.5 v(fs2)=0.5 v(fr2)=0.5 v(brks1)=0.5 v(brkr1)=0.5 v(brks2)=0.5 v(brkr2)=0.5
 
 .control
 set num_threads=1
@@ -79,7 +64,7 @@ foreach vc $lo $hi
       alter @vinj2[acmag] = 1
     end
     ac dec 20 1 1g
-    let loop_gain = -(v(iexp$tail) - v(tnode$tail)) / v(brks$tail)
+    let loop_gain = -(v(iexp$tail) - v(x1.t$tail)) / (v(brks$tail) - v(x1.t$tail))
     let loop_mag = mag(loop_gain)
     let loop_phase = 180 / pi * cph(loop_gain)
     let dc_db = db(loop_gain[0])

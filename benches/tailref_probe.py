@@ -33,12 +33,8 @@ SINGLE = {
     "mt1_sat": ("t1", "gt1", "vss"),
     "mt2_sat": ("t2", "gt2", "vss"),
 }
-# each loop is opened at both inputs of its amplifier, because the tail's own path from gt through MT
-# and the tail node back to MAR is a positive loop of gain well above 1 on its own; the tail nodes
-# leave the cell too, so that the deck can close both inputs at dc
-BREAKS = {"brks1": ("na1", "iexp1", "sa1"), "brkr1": ("gt1", "t1", "sa1"),
-          "brks2": ("na2", "iexp2", "sa2"), "brkr2": ("gt2", "t2", "sa2")}
-EXPOSED = ("t1", "t2")
+# the loop is broken at the gates of MAS1 and MAS2, where the deck injects in series
+BREAKS = {"brks1": ("na1", "iexp1", "sa1"), "brks2": ("na2", "iexp2", "sa2")}
 
 STEP_KEYS = ("vctrl", "il_ua", "fold_share_pct", "tail1_err_pct", "tail2_err_pct", "ref1_ua", "ref2_ua", "port1_v", "port2_v",
              "node1_v", "node2_v", "mat1_sat_v", "mat2_sat_v", "mptc1_sat_v", "mptc2_sat_v", "mt1_sat_v", "mt2_sat_v")
@@ -80,7 +76,7 @@ def finger_names(found):
 
 
 def opened(text, found):
-    """The netlist with the gates of every MAS and MAR finger moved onto new ports, and the tail nodes as ports."""
+    """The netlist with the gate of every MAS finger moved onto a new port of its tail."""
     moved = {}
     for port, nets in BREAKS.items():
         for device in chosen(found, nets, port):
@@ -90,7 +86,7 @@ def opened(text, found):
         words = line.split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == mc_probe.CELL:
             inside = True
-            line += " " + " ".join((*BREAKS, *EXPOSED))
+            line += " " + " ".join(BREAKS)
         elif words[0] == ".ends":
             inside = False
         elif inside and words[0] in moved:
@@ -101,15 +97,34 @@ def opened(text, found):
 
 
 def shorted(text):
-    """The netlist with every resistor shorted and each net's pieces (NET__*) joined: the extraction's
-    wires only, since the schematic has no resistor elements."""
+    """The netlist with every resistor shorted: the extraction's wires, since the schematic has none.
+    Each group of nodes joined by resistors becomes one node, named by a port where it holds one."""
+    lines = mc_probe.logical_lines(text)
+    ports = set()
+    joined = {}
+
+    def root(node):
+        while joined.get(node, node) != node:
+            node = joined[node]
+        return node
+
+    for number, line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            ports.update(words[2:])
+        elif words[0].startswith("r"):
+            if len(words) != 4:
+                raise Invalid(f"line {number}: resistor {words[0]} is not two nodes and a value")
+            first, second = sorted((root(words[1]), root(words[2])), key=lambda node: (node not in ports, "__" in node, node))
+            if first != second:
+                joined[second] = first
     kept = []
-    for _, line in mc_probe.logical_lines(text):
+    for _, line in lines:
         words = line.split()
         if words[0].startswith("r"):
             continue
         if words[0][0] in "xc":
-            words = [words[0]] + [base(word) if "=" not in word else word for word in words[1:]]
+            words = [words[0]] + [root(word) if "=" not in word else word for word in words[1:]]
             if words[0].startswith("c") and words[1] == words[2]:
                 continue
         kept.append(" ".join(words))

@@ -32,8 +32,8 @@ X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
 Cp voutp 0 {cl}
 Cn voutn 0 {cl}
 
-* KLU as in the ac bench
-.options klu
+* the default solver: under KLU, Newton from the node sets failed at some steps of the extracted
+* core that it solves here
 * every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
 * and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
 * loops and ngspice falls back to a transient operating point that takes minutes on the extracted core

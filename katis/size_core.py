@@ -51,8 +51,10 @@ AMP_PAIR = {"w_um": 4.0, "l_um": 2.0}      # a finger
 AMP_LOAD = {"w_um": 0.5, "l_um": 4.0}      # a finger
 # the loop's compensation: C_c from the port to gt splits the poles so that the second pole, gm_d over
 # the gate node's capacitance, lies POLE_SPLIT times the unity gain gm_a / C_c out; R_z = 1 / gm_d
-# puts the zero that C_c makes across the reference at infinity
-POLE_SPLIT = 5.0
+# puts the zero that C_c makes across the reference at infinity. At 5 the extracted loop kept only
+# 47 degrees at ss_lv_cold's top step (69 on the schematic), because the gate network's resistance
+# and the ports' wiring add phase that the two poles leave out, so the split is doubled
+POLE_SPLIT = 10.0
 CMIM_MIN_SIDE_UM = 5.0
 VCM = 0.9
 R_B_DROP = 0.26               # I_PB R_B, the wide-swing source-drain allowance of M11 and M5

@@ -72,7 +72,7 @@ def test_missing_sizes_file_fails(tmp_path):
     ("XM9 voutn voutn vss vss sg13_lv_nmos", "XM9 voutn", "cannot read 'XM9 voutn"),
     ("XM7 voutn vbp2 fp vdd", "XM7 voutn vbp2 fp fp",
      "array m78: M7 is sg13_lv_pmos with bulk fp, the array is sg13_lv_pmos with bulk vdd"),
-    ("XCC2 zc2 gt2 cap_cmim w=29.805u l=29.805u\n", "",
+    ("XCC2 zc2 gt2 cap_cmim", "* XCC2 zc2 gt2 cap_cmim",
      "has resistors and capacitors ['CC1', 'RB', 'RZ1', 'RZ2'], "),
 ], ids=["garbled line", "pmos bulk off the well", "capacitor missing"])
 def test_netlists_that_cannot_be_drawn_fail(tmp_path, old, new, says):

@@ -116,8 +116,8 @@ def test_garbled_runs_fail(loops, tran, shares, says):
 def test_breaks_move_the_amplifier_inputs_only():
     found = tailref.mc_probe.devices(CORE.read_text())
     text = tailref.opened(CORE.read_text(), found)
-    assert ".subckt vga_core vdd vss vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brkr1 brks2 brkr2 t1 t2" in text
-    assert "xmas1 na1 brks1 sa1 vdd" in text and "xmar2 gt2 brkr2 sa2 vdd" in text
+    assert ".subckt vga_core vdd vss vinp vinn voutp voutn ibias iexp1 iexp2 brks1 brks2\n" in text
+    assert "xmas1 na1 brks1 sa1 vdd" in text and "xmar2 gt2 t2 sa2 vdd" in text
     assert "xmtd1 iexp1 gt1 vss vss" in text and "xrz1 zc1 iexp1 vss" in text
 
 
@@ -207,3 +207,19 @@ def test_script_fails_on_a_netlist_without_amplifiers(tmp_path):
     res = run_script(run_folder(tmp_path, text))
     assert res.returncode == 2 and res.stdout == "" and "brks1 has no fingers" in res.stderr
     assert not (tmp_path / "tailref.sp").exists()
+
+
+def test_shorted_joins_wire_pieces_and_keeps_ports():
+    text = """.subckt vga_core a b
+r1 a a__1 0.5
+r2 a__1 net_7 2
+c1 net_7 b 1f
+c2 a__1 a 1f
+x1 net_7 b b b sg13_lv_nmos w=1u l=1u
+.ends vga_core
+"""
+    out = tailref.shorted(text)
+    assert "x1 a b b b sg13_lv_nmos w=1u l=1u" in out and "c1 a b 1f" in out
+    assert not any(line.startswith(("r", "c2")) for line in out.splitlines())
+    with pytest.raises(tailref.Invalid, match="not two nodes and a value"):
+        tailref.shorted(text.replace("r2 a__1 net_7 2", "r2 a__1 2"))

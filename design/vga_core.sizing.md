@@ -127,21 +127,21 @@ drain, the iexp port, sits at the tail node tk. The tails are then exact copies 
 model, 20 times I_Bref +- I_EXP. The amplifier is a PMOS pair MASk (gate at the port) and MARk
 (gate at tk) on the mirror MADk, MAOk, with its tail MATk from vbp1. The loop runs from gtk through MTDk
 to the port and back through MASk; CCk in series with RZk from the port to gtk splits its poles.
-C_c = 5 gm_a C_g / gm_d and R_z = 1 / gm_d, at the top step, where tail 2's reference carries its
-least current. C_c is 1.33 pF (ss_lv_cold asks most), drawn as 1.33 pF; R_z is 29.7 kohm (ss_lv_cold).
+C_c = 10 gm_a C_g / gm_d and R_z = 1 / gm_d, at the top step, where tail 2's reference carries its
+least current. C_c is 2.67 pF (ss_lv_cold asks most), drawn as 2.66 pF; R_z is 29.7 kohm (ss_lv_cold).
 
 | corner | least reference (uA) | port (V) | gm_a (uS) | gm_d (uS) | C_g (pF) | unity gain (MHz) | second pole (MHz) | phase margin, two poles (deg) | MAT V_SD (mV) | MAT V_DSAT (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.17 | 0.576 | 6.58 | 75.8 | 1.84 | 0.79 | 6.55 | 83.2 | 248 | 183 |
-| ss_lv_cold | 1.26 | 0.539 | 7.10 | 33.7 | 1.26 | 0.85 | 4.24 | 78.7 | 122 | 181 |
-| ss_lv_hot | 1.92 | 0.589 | 5.59 | 35.7 | 1.43 | 0.67 | 3.98 | 80.5 | 132 | 219 |
-| ff_hv_cold | 6.60 | 0.592 | 7.18 | 114.9 | 2.12 | 0.86 | 8.63 | 84.3 | 365 | 169 |
-| ff_hv_hot | 6.60 | 0.653 | 5.69 | 88.0 | 2.09 | 0.68 | 6.70 | 84.2 | 363 | 203 |
-| sf_lv_hot | 3.30 | 0.594 | 5.65 | 53.4 | 1.70 | 0.67 | 5.00 | 82.3 | 188 | 207 |
-| fs_lv_cold | 2.53 | 0.587 | 7.15 | 58.3 | 1.61 | 0.85 | 5.76 | 81.6 | 101 | 187 |
-| ff_lv_hot | 4.43 | 0.652 | 5.65 | 67.1 | 1.89 | 0.67 | 5.65 | 83.2 | 160 | 208 |
-| ss_lv_hot_rc_best | 2.55 | 0.582 | 5.59 | 44.1 | 1.56 | 0.67 | 4.49 | 81.5 | 137 | 217 |
-| ff_lv_hot_rc_worst | 3.90 | 0.653 | 5.65 | 61.3 | 1.82 | 0.67 | 5.35 | 82.8 | 159 | 208 |
+| tt | 4.17 | 0.576 | 6.58 | 75.8 | 1.84 | 0.39 | 6.55 | 86.6 | 248 | 183 |
+| ss_lv_cold | 1.26 | 0.539 | 7.10 | 33.7 | 1.26 | 0.42 | 4.24 | 84.3 | 122 | 181 |
+| ss_lv_hot | 1.92 | 0.589 | 5.59 | 35.7 | 1.43 | 0.33 | 3.98 | 85.2 | 132 | 219 |
+| ff_hv_cold | 6.60 | 0.592 | 7.18 | 114.9 | 2.12 | 0.43 | 8.63 | 87.2 | 365 | 169 |
+| ff_hv_hot | 6.60 | 0.653 | 5.69 | 88.0 | 2.09 | 0.34 | 6.70 | 87.1 | 363 | 203 |
+| sf_lv_hot | 3.30 | 0.594 | 5.65 | 53.4 | 1.70 | 0.34 | 5.00 | 86.1 | 188 | 207 |
+| fs_lv_cold | 2.53 | 0.587 | 7.15 | 58.3 | 1.61 | 0.43 | 5.76 | 85.8 | 101 | 187 |
+| ff_lv_hot | 4.43 | 0.652 | 5.65 | 67.1 | 1.89 | 0.34 | 5.65 | 86.6 | 160 | 208 |
+| ss_lv_hot_rc_best | 2.55 | 0.582 | 5.59 | 44.1 | 1.56 | 0.33 | 4.49 | 85.7 | 137 | 217 |
+| ff_lv_hot_rc_worst | 3.90 | 0.653 | 5.65 | 61.3 | 1.82 | 0.34 | 5.35 | 86.4 | 159 | 208 |
 
 The phase margin here counts the two poles only; the tailref bench simulates the loop at every corner.
 Where MAT's V_SD falls under its V_DSAT, the amplifier's tail leaves saturation at the top step: the
