@@ -33,10 +33,9 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 
-* KLU solves the extracted core about three times faster than the default solver (not in the noise
-* bench: ngspice has no noise analysis under KLU)
-.options klu
-* every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
+* the default solver, not KLU: under KLU, Newton from the node sets below failed in some mismatch
+* samples of the extracted core. Every operating point starts from these node voltages, taken between
+* the solutions at ss_lv_cold
 * and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
 * loops and ngspice falls back to a transient operating point that takes minutes on the extracted core
 .nodeset v(x1.gt1)=0.47 v(x1.gt2)=0.47 v(iexp1)=0.5 v(iexp2)=0.5 v(x1.t1)=0.5 v(x1.t2)=0.5

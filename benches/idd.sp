@@ -32,8 +32,6 @@ Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
 
-* KLU as in the ac bench
-.options klu
 * every operating point starts from these node voltages, taken between the solutions at ss_lv_cold
 * and ff_hv_cold and relative to vdd on the PMOS side; from zero, gmin and source stepping fail on the tail reference
 * loops and ngspice falls back to a transient operating point that takes minutes on the extracted core
