@@ -74,6 +74,11 @@ repeat $steps
   let node1_v = v(x1.t1)
   let node2_v = v(x1.t2)
   echo "step $k vctrl $vc il_ua $&il_ua fold_share_pct $&fold_share_pct tail1_err_pct $&tail1_err_pct tail2_err_pct $&tail2_err_pct ref1_ua $&ref1_ua ref2_ua $&ref2_ua port1_v $&port1_v port2_v $&port2_v node1_v $&node1_v node2_v $&node2_v mat1_sat_v $&mat1_sat mat2_sat_v $&mat2_sat mptc1_sat_v $&mptc1_sat mptc2_sat_v $&mptc2_sat mt1_sat_v $&mt1_sat mt2_sat_v $&mt2_sat"
+  let sources_ua = (i_6b + i_6l) * 1e6
+  let feeders_ua = -ratio / 2 * (i_f1 + i_f2) * 1e6
+  let ports_ua = -ratio / 2 * (@bexp1[i] - @bexp2[i]) * 1e6
+  let tails_ua = -((i_t1 - ratio * i_r1) + (i_t2 - ratio * i_r2)) / 2 * 1e6
+  echo "budget $k sources_ua $&sources_ua feeders_ua $&feeders_ua ports_ua $&ports_ua tails_ua $&tails_ua il_ua $&il_ua"
   let next = $k + 1
   set k = "$&next"
 end

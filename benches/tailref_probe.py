@@ -23,6 +23,10 @@ SUMMED = {
     "i_r1": ("iexp1", "gt1", "vss"),
     "i_r2": ("iexp2", "gt2", "vss"),
     "i_l": ("voutp", "voutp", "vss"),
+    "i_6b": ("fn", "vbp1", "vdd"),
+    "i_6l": ("fn", "vbl", "vdd"),
+    "i_f1": ("iexp1", "vbp2", "xt1"),
+    "i_f2": ("iexp2", "vbp2", "xt2"),
 }
 # drain, gate, source: one finger's saturation margin
 SINGLE = {
@@ -41,7 +45,7 @@ STEP_KEYS = ("vctrl", "il_ua", "fold_share_pct", "tail1_err_pct", "tail2_err_pct
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("tail_fold_share_pct", "tail_fold_signed_pct", "tail1_err_pct", "tail2_err_pct", "il_min_ua", "il_max_ua",
            "port1_min_v", "port1_max_v", "port2_min_v", "port2_max_v", "mat_sat_min_mv", "mptc_sat_min_mv", "mt_sat_min_mv",
-           "il_share_lo_ua", "il_share_hi_ua", "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
+           "il_share_lo_ua", "il_share_hi_ua", "il_budget_err_ua", "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
            "tailref_unity_max_mhz", "tailref_phase_margin_deg", "tailref_step_pct")
 
 
@@ -177,6 +181,33 @@ def read_steps(text):
     return steps
 
 
+BUDGET_KEYS = ("sources_ua", "feeders_ua", "ports_ua", "tails_ua", "il_ua")
+
+
+def read_budget(text):
+    """I_L by source at every step (fn side): the fold sources less N / 2 times the feeders, the
+    ports and the tails' own error."""
+    budget = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["budget"]:
+            continue
+        if len(words) != 2 + 2 * len(BUDGET_KEYS) or words[2::2] != list(BUDGET_KEYS) or not words[1].isdigit():
+            raise Invalid(f"the line {line.strip()!r} does not parse as a budget")
+        index = int(words[1])
+        if index in budget:
+            raise Invalid(f"budget {index} repeats")
+        budget[index] = {key: number(value, f"{key} of budget {index}") for key, value in zip(words[2::2], words[3::2])}
+    if sorted(budget) != list(range(1, STEPS + 1)):
+        raise Invalid(f"budgets {sorted(budget)} printed, not 1 to {STEPS}")
+    return budget
+
+
+def budget_error_ua(budget):
+    """Greatest gap between the terms' sum and the load's current, over the steps."""
+    return max(abs(sum(row[key] for key in BUDGET_KEYS[:-1]) - row["il_ua"]) for row in budget.values())
+
+
 def read_shares(text):
     iexp2 = [line.split() for line in text.splitlines() if line.startswith("top iexp2_ua ")]
     if len(iexp2) != 1 or len(iexp2[0]) != 3:
@@ -242,7 +273,7 @@ def worst(values):
     return max(values, key=abs)
 
 
-def reduce(steps, iexp2_ua, shares, loops, responses):
+def reduce(steps, iexp2_ua, shares, loops, responses, budget):
     rows = list(steps.values())
     fold = worst([row["fold_share_pct"] for row in rows])
     hand = TAIL_RATIO * iexp2_ua * (float(SHARES[1]) - float(SHARES[0])) / 2
@@ -266,6 +297,7 @@ def reduce(steps, iexp2_ua, shares, loops, responses):
         "mt_sat_min_mv": 1e3 * min(min(row["mt1_sat_v"], row["mt2_sat_v"]) for row in rows),
         "il_share_lo_ua": shares[SHARES[0]],
         "il_share_hi_ua": shares[SHARES[1]],
+        "il_budget_err_ua": budget_error_ua(budget),
         "il_exp2_sens_ua": sens,
         "il_exp2_hand_ua": hand,
         "tailref_loop_dc_db": min(loop["dc_db"] for loop in loops.values()),
@@ -309,7 +341,7 @@ def main():
         responses = read_tran(run("tailref_step", deck(templates["tailref_step"], "tailref_step", header,
                                                        folder / "tailref_short.spice",
                                                        {SAVES: saves, PROBES: named}), folder))
-        values = reduce(steps, iexp2_ua, shares, loops, responses)
+        values = reduce(steps, iexp2_ua, shares, loops, responses, read_budget(printed))
     except Invalid as error:
         print(f"tailref_probe: {error}", file=sys.stderr)
         return 2

@@ -44,10 +44,15 @@ LOOPS = "".join(f"loop {end} tail {tail} dc_db 66 dc_re 2000 unity_mhz 0.9 phase
 TRAN = "tran tail 1 before 1e-3 after 1.5e-3 least 1e-3 most 1.5e-3\ntran tail 2 before 3e-4 after 1e-4 least 1e-4 most 3e-4\n"
 
 
-def reduced(steps=None, loops=LOOPS, tran=TRAN, shares="top iexp2_ua 36.54\nshare 0.98 il_ua 37\nshare 1.02 il_ua 49\n"):
+def budget_text(il_ua=70.5):
+    return "".join(f"budget {k} sources_ua 900 feeders_ua -820 ports_ua -10 tails_ua 0.5 il_ua {il_ua}\n" for k in range(1, 10))
+
+
+def reduced(steps=None, loops=LOOPS, tran=TRAN, shares="top iexp2_ua 36.54\nshare 0.98 il_ua 37\nshare 1.02 il_ua 49\n",
+            budget=None):
     text = (steps or steps_text()) + shares
     return tailref.reduce(tailref.read_steps(text), *tailref.read_shares(text), tailref.read_loops(loops),
-                          tailref.read_tran(tran))
+                          tailref.read_tran(tran), tailref.read_budget(budget or budget_text()))
 
 
 # reductions
@@ -223,3 +228,26 @@ x1 net_7 b b b sg13_lv_nmos w=1u l=1u
     assert not any(line.startswith(("r", "c2")) for line in out.splitlines())
     with pytest.raises(tailref.Invalid, match="not two nodes and a value"):
         tailref.shorted(text.replace("r2 a__1 net_7 2", "r2 a__1 2"))
+
+
+def test_budget_error_either_sign():
+    assert reduced(budget=budget_text(69.4))["il_budget_err_ua"] == pytest.approx(1.1)
+    assert reduced(budget=budget_text(71.6))["il_budget_err_ua"] == pytest.approx(1.1)
+    assert reduced()["il_budget_err_ua"] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("text, says", [
+    (budget_text().replace("budget 9 ", "budget 3 "), "budget 3 repeats"),
+    ("".join(budget_text().splitlines(True)[:8]), "not 1 to 9"),
+    (budget_text().replace("ports_ua -10 tails_ua", "ports_ua tails_ua", 1), "does not parse as a budget"),
+])
+def test_garbled_budget_fails(text, says):
+    with pytest.raises(tailref.Invalid, match=says):
+        tailref.read_budget(text)
+
+
+# the budget's terms, added up, give the load's current: KCL at fn with the tails split evenly
+def test_budget_adds_up_on_the_schematic(folder):
+    values, _ = schematic_tt(folder)
+    print(f"I_L budget: greatest gap {values['il_budget_err_ua']:.4f} uA over the nine steps")
+    assert values["il_budget_err_ua"] < 1
