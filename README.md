@@ -12,7 +12,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
-| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 3, 4 and 5 (on the stand-in) met after extraction at every corner; rows 1 (gain_max, 15.86 dB), 2 (78.8 MHz) and 6 short (`doc/reports/core-extracted.md`) |
+| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 3, 4 and 5 (on the stand-in) met after extraction at every corner; rows 1 (gain_max, 16.88 dB), 2 (97.4 MHz) and 6 short; tail references held by one amplifier a tail (`doc/reports/tail-reference.md`) |
 | `vga_ctrl` | HBT control generator | not yet | not yet | pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
