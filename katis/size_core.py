@@ -146,20 +146,24 @@ class Corner:
             raise SizeError(str(err)) from None
 
 
-def rppd_sheet(res):
-    """Sheet resistance of rppd in the kit's resistor corner (cornerRES.lib, section res_<case>)."""
+def kit_corner_param(library, section, name):
+    """A .param of one section of a corner library of the kit's models (cornerRES.lib, cornerCAP.lib)."""
     folder = gmid.models_folder(gmid.KIT) / "models"
-    text = (folder / "cornerRES.lib").read_text()
-    marker = f".LIB res_{res}\n"
+    text = (folder / library).read_text()
+    marker = f".LIB {section}\n"
     start = text.find(marker)
     if start < 0:
-        raise SizeError(f"cornerRES.lib has no section res_{res}")
-    section = text[start + len(marker):text.find(".ENDL", start)]
-    for line in section.splitlines():
+        raise SizeError(f"{library} has no section {section}")
+    for line in text[start + len(marker):text.find(".ENDL", start)].splitlines():
         parts = line.replace("=", " ").split()
-        if parts[:2] == [".param", "rsh_rppd"]:
+        if parts[:2] == [".param", name]:
             return float(parts[2])
-    raise SizeError(f"cornerRES.lib section res_{res} sets no rsh_rppd")
+    raise SizeError(f"{library} section {section} sets no {name}")
+
+
+def rppd_sheet(res):
+    """Sheet resistance of rppd in the kit's resistor corner."""
+    return kit_corner_param("cornerRES.lib", f"res_{res}", "rsh_rppd")
 
 
 def _device(table, current, width_um, l_um, vds, vsb):
@@ -507,20 +511,9 @@ def amp_tail_finger(ibias):
     return on_grid(family_widths(ibias)["psource"] * AMP_TAIL_PER_IBIAS / per_finger)
 
 
-def cmim_area_cap(res_case="typ"):
-    """cmim's capacitance in F/um^2 in the kit's capacitor corner (cornerCAP.lib, section cap_<case>)."""
-    folder = gmid.models_folder(gmid.KIT) / "models"
-    text = (folder / "cornerCAP.lib").read_text()
-    marker = f".LIB cap_{res_case}\n"
-    start = text.find(marker)
-    if start < 0:
-        raise SizeError(f"cornerCAP.lib has no section cap_{res_case}")
-    section = text[start + len(marker):text.find(".ENDL", start)]
-    for line in section.splitlines():
-        parts = line.replace("=", " ").split()
-        if parts[:2] == [".param", "cap_carea"]:
-            return float(parts[2])      # F/um^2: cmim_core takes its width and length in um
-    raise SizeError(f"cornerCAP.lib section cap_{res_case} sets no cap_carea")
+def cmim_area_cap(case="typ"):
+    """cmim's capacitance in F/um^2 in the kit's capacitor corner: cmim_core takes its sides in um."""
+    return kit_corner_param("cornerCAP.lib", f"cap_{case}", "cap_carea")
 
 
 def loop_parts(corner, design):

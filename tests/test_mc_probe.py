@@ -85,13 +85,13 @@ def run_folder(tmp_path, core_text, header=HEADER):
     return tmp_path
 
 
-def run_script(folder, **change):
+def run_script(folder, script=SCRIPT, **change):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
     env.update(PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(folder / "cells.spice"))
     env.update(change)
     env = {key: value for key, value in env.items() if value is not None}
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
 
 
 def figures(res):

@@ -2,17 +2,14 @@ import functools
 import importlib.util
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, run_deck
 from test_core_hand import HEADER as HAND_HEADER, OP_DECK, close, fold
+from test_mc_probe import run_folder, run_script as mc_run_script
 
 sys.path.insert(0, str(ROOT / "benches"))
 SCRIPT = ROOT / "benches" / "tailref_probe.py"
@@ -21,11 +18,8 @@ tailref = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(tailref)
 
 CORE = ROOT / "cells" / "vga_core.spice"
-QUAD = ROOT / "cells" / "vga_quad.spice"
 FLAT = ROOT / "tests" / "cases" / "vga_core_flat.spice"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
-HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27",
-          ".param vdd=1.2 cl=0.5e-12 vctrl_lo=0.2 vctrl_hi=0.8 vctrl_n=9"]
 
 
 def step_line(index, **change):
@@ -141,22 +135,8 @@ def test_missing_amplifier_fails():
 
 
 # script with ngspice at tt, no mismatch
-def run_folder(tmp_path, core_text):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    tmp_path.mkdir(exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    (tmp_path / "header.spice").write_text("\n".join(HEADER) + "\n")
-    (tmp_path / "cells.spice").write_text(QUAD.read_text() + core_text)
-    return tmp_path
-
-
 def run_script(folder, **change):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
-    env.update(PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(folder / "cells.spice"))
-    env.update(change)
-    env = {key: value for key, value in env.items() if value is not None}
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    return mc_run_script(folder, script=SCRIPT, **change)
 
 
 @functools.cache
