@@ -31,14 +31,14 @@ variant() {
   { cat "$out/header.sp"; sed '1d;/^\.end$/d'; cat "$out/trailer.sp"; } > "$out/$1.sp"
 }
 git show "$old_rev:benches/ac.sp" | variant alterparam_reset
-sed 's/^\.options klu noopiter$/.options klu/' benches/ac.sp | variant alter
-variant alter_noopiter < benches/ac.sp
-grep -qx '.options klu' "$out/alter.sp" || { echo "bench_ac: benches/ac.sp has no '.options klu noopiter' line" >&2; exit 1; }
+variant nodeset < benches/ac.sp
+sed 's/^\.nodeset v(x1\.gt1)/.options klu\n&/' benches/ac.sp | variant nodeset_klu
+grep -qx '.options klu' "$out/nodeset_klu.sp" || { echo "bench_ac: benches/ac.sp has no '.nodeset v(x1.gt1)' line" >&2; exit 1; }
 
 # side by side, alternating, on the first core this process may use
 cpu=$(taskset -pc $$ | sed 's/.*: *//; s/[-,].*//')
 echo "bench_ac: $(date -u +%Y-%m-%dT%H:%M:%SZ), $corner, extracted, $repeats repeats on cpu $cpu, old deck from $old_rev"
-variants="alterparam_reset alter alter_noopiter"
+variants="alterparam_reset nodeset nodeset_klu"
 for k in $(seq "$repeats"); do
   for v in $variants; do
     start=$(date +%s.%N)
@@ -55,12 +55,12 @@ for v in $variants; do
   printf '%s_s = %s\n' "$v" "$(sort -g "$out/$v.times" | head -1)"
 done
 old=$(sort -g "$out/alterparam_reset.times" | head -1)
-for v in alter alter_noopiter; do
+for v in nodeset nodeset_klu; do
   printf 'ratio_%s = %.2f\n' "$v" "$(awk -v a="$old" -v b="$(sort -g "$out/$v.times" | head -1)" 'BEGIN { print a / b }')"
 done
 
 # the same figures from every variant, to 0.5 %
-for v in alter alter_noopiter; do
+for v in nodeset nodeset_klu; do
   [ "$(wc -l < "$out/$v.figures")" = "$(wc -l < "$out/alterparam_reset.figures")" ] \
     || { echo "bench_ac: $v printed another number of step and chip lines than alterparam_reset" >&2; exit 1; }
   paste -d' ' "$out/alterparam_reset.figures" "$out/$v.figures" | awk -v name="$v" '

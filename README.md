@@ -48,7 +48,7 @@ the apt packages, then the layout check and the sign-off.
 | `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path) |
 | `katis/gmid.py`, `katis/templates/gmid.spice.j2` | the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every locked corner (`make tables`, into `build/gmid/CORNER/`) and their lookup; `doc/reports/tables.md` |
 | `scripts/bench_tables.sh` | the tables' benchmark (`make bench-tables`), not part of CI |
-| `scripts/bench_ac.sh` | the `ac` deck's benchmark (`make bench-ac`): the deck of a7e5dd9 (alterparam and reset), the deck without noopiter and the deck as it stands, side by side on one core on the extracted core; not part of CI |
+| `scripts/bench_ac.sh` | the `ac` deck's benchmark (`make bench-ac`): the deck of a7e5dd9 (alterparam and reset), the deck as it stands (node sets, default solver) and the same under KLU, side by side on one core on the extracted core; not part of CI |
 | `scripts/signoff_runs.py` | `costs` times each bench's runs in a signoff spec folder, `compare` checks every figure of two runs against each other (0.5 % by default); behind `doc/reports/ci-time.md`, not part of CI |
 | `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |
 | `layout/vga_quad.py`, `layout/vga_core.py` | KLayout Python that draws each cell from its sizes file (the core also reads its committed netlist for the connections); `layout/draw.py` holds what both draw with |
