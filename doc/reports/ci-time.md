@@ -132,3 +132,8 @@ take 658 of the 926 run-seconds left in the spec and faults groups. At tt on one
 deck takes 5.4 s, of which 0.8 s is loading (the deck with an empty control script). The same deck
 with each `ac` replaced by an `op` takes 5.5 s, so the operating points, not the sweep, set what
 is left. These were single runs on 2026-12-23, outside CI.
+
+The decks have changed since these runs. With the tail reference loops of issue 18, gmin stepping from
+zero fails on the core, so every deck now starts its operating points from node sets, without
+`noopiter` and without KLU (doc/reports/tail-reference.md, section "Operating points"). The
+benchmark's variants changed with them, and it was not run again.

@@ -205,4 +205,5 @@ while row 2 fails on the clean design too, so the fault stays pending as
   loses a net's name fails the bench instead of measuring it.
 - One `ac` run at tt takes 28 s on one core on the extracted netlist, against 1.6 s on the
   schematic, mostly in the ten operating points and nine sweeps. The decks
-  use KLU for that reason (`benches/ac.sp`, `benches/mc.sp`).
+  used KLU for that reason. Since the tail references (doc/reports/tail-reference.md) they start
+  from node sets on the default solver instead.
