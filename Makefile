@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KATIS := $(PYTHON) -m katis.cli
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := vga_quad vga_core
+CELLS := vga_quad vga_core vga_ctrl
 LAID_OUT := vga_quad vga_core
 
 .PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 bench-tables bench-ac clean

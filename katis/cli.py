@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import emit, gmid, paper, size_core, sizes
+from . import emit, gmid, paper, size_core, size_ctrl, sizes
 
 
 def main(argv=None):
@@ -26,9 +26,20 @@ def main(argv=None):
     p_size.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
     p_size.add_argument("--limits", default=str(gmid.LIMITS), help="the locked specification")
     args = parser.parse_args(argv)
+    if args.step == "size" and args.cell == "vga_ctrl":
+        try:
+            final, calibrated, _ = size_ctrl.run(args.limits, progress=lambda line: print(line, flush=True))
+        except (size_ctrl.SizeError, size_core.SizeError, gmid.TableError, sizes.SizesError, emit.EmitError) as err:
+            print(f"katis size: {err}", file=sys.stderr)
+            return 2
+        print("katis size: wrote design/vga_ctrl.sizes.json and design/vga_ctrl.sizing.md")
+        print(f"drive_ratio = {final['conditions']['drive_ratio']:g}")
+        print(f"v0_v = {final['conditions']['v0_v']:g}")
+        print(f"clamp_ua = {final['conditions']['clamp_ua']:g}")
+        return 0
     if args.step == "size":
         if args.cell != "vga_core":
-            print(f"katis size: no procedure for cell {args.cell!r}; known: vga_core", file=sys.stderr)
+            print(f"katis size: no procedure for cell {args.cell!r}; known: vga_core, vga_ctrl", file=sys.stderr)
             return 2
         try:
             design, entry, feasible = size_core.run(args.limits, args.tables,

@@ -66,7 +66,85 @@ CORE_CAPACITORS = {"CC1": ("zc1", "gt1"), "CC2": ("zc2", "gt2")}
 
 CORE_SUBCELLS = {"XQ": ("vga_quad", ("vinp", "vinn", "fp", "fn", "t1", "t2", "vss"))}
 
-CELLS = {"vga_quad": QUAD_NETS, "vga_core": CORE_NETS}
+# drain, gate, source, bulk
+CTRL_NETS = {
+    # bias: the input diode is stacked on its cascode, so that MC's cascode holds MC's drain at MB0's
+    "MB0C": ("ibias", "ibias", "b0", "vss"),
+    "MB0": ("b0", "b0", "vss", "vss"),
+    "MT": ("e", "b0", "vss", "vss"),
+    "MC": ("sc", "b0", "vss", "vss"),
+    "MCC": ("s", "ibias", "sc", "vss"),
+    "MBA": ("ta", "b0", "vss", "vss"),
+    "MNBI": ("pbp", "b0", "vss", "vss"),
+    "MPBD": ("pbp", "pbp", "vdd", "vdd"),
+    "MPBN": ("nbc", "pbp", "vdd", "vdd"),
+    "MNBC": ("nbc", "nbc", "vss", "vss"),
+    "MNPB": ("pbc", "b0", "vss", "vss"),
+    "MPBC": ("pbc", "pbc", "vdd", "vdd"),
+    "MNPK": ("pbk", "b0", "vss", "vss"),
+    "MPKD": ("pbk", "pbk", "vdd", "vdd"),
+    # bandgap legs and amplifier
+    "MG1": ("a", "pbg", "vdd", "vdd"),
+    "MG2": ("b", "pbg", "vdd", "vdd"),
+    "MG3": ("nsi", "pbg", "vdd", "vdd"),
+    "MA1": ("ox", "b", "ta", "vss"),
+    "MA2": ("pbg", "a", "ta", "vss"),
+    "ML1": ("ox", "ox", "vdd", "vdd"),
+    "ML2": ("pbg", "ox", "vdd", "vdd"),
+    "MSP": ("su", "pbp", "vdd", "vdd"),
+    "MSN": ("su", "a", "vss", "vss"),
+    "MSU": ("pbg", "su", "vss", "vss"),
+    # V0's current, sunk at the driven base
+    "MNS0C": ("nsi", "nsi", "ns", "vss"),
+    "MNS0": ("ns", "ns", "vss", "vss"),
+    "MNS1": ("s1", "ns", "vss", "vss"),
+    "MNS1C": ("b1", "nsi", "s1", "vss"),
+    # pair loads and clamp
+    "MPX": ("cx", "cx", "vdd", "vdd"),
+    "MPY": ("cy", "cy", "vdd", "vdd"),
+    "MKA": ("pa", "cx", "vdd", "vdd"),
+    "MKAC": ("s", "pbk", "pa", "vdd"),
+    "MKB": ("pb", "cx", "vdd", "vdd"),
+    "MKBC": ("o", "pbk", "pb", "vdd"),
+    "MGA": ("vss", "vg", "pa", "vdd"),
+    "MGB": ("vss", "vg", "pb", "vdd"),
+    "MCS": ("vg", "s", "vss", "vss"),
+    "MCL": ("vg", "pbp", "vdd", "vdd"),
+    # outputs
+    "MNO": ("o", "o", "vss", "vss"),
+    "MN2": ("n2", "o", "vss", "vss"),
+    "MN2C": ("iexp2", "nbc", "n2", "vss"),
+    "MNP": ("np", "o", "vss", "vss"),
+    "MNPC": ("po", "nbc", "np", "vss"),
+    "MPO": ("po", "po", "vdd", "vdd"),
+    "MP1": ("p1", "po", "vdd", "vdd"),
+    "MP1C": ("iexp1", "pbc", "p1", "vdd"),
+}
+
+# collector, base, emitter, substrate
+CTRL_HBTS = {
+    "Q1": ("a", "a", "vss", "vss"),
+    **{f"Q2{unit}": ("c", "c", "vss", "vss") for unit in "ABCDEFGH"},
+    "QS": ("cx", "b1", "e", "vss"),
+    "QB1": ("cy", "b2", "e", "vss"),
+    "QB2": ("cy", "b2", "e", "vss"),
+}
+
+# terminal 1, terminal 2, substrate
+CTRL_RESISTORS = {
+    "R0": ("b", "c", "vss"),
+    "R1A": ("a", "vss", "vss"),
+    "R1B": ("b", "vss", "vss"),
+    "RT1": ("vdd", "b1", "vss"),
+    "RB1": ("b1", "vctrl", "vss"),
+    "RT2": ("vdd", "b2", "vss"),
+    "RB2": ("b2", "vss", "vss"),
+}
+
+# top plate, bottom plate
+CTRL_CAPACITORS = {"CG": ("pbg", "vdd"), "CM": ("s", "vg")}
+
+CELLS = {"vga_quad": QUAD_NETS, "vga_core": CORE_NETS, "vga_ctrl": CTRL_NETS}
 
 
 class EmitError(ValueError):
@@ -83,6 +161,8 @@ def render(cell, sizes_path):
         raise EmitError(f"no template for cell '{cell}' (known: {', '.join(sorted(CELLS))})")
     if cell == "vga_core":
         return _render_core(sizes_path)
+    if cell == "vga_ctrl":
+        return _render_ctrl(sizes_path)
     data = sizes_mod.load(sizes_path)
     if data["cell"] != cell:
         raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not '{cell}'")
@@ -123,6 +203,17 @@ def _render_core(sizes_path):
     return _environment().get_template("vga_core.spice.j2").render(
         devices=devices, resistors=resistors, capacitors=capacitors, subcells=subcells, um=_um,
         sizes_path=_shown(sizes_path))
+
+
+def _render_ctrl(sizes_path):
+    data = sizes_mod.load_ctrl(sizes_path)
+    if data["cell"] != "vga_ctrl":
+        raise EmitError(f"{sizes_path}: sizes are for '{data['cell']}', not 'vga_ctrl'")
+    groups = (("devices", CTRL_NETS), ("hbts", CTRL_HBTS), ("resistors", CTRL_RESISTORS), ("capacitors", CTRL_CAPACITORS))
+    for group, nets in groups:
+        _same_names(sizes_path, "vga_ctrl", group, nets, data[group])
+    rows = {group: [(name, data[group][name], *nets[name]) for name in nets] for group, nets in groups}
+    return _environment().get_template("vga_ctrl.spice.j2").render(um=_um, sizes_path=_shown(sizes_path), **rows)
 
 
 def _shown(path):

@@ -76,6 +76,8 @@ def load(path):
 
 RESISTOR_MODELS = {"rppd"}
 CAPACITOR_MODELS = {"cap_cmim"}
+HBT_MODELS = {"npn13G2"}
+HBT_NX = range(1, 11)  # the kit model's valid emitter counts
 
 
 def _read_json(path):
@@ -139,3 +141,36 @@ def _check_passives(path, group, entries, models):
         _on_grid(path, f"{where}.w_um", entry["w_um"])
         _on_grid(path, f"{where}.l_um", entry["l_um"])
         _reason(path, where, entry)
+
+
+def load_ctrl(path):
+    path = Path(path)
+    data = _read_json(path)
+    for key in ("cell", "conditions", "devices", "hbts", "resistors", "capacitors"):
+        if key not in data:
+            raise SizesError(f"{path}: missing key '{key}'")
+    conditions = data["conditions"]
+    if not isinstance(conditions, dict):
+        raise SizesError(f"{path}: 'conditions' must be an object")
+    for key in ("ibias_ua", "ibref_ua", "drive_ratio", "v0_v", "clamp_ua"):
+        _positive(path, f"conditions.{key}", conditions.get(key), (int, float))
+    _reason(path, "conditions", conditions)
+    devices = _check_devices(path, data["devices"], ("model", "w_um", "l_um", "ng"))
+    for name, dev in devices.items():
+        _reason(path, f"devices.{name}", dev)
+    hbts = data["hbts"]
+    if not isinstance(hbts, dict) or not hbts:
+        raise SizesError(f"{path}: 'hbts' must name at least one device")
+    for name, hbt in hbts.items():
+        where = f"hbts.{name}"
+        if not isinstance(hbt, dict):
+            raise SizesError(f"{path}: {where} must be an object")
+        if hbt.get("model") not in HBT_MODELS:
+            raise SizesError(f"{path}: {where}.model {hbt.get('model')!r} is not one of {sorted(HBT_MODELS)}")
+        _positive(path, f"{where}.nx", hbt.get("nx"), int)
+        if hbt["nx"] not in HBT_NX:
+            raise SizesError(f"{path}: {where}.nx = {hbt['nx']} is outside the model's {HBT_NX.start} to {HBT_NX.stop - 1}")
+        _reason(path, where, hbt)
+    for group, models in (("resistors", RESISTOR_MODELS), ("capacitors", CAPACITOR_MODELS)):
+        _check_passives(path, group, data[group], models)
+    return data
