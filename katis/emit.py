@@ -121,13 +121,15 @@ CTRL_NETS = {
     "MP1C": ("iexp1", "pbc", "p1", "vdd"),
 }
 
-# collector, base, emitter, substrate
+# collector, base, emitter, substrate: Q1 against eight times as many Q2, QS against twice as many QB
+Q2_UNITS = [f"{letter}{number}" for letter in "ABCDEFGH" for number in (1, 2)]
+QS_UNITS = ["A", "B"]
+QB_UNITS = ["A", "B", "C", "D"]
 CTRL_HBTS = {
-    "Q1": ("a", "a", "vss", "vss"),
-    **{f"Q2{unit}": ("c", "c", "vss", "vss") for unit in "ABCDEFGH"},
-    "QS": ("cx", "b1", "e", "vss"),
-    "QB1": ("cy", "b2", "e", "vss"),
-    "QB2": ("cy", "b2", "e", "vss"),
+    **{f"Q1{unit}": ("a", "a", "vss", "vss") for unit in "AB"},
+    **{f"Q2{unit}": ("c", "c", "vss", "vss") for unit in Q2_UNITS},
+    **{f"QS{unit}": ("cx", "b1", "e", "vss") for unit in QS_UNITS},
+    **{f"QB{unit}": ("cy", "b2", "e", "vss") for unit in QB_UNITS},
 }
 
 # terminal 1, terminal 2, substrate

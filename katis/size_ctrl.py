@@ -17,15 +17,21 @@ CORE_SIZES = ROOT / "design" / "vga_core.sizes.json"
 NMOS, PMOS, HBT = "sg13_lv_nmos", "sg13_lv_pmos", "npn13G2"
 
 BOLTZMANN_OVER_Q = 8.617333e-5
+HBT_AREA_SIGMA = 0.1          # the kit's npn13G2 mismatch: agauss(1, 0.1) on each device's area
 HBT_NF = 1.018                # forward emission coefficient of the kit's npn13G2 model
 BANDGAP_RATIO = 8             # Q2's devices over Q1's
-PAIR_RATIO = 2                # QB1, QB2 against QS: the pair balances where V_ctrl = V0
+BANDGAP_UNIT = 2              # Q1's devices
+PAIR_RATIO = 2                # large side's devices over the small side's: the pair balances where V_ctrl = V0
+PAIR_UNIT = 2                 # the small side's devices
 OUTPUT_GAIN = 4               # MKB over MKA, and MGB over MGA
-BIAS_FINGERS = 8              # MB0: a finger carries ibias / 8
-TAIL_FINGERS = 10             # MT: I_T = 1.25 ibias
+BIAS_FINGERS = 32             # MB0: a finger carries ibias / 32
+TAIL_FINGERS = 44             # MT: I_T = 1.375 ibias
+CLAMP_UNITS_PER_IBIAS = 8     # the clamp in steps of ibias / 8: one MC finger each, times OUTPUT_GAIN
+CLAMP_TARGET = 0.82           # of I_Bref: the ceiling less room for tail 2's 1 uA in the worst sample
 SPAN_MARGIN_DB = 2.0
 SPAN_TOLERANCE_DB = 0.3
 PASSES = 4
+CALIBRATION_CLAMP = 13      # steps of ibias / 8 while calibrating; the clamp does not bear on V0, k or the free top
 CLAMP_OVER_LEAST_TOP = 1.05   # architecture 3.2
 CLAMP_CEILING = 0.85          # of I_Bref: the core's feeder less the tail mismatch's 3 sigma
 RPPD_W_UM = 0.5
@@ -87,12 +93,12 @@ def zero_tc_ratio(vbe_slope_v_per_k, ratio=BANDGAP_RATIO, nf=HBT_NF):
     return -vbe_slope_v_per_k / (nf * BOLTZMANN_OVER_Q * math.log(ratio))
 
 
-def clamp_fingers(least_top_ua, ibias_ua, ibref_ua):
-    """Fingers of ibias / BIAS_FINGERS for the clamp: at most 1.05 times the least top, under 0.85 I_Bref."""
+def clamp_units(least_top_ua, ibias_ua, ibref_ua):
+    """The clamp in steps of ibias / 8: at most 1.05 times the least top and CLAMP_TARGET I_Bref, under 0.85 I_Bref."""
     if least_top_ua <= 0 or ibias_ua <= 0:
         raise SizeError(f"least top {least_top_ua} uA and ibias {ibias_ua} uA must be positive")
-    unit = ibias_ua / BIAS_FINGERS
-    fingers = math.floor(CLAMP_OVER_LEAST_TOP * least_top_ua / unit + 1e-9)
+    unit = ibias_ua / CLAMP_UNITS_PER_IBIAS
+    fingers = math.floor(min(CLAMP_OVER_LEAST_TOP * least_top_ua, CLAMP_TARGET * ibref_ua) / unit + 1e-9)
     if fingers < 1:
         raise SizeError(f"1.05 times the least top, {CLAMP_OVER_LEAST_TOP * least_top_ua:.2f} uA, is under one finger ({unit:.3f} uA)")
     if fingers * unit > CLAMP_CEILING * ibref_ua:
@@ -128,28 +134,28 @@ def mos(model, finger_w_um, l_um, fingers, reason):
 
 def devices(ibias_ua, clamp):
     unit = ibias_ua / BIAS_FINGERS
-    bias = (f"fingers of 16 um by 4 um at ibias / {BIAS_FINGERS} = {unit:.3f} uA each, in weak inversion so that the tail "
+    bias = (f"fingers of 4 um by 4 um at ibias / {BIAS_FINGERS} = {unit:.3f} uA each, in weak inversion so that the tail "
             "keeps its current with 0.12 V across it at ss_lv_cold")
     cascode = "fingers of 2 um by 1 um at the bias fingers' current: the stacked diode and the clamp's cascode run at one density"
     return {
-        "MB0C": mos(NMOS, 2.0, 1.0, BIAS_FINGERS, f"{BIAS_FINGERS} {cascode}, so MC's drain sits at MB0's drain voltage: "
+        "MB0C": mos(NMOS, 2.0, 1.0, 8, f"8 {cascode}, so MC's drain sits at MB0's drain voltage: "
                                                   "the kit's halo devices, 4 um long, still moved 12 % with 0.2 V of drain "
                                                   "voltage at ff_hv_hot"),
-        "MB0": mos(NMOS, 16.0, 4.0, BIAS_FINGERS, f"{BIAS_FINGERS} {bias}"),
-        "MT": mos(NMOS, 16.0, 4.0, TAIL_FINGERS, f"{TAIL_FINGERS} {bias}: I_T = {TAIL_FINGERS / BIAS_FINGERS:g} ibias, so that "
+        "MB0": mos(NMOS, 4.0, 4.0, BIAS_FINGERS, f"{BIAS_FINGERS} {bias}"),
+        "MT": mos(NMOS, 4.0, 4.0, TAIL_FINGERS, f"{TAIL_FINGERS} {bias}: I_T = {TAIL_FINGERS / BIAS_FINGERS:g} ibias, so that "
                                                   f"{OUTPUT_GAIN} I_T / (1 + {PAIR_RATIO}) at the pivot lies above the clamp"),
-        "MC": mos(NMOS, 16.0, 4.0, clamp // OUTPUT_GAIN, f"{clamp // OUTPUT_GAIN} {bias}: the clamp over {OUTPUT_GAIN}, "
-                                                           f"compared with MKA's copy of the small side"),
-        "MCC": mos(NMOS, 2.0, 1.0, clamp // OUTPUT_GAIN, f"{clamp // OUTPUT_GAIN} {cascode}; its gate is the stacked diode's top"),
-        "MBA": mos(NMOS, 16.0, 4.0, 2, f"2 {bias}: the bandgap amplifier's tail"),
-        "MNBI": mos(NMOS, 16.0, 4.0, 2, f"2 {bias}: the PMOS bias pbp"),
+        "MC": mos(NMOS, 4.0, 4.0, clamp, f"{clamp} {bias}: the clamp over {OUTPUT_GAIN}, compared with MKA's copy of the small "
+                                          f"side, so that the clamp moves in steps of ibias / {CLAMP_UNITS_PER_IBIAS}"),
+        "MCC": mos(NMOS, clamp / 2, 1.0, 1, "MB0C's density at MC's current; its gate is the stacked diode's top"),
+        "MBA": mos(NMOS, 4.0, 4.0, 8, f"8 {bias}: the bandgap amplifier's tail"),
+        "MNBI": mos(NMOS, 4.0, 4.0, 8, f"8 {bias}: the PMOS bias pbp"),
         "MPBD": mos(PMOS, 4.0, 2.0, 1, "the PMOS bias diode at ibias / 4"),
         "MPBN": mos(PMOS, 4.0, 2.0, 1, "ibias / 4 into the NMOS cascode bias"),
         "MNBC": mos(NMOS, 1.0, 2.0, 1, "the NMOS cascode bias nbc, 0.50 V at tt: MN2 and MNP keep 0.25 V at the top step, and port 2 "
                                        "keeps 0.15 V over its cascode's source at the bottom step"),
-        "MNPB": mos(NMOS, 16.0, 4.0, 2, f"2 {bias}: the port-1 cascode bias pbc"),
+        "MNPB": mos(NMOS, 4.0, 4.0, 8, f"8 {bias}: the port-1 cascode bias pbc"),
         "MPBC": mos(PMOS, 1.0, 3.0, 1, "pbc about 0.93 V under vdd: MP1's drain near MPO's at the top, port 1 in saturation down to 0.41 V"),
-        "MNPK": mos(NMOS, 16.0, 4.0, 2, f"2 {bias}: the clamp's cascode bias pbk"),
+        "MNPK": mos(NMOS, 4.0, 4.0, 8, f"8 {bias}: the clamp's cascode bias pbk"),
         "MPKD": mos(PMOS, 2.0, 3.0, 1, "pbk: MKA's and MKB's drains high enough (0.74 V at ss_lv_hot) that MGA and MGB can divert "
                                         "with their gate above ground at the slow corners"),
         "MG1": mos(PMOS, 10.0, 4.0, 4, "bandgap leg at about 8 uA, 4 fingers of 10 um by 4 um: wide, so that pbg sits high enough "
@@ -195,14 +201,20 @@ def devices(ibias_ua, clamp):
 
 
 def hbts():
+    # the kit draws each npn13G2's area with a 10 % sigma whatever its Nx, so matched sides are several devices
+    spread = "the kit's npn13G2 area has a 10 % sigma per device whatever Nx, so each side averages several devices"
     return {
-        "Q1": {"model": HBT, "nx": 1, "reason": "bandgap diode, one emitter"},
-        **{f"Q2{unit}": {"model": HBT, "nx": 1, "reason": f"one of the bandgap's {BANDGAP_RATIO} diodes: Delta V_BE = (nf k T / q) ln {BANDGAP_RATIO}"}
-           for unit in "ABCDEFGH"},
-        "QS": {"model": HBT, "nx": 10, "reason": "the pair's small side; 10 emitters lower V_BE by 24 mV against 4, which the tail's "
-                                                 "0.12 V at ss_lv_cold needs"},
-        "QB1": {"model": HBT, "nx": 10, "reason": f"one of the pair's {PAIR_RATIO} large-side devices: the pair balances where V_ctrl = V0"},
-        "QB2": {"model": HBT, "nx": 10, "reason": "as QB1"},
+        **{f"Q1{unit}": {"model": HBT, "nx": 1, "reason": f"one of the bandgap's {BANDGAP_UNIT} diodes on a; {spread}"}
+           for unit in "AB"},
+        **{f"Q2{unit}": {"model": HBT, "nx": 1, "reason": f"one of {BANDGAP_RATIO * BANDGAP_UNIT} diodes on c: "
+                                                          f"Delta V_BE = (nf k T / q) ln {BANDGAP_RATIO}"}
+           for unit in emit.Q2_UNITS},
+        **{f"QS{unit}": {"model": HBT, "nx": 10, "reason": f"the pair's small side, {PAIR_UNIT} devices ({spread}); 10 emitters "
+                                                            "lower V_BE by 24 mV against 4, which the tail's 0.12 V at ss_lv_cold needs"}
+           for unit in emit.QS_UNITS},
+        **{f"QB{unit}": {"model": HBT, "nx": 10, "reason": f"one of the pair's {PAIR_RATIO * PAIR_UNIT} large-side devices: "
+                                                            "the pair balances where V_ctrl = V0"}
+           for unit in emit.QB_UNITS},
     }
 
 
@@ -225,8 +237,9 @@ def capacitors():
     return {
         "CG": {"model": "cap_cmim", "w_um": 20.0, "l_um": 20.0, "reason": "the bandgap loop's dominant pole at pbg"},
         "CM": {"model": "cap_cmim", "w_um": 36.0, "l_um": 36.0,
-               "reason": "the clamp loop's Miller capacitor, 36 um square: a power-up and a step of V_ctrl to VDD settle "
-                         "without ringing at ss_lv_cold and ff_hv_hot (studies/ctrl_step.sp)"},
+               "reason": "the clamp loop's Miller capacitor, 36 um square: after a power-up and a step of V_ctrl to VDD the "
+                         "loop holds the clamp without ringing at ss_lv_cold and ff_hv_hot, after a spike of up to 2.2 times "
+                         "the clamp for 0.2 us (studies/ctrl/ctrl_step.sp)"},
     }
 
 
@@ -237,7 +250,7 @@ def assemble(interface, calibrated, clamp, conditions_reason):
         "about": "Sizes of the HBT control generator, written by `katis size vga_ctrl`; design/vga_ctrl.sizing.md is the "
                  "why-report. Do not edit: run the procedure again.",
         "conditions": {"ibias_ua": ibias_ua, "ibref_ua": ibref_ua, "drive_ratio": round(calibrated["k"], 4),
-                       "v0_v": round(calibrated["v0"], 4), "clamp_ua": round(clamp * ibias_ua / BIAS_FINGERS, 3),
+                       "v0_v": round(calibrated["v0"], 4), "clamp_ua": round(clamp * ibias_ua / CLAMP_UNITS_PER_IBIAS, 4),
                        "reason": conditions_reason},
         "devices": devices(ibias_ua, clamp),
         "hbts": hbts(),
@@ -406,7 +419,7 @@ def calibrate(ibias_ua, found, k_target, v0_target, sheet_ohm, workdir, progress
         r_um = dict(r_um, RT=r_um["RT"] * (k_target / (1 - k_target)) / (k_before / (1 - k_before)))
     history = []
     for attempt in range(1, CALIBRATIONS + 1):
-        sizes = assemble((ibias_ua, 2 * ibias_ua), {"k": k_target, "v0": v0_target, "r_um": r_um}, 3 * OUTPUT_GAIN, "calibration")
+        sizes = assemble((ibias_ua, 2 * ibias_ua), {"k": k_target, "v0": v0_target, "r_um": r_um}, CALIBRATION_CLAMP, "calibration")
         runs = {temp: simulate(sizes, f"cal{attempt}_{temp:g}c", dict(tt, temp=temp), ibias_ua, workdir) for temp in temps}
         middle = runs[tt["temp"]]
         drift = runs[85.0]["v0"] - runs[0.0]["v0"]
@@ -442,7 +455,7 @@ def run(limits=gmid.LIMITS, core_sizes=CORE_SIZES, sizes_path=SIZES, report_path
         for outer in range(1, PASSES + 1):
             progress(f"katis size vga_ctrl: pass {outer}: k = {k_target:.4f}")
             calibrated = calibrate(ibias_ua, found, k_target, tt["vctrl_hi"], sheet, workdir, progress, start)
-            sizes = assemble((ibias_ua, ibref_ua), calibrated, 3 * OUTPUT_GAIN, "calibration")
+            sizes = assemble((ibias_ua, ibref_ua), calibrated, CALIBRATION_CLAMP, "calibration")
             measured = {name: simulate(sizes, f"pass{outer}_{name}", corner, ibias_ua, workdir)
                         for name, corner in found.items()}
             worst_name, worst_span = least({name: m["span_db"] for name, m in measured.items()})
@@ -462,15 +475,14 @@ def run(limits=gmid.LIMITS, core_sizes=CORE_SIZES, sizes_path=SIZES, report_path
                             "; ".join(f"k {p['k']:.4f}, {p['span_db']:.2f} dB at {p['worst']}" for p in passes))
         least_name, least_top = least({name: m["free_top_ua"] for name, m in measured.items()})
         spread = max(m["free_top_ua"] for m in measured.values()) / least_top
-        clamp = clamp_fingers(least_top, ibias_ua, ibref_ua)
-        clamp = clamp - clamp % OUTPUT_GAIN
+        clamp = clamp_units(least_top, ibias_ua, ibref_ua)
         reason = (f"ibias = {ibias_ua:g} uA and I_Bref = {ibref_ua:g} uA from design/vga_core.sizes.json (the interface that refinement "
                   f"keeps). k = {calibrated['k']:.4f} gives c1 {c1:g} dB plus {SPAN_MARGIN_DB:g} dB at the worst corner, "
                   f"{passes[-1]['worst']} ({passes[-1]['span_db']:.2f} dB, pass {passes[-1]['pass']}); the free top spreads "
                   f"{spread:.3f} times over the corners. V0 = vctrl_hi, where the pair balances, so the top's "
-                  f"share, 1 / (1 + {PAIR_RATIO}), does not move with temperature. The clamp is {clamp} fingers of ibias / "
-                  f"{BIAS_FINGERS}, {clamp * ibias_ua / BIAS_FINGERS:.2f} uA, at most {CLAMP_OVER_LEAST_TOP} times the least free top "
-                  f"({least_top:.2f} uA at {least_name}) in steps of {OUTPUT_GAIN} fingers, and under {CLAMP_CEILING} I_Bref.")
+                  f"share, 1 / (1 + {PAIR_RATIO}), does not move with temperature. The clamp is {clamp} steps of ibias / "
+                  f"{CLAMP_UNITS_PER_IBIAS}, {clamp * ibias_ua / CLAMP_UNITS_PER_IBIAS:.2f} uA, the lesser of {CLAMP_OVER_LEAST_TOP} times the least free top "
+                  f"({least_top:.2f} uA at {least_name}) and {CLAMP_TARGET} I_Bref, in even steps, under {CLAMP_CEILING} I_Bref.")
         final = assemble((ibias_ua, ibref_ua), calibrated, clamp, reason)
         write_json(sizes_path, final)
         write_text(report_path, why_report(final, calibrated, measured, found, least_name, least_top, spread, c1, passes))
@@ -500,8 +512,12 @@ def reference_budget(sizes):
     # a leg's mismatch moves I_S1 by gm / I times its threshold's difference; 15 /V near moderate inversion
     legs = v0 * 15.0 * math.sqrt(2) * a_vt_p / math.sqrt(area("MG3"))
     sink = v0 * 15.0 * math.sqrt(2) * a_vt_n / math.sqrt(area("MNS1"))
+    # Delta V_BE from the kit's 10 % area sigma per device, averaged over each side's devices
+    q1 = sum(1 for name in sizes["hbts"] if name.startswith("Q1"))
+    q2 = sum(1 for name in sizes["hbts"] if name.startswith("Q2"))
+    diodes = thermal_voltage(27.0) * HBT_AREA_SIGMA * math.sqrt(1 / q1 + 1 / q2) * r_um["RB1"] / r_um["R0"]
     return {"amplifier_offset_v": offset, "v0_from_offset_v": amplifier, "v0_from_legs_v": legs, "v0_from_sink_v": sink,
-            "v0_sigma_v": math.sqrt(amplifier ** 2 + legs ** 2 + sink ** 2)}
+            "v0_from_diodes_v": diodes, "v0_sigma_v": math.sqrt(amplifier ** 2 + legs ** 2 + sink ** 2 + diodes ** 2)}
 
 
 def why_report(sizes, calibrated, measured, found, least_name, least_top, spread, c1, passes):
@@ -514,11 +530,11 @@ def why_report(sizes, calibrated, measured, found, least_name, least_top, spread
         "",
         "Generated by `katis size vga_ctrl` (katis/size_ctrl.py); do not edit. The sizes are in design/vga_ctrl.sizes.json.",
         "",
-        "The small side QS of an npn13G2 pair (one device against two) carries the exponential. Its base is driven from a divider "
+        "The small side QS of an npn13G2 pair (two devices against four) carries the exponential. Its base is driven from a divider "
         "between vdd and V_ctrl, the other base from an equal divider to ground, and a current I_S1 from the bandgap is sunk at "
         f"the driven base, so that the pair sees k (V_ctrl - V0) with k = R_T / (R_T + R_B) = {k:.4f} and V0 = I_S1 R_B = {v0:.4f} V. "
         "Both are ratios of rppd: the res corners move neither. V_s = V_T / k is PTAT by that ratio. The current-mode bandgap "
-        "(Q1 against eight Q2, R0, R1) sets I_S1, its amplifier holding a and b equal.",
+        "(two Q1 against sixteen Q2, R0, R1) sets I_S1, its amplifier holding a and b equal.",
         "",
         "MKA copies the small side into the clamp's node s, where MC sinks the clamp over four. Above the clamp, MCS pulls vg "
         "down and MGA diverts MKA's excess; MGB, four times MGA at MKB's drain, diverts the same share of MKB's current, so that "
@@ -540,7 +556,7 @@ def why_report(sizes, calibrated, measured, found, least_name, least_top, spread
                      f"{entry['k']:.4f} | {entry['drift_v'] * 1e3:+.2f} |")
     lines += ["", "## Passes on k", "", "| pass | k | least span (dB) | at |", "|---|---|---|---|"]
     lines += [f"| {p['pass']} | {p['k']:.4f} | {p['span_db']:.2f} | {p['worst']} |" for p in passes]
-    lines += ["", f"## Every corner (last pass, ports held at 0.5 V, clamp at {3 * OUTPUT_GAIN} fingers)", "",
+    lines += ["", f"## Every corner (last pass, ports held at 0.5 V, clamp at {CALIBRATION_CLAMP} steps)", "",
               "| corner | V0 (V) | k | free top (uA) | I_EXP1 at vctrl_lo (uA) | at vctrl_hi (uA) | span (dB) | I_T (uA) |",
               "|---|---|---|---|---|---|---|---|"]
     for name in found:
@@ -561,6 +577,7 @@ def why_report(sizes, calibrated, measured, found, least_name, least_top, spread
               f"| amplifier offset, sigma {budget['amplifier_offset_v'] * 1e3:.2f} mV times R_B / R0 | {budget['v0_from_offset_v'] * 1e3:.2f} (sigma) |",
               f"| MG3 against MG1, sigma | {budget['v0_from_legs_v'] * 1e3:.2f} (sigma) |",
               f"| MNS1 against MNS0, sigma | {budget['v0_from_sink_v'] * 1e3:.2f} (sigma) |",
+              f"| Q1 against Q2, 10 % area sigma a device, times R_B / R0 | {budget['v0_from_diodes_v'] * 1e3:.2f} (sigma) |",
               f"| all mismatch, sigma | {budget['v0_sigma_v'] * 1e3:.2f} |",
               "", "## Devices", "", "| device | model | W (um) | L (um) | fingers | reason |", "|---|---|---|---|---|---|"]
     for name, dev in sizes["devices"].items():

@@ -31,7 +31,7 @@ def test_ctrl_rows_carry_emit_nets(ctrl):
     rows = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
     assert rows["XMN2C"][:6] == ["XMN2C", "iexp2", "nbc", "n2", "vss", "sg13_lv_nmos"]
     assert rows["XMP1C"][:6] == ["XMP1C", "iexp1", "pbc", "p1", "vdd", "sg13_lv_pmos"]
-    assert rows["XQS"] == ["XQS", "cx", "b1", "e", "vss", "npn13G2", "Nx=10"]
+    assert rows["XQSA"] == ["XQSA", "cx", "b1", "e", "vss", "npn13G2", "Nx=10"]
     rb = ctrl["resistors"]["RB1"]
     assert rows["XRB1"] == ["XRB1", "b1", "vctrl", "vss", "rppd", f"w={rb['w_um']:g}u", f"l={rb['l_um']:g}u", "b=0"]
     assert rows["XCM"][:4] == ["XCM", "s", "vg", "cap_cmim"]
@@ -44,20 +44,24 @@ def test_ctrl_ratios(ctrl):
     dev, hbt = ctrl["devices"], ctrl["hbts"]
     assert dev["MKB"]["ng"] == 4 * dev["MKA"]["ng"] and dev["MGB"]["ng"] == 4 * dev["MGA"]["ng"]
     assert dev["MKBC"]["ng"] == 4 * dev["MKAC"]["ng"]
-    unit = ctrl["conditions"]["ibias_ua"] / dev["MB0"]["ng"]
-    assert 4 * dev["MC"]["ng"] * unit == pytest.approx(ctrl["conditions"]["clamp_ua"])
+    finger = ctrl["conditions"]["ibias_ua"] / dev["MB0"]["ng"]
+    assert 4 * dev["MC"]["ng"] * finger == pytest.approx(ctrl["conditions"]["clamp_ua"], abs=1e-3)
+    for name in ("MC", "MT", "MBA"):
+        assert dev[name]["w_um"] / dev[name]["ng"] == dev["MB0"]["w_um"] / dev["MB0"]["ng"]
+        assert dev[name]["l_um"] == dev["MB0"]["l_um"]
     assert ctrl["conditions"]["clamp_ua"] <= 0.85 * ctrl["conditions"]["ibref_ua"]
-    assert sum(1 for name in hbt if name.startswith("Q2")) == 8
+    assert sum(1 for name in hbt if name.startswith("Q2")) == 8 * sum(1 for name in hbt if name.startswith("Q1"))
+    assert sum(1 for name in hbt if name.startswith("QB")) == 2 * sum(1 for name in hbt if name.startswith("QS"))
     for one, other in (("RT1", "RT2"), ("RB1", "RB2"), ("R1A", "R1B")):
         assert ctrl["resistors"][one]["l_um"] == ctrl["resistors"][other]["l_um"]
 
 
 @pytest.mark.parametrize("edit, says", [
     (lambda d: d.pop("hbts"), "missing key 'hbts'"),
-    (lambda d: d["hbts"]["QS"].update(nx=11), "hbts.QS.nx = 11 is outside"),
-    (lambda d: d["hbts"]["QS"].update(nx=2.0), "hbts.QS.nx must be a positive int"),
-    (lambda d: d["hbts"]["Q1"].update(model="nokit_npn"), "hbts.Q1.model 'nokit_npn' is not one of"),
-    (lambda d: d["hbts"]["QB1"].pop("reason"), "hbts.QB1.reason is missing"),
+    (lambda d: d["hbts"]["QSA"].update(nx=11), "hbts.QSA.nx = 11 is outside"),
+    (lambda d: d["hbts"]["QSB"].update(nx=2.0), "hbts.QSB.nx must be a positive int"),
+    (lambda d: d["hbts"]["Q1A"].update(model="nokit_npn"), "hbts.Q1A.model 'nokit_npn' is not one of"),
+    (lambda d: d["hbts"]["QBA"].pop("reason"), "hbts.QBA.reason is missing"),
     (lambda d: d["devices"]["MPO"].pop("reason"), "devices.MPO.reason is missing"),
     (lambda d: d["resistors"]["R0"].update(l_um=40.003), "off the 0.005 um grid"),
     (lambda d: d["conditions"].pop("clamp_ua"), "conditions.clamp_ua must be a positive number"),
@@ -72,7 +76,7 @@ def test_bad_ctrl_sizes_fail_with_a_named_field(tmp_path, ctrl, edit, says):
 
 
 @pytest.mark.parametrize("edit, says", [
-    (lambda d: d["hbts"].pop("Q2H"), "hbts differ from vga_ctrl's circuit (missing ['Q2H']"),
+    (lambda d: d["hbts"].pop("Q2H2"), "hbts differ from vga_ctrl's circuit (missing ['Q2H2']"),
     (lambda d: d["devices"].update(MX=dict(d["devices"]["MPX"])), "unknown ['MX']"),
     (lambda d: d.update(cell="vga_core"), "sizes are for 'vga_core'"),
 ])

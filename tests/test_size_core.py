@@ -193,9 +193,9 @@ def test_made_up_kit_fails(tmp_path):
 
 
 def test_unknown_cell_fails():
-    result = subprocess.run([sys.executable, "-m", "katis.cli", "size", "vga_ctrl"], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "katis.cli", "size", "vga_quad"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "no procedure for cell 'vga_ctrl'" in result.stderr
+    assert "no procedure for cell 'vga_quad'; known: vga_core, vga_ctrl" in result.stderr
 
 
 def test_garbled_measured_values_fail(tmp_path):
@@ -228,7 +228,9 @@ def test_benches_feed_the_committed_ibias(bench):
     match = re.search(r"^\.param ibias = ([0-9.]+)u$", text, re.M)
     assert match, f"{bench} sets no .param ibias"
     assert float(match.group(1)) == pytest.approx(core["conditions"]["ibias_ua"], abs=1e-9)
-    assert re.search(r"^\.param iexp_top = \{0\.9 \* 2 \* ibias\}$", text, re.M)
+    top = re.search(r"^\.param iexp_top = \{([0-9.]+) \* ibias\}$", text, re.M)
+    assert top, f"{bench} sets no .param iexp_top as a multiple of ibias"
+    assert float(top[1]) == pytest.approx(size_core.STAND_IN["share_top"] * size_core.I_BREF_PER_IBIAS)
 
 
 def test_measured_values_hold_every_binding_row_at_every_corner():

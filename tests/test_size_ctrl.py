@@ -37,20 +37,25 @@ def test_zero_tc_ratio_by_hand():
         size_ctrl.zero_tc_ratio(0.1e-3)
 
 
-def test_clamp_fingers_at_and_just_past_the_window():
+def test_clamp_units_at_and_just_past_the_window(monkeypatch):
     unit = 20.3 / 8
     at = 12 * unit / 1.05
-    assert size_ctrl.clamp_fingers(at, 20.3, 40.6) == 12
-    assert size_ctrl.clamp_fingers(at * 0.999, 20.3, 40.6) == 11
+    assert size_ctrl.clamp_units(at, 20.3, 40.6) == 12
+    assert size_ctrl.clamp_units(at * 0.999, 20.3, 40.6) == 11
+    # the target, 0.82 I_Bref, caps a high least top
+    assert size_ctrl.clamp_units(100.0, 20.3, 40.6) == 13
+    assert size_ctrl.clamp_units(100.0, 20.3, 13 * unit / 0.82 * 0.999) == 12
     # 0.85 I_Bref is the ceiling
+    monkeypatch.setattr(size_ctrl, "CLAMP_TARGET", 0.9)
+    assert size_ctrl.clamp_units(13 * unit / 1.05, 20.3, 40.6) == 13
     with pytest.raises(size_ctrl.SizeError, match="would pass 0.85 I_Bref"):
-        size_ctrl.clamp_fingers(at, 20.3, 12 * unit / 0.85 * 0.999)
-    assert size_ctrl.clamp_fingers(at, 20.3, 12 * unit / 0.85 * 1.001) == 12
+        size_ctrl.clamp_units(14 * unit / 1.05, 20.3, 40.6)
+    monkeypatch.undo()
     for bad in (0.0, -1.0):
         with pytest.raises(size_ctrl.SizeError, match="must be positive"):
-            size_ctrl.clamp_fingers(bad, 20.3, 40.6)
+            size_ctrl.clamp_units(bad, 20.3, 40.6)
     with pytest.raises(size_ctrl.SizeError, match="under one finger"):
-        size_ctrl.clamp_fingers(0.1, 20.3, 40.6)
+        size_ctrl.clamp_units(1.0, 20.3, 40.6)
 
 
 def test_least_and_greatest_in_both_orders():
