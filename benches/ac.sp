@@ -1,14 +1,15 @@
 ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vga_ctrl
 * the stand-in for vga_ctrl lives in the bench only: the small side of an ideal pair driven from
-* node vctrl, 0.3 of its tail at vctrl_hi and 30 dB lower at vctrl_lo, clamped at 1.05 of its top,
-* the same at every corner, and its 0.7 mA budget drawn from vdd so that row 5 counts it
+* node vctrl, 0.3 of its tail at vctrl_hi and 30 dB lower at vctrl_lo, clamped at its top of
+* 1.625 ibias as vga_ctrl's clamp is, the same at every corner, and vga_ctrl's greatest supply
+* current over the corners, 0.329 mA, drawn from vdd so that row 5 counts it
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_hi}
-.param iexp_top = {0.9 * 2 * ibias}
+.param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
 .param span_db = 30
-.param ctrl_budget = 0.7m
+.param ctrl_budget = 0.329m
 .param x_hi = {ln(share_top / (1 - share_top))}
 .param share_lo = {share_top * pwr(10, -span_db / 20)}
 .param x_lo = {ln(share_lo / (1 - share_lo))}
@@ -16,9 +17,9 @@ Vctrl vctrl 0 {vctrl_hi}
 .param v0 = {vctrl_hi - x_hi * vx}
 * each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
 Vexp2_share exp2_share 0 1
-Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), iexp_top)
 + * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
-Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), iexp_top)
 + * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
 Ictrl vdd 0 {ctrl_budget}
 

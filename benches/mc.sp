@@ -1,13 +1,14 @@
-mc: vga_core tail currents and load current at vctrl_lo, one mismatch sample a run
-* run by benches/mc_probe.py, which finds the fingers of MT1, MT2 and M10 in the netlist by their nets
-* and writes their currents i_t1, i_t2 and i_l in place of the line "* finger currents"
+mc: vga_core tail currents and load current at vctrl_lo, and tail 2's reference at V_ctrl = VDD, one mismatch sample a run
+* run by benches/mc_probe.py, which finds the fingers of MT1, MT2, M10 and MTD2 in the netlist by their nets
+* and writes the currents i_t1, i_t2 and i_l in place of the line "* finger currents" and MTD2's, i_r2,
+* in place of "* reference currents"
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_lo}
-.param iexp_top = {0.9 * 2 * ibias}
+.param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
 .param span_db = 30
-.param ctrl_budget = 0.7m
+.param ctrl_budget = 0.329m
 .param x_hi = {ln(share_top / (1 - share_top))}
 .param share_lo = {share_top * pwr(10, -span_db / 20)}
 .param x_lo = {ln(share_lo / (1 - share_lo))}
@@ -15,9 +16,9 @@ Vctrl vctrl 0 {vctrl_lo}
 .param v0 = {vctrl_hi - x_hi * vx}
 * each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
 Vexp2_share exp2_share 0 1
-Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), iexp_top)
 + * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
-Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), iexp_top)
 + * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
 Ictrl vdd 0 {ctrl_budget}
 
@@ -54,5 +55,16 @@ let il_ua = i_l * 1e6
 echo "tail_net_pct = $&tail_net_pct"
 echo "tail_mismatch_pct = $&tail_mismatch_pct"
 echo "il_ua = $&il_ua"
+
+* tail 2 at V_ctrl = VDD, after the figures above and by alter, so that the sample's draw stays
+let top = @vdd[dc]
+set top = "$&top"
+alter vctrl dc = $top
+op
+* reference currents
+let tail2_vdd_ua = i_r2 * 1e6
+let port2_vdd_v = v(iexp2)
+echo "tail2_vdd_ua = $&tail2_vdd_ua"
+echo "port2_vdd_v = $&port2_vdd_v"
 .endc
 .end

@@ -11,7 +11,8 @@ CELL = "vga_core"
 INSTANCE = "x1"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PLACEHOLDER = "* finger currents"
-FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua")
+REFERENCE_PLACEHOLDER = "* reference currents"
+FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua", "tail2_vdd_ua", "port2_vdd_v")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                            r"no such (vector|device|command)|unable to open|undefined parameter|too (few|many) parameters|"
@@ -23,6 +24,7 @@ PROBED = {
     "i_t2": ("t2", "gt2", "vss"),
     "i_l": ("voutp", "voutp", "vss"),
 }
+REFERENCE = {"i_r2": ("iexp2", "gt2", "vss")}
 
 Device = namedtuple("Device", "name drain gate source bulk model")
 
@@ -83,10 +85,10 @@ def fingers(found, drain, gate, source):
             and sorted((base(device.drain), base(device.source))) == sorted((drain, source))]
 
 
-def probes(text, cell=CELL):
+def probes(text, cell=CELL, probed=PROBED):
     found = devices(text, cell)
     lines = []
-    for current, (drain, gate, source) in PROBED.items():
+    for current, (drain, gate, source) in probed.items():
         chosen = fingers(found, drain, gate, source)
         if not chosen:
             raise Invalid(f"no MOS device in {cell} has drain, gate and source on {drain}, {gate}, {source}, so {current} has no fingers")
@@ -97,13 +99,17 @@ def probes(text, cell=CELL):
     return lines
 
 
-def deck(template, header, netlist, probe_lines):
+def deck(template, header, netlist, probe_lines, reference_lines):
     lines = template.splitlines()
-    marks = [at for at, line in enumerate(lines) if line.strip().lower() == PLACEHOLDER]
-    if len(marks) != 1:
-        raise Invalid(f"{len(marks)} lines {PLACEHOLDER!r} in {DECK.name}, not one")
-    at = marks[0]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:at], *probe_lines, *lines[at + 1:]]) + "\n"
+    replace = {PLACEHOLDER: probe_lines, REFERENCE_PLACEHOLDER: reference_lines}
+    for mark in replace:
+        found = sum(1 for line in lines if line.strip().lower() == mark)
+        if found != 1:
+            raise Invalid(f"{found} lines {mark!r} in {DECK.name}, not one")
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        out += replace.get(line.strip().lower(), [line])
+    return "\n".join(out) + "\n"
 
 
 def simulate(text, folder):
@@ -159,9 +165,10 @@ def main():
             raise Invalid(f"can't read {netlist}: {error.strerror}") from None
         try:
             probe_lines = probes(netlist_text)
+            reference_lines = probes(netlist_text, probed=REFERENCE)
         except Invalid as error:
             raise Invalid(f"{netlist}: {error}") from None
-        text = deck(DECK.read_text(), header.resolve(), netlist.resolve(), probe_lines)
+        text = deck(DECK.read_text(), header.resolve(), netlist.resolve(), probe_lines, reference_lines)
         values = figures(simulate(text, folder))
     except Invalid as error:
         print(f"mc_probe: {error}", file=sys.stderr)

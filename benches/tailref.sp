@@ -1,14 +1,15 @@
 tailref: vga_core tail references, operating point at every gain step
 * run by benches/tailref_probe.py, which writes the sums over the fingers of the tails, their
 * references and the load, and the operating points of single devices, in place of the line
-* "* device probes", and the load's alone in place of "* load saves" and "* load probes"
+* "* device probes", the load's alone in place of "* load saves" and "* load probes", and tail 2's
+* reference alone in place of "* reference probes"
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_hi}
-.param iexp_top = {0.9 * 2 * ibias}
+.param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
 .param span_db = 30
-.param ctrl_budget = 0.7m
+.param ctrl_budget = 0.329m
 .param x_hi = {ln(share_top / (1 - share_top))}
 .param share_lo = {share_top * pwr(10, -span_db / 20)}
 .param x_lo = {ln(share_lo / (1 - share_lo))}
@@ -16,9 +17,9 @@ Vctrl vctrl 0 {vctrl_hi}
 .param v0 = {vctrl_hi - x_hi * vx}
 * each output stops within 0.1 V of its rail, as a cascoded mirror would, and exp2_share scales I_EXP2
 Vexp2_share exp2_share 0 1
-Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp1 vdd iexp1 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), iexp_top)
 + * 0.5 * (1 + tanh((v(vdd) - v(iexp1) - 0.1) / 0.02))
-Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), 1.05 * iexp_top)
+Bexp2 iexp2 0 I = min(iexp_top / share_top / (1 + exp(-(v(vctrl) - v0) / vx)), iexp_top)
 + * v(exp2_share) * 0.5 * (1 + tanh((v(iexp2) - 0.1) / 0.02))
 Ictrl vdd 0 {ctrl_budget}
 
@@ -97,5 +98,17 @@ dc vexp2_share 1 1.02 0.005
 * load probes
 let il_ua = i_l[4] * 1e6
 echo "share 1.02 il_ua $&il_ua"
+
+* tail 2 at V_ctrl = VDD, where the generator's clamp holds I_EXP2
+let top = @vdd[dc]
+set top = "$&top"
+alter vctrl dc = $top
+* the load saves keep the load's fingers alone, and without save all v(iexp2) is not kept
+save all
+op
+* reference probes
+let tail2_ua = i_r2 * 1e6
+let port2_v = v(iexp2)
+echo "vdd tail2_ua $&tail2_ua port2_v $&port2_v"
 .endc
 .end

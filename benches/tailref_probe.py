@@ -12,6 +12,7 @@ PROBES = "* device probes"
 SAVES = "* device saves"
 LOAD_SAVES = "* load saves"
 LOAD_PROBES = "* load probes"
+REFERENCE_PROBES = "* reference probes"
 STEPS = 9
 SHARES = ("0.98", "1.02")
 TAIL_RATIO = 20
@@ -46,7 +47,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("tail_fold_share_pct", "tail_fold_signed_pct", "tail1_err_pct", "tail2_err_pct", "il_min_ua", "il_max_ua",
            "port1_min_v", "port1_max_v", "port2_min_v", "port2_max_v", "mat_sat_min_mv", "mptc_sat_min_mv", "mt_sat_min_mv",
            "il_share_lo_ua", "il_share_hi_ua", "il_budget_err_ua", "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
-           "tailref_unity_max_mhz", "tailref_phase_margin_deg", "tailref_step_pct")
+           "tailref_unity_max_mhz", "tailref_phase_margin_deg", "tailref_step_pct", "tail2_vdd_ua", "port2_vdd_v")
 
 
 def chosen(found, nets, what):
@@ -66,6 +67,11 @@ def probe_lines(found):
         device = chosen(found, nets, margin)[0]
         lines.append(f"let {margin} = @n.{INSTANCE}.{device.name}.n{device.model}[vsat]")
     return lines
+
+
+def reference_lines(found):
+    picked = chosen(found, SUMMED["i_r2"], "i_r2")
+    return ["let i_r2 = 0"] + [f"let i_r2 = i_r2 + @n.{INSTANCE}.{device.name}.n{device.model}[ids]" for device in picked]
 
 
 def load_lines(found):
@@ -224,6 +230,13 @@ def read_shares(text):
     return number(iexp2[0][2], "iexp2_ua"), shares
 
 
+def read_vdd(text):
+    found = [line.split() for line in text.splitlines() if line.split()[:2] == ["vdd", "tail2_ua"]]
+    if len(found) != 1 or len(found[0]) != 5 or found[0][3] != "port2_v":
+        raise Invalid("the operating point at V_ctrl = VDD is not printed once as 'vdd tail2_ua I port2_v V'")
+    return number(found[0][2], "tail2_ua at VDD"), number(found[0][4], "port2_v at VDD")
+
+
 def read_loops(text):
     loops = {}
     pattern = re.compile(rf"loop (bottom|top) tail ([12]) dc_db (\S+) dc_re (\S+) unity_mhz (\S+) phase_deg (\S+)")
@@ -273,7 +286,7 @@ def worst(values):
     return max(values, key=abs)
 
 
-def reduce(steps, iexp2_ua, shares, loops, responses, budget):
+def reduce(steps, iexp2_ua, shares, loops, responses, budget, vdd):
     rows = list(steps.values())
     fold = worst([row["fold_share_pct"] for row in rows])
     hand = TAIL_RATIO * iexp2_ua * (float(SHARES[1]) - float(SHARES[0])) / 2
@@ -305,6 +318,8 @@ def reduce(steps, iexp2_ua, shares, loops, responses, budget):
         "tailref_unity_max_mhz": max(loop["unity_mhz"] for loop in loops.values()),
         "tailref_phase_margin_deg": min(180 + loop["phase_deg"] for loop in loops.values()),
         "tailref_step_pct": max(overshoot_pct(response) for response in responses.values()),
+        "tail2_vdd_ua": vdd[0],
+        "port2_vdd_v": vdd[1],
     }
     return values
 
@@ -317,12 +332,13 @@ def main():
         except OSError as error:
             raise Invalid(f"can't read {netlist}: {error.strerror}") from None
         templates = {name: path.read_text() for name, path in DECKS.items()}
-        marks(templates["tailref"], "tailref", {PROBES: 1, LOAD_SAVES: 1, LOAD_PROBES: 2})
+        marks(templates["tailref"], "tailref", {PROBES: 1, LOAD_SAVES: 1, LOAD_PROBES: 2, REFERENCE_PROBES: 1})
         marks(templates["tailref_step"], "tailref_step", {PROBES: 1, SAVES: 1})
         try:
             found = mc_probe.devices(text)
             probes = probe_lines(found)
             load_saves, load_sums = load_lines(found)
+            reference = reference_lines(found)
             tails = finger_names(found)
             broken = opened(text, found)
         except Invalid as error:
@@ -333,15 +349,17 @@ def main():
         named = [f"let finger{tail} = @n.{INSTANCE}.{tails[tail].name}.n{tails[tail].model}[ids]" for tail in (1, 2)]
         header, netlist = header.resolve(), netlist.resolve()
         printed = run("tailref", deck(templates["tailref"], "tailref", header, netlist,
-                                       {PROBES: probes, LOAD_SAVES: load_saves, LOAD_PROBES: load_sums}), folder)
+                                       {PROBES: probes, LOAD_SAVES: load_saves, LOAD_PROBES: load_sums,
+                                        REFERENCE_PROBES: reference}), folder)
         steps = read_steps(printed)
         iexp2_ua, shares = read_shares(printed)
+        vdd = read_vdd(printed)
         loops = read_loops(run("tailref_loop", deck(templates["tailref_loop"], "tailref_loop", header,
                                                     folder / "tailref_open.spice", {}), folder))
         responses = read_tran(run("tailref_step", deck(templates["tailref_step"], "tailref_step", header,
                                                        folder / "tailref_short.spice",
                                                        {SAVES: saves, PROBES: named}), folder))
-        values = reduce(steps, iexp2_ua, shares, loops, responses, read_budget(printed))
+        values = reduce(steps, iexp2_ua, shares, loops, responses, read_budget(printed), vdd)
     except Invalid as error:
         print(f"tailref_probe: {error}", file=sys.stderr)
         return 2

@@ -42,7 +42,7 @@ TAIL_RATIO = 20               # I_B over I_Bref
 I_B_PER_IBIAS = 40
 I_L_PER_IBIAS = 2
 I_BREF_PER_IBIAS = 2
-STAND_IN = {"share_top": 0.9, "span_db": 30.0, "budget_a": 0.7e-3}   # I_EXP at vctrl_hi over I_Bref
+STAND_IN = {"share_top": 0.8125, "span_db": 30.0, "budget_a": 0.329e-3}   # I_EXP at vctrl_hi over I_Bref
 # each tail reference's amplifier (issue 18): its tail is a copy of M11 at this share of ibias, its
 # PMOS pair runs in weak inversion for the least V_SG under the port's highest voltage, and its
 # NMOS mirror is long and narrow so that gt swings over the tails' whole gate range
@@ -904,7 +904,7 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("The fold-node pole is taken as a second real pole with the output pole, and the wiring is the first")
     add("layout's, not this one's. The noise is the tables' white drain noise, without flicker noise at 10 MHz.")
     add("Row 3 is read from the end steps, and row 6 is not predicted. The control generator is the")
-    add("benches' stand-in, 0.9 I_Bref at vctrl_hi and 30 dB below it at vctrl_lo. The tail references' amplifiers")
+    add(f"benches' stand-in, {STAND_IN['share_top']:g} I_Bref at vctrl_hi and {STAND_IN['span_db']:g} dB below it at vctrl_lo. The tail references' amplifiers")
     add("are taken as ideal in the tails' currents: their offset and finite gain are left to the tailref bench.")
     return "\n".join(lines) + "\n"
 

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -54,6 +55,13 @@ def test_schematic_netlist():
     assert chosen(CORE.read_text()) == {"i_t1": ["xmt1"], "i_t2": ["xmt2"], "i_l": ["xm10"]}
     lines = mc_probe.probes(CORE.read_text())
     assert "let i_t1 = i_t1 + @n.x1.xmt1.nsg13_lv_nmos[ids]" in lines
+    assert mc_probe.probes(CORE.read_text(), probed=mc_probe.REFERENCE) == [
+        "let i_r2 = 0", "let i_r2 = i_r2 + @n.x1.xmtd2.nsg13_lv_nmos[ids]"]
+
+
+def test_missing_reference_fails():
+    with pytest.raises(mc_probe.Invalid, match="i_r2 has no fingers"):
+        mc_probe.probes(without_line(CORE.read_text(), "XMTD2 "), probed=mc_probe.REFERENCE)
 
 
 def test_missing_device_fails():
@@ -134,7 +142,7 @@ def test_fingers_sum_to_whole_device(tmp_path):
 def test_flat_netlist_simulates(tmp_path):
     figures(run_script(run_folder(tmp_path, FLAT.read_text())))
     deck = (tmp_path / "mc.sp").read_text()
-    assert deck.count("@n.x1.") == 82 and "@n.x1.x113.nsg13_lv_nmos[ids]" in deck
+    assert deck.count("@n.x1.") == 83 and "@n.x1.x113.nsg13_lv_nmos[ids]" in deck
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -146,7 +154,7 @@ def test_ngspice_error_fails(tmp_path):
 def test_absent_device_fails(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, CORE.read_text())
     probe_lines = ["let i_t1 = 0", "let i_t1 = i_t1 + @n.x1.xnone.nsg13_lv_nmos[ids]", "let i_t2 = 0", "let i_l = 0"]
-    text = mc_probe.deck(mc_probe.DECK.read_text(), folder / "header.spice", folder / "cells.spice", probe_lines)
+    text = mc_probe.deck(mc_probe.DECK.read_text(), folder / "header.spice", folder / "cells.spice", probe_lines, ["let i_r2 = 0"])
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     with pytest.raises(mc_probe.Invalid, match="no such device"):
@@ -163,7 +171,53 @@ def test_script_fails_without_netlist(tmp_path):
     assert_fails(run_script(run_folder(tmp_path, CORE.read_text()), SIGNOFF_NETLIST=None), "SIGNOFF_NETLIST is not set")
 
 
-def test_deck_without_placeholder_fails():
-    template = mc_probe.DECK.read_text().replace(mc_probe.PLACEHOLDER + "\n", "")
+@pytest.mark.parametrize("mark", [mc_probe.PLACEHOLDER, mc_probe.REFERENCE_PLACEHOLDER])
+def test_deck_without_placeholder_fails(mark):
+    template = mc_probe.DECK.read_text().replace(mark + "\n", "")
     with pytest.raises(mc_probe.Invalid, match="not one"):
-        mc_probe.deck(template, "header.spice", "cells.spice", [])
+        mc_probe.deck(template, "header.spice", "cells.spice", [], [])
+
+
+# tail 2 at V_ctrl = VDD
+def row_min(name):
+    config = tomllib.loads((ROOT / "signoff" / "vga.toml").read_text())
+    return next(row["min"] for row in config["spec"] if row["name"] == name)
+
+
+def printed(**change):
+    values = {"tail_net_pct": "4.81", "tail_mismatch_pct": "-0.004", "il_ua": "43.4", "tail2_vdd_ua": "10.2", "port2_vdd_v": "0.568"}
+    values.update(change)
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
+
+
+@pytest.mark.parametrize("tail2, port2, missed", [("0.99", "0.568", "tail2_alive_mc"), ("10.2", "0.349", "port2_compliance_mc"),
+                                                  ("1.01", "0.351", None)], ids=["tail2 off", "port2 low", "both inside"])
+def test_vdd_figures_just_past_and_inside_the_rows(tail2, port2, missed):
+    values = mc_probe.figures(printed(tail2_vdd_ua=tail2, port2_vdd_v=port2))
+    assert (values["tail2_vdd_ua"], values["port2_vdd_v"]) == (tail2, port2)
+    misses = {name for name, figure in (("tail2_alive_mc", "tail2_vdd_ua"), ("port2_compliance_mc", "port2_vdd_v"))
+              if float(values[figure]) < row_min(name)}
+    assert misses == ({missed} if missed else set())
+
+
+@pytest.mark.parametrize("figure", ["tail2_vdd_ua", "port2_vdd_v"])
+def test_missing_vdd_line_fails(figure):
+    with pytest.raises(mc_probe.Invalid, match=f"printed {figure} 0 times"):
+        mc_probe.figures(printed(**{figure: None}))
+
+
+def test_deck_without_vdd_point_fails(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, CORE.read_text())
+    template = mc_probe.DECK.read_text()
+    template = template[:template.index("* tail 2 at V_ctrl = VDD")] + mc_probe.REFERENCE_PLACEHOLDER + "\n.endc\n.end\n"
+    text = mc_probe.deck(template, folder / "header.spice", folder / "cells.spice", mc_probe.probes(CORE.read_text()),
+                         mc_probe.probes(CORE.read_text(), probed=mc_probe.REFERENCE))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    with pytest.raises(mc_probe.Invalid, match="printed tail2_vdd_ua 0 times"):
+        mc_probe.figures(mc_probe.simulate(text, folder))
+
+
+def test_schematic_keeps_tail2_alive_at_vdd(tmp_path):
+    values = figures(run_script(run_folder(tmp_path, CORE.read_text())))
+    assert values["tail2_vdd_ua"] >= row_min("tail2_alive_mc") and values["port2_vdd_v"] >= row_min("port2_compliance_mc")

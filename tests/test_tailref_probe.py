@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT, run_deck
 from test_core_hand import HEADER as HAND_HEADER, OP_DECK, close, fold
-from test_mc_probe import run_folder, run_script as mc_run_script
+from test_mc_probe import row_min, run_folder, run_script as mc_run_script
 
 sys.path.insert(0, str(ROOT / "benches"))
 SCRIPT = ROOT / "benches" / "tailref_probe.py"
@@ -42,11 +42,14 @@ def budget_text(il_ua=70.5):
     return "".join(f"budget {k} sources_ua 900 feeders_ua -820 ports_ua -10 tails_ua 0.5 il_ua {il_ua}\n" for k in range(1, 10))
 
 
+VDD = "vdd tail2_ua 10.2 port2_v 0.568\n"
+
+
 def reduced(steps=None, loops=LOOPS, tran=TRAN, shares="top iexp2_ua 36.54\nshare 0.98 il_ua 37\nshare 1.02 il_ua 49\n",
-            budget=None):
-    text = (steps or steps_text()) + shares
+            budget=None, vdd=VDD):
+    text = (steps or steps_text()) + shares + vdd
     return tailref.reduce(tailref.read_steps(text), *tailref.read_shares(text), tailref.read_loops(loops),
-                          tailref.read_tran(tran), tailref.read_budget(budget or budget_text()))
+                          tailref.read_tran(tran), tailref.read_budget(budget or budget_text()), tailref.read_vdd(text))
 
 
 # reductions
@@ -77,6 +80,28 @@ def test_overshoot_either_direction_just_past_ten_percent():
     assert reduced(tran=rising)["tailref_step_pct"] == pytest.approx(10.1)
     assert reduced(tran=falling)["tailref_step_pct"] == pytest.approx(10.1)
     assert reduced()["tailref_step_pct"] == 0
+
+
+@pytest.mark.parametrize("tail2, port2, missed", [(0.99, 0.568, "tail2_alive"), (10.2, 0.349, "port2_compliance"),
+                                                  (1.01, 0.351, None)], ids=["tail2 off", "port2 low", "both inside"])
+def test_vdd_figures_just_past_and_inside_the_rows(tail2, port2, missed):
+    values = reduced(vdd=f"vdd tail2_ua {tail2} port2_v {port2}\n")
+    assert f"{values['tail2_vdd_ua']:.6g} {values['port2_vdd_v']:.6g}" == f"{tail2} {port2}"
+    misses = {name for name, figure in (("tail2_alive", "tail2_vdd_ua"), ("port2_compliance", "port2_vdd_v"))
+              if values[figure] < row_min(name)}
+    assert misses == ({missed} if missed else set())
+
+
+@pytest.mark.parametrize("vdd", ["", VDD + VDD, "vdd tail2_ua 10.2\n", "vdd tail2_ua 10.2 port1_v 0.568\n"],
+                         ids=["missing", "twice", "no port", "wrong port"])
+def test_garbled_vdd_line_fails(vdd):
+    with pytest.raises(tailref.Invalid, match="V_ctrl = VDD is not printed once"):
+        reduced(vdd=vdd)
+
+
+def test_vdd_line_not_a_number_fails():
+    with pytest.raises(tailref.Invalid, match="tail2_ua at VDD"):
+        reduced(vdd="vdd tail2_ua nan port2_v 0.568\n")
 
 
 def test_positive_feedback_fails():
@@ -128,6 +153,20 @@ def test_flat_netlist_fingers():
     assert "let mat2_sat = @n.x1.xmat2.nsg13_lv_pmos[vsat]" in lines
 
 
+def test_reference_probe_sums_mtd2():
+    found = tailref.mc_probe.devices(CORE.read_text())
+    assert tailref.reference_lines(found) == ["let i_r2 = 0", "let i_r2 = i_r2 + @n.x1.xmtd2.nsg13_lv_nmos[ids]"]
+    text = "".join(line for line in CORE.read_text().splitlines(True) if not line.startswith("XMTD2 "))
+    with pytest.raises(tailref.Invalid, match="i_r2 has no fingers"):
+        tailref.reference_lines(tailref.mc_probe.devices(text))
+
+
+def test_deck_without_reference_probes_fails():
+    template = tailref.DECKS["tailref"].read_text().replace(tailref.REFERENCE_PROBES + "\n", "")
+    with pytest.raises(tailref.Invalid, match="0 lines '\\* reference probes' in tailref.sp, not 1"):
+        tailref.marks(template, "tailref", {tailref.REFERENCE_PROBES: 1})
+
+
 def test_missing_amplifier_fails():
     text = "".join(line for line in CORE.read_text().splitlines(True) if not line.startswith("XMAT2 "))
     with pytest.raises(tailref.Invalid, match="mat2_sat has no fingers"):
@@ -157,6 +196,16 @@ def folder(tmp_path_factory):
 def test_schematic_meets_the_rows(folder):
     values, _ = schematic_tt(folder)
     assert values["tail_fold_share_pct"] < 5 and values["tailref_phase_margin_deg"] > 60 and values["tailref_step_pct"] < 10
+    assert values["tail2_vdd_ua"] >= row_min("tail2_alive") and values["port2_vdd_v"] >= row_min("port2_compliance")
+
+
+# at V_ctrl = VDD the clamp holds I_EXP2, and MTD2 carries what is left of I_Bref
+def test_tail2_at_vdd_by_hand(folder):
+    values, _ = schematic_tt(folder)
+    conditions = json.loads((ROOT / "design" / "vga_ctrl.sizes.json").read_text())["conditions"]
+    hand = conditions["ibref_ua"] - conditions["clamp_ua"]
+    print(f"tail 2's reference at VDD: tailref {values['tail2_vdd_ua']:.3f} uA, hand {hand:.3f} uA")
+    assert close(values["tail2_vdd_ua"], hand, 0.05)
 
 
 # I_EXP2's share moves tail 2 by N dI / 2 at each fold node; the cascode takes eta of it, where the
