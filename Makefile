@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad vga_core vga_ctrl
 LAID_OUT := vga_quad vga_core
 
-.PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 bench-tables bench-ac clean
+.PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 study-ctrl bench-tables bench-ac clean
 all: netlists layout signoff
 
 # python 3.11 venv from pyproject.toml
@@ -73,6 +73,9 @@ probe-quad:
 
 study-review2: | $(VENV_STAMP)
 	PYTHON=$(PYTHON) bash studies/review2/run.sh
+
+study-ctrl: | $(VENV_STAMP)
+	PYTHON=$(PYTHON) bash studies/ctrl/run.sh
 
 clean:
 	rm -rf build

@@ -190,7 +190,13 @@ Findings of the review of the control generator
      - at res bcs the top falls 19.9 % and c4 reads 28.6 %
      - V0 and V_s from one bandgap inside ``vga_ctrl``, clamp at 1.05 times the least top, pair
        share about 0.3 at the top
-     - not built: item 5; pending ``vga_ctrl:cell``, ``vga:spec:ctrl_overdrive``
+     - ``vga_ctrl``: V0 = I_S1 R_B and k = R_T / (R_T + R_B), ratios of rppd, with I_S1 from a
+       current-mode bandgap (``design/vga_ctrl.sizing.md``); run *clamp_finding* of
+       ``make study-ctrl`` (``doc/vga_ctrl.md``): at all ten corners the free top is 1.00 to 1.32
+       times the clamp, c4 0.10 to 0.54 %, c1 25.75 to 43.11 dB, the clamp engages at step 9, V0
+       within 4.31 mV over the corners; 24 crossings of res, hbt and mos, no miss. Rows c1 to c5
+       met on the schematic in ``signoff run``; after extraction pending ``vga:spec:ctrl_*``
+       (layout, item 22)
    * - c2
      - the one-sided ``tail_match`` bound added port currents to tail currents
      - minor
@@ -211,8 +217,64 @@ Findings of the review of the control generator
      - minor
      - the control draws about 0.7 mA, 23 % of row 5
      - the stand-in follows the generator's designed curve and draws its budgeted current
-     - the stand-in in the ``ac``, ``idd``, ``noise`` and ``mc`` benches draws 0.7 mA and I_EXP1
-       from vdd; row 5 met on the schematic, 2.82 mA at worst
+     - the stand-in in every core bench draws the generator's greatest supply current over the
+       corners, 0.329 mA (``ctrl`` bench, ``idd_ua``, 328.6 uA at ff_hv_hot on the schematic), and
+       I_EXP1 from vdd, and its top is the generator's clamp, 1.625 ibias
+
+Findings of the review of the core's free ratios
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 22 24
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - r1
+     - the cascode's headroom was held at the wrong corner
+     - serious
+     - bottom step, 0.6 mV short of M7's saturation voltage at ss_lv_hot
+     - headroom held at every corner, step and sample
+     - not built: refine (item 6), pending ``katis:step:check``
+   * - r2
+     - raising I_L breaks the matched drain voltages that make I_L a construction
+     - serious
+     - I_L 21 to 31 % short at every corner with the probe's ratios
+     - M7 follows I_L at M12's density, the tail references follow the quad
+     - not built: refine (item 6), pending ``katis:row:il_per_corner``
+   * - r3
+     - the clamp could draw tail 2's reference to zero at the slow corners
+     - serious
+     - a clamp at 0.945 I_Bref left tail 2 at 0 A at ss_lv_cold
+     - the clamp under the feeder's I_Bref less the tail mismatch's 3 sigma; tail 2's reference
+       above zero at V_ctrl = VDD
+     - ``vga_ctrl``'s clamp is 1.625 ibias (0.8125 I_Bref), the stand-in's top follows it;
+       project rows ``tail2_alive``, ``tail2_alive_mc``, ``port2_compliance`` and
+       ``port2_compliance_mc`` (``tailref`` and ``mc`` benches at V_ctrl = VDD, every corner and
+       row 6's 40 samples) in ``signoff run`` (``doc/vga_ctrl.md``)
+   * - r4
+     - ``tail_match``'s 14 % no longer protects gain_min once eta rises
+     - minor
+     - -4.67 dB at 13.9 % with the probe's ratios
+     - the bound, I_B and N derived from the sizes file
+     - not built: the ``mc`` bench still types I_B and N, and the bound's derivation comes with
+       refine (item 6)
+   * - r5
+     - ``alter`` alone cannot reach the run-time target
+     - minor
+     - 2016 s of row 6 runs before ``vga_ctrl``
+     - targets of 20 and 30 minutes, measured
+     - ``doc/reports/ci-time.md``
+   * - r6
+     - R_B was drawn for one ibias
+     - serious
+     - V_DS7 98 mV under M7's saturation voltage at ss_lv_hot with ibias 26 uA
+     - R_B a refine variable, least-margin fallback
+     - not built: refine (item 6)
 
 Findings of the review of the tail reference
 --------------------------------------------
@@ -307,8 +369,17 @@ Checks and what they leave out
        ``vga:faults:open_cascode_gate``)
    * - ``ac``, ``idd``, ``noise``, ``mc`` benches
      - vga_core's extracted netlist at every corner, driven by a stand-in for ``vga_ctrl`` in the
-       benches
-     - the real generator's curve over the corners, its noise and its mismatch (item 5)
+       benches, whose top is ``vga_ctrl``'s clamp (1.625 ibias) and whose budget is its supply
+       current (0.329 mA)
+     - the real generator's curve over the corners, its noise and its mismatch (issue 22; the
+       schematic's are in ``doc/vga_ctrl.md``)
+   * - ``ctrl`` bench (``benches/ctrl_probe.py``)
+     - ``vga_ctrl`` alone at every corner and in c3's 40 samples at tt, each port held at the
+       extracted core's voltage at that corner and step (``benches/ctrl_ports.csv``): rows c1 to
+       c5, the supply current, the clamp's step and the redraw check
+     - the schematic only until the layout exists; the core's port voltages with the real
+       generator in place differ from the table by up to 11.5 mV (port 1) and 53 mV (port 2)
+       (``make study-ctrl``, *drive_core*); transients (study *ctrl_step*)
    * - ``tailref`` bench (``benches/tailref_probe.py``)
      - at every corner on the extracted netlist: each tail against 20 times its reference at the
        nine steps, I_L at I_EXP2 0.98 and 1.02 of its value, the saturation margins of MAT,

@@ -1,0 +1,39 @@
+ctrl_step: vga_ctrl powering up at vctrl_hi, then V_ctrl stepped to VDD
+.include corner.inc
+.include ports.inc
+.include ../../cells/vga_ctrl.spice
+.param ibias = 20.3u
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Ibias vdd ibias {ibias}
+Vctrl vctrl 0 pwl(0 {vctrl_hi} 20u {vctrl_hi} 20.1u {vdd})
+Xctrl vdd 0 vctrl ibias iexp1 iexp2 vga_ctrl
+Vport1 iexp1 0 {port1_v_top}
+Vport2 iexp2 0 {port2_v_top}
+
+.control
+set num_threads=1
+tran 10n 40u 0 20n
+let iexp1_ua = i(vport1) * 1e6
+meas tran m_at_19us find iexp1_ua at=19u
+meas tran m_at_39us find iexp1_ua at=39u
+meas tran m_most_after_step max iexp1_ua from=20u to=40u
+meas tran m_most_late max iexp1_ua from=25u to=40u
+meas tran m_least_late min iexp1_ua from=25u to=40u
+meas tran m_vbe_19us find v(xctrl.a) at=19u
+* overshoot_us is the time above 1.05 of the final value, zero for a current that never gets there
+let level = 1.05 * m_at_39us
+let m_over_from = 0
+let m_over_to = 0
+meas tran m_over_from when iexp1_ua=$&level rise=1 from=20u
+meas tran m_over_to when iexp1_ua=$&level fall=1 from=20u
+let over_us = (m_over_to - m_over_from) * 1e6
+echo "iexp1_19us_ua = $&m_at_19us"
+echo "iexp1_39us_ua = $&m_at_39us"
+echo "iexp1_max_20_40us_ua = $&m_most_after_step"
+echo "iexp1_max_25_40us_ua = $&m_most_late"
+echo "iexp1_min_25_40us_ua = $&m_least_late"
+echo "vbe_a_19us_v = $&m_vbe_19us"
+echo "overshoot_us = $&over_us"
+.endc
+.end

@@ -13,7 +13,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
 | `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 3, 4 and 5 (on the stand-in) met after extraction at every corner; rows 1 (gain_max, 16.88 dB), 2 (97.4 MHz) and 6 short; tail references held by one amplifier a tail (`doc/reports/tail-reference.md`) |
-| `vga_ctrl` | HBT control generator | not yet | not yet | pending |
+| `vga_ctrl` | HBT control generator: npn13G2 pair on a bandgap-referenced drive, current clamp, cascoded ports (`doc/vga_ctrl.md`) | `cells/vga_ctrl.spice` (emitted, sized by `katis size vga_ctrl`) | not yet | rows c1 to c5 met on the schematic; layout pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
 
@@ -42,10 +42,11 @@ the apt packages, then the layout check and the sign-off.
 | path | what |
 |---|---|
 | `design/*.sizes.json` | committed sizes, each with its reason |
+| `design/vga_ctrl.sizing.md` | the why-report of `katis size vga_ctrl`: its calibration runs, the clamp and the reference's error budget (generated) |
 | `design/vga_core.sizing.md` | the why-report of `katis size vga_core`: the demand, row and corner behind every size (generated) |
 | `design/measured/` | signoff's values of the binding rows on the schematic, first sizes and the procedure's, for the why-report |
 | `doc/reports/first-sizes.md` | the hand equations behind the first sizes, which the procedure replaced |
-| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path) |
+| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path); `katis size vga_ctrl` sizes the control generator, calibrating V0, its drive ratio and the bandgap in ngspice |
 | `katis/gmid.py`, `katis/templates/gmid.spice.j2` | the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every locked corner (`make tables`, into `build/gmid/CORNER/`) and their lookup; `doc/reports/tables.md` |
 | `scripts/bench_tables.sh` | the tables' benchmark (`make bench-tables`), not part of CI |
 | `scripts/bench_ac.sh` | the `ac` deck's benchmark (`make bench-ac`): the deck of a7e5dd9 (alterparam and reset), the deck as it stands (node sets, default solver) and the same under KLU, side by side on one core on the extracted core; not part of CI |
@@ -54,9 +55,11 @@ the apt packages, then the layout check and the sign-off.
 | `layout/vga_quad.py`, `layout/vga_core.py` | KLayout Python that draws each cell from its sizes file (the core also reads its committed netlist for the connections); `layout/draw.py` holds what both draw with |
 | `layout/net_caps.py` | wiring capacitance of named nets in an extracted netlist, for reports |
 | `layout/check_layout.py` | `make check-layout` on both cells: common centroid within 5 nm in every matched array, a dummy at each row end, every transistor inside a closed p+ or n+ ring of its kind, finger counts against the sizes files |
-| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`, `mc_probe.py`, which runs the `mc` deck with the tail and load fingers found by their nets (so that it also runs on the extracted netlist), and `tailref_probe.py`, which runs the `tailref` decks (the tail references' error, headroom, loop gain and step); `benches/probes/` holds the probes behind first sizes |
+| `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`, `mc_probe.py`, which runs the `mc` deck with the tail and load fingers found by their nets (so that it also runs on the extracted netlist), and `tailref_probe.py`, which runs the `tailref` decks (the tail references' error, headroom, loop gain and step), and `ctrl_probe.py`, which runs the `ctrl` deck on `vga_ctrl` with the ports held at the core's voltages and reduces rows c1 to c5; the core's decks drive the core from a stand-in whose top is `vga_ctrl`'s clamp and whose budget is its supply current; `benches/probes/` holds the probes behind first sizes |
 | `doc/reports/` | short reports, each naming the run that made its figures |
 | `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
 | `tests/` | pytest; `tests/faults/` holds the deliberate test bugs that signoff plants |
 | `doc/design_review.rst` | the review record: every finding of the plan's reviews, its fix and what covers it, and the studies of the second reading |
+| `studies/ctrl/` | `vga_ctrl` driving the core's schematic, the clamp over the corners, 24 crossings and transients (`make study-ctrl`, about 3.5 minutes); not part of CI |
+| `scripts/ctrl_ports.py` | writes `benches/ctrl_ports.csv`, the core's iexp port voltages per corner and step, from signoff's `tailref` runs |
 | `studies/review2/` | the short simulations behind those cases (`make study-review2`); not part of the product or of CI |
