@@ -99,24 +99,31 @@ def _reason(path, where, entry):
         raise SizesError(f"{path}: {where}.reason is missing: every size carries its reason")
 
 
-def load_core(path):
+def _load_cell(path, groups, numbers, integers=()):
+    """A cell's sizes with conditions, devices, resistors and capacitors, each with its reason."""
     path = Path(path)
     data = _read_json(path)
-    for key in ("cell", "conditions", "subcells", "devices", "resistors", "capacitors"):
+    for key in ("cell", "conditions", "devices", *groups, "resistors", "capacitors"):
         if key not in data:
             raise SizesError(f"{path}: missing key '{key}'")
     conditions = data["conditions"]
     if not isinstance(conditions, dict):
         raise SizesError(f"{path}: 'conditions' must be an object")
-    for key in ("vcm_v", "ibias_ua", "ibref_ua", "i_b_ua", "i_l_ua"):
+    for key in numbers:
         _positive(path, f"conditions.{key}", conditions.get(key), (int, float))
-    _positive(path, "conditions.tail_ratio", conditions.get("tail_ratio"), int)
+    for key in integers:
+        _positive(path, f"conditions.{key}", conditions.get(key), int)
     _reason(path, "conditions", conditions)
     devices = _check_devices(path, data["devices"], ("model", "w_um", "l_um", "ng"))
     for name, dev in devices.items():
         _reason(path, f"devices.{name}", dev)
     for group, models in (("resistors", RESISTOR_MODELS), ("capacitors", CAPACITOR_MODELS)):
         _check_passives(path, group, data[group], models)
+    return path, data
+
+
+def load_core(path):
+    path, data = _load_cell(path, ("subcells",), ("vcm_v", "ibias_ua", "ibref_ua", "i_b_ua", "i_l_ua"), ("tail_ratio",))
     subcells = data["subcells"]
     if not isinstance(subcells, dict):
         raise SizesError(f"{path}: 'subcells' must be an object")
@@ -144,20 +151,7 @@ def _check_passives(path, group, entries, models):
 
 
 def load_ctrl(path):
-    path = Path(path)
-    data = _read_json(path)
-    for key in ("cell", "conditions", "devices", "hbts", "resistors", "capacitors"):
-        if key not in data:
-            raise SizesError(f"{path}: missing key '{key}'")
-    conditions = data["conditions"]
-    if not isinstance(conditions, dict):
-        raise SizesError(f"{path}: 'conditions' must be an object")
-    for key in ("ibias_ua", "ibref_ua", "drive_ratio", "v0_v", "clamp_ua"):
-        _positive(path, f"conditions.{key}", conditions.get(key), (int, float))
-    _reason(path, "conditions", conditions)
-    devices = _check_devices(path, data["devices"], ("model", "w_um", "l_um", "ng"))
-    for name, dev in devices.items():
-        _reason(path, f"devices.{name}", dev)
+    path, data = _load_cell(path, ("hbts",), ("ibias_ua", "ibref_ua", "drive_ratio", "v0_v", "clamp_ua"))
     hbts = data["hbts"]
     if not isinstance(hbts, dict) or not hbts:
         raise SizesError(f"{path}: 'hbts' must name at least one device")
@@ -171,6 +165,4 @@ def load_ctrl(path):
         if hbt["nx"] not in HBT_NX:
             raise SizesError(f"{path}: {where}.nx = {hbt['nx']} is outside the model's {HBT_NX.start} to {HBT_NX.stop - 1}")
         _reason(path, where, hbt)
-    for group, models in (("resistors", RESISTOR_MODELS), ("capacitors", CAPACITOR_MODELS)):
-        _check_passives(path, group, data[group], models)
     return data
