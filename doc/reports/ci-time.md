@@ -137,3 +137,8 @@ The decks have changed since these runs. With the tail reference loops of issue 
 zero fails on the core, so every deck now starts its operating points from node sets, without
 `noopiter` and without KLU (doc/reports/tail-reference.md, section "Operating points"). The
 benchmark's variants changed with them, and it was not run again.
+
+Later clean-clone runs on two cores: 774 s on c316904 (the tail references of issue 18) and 759 s
+on 4047f19, which adds `vga_ctrl`'s netlist, the `ctrl` bench at ten corners and in c3's 40
+samples, and the tail-2 rows at V_ctrl = VDD in the `tailref` and `mc` benches. The signoff run
+took 485 s of the 759 in its spec group.
