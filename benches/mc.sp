@@ -1,7 +1,8 @@
 mc: vga_core tail currents and load current at vctrl_lo, and tail 2's reference at V_ctrl = VDD, one mismatch sample a run
 * run by benches/mc_probe.py, which finds the fingers of MT1, MT2, M10 and MTD2 in the netlist by their nets
-* and writes the currents i_t1, i_t2 and i_l in place of the line "* finger currents" and MTD2's, i_r2,
-* in place of "* reference currents"
+* and writes the currents i_t1, i_t2 and i_l in place of the line "* finger currents", MTD2's, i_r2,
+* in place of "* reference currents", the least V_DS less V_DSAT of M7's and M8's fingers in place of
+* "* cascode margins", and I_B and the tail ratio of design/vga_core.sizes.json in place of "* tail conditions"
 .param vcm = 0.9
 .param ibias = 20.3u
 Vctrl vctrl 0 {vctrl_lo}
@@ -29,8 +30,7 @@ Ibias vdd ibias {ibias}
 X1 vdd 0 vinp vinn voutp voutn ibias iexp1 iexp2 vga_core
 Cp voutp 0 {cl}
 Cn voutn 0 {cl}
-.param i_b = 800u
-.param tail_ratio = 20
+* tail conditions
 Vib vib 0 {i_b}
 Vn vn 0 {tail_ratio}
 
@@ -55,6 +55,9 @@ let il_ua = i_l * 1e6
 echo "tail_net_pct = $&tail_net_pct"
 echo "tail_mismatch_pct = $&tail_mismatch_pct"
 echo "il_ua = $&il_ua"
+* cascode margins
+let cascode_lo_mv = cascode_margin * 1e3
+echo "cascode_lo_mv = $&cascode_lo_mv"
 
 * tail 2 at V_ctrl = VDD, after the figures above and by alter, so that the sample's draw stays
 let top = @vdd[dc]
@@ -66,5 +69,8 @@ let tail2_vdd_ua = i_r2 * 1e6
 let port2_vdd_v = v(iexp2)
 echo "tail2_vdd_ua = $&tail2_vdd_ua"
 echo "port2_vdd_v = $&port2_vdd_v"
+* cascode margins
+let cascode_vdd_mv = cascode_margin * 1e3
+echo "cascode_vdd_mv = $&cascode_vdd_mv"
 .endc
 .end

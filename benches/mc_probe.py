@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -7,12 +8,16 @@ from collections import namedtuple
 from pathlib import Path
 
 DECK = Path(__file__).resolve().parent / "mc.sp"
+SIZES = Path(__file__).resolve().parent.parent / "design" / "vga_core.sizes.json"
 CELL = "vga_core"
 INSTANCE = "x1"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PLACEHOLDER = "* finger currents"
 REFERENCE_PLACEHOLDER = "* reference currents"
-FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua", "tail2_vdd_ua", "port2_vdd_v")
+CASCODE_PLACEHOLDER = "* cascode margins"
+CONDITIONS_PLACEHOLDER = "* tail conditions"
+MARKS = {PLACEHOLDER: 1, REFERENCE_PLACEHOLDER: 1, CASCODE_PLACEHOLDER: 2, CONDITIONS_PLACEHOLDER: 1}
+FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua", "cascode_lo_mv", "tail2_vdd_ua", "port2_vdd_v", "cascode_vdd_mv")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                            r"no such (vector|device|command)|unable to open|undefined parameter|too (few|many) parameters|"
@@ -25,6 +30,8 @@ PROBED = {
     "i_l": ("voutp", "voutp", "vss"),
 }
 REFERENCE = {"i_r2": ("iexp2", "gt2", "vss")}
+# M7 and M8, whose least V_DS less V_DSAT over the fingers is the cascode's margin
+CASCODES = (("voutn", "vbp2", "fp"), ("voutp", "vbp2", "fn"))
 
 Device = namedtuple("Device", "name drain gate source bulk model")
 
@@ -99,13 +106,41 @@ def probes(text, cell=CELL, probed=PROBED):
     return lines
 
 
-def deck(template, header, netlist, probe_lines, reference_lines):
+def cascode_lines(text, cell=CELL):
+    found = devices(text, cell)
+    chosen = [device for nets in CASCODES for device in fingers(found, *nets)]
+    missing = [nets for nets in CASCODES if not fingers(found, *nets)]
+    if missing:
+        raise Invalid(f"no MOS device in {cell} has drain, gate and source on {', '.join(missing[0])}, so the cascode has no fingers")
+
+    # psp103's vsat is V_DS less V_DSAT, positive in saturation for either polarity
+    lines = ["let cascode_margin = 10"]
+    for device in chosen:
+        lines += [f"let margin = @n.{INSTANCE}.{device.name}.n{device.model}[vsat]",
+                  "let cascode_margin = cascode_margin * (cascode_margin le margin) + margin * (cascode_margin gt margin)"]
+    return lines
+
+
+def condition_lines(path=SIZES):
+    """I_B and the tail ratio of the committed core sizes, as .param lines."""
+    try:
+        conditions = json.loads(Path(path).read_text())["conditions"]
+        i_b_ua, ratio = float(conditions["i_b_ua"]), int(conditions["tail_ratio"])
+    except OSError as error:
+        raise Invalid(f"can't read {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise Invalid(f"{path}: no conditions.i_b_ua and conditions.tail_ratio ({error})") from None
+    if not math.isfinite(i_b_ua) or i_b_ua <= 0 or ratio <= 0:
+        raise Invalid(f"{path}: I_B {i_b_ua} uA and tail ratio {ratio} must be positive")
+    return [f".param i_b = {i_b_ua:g}u", f".param tail_ratio = {ratio}"]
+
+
+def deck(template, header, netlist, replace):
     lines = template.splitlines()
-    replace = {PLACEHOLDER: probe_lines, REFERENCE_PLACEHOLDER: reference_lines}
-    for mark in replace:
+    for mark, count in MARKS.items():
         found = sum(1 for line in lines if line.strip().lower() == mark)
-        if found != 1:
-            raise Invalid(f"{found} lines {mark!r} in {DECK.name}, not one")
+        if found != count:
+            raise Invalid(f"{found} lines {mark!r} in {DECK.name}, not {count}")
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
         out += replace.get(line.strip().lower(), [line])
@@ -164,11 +199,12 @@ def main():
         except OSError as error:
             raise Invalid(f"can't read {netlist}: {error.strerror}") from None
         try:
-            probe_lines = probes(netlist_text)
-            reference_lines = probes(netlist_text, probed=REFERENCE)
+            replace = {PLACEHOLDER: probes(netlist_text), REFERENCE_PLACEHOLDER: probes(netlist_text, probed=REFERENCE),
+                       CASCODE_PLACEHOLDER: cascode_lines(netlist_text)}
         except Invalid as error:
             raise Invalid(f"{netlist}: {error}") from None
-        text = deck(DECK.read_text(), header.resolve(), netlist.resolve(), probe_lines, reference_lines)
+        replace[CONDITIONS_PLACEHOLDER] = condition_lines()
+        text = deck(DECK.read_text(), header.resolve(), netlist.resolve(), replace)
         values = figures(simulate(text, folder))
     except Invalid as error:
         print(f"mc_probe: {error}", file=sys.stderr)

@@ -204,8 +204,9 @@ Findings of the review of the control generator
      - bound written at tail level, I_B1 - I_B2 + N (I_EXP1 + I_EXP2) > 0, the ``mc`` bench
        prints both terms
      - the ``mc`` bench prints both terms at tail level (``tail_net_pct``,
-       ``tail_mismatch_pct``); the row is missed on the schematic, pending
-       ``vga:spec:tail_match/schematic``
+       ``tail_mismatch_pct``), I_B and N read from the sizes file; ``tail_match`` met after
+       extraction, 1.87 % at ss_lv_cold (mean - 3 sigma; ``signoff sim`` of the ``mc`` bench,
+       2026-12-24)
    * - c3
      - ``gain_polarity`` asked for a positive sign that the port names did not fix
      - minor
@@ -239,7 +240,10 @@ Findings of the review of the core's free ratios
      - serious
      - bottom step, 0.6 mV short of M7's saturation voltage at ss_lv_hot
      - headroom held at every corner, step and sample
-     - not built: refine (item 6), pending ``katis:step:check``
+     - project rows ``cascode_headroom_mc`` and ``cascode_headroom_top_mc``: the ``mc`` bench prints
+       M7's and M8's least V_DS less V_DSAT at vctrl_lo and at V_ctrl = VDD in row 6's 40 samples
+       at ss_lv_cold and ss_lv_hot; every step and corner waits for refine (item 6), pending
+       ``katis:step:check``
    * - r2
      - raising I_L breaks the matched drain voltages that make I_L a construction
      - serious
@@ -261,8 +265,8 @@ Findings of the review of the core's free ratios
      - minor
      - -4.67 dB at 13.9 % with the probe's ratios
      - the bound, I_B and N derived from the sizes file
-     - not built: the ``mc`` bench still types I_B and N, and the bound's derivation comes with
-       refine (item 6)
+     - the ``mc`` bench reads I_B and N from ``design/vga_core.sizes.json``; the bound, 14 %, is still
+       typed, and its derivation comes with refine (item 6)
    * - r5
      - ``alter`` alone cannot reach the run-time target
      - minor

@@ -1,3 +1,4 @@
+import json
 import importlib.util
 import math
 import os
@@ -142,7 +143,7 @@ def test_fingers_sum_to_whole_device(tmp_path):
 def test_flat_netlist_simulates(tmp_path):
     figures(run_script(run_folder(tmp_path, FLAT.read_text())))
     deck = (tmp_path / "mc.sp").read_text()
-    assert deck.count("@n.x1.") == 83 and "@n.x1.x113.nsg13_lv_nmos[ids]" in deck
+    assert deck.count("@n.x1.") == 87 and "@n.x1.x113.nsg13_lv_nmos[ids]" in deck
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -154,7 +155,9 @@ def test_ngspice_error_fails(tmp_path):
 def test_absent_device_fails(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, CORE.read_text())
     probe_lines = ["let i_t1 = 0", "let i_t1 = i_t1 + @n.x1.xnone.nsg13_lv_nmos[ids]", "let i_t2 = 0", "let i_l = 0"]
-    text = mc_probe.deck(mc_probe.DECK.read_text(), folder / "header.spice", folder / "cells.spice", probe_lines, ["let i_r2 = 0"])
+    replace = {mc_probe.PLACEHOLDER: probe_lines, mc_probe.REFERENCE_PLACEHOLDER: ["let i_r2 = 0"],
+               mc_probe.CASCODE_PLACEHOLDER: ["let cascode_margin = 0"], mc_probe.CONDITIONS_PLACEHOLDER: mc_probe.condition_lines()}
+    text = mc_probe.deck(mc_probe.DECK.read_text(), folder / "header.spice", folder / "cells.spice", replace)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     with pytest.raises(mc_probe.Invalid, match="no such device"):
@@ -171,11 +174,11 @@ def test_script_fails_without_netlist(tmp_path):
     assert_fails(run_script(run_folder(tmp_path, CORE.read_text()), SIGNOFF_NETLIST=None), "SIGNOFF_NETLIST is not set")
 
 
-@pytest.mark.parametrize("mark", [mc_probe.PLACEHOLDER, mc_probe.REFERENCE_PLACEHOLDER])
+@pytest.mark.parametrize("mark", list(mc_probe.MARKS))
 def test_deck_without_placeholder_fails(mark):
-    template = mc_probe.DECK.read_text().replace(mark + "\n", "")
-    with pytest.raises(mc_probe.Invalid, match="not one"):
-        mc_probe.deck(template, "header.spice", "cells.spice", [], [])
+    template = mc_probe.DECK.read_text().replace(mark + "\n", "", 1)
+    with pytest.raises(mc_probe.Invalid, match=f"lines {re.escape(repr(mark))} in mc.sp, not {mc_probe.MARKS[mark]}"):
+        mc_probe.deck(template, "header.spice", "cells.spice", {})
 
 
 # tail 2 at V_ctrl = VDD
@@ -185,7 +188,8 @@ def row_min(name):
 
 
 def printed(**change):
-    values = {"tail_net_pct": "4.81", "tail_mismatch_pct": "-0.004", "il_ua": "43.4", "tail2_vdd_ua": "10.2", "port2_vdd_v": "0.568"}
+    values = {"tail_net_pct": "4.81", "tail_mismatch_pct": "-0.004", "il_ua": "43.4", "cascode_lo_mv": "120", "tail2_vdd_ua": "10.2",
+              "port2_vdd_v": "0.568", "cascode_vdd_mv": "140"}
     values.update(change)
     return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
 
@@ -209,9 +213,13 @@ def test_missing_vdd_line_fails(figure):
 def test_deck_without_vdd_point_fails(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, CORE.read_text())
     template = mc_probe.DECK.read_text()
-    template = template[:template.index("* tail 2 at V_ctrl = VDD")] + mc_probe.REFERENCE_PLACEHOLDER + "\n.endc\n.end\n"
-    text = mc_probe.deck(template, folder / "header.spice", folder / "cells.spice", mc_probe.probes(CORE.read_text()),
-                         mc_probe.probes(CORE.read_text(), probed=mc_probe.REFERENCE))
+    template = (template[:template.index("* tail 2 at V_ctrl = VDD")] + mc_probe.REFERENCE_PLACEHOLDER + "\n"
+                + mc_probe.CASCODE_PLACEHOLDER + "\n.endc\n.end\n")
+    replace = {mc_probe.PLACEHOLDER: mc_probe.probes(CORE.read_text()),
+               mc_probe.REFERENCE_PLACEHOLDER: mc_probe.probes(CORE.read_text(), probed=mc_probe.REFERENCE),
+               mc_probe.CASCODE_PLACEHOLDER: mc_probe.cascode_lines(CORE.read_text()),
+               mc_probe.CONDITIONS_PLACEHOLDER: mc_probe.condition_lines()}
+    text = mc_probe.deck(template, folder / "header.spice", folder / "cells.spice", replace)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     with pytest.raises(mc_probe.Invalid, match="printed tail2_vdd_ua 0 times"):
@@ -221,3 +229,49 @@ def test_deck_without_vdd_point_fails(tmp_path, monkeypatch):
 def test_schematic_keeps_tail2_alive_at_vdd(tmp_path):
     values = figures(run_script(run_folder(tmp_path, CORE.read_text())))
     assert values["tail2_vdd_ua"] >= row_min("tail2_alive_mc") and values["port2_vdd_v"] >= row_min("port2_compliance_mc")
+
+
+# tail conditions and the cascode's margin
+def test_conditions_come_from_the_sizes_file(tmp_path):
+    sizes = json.loads(mc_probe.SIZES.read_text())
+    assert mc_probe.condition_lines() == [f".param i_b = {sizes['conditions']['i_b_ua']:g}u",
+                                          f".param tail_ratio = {sizes['conditions']['tail_ratio']}"]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps({"conditions": {"i_b_ua": 640.5, "tail_ratio": 16}}))
+    assert mc_probe.condition_lines(path) == [".param i_b = 640.5u", ".param tail_ratio = 16"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "can't read"),
+    ("{ conditions", "no conditions.i_b_ua"),
+    ('{"conditions": {"tail_ratio": 20}}', "no conditions.i_b_ua"),
+    ('{"conditions": {"i_b_ua": -812, "tail_ratio": 20}}', "must be positive"),
+], ids=["missing", "garbled", "no i_b", "negative"])
+def test_bad_conditions_fail(tmp_path, text, says):
+    path = tmp_path / "sizes.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(mc_probe.Invalid, match=says):
+        mc_probe.condition_lines(path)
+
+
+def test_cascode_lines_take_the_least_over_m7_and_m8():
+    lines = mc_probe.cascode_lines(CORE.read_text())
+    assert lines[0] == "let cascode_margin = 10"
+    assert sum(line.startswith("let margin = ") for line in lines) == 2
+    assert any(".xm7." in line for line in lines) and any(".xm8." in line for line in lines)
+    with pytest.raises(mc_probe.Invalid, match="so the cascode has no fingers"):
+        mc_probe.cascode_lines(without_line(CORE.read_text(), "XM8 "))
+
+
+# the deck's running least, checked in ngspice's own arithmetic, in both orders
+@pytest.mark.parametrize("first, second", [(0.12, 0.05), (0.05, 0.12)])
+def test_least_margin_in_both_orders(tmp_path, first, second):
+    deck = tmp_path / "least.sp"
+    deck.write_text(f"least\n.control\nlet cascode_margin = 10\nlet margin = {first}\n"
+                    "let cascode_margin = cascode_margin * (cascode_margin le margin) + margin * (cascode_margin gt margin)\n"
+                    f"let margin = {second}\n"
+                    "let cascode_margin = cascode_margin * (cascode_margin le margin) + margin * (cascode_margin gt margin)\n"
+                    'echo "least = $&cascode_margin"\n.endc\n.end\n')
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert "least = 0.05" in done.stdout
