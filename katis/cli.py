@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import emit, gmid, paper, size_core, size_ctrl, sizes
+from . import core_model, emit, gmid, paper, size_core, size_ctrl, sizes, spec
 
 
 def main(argv=None):
@@ -15,7 +15,7 @@ def main(argv=None):
     p_tables = sub.add_parser("tables", help="build the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in ngspice")
     p_tables.add_argument("--corner", action="append", help="a locked corner (repeat for more; default all)")
     p_tables.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="corners built at once")
-    p_tables.add_argument("--limits", default=str(gmid.LIMITS), help="specification that locks the corners")
+    p_tables.add_argument("--limits", default=str(spec.LIMITS), help="specification that locks the corners")
     p_tables.add_argument("--out", default=str(gmid.TABLES), help="folder of the tables (default build/gmid)")
     p_tables.add_argument("--split", action="store_true",
                           help="one ngspice process per (L, VSB) point instead of one per corner (benchmark)")
@@ -24,12 +24,12 @@ def main(argv=None):
     p_size = sub.add_parser("size", help="size a cell by the VGA paper's procedure on the gm/ID tables")
     p_size.add_argument("cell")
     p_size.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
-    p_size.add_argument("--limits", default=str(gmid.LIMITS), help="the locked specification")
+    p_size.add_argument("--limits", default=str(spec.LIMITS), help="the locked specification")
     args = parser.parse_args(argv)
     if args.step == "size" and args.cell == "vga_ctrl":
         try:
             final, calibrated, _ = size_ctrl.run(args.limits, progress=lambda line: print(line, flush=True))
-        except (size_ctrl.SizeError, size_core.SizeError, gmid.TableError, sizes.SizesError, emit.EmitError) as err:
+        except (size_ctrl.SizeError, core_model.SizeError, gmid.TableError, sizes.SizesError, emit.EmitError) as err:
             print(f"katis size: {err}", file=sys.stderr)
             return 2
         print("katis size: wrote design/vga_ctrl.sizes.json and design/vga_ctrl.sizing.md")
@@ -44,7 +44,7 @@ def main(argv=None):
         try:
             design, entry, feasible = size_core.run(args.limits, args.tables,
                                                     progress=lambda line: print(line, flush=True))
-        except (size_core.SizeError, gmid.TableError) as err:
+        except (core_model.SizeError, gmid.TableError) as err:
             print(f"katis size: {err}", file=sys.stderr)
             return 2
         print(f"katis size: wrote design/vga_core.sizes.json, design/vga_quad.sizes.json and design/vga_core.sizing.md")

@@ -12,12 +12,10 @@ import jinja2
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import spiceraw
-from .files import read_toml
+from . import spec, spiceraw
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).parent / "templates"
-LIMITS = ROOT / "signoff" / "vga.limits.toml"
 TABLES = ROOT / "build" / "gmid"
 
 KIT = "ihp-sg13g2"
@@ -25,7 +23,6 @@ DEVICES = {
     "sg13_lv_nmos": {"file": "nmos", "instance": "xmn.nsg13_lv_nmos"},
     "sg13_lv_pmos": {"file": "pmos", "instance": "xmp.nsg13_lv_pmos"},
 }
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 FORMAT = 2
 
 # grid; lengths are dense where the device changes fastest and hold the design's 0.5, 1 and 2 um
@@ -43,30 +40,6 @@ BOLTZMANN = 1.380649e-23
 
 class TableError(Exception):
     pass
-
-
-# corners
-
-def locked_corners(limits=LIMITS):
-    """Kit name and corners, by name, of a specification file."""
-    limits = Path(limits)
-    spec = read_toml(limits, TableError)
-    kit = spec.get("kit")
-    corners = {}
-    for corner in spec.get("corner", []):
-        try:
-            name = corner["name"]
-            entry = {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"{limits}: a corner lacks a name, process, vdd or temp: {corner!r}") from None
-        if entry["process"] not in PROCESSES:
-            raise TableError(f"{limits}: corner {name} has process {entry['process']!r}, not one of {', '.join(PROCESSES)}")
-        if entry["vdd"] <= 0 or not math.isfinite(entry["vdd"]):
-            raise TableError(f"{limits}: corner {name} has vdd {entry['vdd']}")
-        corners[name] = entry
-    if not corners:
-        raise TableError(f"{limits}: no [[corner]] entries")
-    return kit, corners
 
 
 def models_folder(kit):
@@ -207,9 +180,10 @@ def build_corner(name, corner, kit, kit_folder, out_root, split=False):
     return time.monotonic() - start
 
 
-def build(names=None, limits=LIMITS, out_root=TABLES, jobs=1, split=False, progress=print):
+def build(names=None, limits=spec.LIMITS, out_root=TABLES, jobs=1, split=False, progress=print):
     """Tables for the named corners (all locked corners by default), a worker a corner."""
-    kit, corners = locked_corners(limits)
+    locked = spec.locked(limits, TableError)
+    kit, corners = locked.kit, locked.corners
     names = list(names) if names else list(corners)
     unknown = [name for name in names if name not in corners]
     if unknown:
@@ -253,9 +227,9 @@ def build(names=None, limits=LIMITS, out_root=TABLES, jobs=1, split=False, progr
 
 # lookup
 
-def load(corner, device, root=TABLES, limits=LIMITS):
+def load(corner, device, root=TABLES, limits=spec.LIMITS):
     """Table of one device at one locked corner."""
-    _, corners = locked_corners(limits)
+    corners = spec.locked(limits, TableError).corners
     if corner not in corners:
         raise TableError(f"unknown corner {corner!r}; the locked corners are {', '.join(corners)}")
     if device not in DEVICES:

@@ -6,9 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import emit, gmid
-from .size_core import rppd_sheet
-from .files import read_toml
+from . import emit, gmid, spec
+from .core_model import rppd_sheet
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "vga_ctrl.sizes.json"
@@ -261,30 +260,22 @@ def assemble(interface, calibrated, clamp, conditions_reason):
 
 # simulation
 
-def corners(limits=gmid.LIMITS):
-    spec = read_toml(limits, SizeError)
+def corners(limits=spec.LIMITS):
+    locked = spec.locked(limits, SizeError)
     found = {}
-    for corner in spec.get("corner", []):
+    for name, corner in locked.corners.items():
         try:
-            params = corner["params"]
-            found[corner["name"]] = {
-                "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
-                "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ"),
-                "vctrl_lo": float(params["vctrl_lo"]), "vctrl_hi": float(params["vctrl_hi"]),
-            }
+            vctrl = {"vctrl_lo": float(corner["params"]["vctrl_lo"]), "vctrl_hi": float(corner["params"]["vctrl_hi"])}
         except (KeyError, TypeError, ValueError):
-            raise SizeError(f"{limits}: corner {corner.get('name')!r} lacks a process, vdd, temp or vctrl range") from None
+            raise SizeError(f"{locked.path}: corner {name!r} lacks a process, vdd, temp or vctrl range") from None
+        found[name] = {**{key: value for key, value in corner.items() if key != "params"}, **vctrl}
     if "tt" not in found:
-        raise SizeError(f"{limits}: no tt corner")
+        raise SizeError(f"{locked.path}: no tt corner")
     return found
 
 
-def span_limit(limits=gmid.LIMITS):
-    spec = read_toml(limits, SizeError)
-    for row in spec.get("spec", []):
-        if row.get("name") == "ctrl_span" and isinstance(row.get("min"), (int, float)):
-            return float(row["min"])
-    raise SizeError(f"{limits}: row ctrl_span with a min is missing")
+def span_limit(limits=spec.LIMITS):
+    return spec.bound(spec.locked(limits, SizeError), "ctrl_span", "min", SizeError)
 
 
 def interface(core_sizes=CORE_SIZES):
@@ -439,10 +430,11 @@ def calibrate(ibias_ua, found, k_target, v0_target, sheet_ohm, workdir, progress
                     "; ".join(f"V0 {h['v0']:.4f} V, k {h['k']:.4f}, drift {h['drift_v'] * 1e3:+.2f} mV" for h in history))
 
 
-def run(limits=gmid.LIMITS, core_sizes=CORE_SIZES, sizes_path=SIZES, report_path=REPORT, progress=print):
+def run(limits=spec.LIMITS, core_sizes=CORE_SIZES, sizes_path=SIZES, report_path=REPORT, progress=print):
     ibias_ua, ibref_ua = interface(core_sizes)
-    found = corners(limits)
-    c1 = span_limit(limits)
+    locked = spec.read(limits, SizeError)
+    found = corners(locked)
+    c1 = span_limit(locked)
     tt = found["tt"]
     hottest = max(corner["temp"] for corner in found.values())
     sheet = rppd_sheet("typ")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from gmid_direct import simulate
-from katis import gmid
+from katis import gmid, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
@@ -31,8 +31,8 @@ def built():
 
 
 def second_simulation(folder, kit_ngspice, corner, device, l_um, vgs, vds, vsb):
-    spec = gmid.locked_corners()[1][corner]
-    raw = simulate(folder, kit_ngspice, spec["process"], spec["temp"], device, gmid.W_REF_UM, l_um, vgs, vds, vsb)
+    locked = spec.read().corners[corner]
+    raw = simulate(folder, kit_ngspice, locked["process"], locked["temp"], device, gmid.W_REF_UM, l_um, vgs, vds, vsb)
     width = gmid.W_REF_UM
     return {
         "id": raw["id_op"] / width, "gm": raw["gm_ac"] / width, "gds": raw["gds_ac"] / width,
@@ -111,11 +111,11 @@ def test_gm_id_lookup_by_hand(built, device):
 # small tables written here, for the lookup's own logic
 
 def write_table(path, corner="tt", device="sg13_lv_nmos", leak=0.0, gidl=0.0, drop=None, meta_changes=None, nan=False):
-    spec = gmid.locked_corners()[1][corner]
+    locked = spec.read().corners[corner]
     l_um = np.array([0.13, 0.25, 0.5, 1.0, 2.0])
     vsb = np.array([0.0, 0.2, 0.4])
-    vds = np.array([0.0, 0.6, spec["vdd"]])
-    vgs = np.round(np.arange(0, spec["vdd"] + 1e-9, 0.01), 9)
+    vds = np.array([0.0, 0.6, locked["vdd"]])
+    vgs = np.round(np.arange(0, locked["vdd"] + 1e-9, 0.01), 9)
     ll, bb, dd, gg = np.meshgrid(l_um, vsb, vds, vgs, indexing="ij")
     slope = 1 / (1.3 * 0.0259)
     channel = 1e-4 / ll * np.log1p(np.exp((gg - 0.3 - 0.1 * bb) * slope / 2)) ** 2 * np.tanh(5 * dd)
@@ -128,7 +128,7 @@ def write_table(path, corner="tt", device="sg13_lv_nmos", leak=0.0, gidl=0.0, dr
     if nan:
         arrays["gm"][0, 0, 0, 0] = np.nan
     meta = {"format": gmid.FORMAT, "kit": "ihp-sg13g2", "device": device, "corner": corner,
-            "process": spec["process"], "vdd_v": spec["vdd"], "temp_c": spec["temp"], "w_ref_um": 5.0}
+            "process": locked["process"], "vdd_v": locked["vdd"], "temp_c": locked["temp"], "w_ref_um": 5.0}
     meta.update(meta_changes or {})
     stored = dict(l_um=l_um, vsb_v=vsb, vds_v=vds, vgs_v=vgs, meta=np.array(json.dumps(meta)), **arrays)
     if drop:

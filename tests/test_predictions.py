@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from katis import size_core
+from katis import core_model, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "ss_lv_hot"
@@ -25,9 +25,9 @@ def predicted():
         for name in ("nmos", "pmos"):
             if not (ROOT / "build" / "gmid" / corner / f"{name}.npz").is_file():
                 pytest.fail("the gm/ID tables are missing: run `make tables` (or `make test`)")
-    design = size_core.design_from_sizes()
-    cl = size_core.limits()["cl_f"][CORNER]
-    return size_core.predict(size_core.Corner(CORNER), design, cl, SCHEMATIC)
+    design = core_model.design_from_sizes()
+    cl = float(spec.read().corners[CORNER]["params"]["cl"])
+    return core_model.predict(core_model.Corner(CORNER), design, cl, SCHEMATIC)
 
 
 @pytest.fixture(scope="module")

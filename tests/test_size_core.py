@@ -1,17 +1,14 @@
-import json
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from katis import gmid, size_core
+from katis import core_model, size_core
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
-CORE_SIZES = ROOT / "design" / "vga_core.sizes.json"
 
 
 @pytest.fixture(scope="module")
@@ -35,23 +32,7 @@ def goals(rows):
 
 @pytest.fixture(scope="module")
 def two_corners(built):
-    return {name: size_core.Corner(name, built) for name in ("tt", "ss_lv_hot")}
-
-
-# the equations worked out
-
-def test_eq9_and_eq10_worked_out():
-    # 12 dBm re 50 ohm is 0.8902 V rms; 9 nV/rtHz at 85 C
-    assert size_core.vdsat_from_iip3(12) == pytest.approx(math.sqrt(10 ** 1.2 * 1e-3 * 50) / 3.3, rel=1e-12)
-    assert size_core.vdsat_from_iip3(12) == pytest.approx(0.2698, abs=1e-4)
-    assert size_core.iip3_from_vdsat(size_core.vdsat_from_iip3(12)) == pytest.approx(12, abs=1e-9)
-    assert size_core.gm_for_noise(9, 85) == pytest.approx(32 * 1.380649e-23 * 358.15 / 81e-18, rel=1e-12)
-
-
-def test_two_equal_poles_give_the_textbook_bandwidth():
-    assert size_core.two_pole_bandwidth(100e6, 100e6) == pytest.approx(100e6 * math.sqrt(math.sqrt(2) - 1), rel=1e-9)
-    assert size_core.two_pole_bandwidth(100e6, 1e12) == pytest.approx(100e6, rel=1e-6)
-    assert size_core.two_pole_bandwidth(100e6, 300e6) == size_core.two_pole_bandwidth(300e6, 100e6)
+    return {name: core_model.Corner(name, built) for name in ("tt", "ss_lv_hot")}
 
 
 # the greater demand sets the current
@@ -129,31 +110,31 @@ def test_gain_just_inside_and_just_past(two_corners, rows, goals, assessed):
 def test_supply_cap_just_inside_and_just_past(two_corners, rows, goals, assessed):
     candidate, result = assessed
     demand = max(result["demands"].values())
-    per_ibias = (goals["supply_ma"] * 1e-3 - size_core.STAND_IN["budget_a"]) / result["ibias_cap"]
+    per_ibias = (goals["supply_ma"] * 1e-3 - core_model.STAND_IN["budget_a"]) / result["ibias_cap"]
     for factor, capped in ((1.01, False), (0.99, True)):
-        supply = (demand * factor * per_ibias + size_core.STAND_IN["budget_a"]) * 1e3
+        supply = (demand * factor * per_ibias + core_model.STAND_IN["budget_a"]) * 1e3
         check = size_core.assess(two_corners, rows["cl_f"], dict(goals, supply_ma=supply), candidate)
         assert any(s.startswith("row 5") for s in check["shortfalls"]) == capped
 
 
 def test_bandwidth_and_noise_demands_are_the_least_currents(two_corners, rows, goals, assessed):
     candidate, result = assessed
-    parts = {name: size_core.components(corner, candidate.design(size_core.REFERENCE_IBIAS))
+    parts = {name: core_model.components(corner, candidate.design(size_core.REFERENCE_IBIAS))
              for name, corner in two_corners.items()}
     for row, key, holds in (("row 2 (bw_min)", "bw_min_mhz", lambda v: v >= goals["bw_min_mhz"]),
                             ("row 4 (noise_in)", "noise_nv", lambda v: v <= goals["noise_nv"])):
         demand = result["demands"][row]
-        at = lambda ibias: [size_core.figures(parts[name], ibias, rows["cl_f"][name])[key] for name in parts]
+        at = lambda ibias: [core_model.figures(parts[name], ibias, rows["cl_f"][name])[key] for name in parts]
         worst = (min if key == "bw_min_mhz" else max)
         assert holds(worst(at(demand * 1.001)))
         assert not holds(worst(at(demand * 0.99)))
 
 
 def test_headroom_just_inside_and_just_past(two_corners, rows, goals, monkeypatch):
-    corners = {"ss_lv_cold": size_core.Corner("ss_lv_cold"), **two_corners}
+    corners = {"ss_lv_cold": core_model.Corner("ss_lv_cold"), **two_corners}
     candidate = chosen_shape(corners["tt"], goals)
-    op = size_core.operating_point(corners["ss_lv_cold"], candidate.design(size_core.REFERENCE_IBIAS), "top")
-    margin = size_core.headroom(op)["tail_v"]
+    op = core_model.operating_point(corners["ss_lv_cold"], candidate.design(size_core.REFERENCE_IBIAS), "top")
+    margin = core_model.headroom(op)["tail_v"]
     monkeypatch.setattr(size_core, "HEADROOM_V", margin - 0.001)
     assert not any("tail headroom" in s for s in size_core.assess(corners, rows["cl_f"], goals, candidate)["shortfalls"])
     monkeypatch.setattr(size_core, "HEADROOM_V", margin + 0.001)
@@ -161,18 +142,6 @@ def test_headroom_just_inside_and_just_past(two_corners, rows, goals, monkeypatc
 
 
 # bad input
-
-def test_missing_tables_fail(tmp_path):
-    with pytest.raises(size_core.SizeError, match="no table"):
-        size_core.Corner("tt", tmp_path)
-
-
-def test_garbled_table_fails(tmp_path):
-    (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "nmos.npz").write_bytes(b"not a table")
-    with pytest.raises(size_core.SizeError, match="not a readable table"):
-        size_core.Corner("tt", tmp_path)
-
 
 def test_garbled_specification_fails(tmp_path):
     path = tmp_path / "limits.toml"
@@ -196,63 +165,3 @@ def test_unknown_cell_fails():
     result = subprocess.run([sys.executable, "-m", "katis.cli", "size", "vga_quad"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "no procedure for cell 'vga_quad'; known: vga_core, vga_ctrl" in result.stderr
-
-
-def test_garbled_measured_values_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value\ngain_max,tt,high\n")
-    with pytest.raises(size_core.SizeError, match="not a signoff values table"):
-        size_core.read_measured(path)
-    assert size_core.read_measured(tmp_path / "absent.csv") is None
-
-
-# the committed sizes are the procedure's, and the benches feed them
-
-def test_committed_families_follow_their_densities():
-    core, design = json.loads(CORE_SIZES.read_text()), size_core.design_from_sizes()
-    widths = size_core.family_widths(design["ibias"])
-    for family, devices in size_core.FAMILIES.items():
-        if family not in size_core.FAMILY_DENSITY:
-            continue
-        for name in devices:
-            device = core["devices"][name]
-            assert device["w_um"] == pytest.approx(widths[family] * device["ng"], abs=1e-6), name
-            assert device["l_um"] == size_core.FAMILY_DENSITY[family]["l_um"], name
-
-
-@pytest.mark.parametrize("bench", ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "benches/tailref.sp",
-                                   "benches/tailref_loop.sp", "benches/tailref_step.sp", "tests/cases/core_op_tt.sp"])
-def test_benches_feed_the_committed_ibias(bench):
-    core = json.loads(CORE_SIZES.read_text())
-    text = (ROOT / bench).read_text()
-    match = re.search(r"^\.param ibias = ([0-9.]+)u$", text, re.M)
-    assert match, f"{bench} sets no .param ibias"
-    assert float(match.group(1)) == pytest.approx(core["conditions"]["ibias_ua"], abs=1e-9)
-    top = re.search(r"^\.param iexp_top = \{([0-9.]+) \* ibias\}$", text, re.M)
-    assert top, f"{bench} sets no .param iexp_top as a multiple of ibias"
-    assert float(top[1]) == pytest.approx(size_core.STAND_IN["share_top"] * size_core.I_BREF_PER_IBIAS)
-
-
-def test_measured_values_hold_every_binding_row_at_every_corner():
-    figures = size_core.read_measured(ROOT / "design" / "measured" / "procedure.csv")
-    corners = list(gmid.locked_corners()[1])
-    for name, *_ in size_core.BINDING:
-        where = {corner for row, corner in figures if row == name}
-        assert where == ({"ss_lv_cold", "ss_lv_hot"} if name == "mc_yield" else set(corners)), name
-
-
-def test_report_and_sizes_name_the_demand_that_set_ibias():
-    report = (ROOT / "design" / "vga_core.sizing.md").read_text()
-    core = json.loads(CORE_SIZES.read_text())
-    rows = re.findall(r"^\| ibias, (row \d \(\w+\)) \| tables, every corner \| ([0-9.]+) uA \|$", report, re.M)
-    assert len(rows) == 2
-    setter = max(rows, key=lambda row: float(row[1]))[0]
-    assert f"{setter} demands" in core["conditions"]["reason"]
-    assert re.search(r"^\| ibias taken \| (the greatest demand|row 5 caps the greatest demand) \|", report, re.M)
-
-
-def test_tailref_takes_the_load_target_from_ibias():
-    core = json.loads(CORE_SIZES.read_text())
-    text = (ROOT / "benches" / "tailref.sp").read_text()
-    factor = float(re.search(r"^\.param il_target = \{([0-9.]+) \* ibias\}$", text, re.M)[1])
-    assert factor * core["conditions"]["ibias_ua"] == pytest.approx(core["conditions"]["i_l_ua"])

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from katis import size_core
+from katis import core_model
 
 KNOWN = ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "benches/tailref.sp",
          "benches/tailref_loop.sp", "benches/tailref_step.sp", "tests/cases/core_op_tt.sp"]
@@ -78,13 +78,13 @@ def test_standin_follows_the_generator(deck):
     assert float(top[1]) * ibias_ua == pytest.approx(generator()["clamp_ua"], abs=1e-6)
     assert values["Bexp1_clamp"] == values["Bexp2_clamp"] == "iexp_top"
     assert float(values["share_top"]) == 0.3
-    assert float(values["span_db"]) == size_core.STAND_IN["span_db"]
-    assert spice_number(values["ctrl_budget"]) == pytest.approx(size_core.STAND_IN["budget_a"], rel=1e-9)
+    assert float(values["span_db"]) == core_model.STAND_IN["span_db"]
+    assert spice_number(values["ctrl_budget"]) == pytest.approx(core_model.STAND_IN["budget_a"], rel=1e-9)
 
 
 def test_procedure_takes_the_same_top():
     conditions = generator()
-    top_ua = size_core.STAND_IN["share_top"] * size_core.I_BREF_PER_IBIAS * conditions["ibias_ua"]
+    top_ua = core_model.STAND_IN["share_top"] * core_model.I_BREF_PER_IBIAS * conditions["ibias_ua"]
     assert top_ua == pytest.approx(conditions["clamp_ua"], abs=1e-6)
 
 
