@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import core_model, emit, gmid, paper, size_core, size_ctrl, sizes, spec
+from . import core_model, emit, gmid, paper, parasitics, size_core, size_ctrl, sizes, spec
 
 
 def main(argv=None):
@@ -21,6 +21,10 @@ def main(argv=None):
                           help="one ngspice process per (L, VSB) point instead of one per corner (benchmark)")
     p_paper = sub.add_parser("paper", help="the VGA paper's procedure in square-law mode on its own inputs")
     p_paper.add_argument("--inputs", default=str(paper.INPUTS), help="the paper's inputs (TOML)")
+    p_back = sub.add_parser("backannotate", help="write design/CELL.parasitics.json from the last extraction's wiring")
+    p_back.add_argument("cell")
+    p_back.add_argument("--netlist", default=str(parasitics.EXTRACTED), help="extracted netlist (default: signoff's)")
+    p_back.add_argument("--run", default="", help="the run that made the extraction, written into the file")
     p_size = sub.add_parser("size", help="size a cell by the VGA paper's procedure on the gm/ID tables")
     p_size.add_argument("cell")
     p_size.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
@@ -53,6 +57,19 @@ def main(argv=None):
         print(f"l1_um = {design['l1_um']:g}")
         print(f"w9_um = {design['w9_um']:g}")
         print(f"rows_met = {1 if feasible else 0}")
+        return 0
+    if args.step == "backannotate":
+        if args.cell != "vga_core":
+            print(f"katis backannotate: no nets named for cell {args.cell!r}; known: vga_core", file=sys.stderr)
+            return 2
+        try:
+            data = parasitics.backannotate(args.netlist, parasitics.PARASITICS, run=args.run)
+        except parasitics.InputError as err:
+            print(f"katis backannotate: {err}", file=sys.stderr)
+            return 2
+        print(f"katis backannotate: wrote {parasitics.display(parasitics.PARASITICS)}")
+        for group, value in data["groups_ff"].items():
+            print(f"wiring_{group}_ff = {value:g}")
         return 0
     if args.step == "paper":
         try:

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import gmid, sizes, spec
+from . import gmid, parasitics, sizes, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -61,12 +61,19 @@ RPPD_OHM_PER_SQ = 260.0
 RPPD_W_UM = 0.5
 
 L1_CHOICES = (0.35, 0.5, 0.7)
-# wiring of the first layout, from the report "vga_core after layout and RC extraction"
-WIRING_F = {"fold": 157e-15, "out": 34e-15}
 
 
 class SizeError(Exception):
     pass
+
+
+def wiring():
+    """The fold nodes' and outputs' wiring, back-annotated from the last extraction (design/vga_core.parasitics.json)."""
+    try:
+        found = parasitics.wiring()
+    except parasitics.InputError as err:
+        raise SizeError(str(err)) from None
+    return {"fold": found["fold"], "out": found["out"]}
 
 
 # the paper's equations
@@ -298,15 +305,16 @@ def components(corner, design):
     return parts
 
 
-def figures(parts, ibias, cl_f, wiring=WIRING_F):
+def figures(parts, ibias, cl_f, wired=None):
     """Rows 1, 2, 4 and 5 at one corner for a design scaled to another ibias at the same densities."""
+    wired = wired or wiring()
     scale = ibias / parts["ibias"]
     result = {}
     for step in ("top", "bottom"):
         part = parts[step]
         gain = part["eta"] * part["gm_eff"] / part["g_out"]
-        c_out = cl_f + wiring["out"] + part["c_out_devices"] * scale
-        c_fold = wiring["fold"] + part["c_fold_devices"] * scale
+        c_out = cl_f + wired["out"] + part["c_out_devices"] * scale
+        c_fold = wired["fold"] + part["c_fold_devices"] * scale
         f_out = part["g_out"] * scale / (2 * math.pi * c_out)
         f_fold = (part["g_cascode"] + part["g_fold"]) * scale / (2 * math.pi * c_fold)
         result[step] = {"gain": gain, "f_out": f_out, "f_fold": f_fold, "bw_hz": two_pole_bandwidth(f_out, f_fold),
@@ -326,8 +334,8 @@ def figures(parts, ibias, cl_f, wiring=WIRING_F):
     return result
 
 
-def predict(corner, design, cl_f, wiring=WIRING_F):
-    return figures(components(corner, design), design["ibias"], cl_f, wiring)
+def predict(corner, design, cl_f, wired=None):
+    return figures(components(corner, design), design["ibias"], cl_f, wired)
 
 
 # the committed sizes

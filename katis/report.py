@@ -2,7 +2,7 @@ import csv
 from pathlib import Path
 
 from .core_model import (FINGERS, I_B_PER_IBIAS, I_BREF_PER_IBIAS, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
-                         RPPD_W_UM, STAND_IN, WIRING_F, SizeError, gm_for_noise, iip3_from_vdsat, on_grid,
+                         RPPD_W_UM, STAND_IN, SizeError, wiring, gm_for_noise, iip3_from_vdsat, on_grid,
                          operating_point, predict)
 from .core_sizes import device_sizes
 
@@ -108,8 +108,9 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
         add(f"| {name} | {f['gain_max_db']:.2f} | {f['gain_min_db']:.2f} | {f['bw_min_mhz']:.1f} | {f['bw_spread_pct']:.1f} | "
             f"{f['noise_nv']:.2f} | {f['supply_ma']:.3f} | {flows[name]['i_l'] * 1e6:.1f} | {f['top']['eta']:.2f} |")
     add("")
-    add("The wiring is the first layout's extraction, "
-        f"{WIRING_F['fold'] * 1e15:.0f} fF on each fold node and {WIRING_F['out'] * 1e15:.0f} fF on each output,")
+    wired = wiring()
+    add("The wiring is back-annotated from the last extraction (design/vga_core.parasitics.json), "
+        f"{wired['fold'] * 1e15:.0f} fF on each fold node and {wired['out'] * 1e15:.0f} fF on each output,")
     add("and R_B follows each corner's rppd sheet resistance. Row 3 is read from the end steps only, over")
     add("the lower of the two, because the steps are equal in dB and most sit near the bottom one. That")
     add("estimate read 10.0 % for the first sizes' quad and load, which measured 8.8 % over the nine steps")
@@ -189,8 +190,8 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("")
     add("## What the procedure leaves out")
     add("")
-    add("The fold-node pole is taken as a second real pole with the output pole, and the wiring is the first")
-    add("layout's, not this one's. The noise is the tables' white drain noise, without flicker noise at 10 MHz.")
+    add("The fold-node pole is taken as a second real pole with the output pole, and the wiring is the last")
+    add("extraction's, not that of a layout drawn from these sizes. The noise is the tables' white drain noise, without flicker noise at 10 MHz.")
     add("Row 3 is read from the end steps, and row 6 is not predicted. The control generator is the")
     add(f"benches' stand-in, {STAND_IN['share_top']:g} I_Bref at vctrl_hi and {STAND_IN['span_db']:g} dB below it at vctrl_lo. The tail references' amplifiers")
     add("are taken as ideal in the tails' currents: their offset and finite gain are left to the tailref bench.")

@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from . import gmid, spec
-from .core_model import (I_B_PER_IBIAS, I_L_PER_IBIAS, L1_CHOICES, R_B_DROP, ROOT, STAND_IN, WIRING_F, Corner,
+from .core_model import (I_B_PER_IBIAS, I_L_PER_IBIAS, L1_CHOICES, R_B_DROP, ROOT, STAND_IN, Corner,
                          SizeError, components, figures, headroom, reference_loop, vdsat_from_iip3)
 from .core_sizes import settle, write_sizes
 from .report import read_measured, why_report
@@ -120,7 +120,7 @@ def candidates(tt, goals, l1_choices=L1_CHOICES, gm_id9_choices=GM_ID9_CHOICES):
     return found
 
 
-def assess(corners, cl_f, goals, candidate, wiring=WIRING_F):
+def assess(corners, cl_f, goals, candidate, wired=None):
     """The ibias that rows 2 and 4 demand of a candidate, and whether rows 1, 5 and the headroom allow it."""
     reference = candidate.design(REFERENCE_IBIAS)
     try:
@@ -131,7 +131,7 @@ def assess(corners, cl_f, goals, candidate, wiring=WIRING_F):
     ibias_cap = (goals["supply_ma"] * 1e-3 - STAND_IN["budget_a"]) / per_ibias
 
     def rows_at(ibias):
-        return {name: figures(parts[name], ibias, cl_f[name], wiring) for name in corners}
+        return {name: figures(parts[name], ibias, cl_f[name], wired) for name in corners}
 
     def bandwidth_holds(ibias):
         return _worst(rows_at(ibias), "bw_min_mhz", True)[0] >= goals["bw_min_mhz"]

@@ -62,3 +62,14 @@ def test_bad_wiring_file_fails(tmp_path, text, says):
         path.write_text(text)
     with pytest.raises(parasitics.InputError, match=says):
         parasitics.wiring(path)
+
+
+def test_cli_writes_and_fails_clearly(tmp_path, capsys, monkeypatch):
+    from katis import cli
+    monkeypatch.setattr(parasitics, "PARASITICS", tmp_path / "p.json")
+    assert cli.main(["backannotate", "vga_core", "--netlist", str(CASE), "--run", "a test"]) == 0
+    assert "wiring_fold_ff = 2.5" in capsys.readouterr().out
+    assert cli.main(["backannotate", "vga_core", "--netlist", str(tmp_path / "absent.spice")]) == 2
+    assert "katis backannotate: cannot read" in capsys.readouterr().err
+    assert cli.main(["backannotate", "vga_quad", "--netlist", str(CASE)]) == 2
+    assert "no nets named for cell 'vga_quad'" in capsys.readouterr().err

@@ -46,7 +46,7 @@ the apt packages, then the layout check and the sign-off.
 | `design/vga_core.sizing.md` | the why-report of `katis size vga_core`: the demand, row and corner behind every size (generated) |
 | `design/measured/` | signoff's values of the binding rows on the schematic, first sizes and the procedure's, for the why-report |
 | `doc/reports/first-sizes.md` | the hand equations behind the first sizes, which the procedure replaced |
-| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path); `katis size vga_ctrl` sizes the control generator, calibrating V0, its drive ratio and the bandgap in ngspice |
+| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path); `katis size vga_ctrl` sizes the control generator, calibrating V0, its drive ratio and the bandgap in ngspice; `katis backannotate vga_core` writes `design/vga_core.parasitics.json` (generated) from signoff's extraction, which the procedure reads for the wiring. The core's procedure is `katis/spec.py` (one reading of the locked specification), `core_model.py`, `core_sizes.py`, `report.py` and `size_core.py` |
 | `katis/gmid.py`, `katis/templates/gmid.spice.j2` | the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every locked corner (`make tables`, into `build/gmid/CORNER/`) and their lookup; `doc/reports/tables.md` |
 | `scripts/bench_tables.sh` | the tables' benchmark (`make bench-tables`), not part of CI |
 | `scripts/bench_ac.sh` | the `ac` deck's benchmark (`make bench-ac`): the deck of a7e5dd9 (alterparam and reset), the deck as it stands (node sets, default solver) and the same under KLU, side by side on one core on the extracted core; not part of CI |
