@@ -37,24 +37,13 @@ def label(index):
 
 # netlist
 def transistors(text):
-    # raises unless the cell is defined once and closed
-    mc_probe.devices(text, CELL)
-    found, inside = [], False
     for line_number, line in mc_probe.logical_lines(text):
         words = line.split()
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
-            ports = tuple(word for word in words[2:] if "=" not in word)
-            if inside and ports != CELL_PORTS:
-                raise Invalid(f"line {line_number}: {CELL} has ports {' '.join(ports)}, not {' '.join(CELL_PORTS)} as the deck wires them")
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            positional = [word for word in words if "=" not in word]
-            if positional[-1] == HBT_MODEL:
-                if len(positional) != 6:
-                    raise Invalid(f"line {line_number}: {words[0]} has {len(positional) - 2} nodes, not c b e bn")
-                found.append(Transistor(*positional[:4]))
+        ports = tuple(word for word in words[2:] if "=" not in word)
+        if words[:2] == [".subckt", CELL] and ports != CELL_PORTS:
+            raise Invalid(f"line {line_number}: {CELL} has ports {' '.join(ports)}, not {' '.join(CELL_PORTS)} as the deck wires them")
+    found = [Transistor(device.name, device.drain, device.gate, device.source)
+             for device in mc_probe.devices(text, CELL, models=(HBT_MODEL,), terminals="c b e bn")]
     if not found:
         raise Invalid(f"no npn13G2 in {CELL}")
     return found

@@ -55,7 +55,7 @@ def logical_lines(text):
     return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
 
 
-def devices(text, cell=CELL):
+def devices(text, cell=CELL, models=MOS_MODELS, terminals="d g s b"):
     found, opened, inside = [], 0, False
     for number, line in logical_lines(text):
         words = line.split()
@@ -70,9 +70,9 @@ def devices(text, cell=CELL):
 
         elif inside and words[0].startswith("x"):
             positional = [word for word in words if "=" not in word]
-            if positional[-1] in MOS_MODELS:
+            if positional[-1] in models:
                 if len(positional) != 6:
-                    raise Invalid(f"line {number}: {words[0]} has {len(positional) - 2} nodes, not d g s b")
+                    raise Invalid(f"line {number}: {words[0]} has {len(positional) - 2} nodes, not {terminals}")
                 found.append(Device(*positional))
 
     if opened != 1:

@@ -7,7 +7,8 @@ import tempfile
 from pathlib import Path
 
 from . import emit, gmid, spec
-from .core_model import rppd_sheet
+from . import core_model
+from .core_model import RPPD_W_UM, rppd_sheet
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "vga_ctrl.sizes.json"
@@ -33,7 +34,6 @@ PASSES = 4
 CALIBRATION_CLAMP = 13      # steps of ibias / 8 while calibrating; the clamp does not bear on V0, k or the free top
 CLAMP_OVER_LEAST_TOP = 1.05   # architecture 3.2
 CLAMP_CEILING = 0.85          # of I_Bref: the core's feeder less the tail mismatch's 3 sigma
-RPPD_W_UM = 0.5
 CALIBRATIONS = 4
 V0_TOLERANCE_V = 1e-3
 DRIVE_TOLERANCE = 2e-3
@@ -114,17 +114,10 @@ def least(values):
     return name, values[name]
 
 
-def greatest(values):
-    if not values:
-        raise SizeError("nothing to choose the greatest from")
-    name = max(sorted(values), key=lambda key: values[key])
-    return name, values[name]
-
-
 # sizes
 
-def on_grid(value_um, grid=0.005):
-    return round(round(value_um / grid) * grid, 3)
+def on_grid(value_um):
+    return round(core_model.on_grid(value_um), 3)
 
 
 def mos(model, finger_w_um, l_um, fingers, reason):
@@ -134,8 +127,8 @@ def mos(model, finger_w_um, l_um, fingers, reason):
 def devices(ibias_ua, clamp):
     unit = ibias_ua / BIAS_FINGERS
     bias = (f"fingers of 4 um by 4 um at ibias / {BIAS_FINGERS} = {unit:.3f} uA each, in weak inversion so that the tail "
-            "keeps its current with 0.12 V across it at ss_lv_cold")
-    cascode = "fingers of 2 um by 1 um at the bias fingers' current: the stacked diode and the clamp's cascode run at one density"
+            "keeps its current with 0.14 V across it at ss_lv_cold")
+    cascode = "fingers of 2 um by 1 um, ibias / 8 each: the stacked diode and the clamp's cascode run at one density"
     return {
         "MB0C": mos(NMOS, 2.0, 1.0, 8, f"8 {cascode}, so MC's drain sits at MB0's drain voltage: "
                                                   "the kit's halo devices, 4 um long, still moved 12 % with 0.2 V of drain "
@@ -151,13 +144,14 @@ def devices(ibias_ua, clamp):
         "MPBD": mos(PMOS, 4.0, 2.0, 1, "the PMOS bias diode at ibias / 4"),
         "MPBN": mos(PMOS, 4.0, 2.0, 1, "ibias / 4 into the NMOS cascode bias"),
         "MNBC": mos(NMOS, 1.0, 2.0, 1, "the NMOS cascode bias nbc, 0.50 V at tt: MN2 and MNP keep 0.25 V at the top step, and port 2 "
-                                       "keeps 0.15 V over its cascode's source at the bottom step"),
+                                       "keeps 0.08 V (ss_lv_cold) to 0.12 V (tt) over its cascode's source at the bottom step, "
+                                       "where the cascode runs in weak inversion"),
         "MNPB": mos(NMOS, 4.0, 4.0, 8, f"8 {bias}: the port-1 cascode bias pbc"),
         "MPBC": mos(PMOS, 1.0, 3.0, 1, "pbc about 0.93 V under vdd: MP1's drain near MPO's at the top, port 1 in saturation down to 0.41 V"),
         "MNPK": mos(NMOS, 4.0, 4.0, 8, f"8 {bias}: the clamp's cascode bias pbk"),
-        "MPKD": mos(PMOS, 2.0, 3.0, 1, "pbk: MKA's and MKB's drains high enough (0.74 V at ss_lv_hot) that MGA and MGB can divert "
+        "MPKD": mos(PMOS, 2.0, 3.0, 1, "pbk: MKA's and MKB's drains high enough (0.75 V at ss_lv_hot) that MGA and MGB can divert "
                                         "with their gate above ground at the slow corners"),
-        "MG1": mos(PMOS, 10.0, 4.0, 4, "bandgap leg at about 8 uA, 4 fingers of 10 um by 4 um: wide, so that pbg sits high enough "
+        "MG1": mos(PMOS, 10.0, 4.0, 4, "bandgap leg at 7 to 8 uA, 4 fingers of 10 um by 4 um: wide, so that pbg sits high enough "
                                          "for the amplifier's inputs to stay saturated at fs_lv_cold and ss_lv_cold"),
         "MG2": mos(PMOS, 10.0, 4.0, 4, "as MG1"),
         "MG3": mos(PMOS, 10.0, 4.0, 4, "as MG1: the third leg is V0's current"),
@@ -173,15 +167,15 @@ def devices(ibias_ua, clamp):
         "MNS0": mos(NMOS, 8.0, 4.0, 4, "V0's current, 4 fingers of 8 um by 4 um"),
         "MNS1": mos(NMOS, 8.0, 4.0, 4, "as MNS0: I_S1 sunk at the driven base, V0 = I_S1 R_B1"),
         "MNS1C": mos(NMOS, 8.0, 2.0, 1, "as MNS0C"),
-        "MPX": mos(PMOS, 16.0, 2.0, 1, "small side's collector load, 16 um by 2 um: QS's base-collector junction stays under 0.46 V "
-                                         "forward at V_ctrl = VDD (0.45 V at ss_lv_hot)"),
+        "MPX": mos(PMOS, 16.0, 2.0, 1, "small side's collector load, 16 um by 2 um: QS's base-collector junction stays under 0.48 V "
+                                         "forward at V_ctrl = VDD (ss_lv_cold)"),
         "MPY": mos(PMOS, 16.0, 2.0, 2, "large side's load, keeping its V_CE near QS's"),
         "MKA": mos(PMOS, 16.0, 2.0, 1, "the small side's copy that the clamp compares with MC"),
         "MKAC": mos(PMOS, 16.0, 0.5, 1, "MKA's cascode: MKA and MKB see one drain voltage, so the clamp's split is exact"),
         "MKB": mos(PMOS, 16.0, 2.0, OUTPUT_GAIN, f"{OUTPUT_GAIN} units of MKA: the output copy"),
         "MKBC": mos(PMOS, 16.0, 0.5, OUTPUT_GAIN, f"{OUTPUT_GAIN} units of MKAC"),
-        "MGA": mos(PMOS, 32.0, 0.5, 1, "diverts the excess over the clamp from MKA's drain; 32 um, so that MKA's 12.5 uA of excess "
-                                        "at V_ctrl = VDD leaves with vg above ground at ss_lv_hot"),
+        "MGA": mos(PMOS, 32.0, 0.5, 1, "diverts the excess over the clamp from MKA's drain; 32 um, so that MKA's 13.3 uA of excess "
+                                        "at V_ctrl = VDD leaves with vg at 0.11 V at ss_lv_hot"),
         "MGB": mos(PMOS, 32.0, 0.5, OUTPUT_GAIN, f"{OUTPUT_GAIN} units of MGA: the same split of MKB's current"),
         "MCS": mos(NMOS, 10.0, 1.0, 1, "the clamp loop's second stage, in weak inversion so that s stays under pa less MKAC's "
                                         "saturation voltage"),
@@ -193,7 +187,7 @@ def devices(ibias_ua, clamp):
         "MNP": mos(NMOS, 40.0, 10.0, 2, "as MN2: port 1's NMOS copy, at MN2's drain voltage through MNPC"),
         "MNPC": mos(NMOS, 40.0, 1.0, 1, "as MN2C"),
         "MPO": mos(PMOS, 25.0, 2.5, 10, "port 1's diode, 625 um^2, 10 fingers of 25 um by 2.5 um: near weak inversion at the top, "
-                                         "so that MP1 stays saturated with 0.2 V across it at ss_lv_cold"),
+                                         "so that MP1 stays saturated with 0.33 V across it at ss_lv_cold"),
         "MP1": mos(PMOS, 25.0, 2.5, 10, "as MPO: port 1's copy"),
         "MP1C": mos(PMOS, 25.0, 0.5, 4, "port 1's cascode"),
     }
@@ -209,7 +203,7 @@ def hbts():
                                                           f"Delta V_BE = (nf k T / q) ln {BANDGAP_RATIO}"}
            for unit in emit.Q2_UNITS},
         **{f"QS{unit}": {"model": HBT, "nx": 10, "reason": f"the pair's small side, {PAIR_UNIT} devices ({spread}); 10 emitters "
-                                                            "lower V_BE by 24 mV against 4, which the tail's 0.12 V at ss_lv_cold needs"}
+                                                            "lower V_BE by 24 mV against 4, which the tail's 0.14 V at ss_lv_cold needs"}
            for unit in emit.QS_UNITS},
         **{f"QB{unit}": {"model": HBT, "nx": 10, "reason": f"one of the pair's {PAIR_RATIO * PAIR_UNIT} large-side devices: "
                                                             "the pair balances where V_ctrl = V0"}
@@ -220,7 +214,8 @@ def hbts():
 def resistors(r_um):
     reason = {
         "R0": f"Delta V_BE over R0 is the bandgap's PTAT part",
-        "R1A": f"V_BE over R1 is its CTAT part; R1 / R0 = {r_um['R1'] / r_um['R0']:.3f} nulls V0's drift between 0 and 85 C (calibrated)",
+        "R1A": f"V_BE over R1 is its CTAT part; R1 / R0 = {r_um['R1'] / r_um['R0']:.3f} nulls V0's drift over the corners' "
+               "temperatures (calibrated)",
         "R1B": "as R1A",
         "RT1": f"R_T / (R_T + R_B) = k, the pair's drive over V_ctrl - V0 (calibrated)",
         "RB1": f"V0 = I_S1 R_B1 (calibrated to the pivot)",
@@ -265,7 +260,8 @@ def corners(limits=spec.LIMITS):
     found = {}
     for name, corner in locked.corners.items():
         try:
-            vctrl = {"vctrl_lo": float(corner["params"]["vctrl_lo"]), "vctrl_hi": float(corner["params"]["vctrl_hi"])}
+            vctrl = {"vctrl_lo": float(corner["params"]["vctrl_lo"]), "vctrl_hi": float(corner["params"]["vctrl_hi"]),
+                     "vctrl_n": int(corner["params"]["vctrl_n"])}
         except (KeyError, TypeError, ValueError):
             raise SizeError(f"{locked.path}: corner {name!r} lacks a process, vdd, temp or vctrl range") from None
         found[name] = {**{key: value for key, value in corner.items() if key != "params"}, **vctrl}
@@ -286,11 +282,14 @@ def interface(core_sizes=CORE_SIZES):
         raise SizeError(f"{core_sizes}: no ibias_ua and ibref_ua under conditions ({err})") from None
 
 
+def library_lines(models, corner):
+    """The kit's corner libraries of one corner: transistors, HBTs, resistors and capacitors."""
+    return [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}", f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
+            f".lib {models}/cornerRES.lib res_{corner['res']}", f".lib {models}/cornerCAP.lib cap_{corner['cap']}"]
+
+
 DECK = """vga_ctrl calibration at {name}
-.lib {models}/cornerMOSlv.lib mos_{process}
-.lib {models}/cornerHBT.lib hbt_{hbt}
-.lib {models}/cornerRES.lib res_{res}
-.lib {models}/cornerCAP.lib cap_{cap}
+{libraries}
 .include {netlist}
 .temp {temp}
 Vdd vdd 0 {vdd}
@@ -331,7 +330,7 @@ def simulate(sizes, name, corner, ibias_ua, workdir):
     netlist = emit.write("vga_ctrl", sizes_path, folder / "vga_ctrl.spice")
     kit_folder = gmid.models_folder(gmid.KIT)
     swing = 0.1
-    deck = DECK.format(name=name, models=kit_folder / "models", netlist=netlist, ibias=ibias_ua,
+    deck = DECK.format(name=name, libraries="\n".join(library_lines(kit_folder / "models", corner)), netlist=netlist, ibias=ibias_ua,
                        below=corner["vctrl_hi"] - swing, above=corner["vctrl_hi"] + swing, **corner)
     (folder / "run.sp").write_text(deck)
     shutil.copy(kit_folder / ".spiceinit", folder / ".spiceinit")
@@ -385,7 +384,7 @@ def next_r1(history, vbe_v, temp_c):
     def drift(r1_um):
         rate = ptat / r0 + last["vbe_slope"] / r1_um
         level = ptat * (temp_c + 273.15) / r0 + vbe_v / r1_um
-        return 85.0 * last["v0"] * rate / level
+        return last["span_k"] * last["v0"] * rate / level
 
     target = drift(r1) - last["drift_v"]
     low, high = 0.2 * r1, 5.0 * r1
@@ -399,10 +398,11 @@ def next_r1(history, vbe_v, temp_c):
     return 0.5 * (low + high)
 
 
-def calibrate(ibias_ua, found, k_target, v0_target, sheet_ohm, workdir, progress, start=None):
-    """Rescale R_B and R_T to the pivot and the divider ratio at tt, and R1 to a flat V0 between 0 and 85 C."""
+def calibrate(interface, found, k_target, v0_target, sheet_ohm, workdir, progress, start=None):
+    """Rescale R_B and R_T to the pivot and the divider ratio at tt, and R1 to a flat V0 from the coldest corner to the hottest."""
     tt = found["tt"]
-    temps = (0.0, tt["temp"], 85.0)
+    cold, hot = (extreme(corner["temp"] for corner in found.values()) for extreme in (min, max))
+    temps = (cold, tt["temp"], hot)
     if start is None:
         r_um = first_resistors(v0_target, k_target, sheet_ohm, temp_c=tt["temp"])
     else:
@@ -410,14 +410,14 @@ def calibrate(ibias_ua, found, k_target, v0_target, sheet_ohm, workdir, progress
         r_um = dict(r_um, RT=r_um["RT"] * (k_target / (1 - k_target)) / (k_before / (1 - k_before)))
     history = []
     for attempt in range(1, CALIBRATIONS + 1):
-        sizes = assemble((ibias_ua, 2 * ibias_ua), {"k": k_target, "v0": v0_target, "r_um": r_um}, CALIBRATION_CLAMP, "calibration")
-        runs = {temp: simulate(sizes, f"cal{attempt}_{temp:g}c", dict(tt, temp=temp), ibias_ua, workdir) for temp in temps}
+        sizes = assemble(interface, {"k": k_target, "v0": v0_target, "r_um": r_um}, CALIBRATION_CLAMP, "calibration")
+        runs = {temp: simulate(sizes, f"cal{attempt}_{temp:g}c", dict(tt, temp=temp), interface[0], workdir) for temp in temps}
         middle = runs[tt["temp"]]
-        drift = runs[85.0]["v0"] - runs[0.0]["v0"]
+        drift = runs[hot]["v0"] - runs[cold]["v0"]
         history.append({"attempt": attempt, "r_um": dict(r_um), "v0": middle["v0"], "k": middle["k"], "drift_v": drift,
-                        "vbe_slope": (runs[85.0]["vbe_v"] - runs[0.0]["vbe_v"]) / 85.0})
+                        "span_k": hot - cold, "vbe_slope": (runs[hot]["vbe_v"] - runs[cold]["vbe_v"]) / (hot - cold)})
         progress(f"katis size vga_ctrl: calibration {attempt}: V0 {middle['v0']:.4f} V, k {middle['k']:.4f}, "
-                 f"V0 from 0 to 85 C {drift * 1e3:+.2f} mV")
+                 f"V0 from {cold:g} to {hot:g} C {drift * 1e3:+.2f} mV")
         if (abs(middle["v0"] - v0_target) < V0_TOLERANCE_V and abs(middle["k"] - k_target) < DRIVE_TOLERANCE
                 and abs(drift) < TC_TOLERANCE_V):
             return {"k": middle["k"], "v0": middle["v0"], "r_um": r_um, "history": history, "runs": runs}
@@ -446,7 +446,7 @@ def run(limits=spec.LIMITS, core_sizes=CORE_SIZES, sizes_path=SIZES, report_path
         start = None
         for outer in range(1, PASSES + 1):
             progress(f"katis size vga_ctrl: pass {outer}: k = {k_target:.4f}")
-            calibrated = calibrate(ibias_ua, found, k_target, tt["vctrl_hi"], sheet, workdir, progress, start)
+            calibrated = calibrate((ibias_ua, ibref_ua), found, k_target, tt["vctrl_hi"], sheet, workdir, progress, start)
             sizes = assemble((ibias_ua, ibref_ua), calibrated, CALIBRATION_CLAMP, "calibration")
             measured = {name: simulate(sizes, f"pass{outer}_{name}", corner, ibias_ua, workdir)
                         for name, corner in found.items()}
@@ -539,7 +539,7 @@ def why_report(sizes, calibrated, measured, found, least_name, least_top, spread
         "",
         "## Calibration at tt",
         "",
-        "| run | R0 (um) | R1 (um) | R_B (um) | R_T (um) | V0 (V) | k | V0 at 85 C less 0 C (mV) |",
+        "| run | R0 (um) | R1 (um) | R_B (um) | R_T (um) | V0 (V) | k | V0 hottest less coldest (mV) |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for entry in calibrated["history"]:

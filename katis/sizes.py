@@ -134,15 +134,19 @@ def load_core(path):
     return data
 
 
+def _modelled(path, where, entry, models):
+    if not isinstance(entry, dict):
+        raise SizesError(f"{path}: {where} must be an object")
+    if entry.get("model") not in models:
+        raise SizesError(f"{path}: {where}.model {entry.get('model')!r} is not one of {sorted(models)}")
+
+
 def _check_passives(path, group, entries, models):
     if not isinstance(entries, dict):
         raise SizesError(f"{path}: '{group}' must be an object")
     for name, entry in entries.items():
         where = f"{group}.{name}"
-        if not isinstance(entry, dict):
-            raise SizesError(f"{path}: {where} must be an object")
-        if entry.get("model") not in models:
-            raise SizesError(f"{path}: {where}.model {entry.get('model')!r} is not one of {sorted(models)}")
+        _modelled(path, where, entry, models)
         _positive(path, f"{where}.w_um", entry.get("w_um"), (int, float))
         _positive(path, f"{where}.l_um", entry.get("l_um"), (int, float))
         _on_grid(path, f"{where}.w_um", entry["w_um"])
@@ -157,10 +161,7 @@ def load_ctrl(path):
         raise SizesError(f"{path}: 'hbts' must name at least one device")
     for name, hbt in hbts.items():
         where = f"hbts.{name}"
-        if not isinstance(hbt, dict):
-            raise SizesError(f"{path}: {where} must be an object")
-        if hbt.get("model") not in HBT_MODELS:
-            raise SizesError(f"{path}: {where}.model {hbt.get('model')!r} is not one of {sorted(HBT_MODELS)}")
+        _modelled(path, where, hbt, HBT_MODELS)
         _positive(path, f"{where}.nx", hbt.get("nx"), int)
         if hbt["nx"] not in HBT_NX:
             raise SizesError(f"{path}: {where}.nx = {hbt['nx']} is outside the model's {HBT_NX.start} to {HBT_NX.stop - 1}")

@@ -8,9 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from katis.files import read_toml  # noqa: E402
+from katis import spec  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "vga.limits.toml"
+LIMITS = spec.LIMITS
 RUNS = ROOT / "build" / "signoff" / "vga" / "spec" / "tailref"
 TABLE = ROOT / "benches" / "ctrl_ports.csv"
 STEPS = 9
@@ -24,10 +24,7 @@ class Invalid(Exception):
 
 
 def corners(limits=LIMITS):
-    names = [corner.get("name") for corner in read_toml(limits, Invalid).get("corner", [])]
-    if not names or not all(isinstance(name, str) for name in names):
-        raise Invalid(f"{limits}: no [[corner]] entries, or one without a name")
-    return names
+    return list(spec.locked(limits, Invalid).corners)
 
 
 def read_log(path):

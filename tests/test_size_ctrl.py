@@ -58,11 +58,9 @@ def test_clamp_units_at_and_just_past_the_window(monkeypatch):
         size_ctrl.clamp_units(1.0, 20.3, 40.6)
 
 
-def test_least_and_greatest_in_both_orders():
+def test_least_in_both_orders():
     assert size_ctrl.least({"tt": 30.1, "ss_lv_cold": 29.9}) == ("ss_lv_cold", 29.9)
     assert size_ctrl.least({"ss_lv_cold": 29.9, "tt": 30.1}) == ("ss_lv_cold", 29.9)
-    assert size_ctrl.greatest({"tt": 30.1, "ss_lv_cold": 29.9}) == ("tt", 30.1)
-    assert size_ctrl.greatest({"ss_lv_cold": 29.9, "tt": 30.1}) == ("tt", 30.1)
     with pytest.raises(size_ctrl.SizeError):
         size_ctrl.least({})
 
@@ -99,8 +97,8 @@ def test_bad_calibration_output_fails(text, says):
 
 
 def test_next_r1_secant_and_newton_steps():
-    history = [{"r_um": {"R0": 40.0, "R1": 250.0}, "drift_v": 2e-3, "v0": 0.8, "vbe_slope": -1.2e-3},
-               {"r_um": {"R0": 40.0, "R1": 260.0}, "drift_v": 4e-3, "v0": 0.8, "vbe_slope": -1.2e-3}]
+    history = [{"r_um": {"R0": 40.0, "R1": 250.0}, "drift_v": 2e-3, "v0": 0.8, "vbe_slope": -1.2e-3, "span_k": 85.0},
+               {"r_um": {"R0": 40.0, "R1": 260.0}, "drift_v": 4e-3, "v0": 0.8, "vbe_slope": -1.2e-3, "span_k": 85.0}]
     assert size_ctrl.next_r1(history, 0.7, 27.0) == pytest.approx(240.0)
     # a rising V0 asks for more CTAT current, so a shorter R1
     assert size_ctrl.next_r1(history[:1], 0.7, 27.0) < 250.0

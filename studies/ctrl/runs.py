@@ -7,7 +7,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 from katis import gmid, size_ctrl  # noqa: E402
-from katis.files import read_toml  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "vga.limits.toml"
 PORTS = ROOT / "benches" / "ctrl_ports.csv"
@@ -50,10 +49,7 @@ class Invalid(Exception):
 
 
 def corners():
-    found = size_ctrl.corners(LIMITS)
-    for entry in read_toml(LIMITS, Invalid)["corner"]:
-        found[entry["name"]]["vctrl_n"] = int(entry["params"]["vctrl_n"])
-    return found
+    return size_ctrl.corners(LIMITS)
 
 
 def crossings(locked):
@@ -117,10 +113,7 @@ def check_hbt(path=NETLIST):
 
 def header(corner, models):
     return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+        *size_ctrl.library_lines(models, corner),
         f".temp {corner['temp']:g}",
         f".param vdd = {corner['vdd']:g} vctrl_lo = {corner['vctrl_lo']:g} vctrl_hi = {corner['vctrl_hi']:g} vctrl_n = {corner['vctrl_n']}",
         "",

@@ -12,7 +12,7 @@ ibias = 20.3 uA and I_Bref = 40.6 uA from design/vga_core.sizes.json (the interf
 
 ## Calibration at tt
 
-| run | R0 (um) | R1 (um) | R_B (um) | R_T (um) | V0 (V) | k | V0 at 85 C less 0 C (mV) |
+| run | R0 (um) | R1 (um) | R_B (um) | R_T (um) | V0 (V) | k | V0 hottest less coldest (mV) |
 |---|---|---|---|---|---|---|---|
 | 1 | 40.00 | 272.37 | 206.72 | 59.86 | 0.7997 | 0.2212 | +0.06 |
 
@@ -58,21 +58,21 @@ V0 moves the top by (1 - s) k / V_T, 0.57 %/mV at 27 C with s = 1 / (1 + 2), and
 
 | device | model | W (um) | L (um) | fingers | reason |
 |---|---|---|---|---|---|
-| MB0C | sg13_lv_nmos | 16 | 1 | 8 | 8 fingers of 2 um by 1 um at the bias fingers' current: the stacked diode and the clamp's cascode run at one density, so MC's drain sits at MB0's drain voltage: the kit's halo devices, 4 um long, still moved 12 % with 0.2 V of drain voltage at ff_hv_hot |
-| MB0 | sg13_lv_nmos | 128 | 4 | 32 | 32 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold |
-| MT | sg13_lv_nmos | 176 | 4 | 44 | 44 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold: I_T = 1.375 ibias, so that 4 I_T / (1 + 2) at the pivot lies above the clamp |
-| MC | sg13_lv_nmos | 52 | 4 | 13 | 13 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold: the clamp over 4, compared with MKA's copy of the small side, so that the clamp moves in steps of ibias / 8 |
+| MB0C | sg13_lv_nmos | 16 | 1 | 8 | 8 fingers of 2 um by 1 um, ibias / 8 each: the stacked diode and the clamp's cascode run at one density, so MC's drain sits at MB0's drain voltage: the kit's halo devices, 4 um long, still moved 12 % with 0.2 V of drain voltage at ff_hv_hot |
+| MB0 | sg13_lv_nmos | 128 | 4 | 32 | 32 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold |
+| MT | sg13_lv_nmos | 176 | 4 | 44 | 44 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold: I_T = 1.375 ibias, so that 4 I_T / (1 + 2) at the pivot lies above the clamp |
+| MC | sg13_lv_nmos | 52 | 4 | 13 | 13 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold: the clamp over 4, compared with MKA's copy of the small side, so that the clamp moves in steps of ibias / 8 |
 | MCC | sg13_lv_nmos | 6.5 | 1 | 1 | MB0C's density at MC's current; its gate is the stacked diode's top |
-| MBA | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold: the bandgap amplifier's tail |
-| MNBI | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold: the PMOS bias pbp |
+| MBA | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold: the bandgap amplifier's tail |
+| MNBI | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold: the PMOS bias pbp |
 | MPBD | sg13_lv_pmos | 4 | 2 | 1 | the PMOS bias diode at ibias / 4 |
 | MPBN | sg13_lv_pmos | 4 | 2 | 1 | ibias / 4 into the NMOS cascode bias |
-| MNBC | sg13_lv_nmos | 1 | 2 | 1 | the NMOS cascode bias nbc, 0.50 V at tt: MN2 and MNP keep 0.25 V at the top step, and port 2 keeps 0.15 V over its cascode's source at the bottom step |
-| MNPB | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold: the port-1 cascode bias pbc |
+| MNBC | sg13_lv_nmos | 1 | 2 | 1 | the NMOS cascode bias nbc, 0.50 V at tt: MN2 and MNP keep 0.25 V at the top step, and port 2 keeps 0.08 V (ss_lv_cold) to 0.12 V (tt) over its cascode's source at the bottom step, where the cascode runs in weak inversion |
+| MNPB | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold: the port-1 cascode bias pbc |
 | MPBC | sg13_lv_pmos | 1 | 3 | 1 | pbc about 0.93 V under vdd: MP1's drain near MPO's at the top, port 1 in saturation down to 0.41 V |
-| MNPK | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.12 V across it at ss_lv_cold: the clamp's cascode bias pbk |
-| MPKD | sg13_lv_pmos | 2 | 3 | 1 | pbk: MKA's and MKB's drains high enough (0.74 V at ss_lv_hot) that MGA and MGB can divert with their gate above ground at the slow corners |
-| MG1 | sg13_lv_pmos | 40 | 4 | 4 | bandgap leg at about 8 uA, 4 fingers of 10 um by 4 um: wide, so that pbg sits high enough for the amplifier's inputs to stay saturated at fs_lv_cold and ss_lv_cold |
+| MNPK | sg13_lv_nmos | 32 | 4 | 8 | 8 fingers of 4 um by 4 um at ibias / 32 = 0.634 uA each, in weak inversion so that the tail keeps its current with 0.14 V across it at ss_lv_cold: the clamp's cascode bias pbk |
+| MPKD | sg13_lv_pmos | 2 | 3 | 1 | pbk: MKA's and MKB's drains high enough (0.75 V at ss_lv_hot) that MGA and MGB can divert with their gate above ground at the slow corners |
+| MG1 | sg13_lv_pmos | 40 | 4 | 4 | bandgap leg at 7 to 8 uA, 4 fingers of 10 um by 4 um: wide, so that pbg sits high enough for the amplifier's inputs to stay saturated at fs_lv_cold and ss_lv_cold |
 | MG2 | sg13_lv_pmos | 40 | 4 | 4 | as MG1 |
 | MG3 | sg13_lv_pmos | 40 | 4 | 4 | as MG1: the third leg is V0's current |
 | MA1 | sg13_lv_nmos | 8 | 4 | 1 | amplifier input at ibias / 8 per side, 32 um^2 for a 0.98 mV offset sigma |
@@ -86,13 +86,13 @@ V0 moves the top by (1 - s) k / V_T, 0.57 %/mV at 27 C with s = 1 / (1 + 2), and
 | MNS0 | sg13_lv_nmos | 32 | 4 | 4 | V0's current, 4 fingers of 8 um by 4 um |
 | MNS1 | sg13_lv_nmos | 32 | 4 | 4 | as MNS0: I_S1 sunk at the driven base, V0 = I_S1 R_B1 |
 | MNS1C | sg13_lv_nmos | 8 | 2 | 1 | as MNS0C |
-| MPX | sg13_lv_pmos | 16 | 2 | 1 | small side's collector load, 16 um by 2 um: QS's base-collector junction stays under 0.46 V forward at V_ctrl = VDD (0.45 V at ss_lv_hot) |
+| MPX | sg13_lv_pmos | 16 | 2 | 1 | small side's collector load, 16 um by 2 um: QS's base-collector junction stays under 0.48 V forward at V_ctrl = VDD (ss_lv_cold) |
 | MPY | sg13_lv_pmos | 32 | 2 | 2 | large side's load, keeping its V_CE near QS's |
 | MKA | sg13_lv_pmos | 16 | 2 | 1 | the small side's copy that the clamp compares with MC |
 | MKAC | sg13_lv_pmos | 16 | 0.5 | 1 | MKA's cascode: MKA and MKB see one drain voltage, so the clamp's split is exact |
 | MKB | sg13_lv_pmos | 64 | 2 | 4 | 4 units of MKA: the output copy |
 | MKBC | sg13_lv_pmos | 64 | 0.5 | 4 | 4 units of MKAC |
-| MGA | sg13_lv_pmos | 32 | 0.5 | 1 | diverts the excess over the clamp from MKA's drain; 32 um, so that MKA's 12.5 uA of excess at V_ctrl = VDD leaves with vg above ground at ss_lv_hot |
+| MGA | sg13_lv_pmos | 32 | 0.5 | 1 | diverts the excess over the clamp from MKA's drain; 32 um, so that MKA's 13.3 uA of excess at V_ctrl = VDD leaves with vg at 0.11 V at ss_lv_hot |
 | MGB | sg13_lv_pmos | 128 | 0.5 | 4 | 4 units of MGA: the same split of MKB's current |
 | MCS | sg13_lv_nmos | 10 | 1 | 1 | the clamp loop's second stage, in weak inversion so that s stays under pa less MKAC's saturation voltage |
 | MCL | sg13_lv_pmos | 8 | 2 | 2 | its load, ibias / 2 |
@@ -101,7 +101,7 @@ V0 moves the top by (1 - s) k / V_T, 0.57 %/mV at 27 C with s = 1 / (1 + 2), and
 | MN2C | sg13_lv_nmos | 40 | 1 | 1 | port 2's cascode, 40 um by 1 um |
 | MNP | sg13_lv_nmos | 80 | 10 | 2 | as MN2: port 1's NMOS copy, at MN2's drain voltage through MNPC |
 | MNPC | sg13_lv_nmos | 40 | 1 | 1 | as MN2C |
-| MPO | sg13_lv_pmos | 250 | 2.5 | 10 | port 1's diode, 625 um^2, 10 fingers of 25 um by 2.5 um: near weak inversion at the top, so that MP1 stays saturated with 0.2 V across it at ss_lv_cold |
+| MPO | sg13_lv_pmos | 250 | 2.5 | 10 | port 1's diode, 625 um^2, 10 fingers of 25 um by 2.5 um: near weak inversion at the top, so that MP1 stays saturated with 0.33 V across it at ss_lv_cold |
 | MP1 | sg13_lv_pmos | 250 | 2.5 | 10 | as MPO: port 1's copy |
 | MP1C | sg13_lv_pmos | 100 | 0.5 | 4 | port 1's cascode |
 
@@ -125,8 +125,8 @@ V0 moves the top by (1 - s) k / V_T, 0.57 %/mV at 27 C with s = 1 / (1 + 2), and
 | Q2G2 | 1 | one of 16 diodes on c: Delta V_BE = (nf k T / q) ln 8 |
 | Q2H1 | 1 | one of 16 diodes on c: Delta V_BE = (nf k T / q) ln 8 |
 | Q2H2 | 1 | one of 16 diodes on c: Delta V_BE = (nf k T / q) ln 8 |
-| QSA | 10 | the pair's small side, 2 devices (the kit's npn13G2 area has a 10 % sigma per device whatever Nx, so each side averages several devices); 10 emitters lower V_BE by 24 mV against 4, which the tail's 0.12 V at ss_lv_cold needs |
-| QSB | 10 | the pair's small side, 2 devices (the kit's npn13G2 area has a 10 % sigma per device whatever Nx, so each side averages several devices); 10 emitters lower V_BE by 24 mV against 4, which the tail's 0.12 V at ss_lv_cold needs |
+| QSA | 10 | the pair's small side, 2 devices (the kit's npn13G2 area has a 10 % sigma per device whatever Nx, so each side averages several devices); 10 emitters lower V_BE by 24 mV against 4, which the tail's 0.14 V at ss_lv_cold needs |
+| QSB | 10 | the pair's small side, 2 devices (the kit's npn13G2 area has a 10 % sigma per device whatever Nx, so each side averages several devices); 10 emitters lower V_BE by 24 mV against 4, which the tail's 0.14 V at ss_lv_cold needs |
 | QBA | 10 | one of the pair's 4 large-side devices: the pair balances where V_ctrl = V0 |
 | QBB | 10 | one of the pair's 4 large-side devices: the pair balances where V_ctrl = V0 |
 | QBC | 10 | one of the pair's 4 large-side devices: the pair balances where V_ctrl = V0 |
@@ -135,7 +135,7 @@ V0 moves the top by (1 - s) k / V_T, 0.57 %/mV at 27 C with s = 1 / (1 + 2), and
 | device | model | W (um) | L (um) | reason |
 |---|---|---|---|---|
 | R0 | rppd | 0.5 | 40 | Delta V_BE over R0 is the bandgap's PTAT part |
-| R1A | rppd | 0.5 | 272.37 | V_BE over R1 is its CTAT part; R1 / R0 = 6.809 nulls V0's drift between 0 and 85 C (calibrated) |
+| R1A | rppd | 0.5 | 272.37 | V_BE over R1 is its CTAT part; R1 / R0 = 6.809 nulls V0's drift over the corners' temperatures (calibrated) |
 | R1B | rppd | 0.5 | 272.37 | as R1A |
 | RT1 | rppd | 0.5 | 59.86 | R_T / (R_T + R_B) = k, the pair's drive over V_ctrl - V0 (calibrated) |
 | RB1 | rppd | 0.5 | 206.715 | V0 = I_S1 R_B1 (calibrated to the pivot) |

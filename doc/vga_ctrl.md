@@ -24,24 +24,24 @@ hold at V_ctrl = VDD.
 
 ## Operation
 
-The exponential is the small side QS of an npn13G2 pair whose large side is two devices of the
-same size. The driven base b1 sits on a divider from vdd to V_ctrl, the reference base b2 on an
+The exponential is the small side QS of an npn13G2 pair, two devices against four of the same size
+on the large side QB. The driven base b1 sits on a divider from vdd to V_ctrl, the reference base b2 on an
 equal divider from vdd to ground, and a current I_S1 from the bandgap is drawn out of b1. The pair
 therefore sees k (V_ctrl - V0), with k = R_T / (R_T + R_B) and V0 = I_S1 R_B, and balances at
 V_ctrl = V0, where QS carries a third of the tail. V0 is set at `vctrl_hi`, so the top's share
 does not move with temperature, and k sets the span. Both are ratios of rppd resistors, so the
 resistor corners move neither. The scale V_T / k is PTAT, which is why the span is largest cold.
 
-The bandgap is current mode: Q1 against eight Q2 with R0 gives the PTAT part, R1 across each
+The bandgap is current mode: two Q1 against sixteen Q2 with R0 gives the PTAT part, R1 across each
 diode the CTAT part, and the amplifier MA1, MA2 holds the two diodes' nodes equal. R1 over R0 is
 set by `katis size vga_ctrl` so that V0 does not drift between 0 C and 85 C. MSP, MSN and MSU
 start it.
 
-The clamp compares a copy of QS's current (MKA) with a fixed current (MC, 0.375 ibias) at node s.
+The clamp compares a copy of QS's current (MKA) with a fixed current (MC, 13/32 ibias) at node s.
 Below the clamp s is low and the diverters MGA and MGB are off. Above it, MCS pulls vg down until
 MGA diverts MKA's excess; MGB, four times MGA at the drain of MKB (four times MKA), then diverts
 the same share of the output copy. The output diode MNO therefore receives the lesser of four
-times QS's current and four times MC's, 1.5 ibias. The clamp has its own loop, compensated by CM.
+times QS's current and four times MC's, 1.625 ibias. The clamp has its own loop, compensated by CM.
 
 MNO feeds port 2 through MN2 and port 1 through MNP and the PMOS diode MPO. Both NMOS copies sit
 under equal cascodes, so I_EXP2 follows I_EXP1 to within the PMOS copy MP1 against MPO. The

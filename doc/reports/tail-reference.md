@@ -154,7 +154,7 @@ doc/reports/core-extracted.md. After is the run above.
 I_L at every corner before was not recorded per corner after extraction (doc/reports/core-extracted.md
 gives rows, not I_L), so no before column is given for it.
 
-## Checks by hand
+## Hand calculations
 
 `tests/test_tailref_probe.py` runs the bench on the schematic at tt and compares three kinds of figure
 with hand calculations from the operating point (`tests/cases/core_op_tt.sp`), in CI.
