@@ -17,6 +17,8 @@ LAYERS = {
 # on two opposite sides; Metal1 space 180, Metal2 and Metal3 space 210.
 CONT = 160
 CONT_SPACE = 200
+CONT_RULE_SPACE = 180
+RING_STEP = 5
 POLY_ENC_CONT = 70
 VIA1 = 190
 VIA1_SPACE = 220
@@ -137,6 +139,31 @@ def tap_stripe(ly, lay, cell, x, y, w, h, tap="ptap1"):
     trans = db.Trans(x - a.left, y - a.bottom)
     cell.insert(db.CellInstArray(c.cell_index(), trans))
     return c.bbox_per_layer(lay["m1"]).transformed(trans)
+
+
+def _contact_insets(ly, lay, tap, w, h):
+    """A tap PCell's contacts: their least distance to the Activ's bottom edge and to its top edge."""
+    c = ly.create_cell(tap, "SG13_dev", {"w": f"{w / 1000:.3f}u", "l": f"{h / 1000:.3f}u"})
+    if c is None:
+        raise LayoutError(f"the SG13_dev PCell library has no {tap}")
+    a = c.bbox_per_layer(lay["activ"])
+    cuts = c.bbox_per_layer(lay["cont"])
+    insets = (cuts.bottom - a.bottom, a.top - cuts.top)
+    if c.parent_cells() == 0:
+        ly.delete_cell(c.cell_index())
+    return insets
+
+
+def clean_top(ly, lay, y0, y1, width, tap="ptap1"):
+    """The least top edge from y1 up at which the contacts of a ring's side stripes keep the contact space to
+    those of its top and bottom stripes. The PCells centre their contacts along a stripe, so the side stripes'
+    end contacts come closer to the joint for some heights than for others."""
+    under, over = _contact_insets(ly, lay, tap, 2 * width, width)
+    for grow in range(0, 2 * (CONT + CONT_RULE_SPACE) + RING_STEP, RING_STEP):
+        low, high = _contact_insets(ly, lay, tap, width, y1 + grow - y0 - 2 * width)
+        if min(low + over, high + under) >= CONT_RULE_SPACE:
+            return y1 + grow
+    raise LayoutError(f"no ring height from {y1} nm up keeps the contact space at the corners of a {tap} ring")
 
 
 def ring(ly, lay, top, x0, y0, x1, y1, width, tap="ptap1"):

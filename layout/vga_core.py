@@ -6,11 +6,12 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import vga_quad  # noqa: E402
-from draw import (LayoutError, M1_PAD_W, box, label, make_unit, new_layout, ring, tap_stripe,  # noqa: E402
+from draw import (LayoutError, M1_PAD_W, box, clean_top, label, make_unit, new_layout, ring, tap_stripe,  # noqa: E402
                   via1_column, via_array, write_gds)
 
 # Blocks from the bottom up, a letter a unit. One dummy is added at each end of every row.
 # Matched arrays are point-symmetric, so that every device in them shares the array's centroid.
+# Arrays with a pattern take their rows from the sizes file's finger counts (see pattern_rows).
 # The reference amplifiers sit below the tail, to keep their nets off the quad's fold nodes.
 ARRAYS = [
     # one finger each, so MAT1 and MAT2 cannot share a centroid
@@ -28,10 +29,7 @@ ARRAYS = [
      "rows": ["ABCDDCBA"]},
     {"name": "tail", "kind": "nmos", "fingers": 1, "matched": True, "rail_min": 1200,
      "devices": {"A": "MT1", "B": "MT2", "C": "MTD1", "D": "MTD2"},
-     "rows": ["ABABABABABCBABABABABA",
-              "BABABABABADABABABABAB",
-              "BABABABABADABABABABAB",
-              "ABABABABABCBABABABABA"]},
+     "pattern": {"rows": 4, "fill": ["AB", "BA"], "centre": "CD"}},
     {"name": "quad"},
     {"name": "load", "kind": "nmos", "fingers": 1, "matched": True,
      "devices": {"A": "M9", "B": "M10"},
@@ -42,18 +40,15 @@ ARRAYS = [
     {"name": "rb", "resistor": "RB"},
     {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True,
      "devices": {"A": "M7", "B": "M8"},
-     "rows": ["ABABBABA"]},
+     "pattern": {"rows": 1, "fill": ["AB"]}},
     # M5B and M6B fill whole rows, so that each fold node's track runs through two rows only
     {"name": "m56", "kind": "pmos", "fingers": 2, "matched": True, "tracks": "row",
      "devices": {"A": "M5B", "B": "M6B", "p": "MPT1", "q": "MPT2"},
-     "rows": ["AAAAAAAAAApAAAAAAAAAA",
-              "BBBBBBBBBBqBBBBBBBBBB",
-              "BBBBBBBBBBqBBBBBBBBBB",
-              "AAAAAAAAAApAAAAAAAAAA"]},
+     "pattern": {"rows": 4, "fill": ["A", "B"], "centre": "pq"}},
     # the I_L leg's reference and its copies on one piece of vdd
     {"name": "pleg", "kind": "pmos", "fingers": 1, "matched": True,
      "devices": {"A": "M5L", "B": "M6L", "C": "M11L", "D": "M11"},
-     "rows": ["DABABCBABAD"]},
+     "pattern": {"rows": 1, "fill": ["AB"], "centre": "C", "ends": "D"}},
     {"name": "mptc", "kind": "pmos", "fingers": 2, "matched": True,
      "devices": {"A": "MPT1C", "B": "MPT2C"},
      "rows": ["ABABBABA"]},
@@ -61,6 +56,7 @@ ARRAYS = [
      "devices": {"A": "M12", "B": "M12L"},
      "rows": ["ABAABA"]},
 ]
+DUMMY = "-"                    # a dummy unit inside a row
 PORTS = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "iexp1", "iexp2"]
 
 # The rails' pins sit at the ring strap of the array that draws most of their current, so that
@@ -177,12 +173,94 @@ def ordered(nets):
     return seen
 
 
+def unit_counts(spec, sizes):
+    counts = {}
+    for letter, dev_name in spec["devices"].items():
+        ng = sizes[dev_name]["ng"]
+        if ng < 1 or ng % spec["fingers"]:
+            raise LayoutError(f"array {spec['name']}: {dev_name} has ng = {ng}, not a whole number of "
+                              f"{spec['fingers']}-finger units")
+        counts[letter] = ng // spec["fingers"]
+    return counts
+
+
+def alternate(letters, n):
+    return "".join(letters[i % len(letters)] for i in range(n))
+
+
+def pattern_rows(name, pattern, devices, counts):
+    """Rows for pattern (rows, fill, centre, ends) holding counts[letter] units of each device.
+    An even number of rows is point-symmetric: the bottom half's row r is filled by cycling fill[r] on
+    both sides of centre[r], and the top half is the bottom half turned by 180 degrees.
+    One row is fill's pair mirrored about the centre letter, between two end letters."""
+    fill, centre, ends = pattern["fill"], pattern.get("centre", ""), pattern.get("ends", "")
+    interleaved = ordered("".join(fill))
+    first = interleaved[0]
+    for letter in interleaved[1:]:
+        if counts[letter] != counts[first]:
+            raise LayoutError(f"array {name}: {devices[first]} has {counts[first]} units and {devices[letter]} "
+                              f"{counts[letter]}, interleaved devices need equal counts")
+    n = counts[first]
+    if pattern["rows"] == 1:
+        rows = [ends + mirrored_row(name, fill[0], centre, n, devices) + ends]
+    else:
+        if n % 2:
+            raise LayoutError(f"array {name}: {devices[first]} has {n} units, a point-symmetric array of "
+                              f"{pattern['rows']} rows needs an even count")
+        width = n * len(interleaved) // pattern["rows"]
+        bottom = [alternate(cycle, width // 2) + (centre[r] if centre else "")
+                  + alternate(cycle, width - width // 2)[::-1] for r, cycle in enumerate(fill)]
+        rows = bottom + [row[::-1] for row in reversed(bottom)]
+
+    # every count placed, every centroid shared
+    for letter, dev_name in devices.items():
+        placed = sum(row.count(letter) for row in rows)
+        if placed != counts[letter]:
+            raise LayoutError(f"array {name}: {dev_name} has {counts[letter]} units, its place in the pattern "
+                              f"holds {placed}")
+    check_centroids(name, rows, devices)
+    return rows
+
+
+def mirrored_row(name, pair, centre, n, devices):
+    """n units of each of pair's two devices about the centre letter.
+    An odd n cannot be mirrored, so the three places either side of the centre take a, a, b on the left
+    and b, b, a on the right (offsets -1, -2, +3 against -3, +1, +2), the rest mirrored pairs; the
+    centre then needs a unit, a dummy if the array has no centre device."""
+    if n % 2 == 0:
+        half = alternate(pair, n)
+        return half + centre + half[::-1]
+    if n < 3 or len(pair) != 2:
+        raise LayoutError(f"array {name}: {devices[pair[0]]} has {n} unit{'' if n == 1 else 's'}, one row "
+                          f"can share the centroid of an odd count of 3 units or more only")
+    a, b = pair
+    outer = alternate(pair, n - 3)
+    return (a + a + b + outer)[::-1] + (centre or DUMMY) + b + b + a + outer
+
+
+def check_centroids(name, rows, devices):
+    sums = {}
+    for y, row in enumerate(rows):
+        for x, letter in enumerate(row):
+            if letter in devices:
+                sx, sy, count = sums.get(letter, (0, 0, 0))
+                sums[letter] = (sx + x, sy + y, count + 1)
+    total = [sum(v[k] for v in sums.values()) for k in range(3)]
+    for letter, (sx, sy, count) in sums.items():
+        if sx * total[2] != total[0] * count or sy * total[2] != total[1] * count:
+            raise LayoutError(f"array {name}: rows {rows} put the centroid of {devices[letter]} off the array's")
+
+
 def draw_array(ly, lay, spec, sizes, netlist):
     name, kind, fingers = spec["name"], spec["kind"], spec["fingers"]
     tap, tap_w, rail = TAPS[kind]
     suffix = "unit" if spec["matched"] else "part"
     letters = spec["devices"]
     model = f"sg13_lv_{kind}"
+    if "pattern" in spec:
+        spec = {**spec, "rows": pattern_rows(name, spec["pattern"], letters, unit_counts(spec, sizes))}
+    elif spec["matched"]:
+        check_centroids(name, spec["rows"], letters)
 
     # every unit of an array alike
     shapes = set()
@@ -199,9 +277,9 @@ def draw_array(ly, lay, spec, sizes, netlist):
     if len(shapes) != 1:
         raise LayoutError(f"array {name}: units differ in finger width or length: {sorted(shapes)}")
     for row in spec["rows"]:
-        if set(row) - set(letters):
+        if set(row) - set(letters) - {DUMMY}:
             raise LayoutError(f"array {name}: row {row} has letters that name no device")
-    ref = sizes[letters[spec["rows"][0][0]]]
+    ref = sizes[letters[next(c for c in spec["rows"][0] if c in letters)]]
 
     # tracks over the active, buses above the gate straps
     nets = {dev_name: (netlist[dev_name][0], netlist[dev_name][1], netlist[dev_name][2]) for dev_name in letters.values()}
@@ -209,7 +287,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
     probe, act, stripes, pad = make_unit(ly, lay, f"vga_core_{name}_probe", kind, ref, fingers, None, None, None)
     ly.delete_cell(probe.cell_index())
     if spec.get("tracks") == "row":
-        row_devices = [ordered(letters[c] for c in row) for row in spec["rows"]]
+        row_devices = [ordered(letters[c] for c in row if c in letters) for row in spec["rows"]]
     else:
         row_devices = [list(letters.values())] * len(spec["rows"])
     row_tracks = [track_layout(name, act, [n for d in devs for n in (nets[d][2], nets[d][0])], rail,
@@ -239,7 +317,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
     lines = []
     for r, row in enumerate(spec["rows"]):
         y0 = r * row_pitch
-        placed = ["dummy"] + [letters[c] for c in row] + ["dummy"]
+        placed = ["dummy"] + [letters.get(c, "dummy") for c in row] + ["dummy"]
         for i, dev_name in enumerate(placed):
             cell.insert(db.CellInstArray(units[dev_name].cell_index(), db.Trans(i * pitch, y0)))
         first = stripes[0][0] - M1_PAD_W
@@ -255,7 +333,8 @@ def draw_array(ly, lay, spec, sizes, netlist):
     x0 = min(stripes[0][0] - M1_PAD_W, act.left) - RING_CLEAR - tap_w
     x1 = (width - 1) * pitch + max(stripes[-1][1] + M1_PAD_W, act.right) + RING_CLEAR + tap_w
     y0 = row_bottom - RING_CLEAR - tap_w
-    y1 = (len(spec["rows"]) - 1) * row_pitch + buses_y[bus_nets[-1]][1] + RING_CLEAR + tap_w
+    y1 = clean_top(ly, lay, y0, (len(spec["rows"]) - 1) * row_pitch + buses_y[bus_nets[-1]][1] + RING_CLEAR + tap_w,
+                   tap_w, tap)
     sides = ring(ly, lay, cell, x0, y0, x1, y1, tap_w, tap)
 
     # PMOS rows also get an n+ tie between them, joined to the ring in Metal1 at both ends, to keep

@@ -6,7 +6,7 @@ import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from draw import (LayoutError, M1_PAD_W, VIA_ENC, box, label, make_unit, new_layout, ring,  # noqa: E402
+from draw import (LayoutError, M1_PAD_W, VIA_ENC, box, clean_top, label, make_unit, new_layout, ring,  # noqa: E402
                   write_gds)
 
 # drain, gate, source (VGA paper, Fig. 1)
@@ -104,7 +104,7 @@ def draw_quad(ly, lay, data, sizes_path):
     rx0 = xs[0] + tie_x - RING_CLEAR - RING_W
     rx1 = xs[-1] + act.left + act.right - tie_x + RING_CLEAR + RING_W
     ry0 = act.bottom - 560 - RING_CLEAR - RING_W
-    ry1 = buses_y[BUSES[-1]][1] + RING_CLEAR + RING_W
+    ry1 = clean_top(ly, lay, ry0, buses_y[BUSES[-1]][1] + RING_CLEAR + RING_W, RING_W)
     sides = ring(ly, lay, top, rx0, ry0, rx1, ry1, RING_W)
     tie_y0, tie_y1 = act.bottom - 560, act.bottom - 300
     box(top, lay["m1"], rx0 + 170, tie_y0, xs[0] + tie_x + 10, tie_y1)

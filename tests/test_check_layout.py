@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 
 import pytest
@@ -206,7 +207,7 @@ def test_pmos_unit_outside_every_n_ring_fails(capsys, core_gds, tmp_path):
     assert rc == 1, out
     fails = [line for line in out.splitlines() if line.startswith("check_layout: FAIL")]
     assert len(fails) == 1, out
-    assert "vga_core_m78: guard ring open: 1 of 10 PMOS units lie in no closed n+ ring" in fails[0]
+    assert re.search(r"vga_core_m78: guard ring open: 1 of \d+ PMOS units lie in no closed n\+ ring", fails[0])
     assert "dummy at (" in fails[0]
 
 
