@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := vga_quad vga_core vga_ctrl
 LAID_OUT := vga_quad vga_core
 
-.PHONY: all venv netlists tables layout check-layout test signoff emit probe-quad study-review2 study-ctrl bench-tables bench-ac clean
+.PHONY: all venv netlists tables layout check-layout test signoff emit refine check bench-refine probe-quad study-review2 study-ctrl bench-tables bench-ac clean
 all: netlists layout signoff
 
 # python 3.11 venv from pyproject.toml
@@ -36,6 +36,18 @@ build/gmid/.built: signoff/vga.limits.toml katis/gmid.py katis/spiceraw.py katis
 	rm -f $@
 	$(KATIS) tables
 	touch $@
+
+# refine writes both sizes files and the why-report; run make emit and make layout after it
+refine: tables | $(VENV_STAMP)
+	$(KATIS) refine vga_core
+
+# the committed core sizes simulated again at every corner against refine's record
+check: | $(VENV_STAMP)
+	$(KATIS) check vga_core
+
+# COBYLA against seeded differential evolution on refine's bench, writing no sizes (doc/reports/refine.md)
+bench-refine: tables | $(VENV_STAMP)
+	$(KATIS) refine vga_core --baseline --max-evals 200 | tee build/bench_refine.txt
 
 bench-tables: | $(VENV_STAMP)
 	PYTHON=$(PYTHON) bash scripts/bench_tables.sh build/bench_tables

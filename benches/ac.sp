@@ -4,7 +4,7 @@ ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vg
 * 1.625 ibias as vga_ctrl's clamp is, the same at every corner, and vga_ctrl's greatest supply
 * current over the corners, 0.329 mA, drawn from vdd so that row 5 counts it
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3

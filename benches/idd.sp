@@ -2,7 +2,7 @@ idd: vga_core supply current at every gain step, with the stand-in for vga_ctrl 
 * the stand-in draws its 0.329 mA budget and I_EXP1 from vdd, and ibias comes from vdd, so that
 * idd_ma is row 5's core, control and bias reference together
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3

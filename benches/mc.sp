@@ -4,7 +4,7 @@ mc: vga_core tail currents and load current at vctrl_lo, and tail 2's reference 
 * in place of "* reference currents", the least V_DS less V_DSAT of M7's and M8's fingers in place of
 * "* cascode margins", and I_B and the tail ratio of design/vga_core.sizes.json in place of "* tail conditions"
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_lo}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3

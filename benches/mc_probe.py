@@ -122,17 +122,25 @@ def cascode_lines(text, cell=CELL):
 
 
 def condition_lines(path=SIZES):
-    """I_B and the tail ratio of the committed core sizes, as .param lines."""
+    """I_B, I_L's target and the tail ratio of the committed core sizes, as .param lines."""
+    i_b_ua, i_l_ua, ratio = conditions(path)
+    return [f".param i_b = {i_b_ua:g}u", f".param i_l = {i_l_ua:g}u", f".param tail_ratio = {ratio}"]
+
+
+def conditions(path=SIZES):
+    """I_B and I_L in uA and the tail ratio of the committed core sizes."""
     try:
-        conditions = json.loads(Path(path).read_text())["conditions"]
-        i_b_ua, ratio = float(conditions["i_b_ua"]), int(conditions["tail_ratio"])
+        found = json.loads(Path(path).read_text())["conditions"]
+        i_b_ua, i_l_ua, ratio = float(found["i_b_ua"]), float(found["i_l_ua"]), found["tail_ratio"]
     except OSError as error:
         raise Invalid(f"can't read {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError) as error:
-        raise Invalid(f"{path}: no conditions.i_b_ua and conditions.tail_ratio ({error})") from None
-    if not math.isfinite(i_b_ua) or i_b_ua <= 0 or ratio <= 0:
-        raise Invalid(f"{path}: I_B {i_b_ua} uA and tail ratio {ratio} must be positive")
-    return [f".param i_b = {i_b_ua:g}u", f".param tail_ratio = {ratio}"]
+        raise Invalid(f"{path}: no conditions.i_b_ua, i_l_ua and tail_ratio ({error})") from None
+    if isinstance(ratio, bool) or not isinstance(ratio, int):
+        raise Invalid(f"{path}: tail ratio {ratio!r} is not a whole number")
+    if not (math.isfinite(i_b_ua) and math.isfinite(i_l_ua)) or i_b_ua <= 0 or i_l_ua <= 0 or ratio <= 0:
+        raise Invalid(f"{path}: I_B {i_b_ua} uA, I_L {i_l_ua} uA and tail ratio {ratio} must be positive")
+    return i_b_ua, i_l_ua, ratio
 
 
 def deck(template, header, netlist, replace):

@@ -1,7 +1,7 @@
 noise: vga_core input-referred noise density at 10 MHz at vctrl_hi, with the stand-in for vga_ctrl
 * the stand-in's sources are ideal and noiseless, so the generator's own noise is not counted here
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3

@@ -4,7 +4,7 @@ tailref: vga_core tail references, operating point at every gain step
 * "* device probes", the load's alone in place of "* load saves" and "* load probes", and tail 2's
 * reference alone in place of "* reference probes"
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -33,8 +33,8 @@ Cn voutn 0 {cl}
 Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
-.param tail_ratio = 20
-.param il_target = {2 * ibias}
+* tail conditions
+.param il_target = {i_l}
 Vn vn 0 {tail_ratio}
 Vilt vilt 0 {il_target}
 

@@ -5,7 +5,7 @@ tailref_loop: vga_core tail reference loops, loop gain at the end steps
 * across the amplifier's inputs (port, or MAS's gate, less the tail node), because the tail's own path
 * from gt through MT and the tail node back to MAR is a positive loop of gain well above 1 on its own
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3

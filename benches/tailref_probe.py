@@ -15,7 +15,7 @@ LOAD_PROBES = "* load probes"
 REFERENCE_PROBES = "* reference probes"
 STEPS = 9
 SHARES = ("0.98", "1.02")
-TAIL_RATIO = 20
+CONDITIONS = "* tail conditions"
 
 # drain, gate, source: summed over fingers
 SUMMED = {
@@ -286,10 +286,10 @@ def worst(values):
     return max(values, key=abs)
 
 
-def reduce(steps, iexp2_ua, shares, loops, responses, budget, vdd):
+def reduce(steps, iexp2_ua, shares, loops, responses, budget, vdd, tail_ratio):
     rows = list(steps.values())
     fold = worst([row["fold_share_pct"] for row in rows])
-    hand = TAIL_RATIO * iexp2_ua * (float(SHARES[1]) - float(SHARES[0])) / 2
+    hand = tail_ratio * iexp2_ua * (float(SHARES[1]) - float(SHARES[0])) / 2
     sens = shares[SHARES[1]] - shares[SHARES[0]]
     for (end, tail), loop in loops.items():
         if loop["dc_re"] <= 1:
@@ -332,7 +332,8 @@ def main():
         except OSError as error:
             raise Invalid(f"can't read {netlist}: {error.strerror}") from None
         templates = {name: path.read_text() for name, path in DECKS.items()}
-        marks(templates["tailref"], "tailref", {PROBES: 1, LOAD_SAVES: 1, LOAD_PROBES: 2, REFERENCE_PROBES: 1})
+        marks(templates["tailref"], "tailref", {PROBES: 1, LOAD_SAVES: 1, LOAD_PROBES: 2, REFERENCE_PROBES: 1, CONDITIONS: 1})
+        tail_ratio = mc_probe.conditions()[2]
         marks(templates["tailref_step"], "tailref_step", {PROBES: 1, SAVES: 1})
         try:
             found = mc_probe.devices(text)
@@ -350,7 +351,7 @@ def main():
         header, netlist = header.resolve(), netlist.resolve()
         printed = run("tailref", deck(templates["tailref"], "tailref", header, netlist,
                                        {PROBES: probes, LOAD_SAVES: load_saves, LOAD_PROBES: load_sums,
-                                        REFERENCE_PROBES: reference}), folder)
+                                        REFERENCE_PROBES: reference, CONDITIONS: mc_probe.condition_lines()}), folder)
         steps = read_steps(printed)
         iexp2_ua, shares = read_shares(printed)
         vdd = read_vdd(printed)
@@ -359,7 +360,7 @@ def main():
         responses = read_tran(run("tailref_step", deck(templates["tailref_step"], "tailref_step", header,
                                                        folder / "tailref_short.spice",
                                                        {SAVES: saves, PROBES: named}), folder))
-        values = reduce(steps, iexp2_ua, shares, loops, responses, read_budget(printed), vdd)
+        values = reduce(steps, iexp2_ua, shares, loops, responses, read_budget(printed), vdd, tail_ratio)
     except Invalid as error:
         print(f"tailref_probe: {error}", file=sys.stderr)
         return 2

@@ -4,7 +4,7 @@ tailref_step: vga_core tail reference loops, the tails' currents over a step of 
 * extraction's wire resistors shorted and its capacitances kept: with them the timestep fell to a
 * few ps and 4 us took over 5 minutes a corner
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 .param vctrl_from = {vctrl_lo + (vctrl_n - 2) * (vctrl_hi - vctrl_lo) / (vctrl_n - 1)}
 Vctrl vctrl 0 pwl(0 {vctrl_from} 0.5u {vctrl_from} 0.52u {vctrl_hi})
 .param iexp_top = {1.625 * ibias}

@@ -38,8 +38,9 @@ Findings of the first review
      - the core schematic builds I_L from a leg of its own with matched drain voltages
        (``doc/reports/first-sizes.md``); the ``mc`` bench prints I_L per sample, and the core
        report gives it per corner: 27.8 to 33.9 uA nominal, sigma 21 % under mismatch
-       (``doc/reports/core-schematic.md``); refine's 15 % bound: item 6, pending
-       ``katis:row:il_per_corner``, ``vga:spec:mc_yield/schematic``
+       (``doc/reports/core-schematic.md``); ``katis refine vga_core`` holds it within 15 % with
+       I_EXP2 at 0.98 and 1.02 of I_EXP1 at every corner and reaches 17.9 % at ff_hv_cold, out of
+       reach (``doc/reports/refine.md``), pending ``katis:row:il_per_corner``
    * - 2
      - gain equations leave out the current lost at the fold node
      - serious
@@ -86,7 +87,10 @@ Findings of the first review
      - 36 s an evaluation, 2 h for 200 evaluations on one thread
      - corners only, mismatch as a margin, Monte Carlo once on the final point, bounded by count,
        outside CI
-     - not built: item 6; pending ``katis:step:check``
+     - ``katis refine vga_core``: ten corners an evaluation, about 3 s on two workers,
+       ``--max-evals`` 200; mismatch enters as margins on the cascode's headroom and tail_match's
+       bound measured in row 6's samples; ``katis check`` in CI simulates the committed sizes once
+       a corner (``doc/reports/refine.md``)
    * - 7
      - refine reads an uncommitted extraction, so CI cannot rebuild
      - serious
@@ -94,7 +98,8 @@ Findings of the first review
      - sizes and parasitics committed, emit and layout read only committed files
      - ``make`` builds ``build/cells/vga_quad.spice`` and ``build/gds/vga_quad.gds`` from
        ``design/vga_quad.sizes.json`` on a clean clone in ``.ci/run``, and ``[[rebuilt]]`` in
-       ``signoff run`` compares the committed netlist; ``design/*.parasitics.json``: item 6
+       ``signoff run`` compares the committed netlist; ``design/vga_core.parasitics.json`` is
+       committed and ``katis refine`` reads only it and the committed specification
    * - 8
      - the first work item bundled days of work
      - minor
@@ -242,14 +247,18 @@ Findings of the review of the core's free ratios
      - headroom held at every corner, step and sample
      - project rows ``cascode_headroom_mc`` and ``cascode_headroom_top_mc``: the ``mc`` bench prints
        M7's and M8's least V_DS less V_DSAT at vctrl_lo and at V_ctrl = VDD in row 6's 40 samples
-       at ss_lv_cold and ss_lv_hot; every step and corner waits for refine (item 6), pending
-       ``katis:step:check``
+       at ss_lv_cold and ss_lv_hot (60.7 mV least, signoff run of 2026-12-24 05:12 UTC); refine's
+       bench holds it at every step and corner on the schematic, 50 mV plus 32 mV for mismatch and
+       extraction (``doc/reports/refine.md``)
    * - r2
      - raising I_L breaks the matched drain voltages that make I_L a construction
      - serious
      - I_L 21 to 31 % short at every corner with the probe's ratios
      - M7 follows I_L at M12's density, the tail references follow the quad
-     - not built: refine (item 6), pending ``katis:row:il_per_corner``
+     - ``katis/core_model.py`` ``fingers_for``: M7 and M8 take 4 fingers an ibias of I_L, the
+       tails 2 N, the fold sources 4 N and 2 I_L / ibias, and ``layout/vga_core.py`` draws the
+       arrays from those counts; ``tests/test_core_sizes.py`` holds the committed sizes to them;
+       I_L at every corner is in ``design/vga_core.sizing.md``, pending ``katis:row:il_per_corner``
    * - r3
      - the clamp could draw tail 2's reference to zero at the slow corners
      - serious
@@ -265,8 +274,10 @@ Findings of the review of the core's free ratios
      - minor
      - -4.67 dB at 13.9 % with the probe's ratios
      - the bound, I_B and N derived from the sizes file
-     - the ``mc`` bench reads I_B and N from ``design/vga_core.sizes.json``; the bound, 14 %, is still
-       typed, and its derivation comes with refine (item 6)
+     - the ``mc`` and ``tailref`` benches read I_B, I_L and N from ``design/vga_core.sizes.json``;
+       ``katis refine`` derives the bound from the bottom gain at ss_lv_cold and ss_lv_hot (9.4 %
+       for the refined sizes, was 14 %), and ``tests/test_refine.py`` holds ``signoff/vga.toml``'s
+       max to it
    * - r5
      - ``alter`` alone cannot reach the run-time target
      - minor
@@ -278,7 +289,9 @@ Findings of the review of the core's free ratios
      - serious
      - V_DS7 98 mV under M7's saturation voltage at ss_lv_hot with ibias 26 uA
      - R_B a refine variable, least-margin fallback
-     - not built: refine (item 6)
+     - R_B's drop is one of refine's variables (0.15 V taken) and the cascode's headroom a guard at
+       every corner and step; where no point holds every bound, refine takes the greatest least
+       margin of rows 1 to 4 and says so (``design/vga_core.sizing.md``)
 
 Findings of the review of the tail reference
 --------------------------------------------
@@ -335,8 +348,8 @@ first gave for it. Issue 18 answered all four (``doc/reports/tail-reference.md``
      - the ports in the budget, I_L checked at I_EXP2 0.98 and 1.02 of its value
      - the ``tailref`` bench prints ``il_share_lo_ua`` and ``il_share_hi_ua``;
        ``tests/test_tailref_probe.py`` compares their difference at tt with 20 dI_EXP2 / 2 times
-       the fold node's share, from the operating point; refine's 15 % bound: item 6, pending
-       ``katis:row:il_per_corner``
+       the fold node's share, from the operating point; refine's bench takes I_L at both shares at
+       every corner and holds it within 15 % (17.9 % reached), pending ``katis:row:il_per_corner``
 
 Checks and what they leave out
 ------------------------------

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import core_model, emit, gmid, paper, parasitics, size_core, size_ctrl, sizes, spec
+from . import core_bench, core_model, emit, gmid, paper, parasitics, refine, refine_report, size_core, size_ctrl, sizes, spec
 
 
 def main(argv=None):
@@ -29,7 +29,58 @@ def main(argv=None):
     p_size.add_argument("cell")
     p_size.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
     p_size.add_argument("--limits", default=str(spec.LIMITS), help="the locked specification")
+    p_refine = sub.add_parser("refine", help="refine a cell's sizes against the worst corner in ngspice (COBYLA)")
+    p_refine.add_argument("cell")
+    p_refine.add_argument("--max-evals", type=int, default=refine.MAX_EVALS, help="evaluations at most (default %(default)s)")
+    p_refine.add_argument("--jobs", type=int, default=2, help="corners simulated at once (default %(default)s)")
+    p_refine.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
+    p_refine.add_argument("--limits", default=str(spec.LIMITS), help="the locked specification")
+    p_refine.add_argument("--baseline", action="store_true",
+                          help="benchmark: COBYLA and seeded differential evolution from the same start, writing no sizes")
+    p_check = sub.add_parser("check", help="simulate the committed core sizes once a corner and compare with refine's record")
+    p_check.add_argument("cell")
+    p_check.add_argument("--jobs", type=int, default=2, help="corners simulated at once (default %(default)s)")
+    p_check.add_argument("--sizes", default=str(refine.CORE_SIZES), help="core sizes file (default %(default)s)")
+    p_check.add_argument("--quad", default=str(refine.QUAD_SIZES), help="quad sizes file (default %(default)s)")
     args = parser.parse_args(argv)
+    if args.step in ("refine", "check") and args.cell != "vga_core":
+        print(f"katis {args.step}: no bench for cell {args.cell!r}; known: vga_core", file=sys.stderr)
+        return 2
+    if args.step in ("refine", "check") and args.jobs < 1:
+        print(f"katis {args.step}: --jobs {args.jobs} must be at least 1", file=sys.stderr)
+        return 2
+    if args.step == "refine":
+        try:
+            if args.baseline:
+                for name, value in refine.baseline(args.limits, args.tables, args.max_evals, args.jobs,
+                                                   progress=lambda line: print(line, flush=True)).items():
+                    print(f"{name} = {value}")
+                return 0
+            result, goals, corners, history = refine.run(args.limits, args.tables, args.max_evals, args.jobs,
+                                                         progress=lambda line: print(line, flush=True))
+            refine_report.write(result, goals, corners, history)
+        except (refine.RefineError, core_model.SizeError, core_bench.BenchError, gmid.TableError, sizes.SizesError,
+                emit.EmitError) as err:
+            print(f"katis refine: {err}", file=sys.stderr)
+            return 2
+        print("katis refine: wrote design/vga_core.sizes.json, design/vga_quad.sizes.json and design/vga_core.sizing.md")
+        print(f"evaluations = {result['evaluations']}")
+        print(f"rows_met = {1 if result['feasible'] else 0}")
+        for name, value in result["point"].items():
+            print(f"{name} = {value:g}")
+        return 0
+    if args.step == "check":
+        try:
+            lines, misses = refine.check(args.sizes, args.quad, jobs=args.jobs, progress=lambda line: print(line, flush=True))
+        except (refine.RefineError, core_bench.BenchError, sizes.SizesError, emit.EmitError) as err:
+            print(f"katis check: {err}", file=sys.stderr)
+            return 2
+        for line in lines:
+            print(line)
+        for miss in misses:
+            print(f"katis check: MISS {miss}", file=sys.stderr)
+        print(f"katis check: {'FAIL' if misses else 'PASS'}, {len(lines) - len(misses)} of {len(lines)} figures as recorded")
+        return 1 if misses else 0
     if args.step == "size" and args.cell == "vga_ctrl":
         try:
             final, calibrated, _ = size_ctrl.run(args.limits, progress=lambda line: print(line, flush=True))

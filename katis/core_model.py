@@ -6,8 +6,8 @@ from . import gmid, parasitics, sizes, spec
 ROOT = Path(__file__).resolve().parent.parent
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
-# the layout's arrays fix each device's fingers, so every current is a fixed multiple of ibias
-# (I_B = 40 ibias, I_L = I_Bref = 2 ibias) and only finger widths and lengths are free
+# fingers of the first pass: I_B = 40 ibias, I_L = I_Bref = 2 ibias; refine moves the tail ratio N and I_L over
+# ibias, and fingers_for() gives the arrays that follow them
 FINGERS = {
     "MB0": 2, "MNB": 2, "MNL": 1, "M11": 2, "M12": 4, "M11L": 1, "M12L": 2, "M5B": 80, "M5L": 4,
     "M6B": 80, "M6L": 4, "M7": 8, "M8": 8, "M9": 2, "M10": 2, "MPT1": 4, "MPT1C": 8, "MPT2": 4,
@@ -61,6 +61,35 @@ RPPD_OHM_PER_SQ = 260.0
 RPPD_W_UM = 0.5
 
 L1_CHOICES = (0.35, 0.5, 0.7)
+L9_FIRST = 0.5
+
+
+def fingers_for(tail_ratio=TAIL_RATIO, il_ratio=I_L_PER_IBIAS):
+    """Fingers of every device at tail ratio N and I_L = il_ratio ibias, with I_Bref = 2 ibias: the tails are N
+    copies of their references, the fold sources carry I_B and I_L at 0.5 ibias a finger, the cascodes I_L at 0.25."""
+    if tail_ratio != int(tail_ratio) or tail_ratio < 2:
+        raise SizeError(f"tail ratio {tail_ratio} is not a whole number of at least 2")
+    if round(2 * il_ratio) != 2 * il_ratio or il_ratio <= 0:
+        raise SizeError(f"I_L of {il_ratio} ibias is not a positive multiple of 0.5 ibias, one fold-source finger")
+    found = dict(FINGERS)
+    tail = int(tail_ratio) * FINGERS["MTD1"]
+    source = round(I_BREF_PER_IBIAS * tail_ratio / FAMILY_DENSITY["psource"]["per_finger"])
+    leg = round(il_ratio / FAMILY_DENSITY["psource"]["per_finger"])
+    cascode = round(il_ratio / FAMILY_DENSITY["pcascode"]["per_finger"])
+    found.update({"MT1": tail, "MT2": tail, "M5B": source, "M6B": source, "M5L": leg, "M6L": leg, "M7": cascode, "M8": cascode})
+    return found
+
+
+def fingers(design):
+    return fingers_for(design.get("tail_ratio", TAIL_RATIO), design.get("il_ratio", I_L_PER_IBIAS))
+
+
+def source_length(design):
+    return design.get("lp_um", FAMILY_DENSITY["psource"]["l_um"])
+
+
+def rb_drop(design):
+    return design.get("rb_drop_v", R_B_DROP)
 
 
 class SizeError(Exception):
@@ -164,18 +193,20 @@ def _cached(corner, key, work):
     return cache[key]
 
 
-def _currents(corner, ibias, w1_um, l1_um, step):
+def _currents(corner, design, step):
     """Branch currents and node voltages at one step, with every mirror at its own drain voltage
     (the tables' gds is what turns a small ratio error into a large change of I_L, finding 1)."""
     n, p = corner.n, corner.p
+    ibias, w1_um, l1_um = design["ibias"], design["w1_um"], design["l1_um"]
+    count = fingers(design)
     widths = family_widths(ibias)
     fam = FAMILY_DENSITY
     wn, ln = widths["nmirror"], fam["nmirror"]["l_um"]
-    wp, lp = widths["psource"], fam["psource"]["l_um"]
+    wp, lp = widths["psource"], source_length(design)
     wc, lc = widths["pcascode"], fam["pcascode"]["l_um"]
-    wt, lt = widths["tail"], fam["tail"]["l_um"]
-    # R_B is drawn for R_B_DROP at the typical sheet resistance and follows the corner's
-    r_b = R_B_DROP / ibias * corner.rppd_ohm_per_sq / RPPD_OHM_PER_SQ
+    # R_B is drawn for its drop at the typical sheet resistance and follows the corner's
+    drop = rb_drop(design)
+    r_b = drop / ibias * corner.rppd_ohm_per_sq / RPPD_OHM_PER_SQ
     vdd = corner.vdd
 
     def vgs(table, current, width, length, vds, vsb=0.0):
@@ -190,7 +221,7 @@ def _currents(corner, ibias, w1_um, l1_um, step):
     vgs_b0 = 0.5
     for _ in range(4):
         vgs_b0 = vgs(n, ibias / 2, wn, ln, vgs_b0)
-    i_pb, i_pl, vsd11, vsd11l = ibias, ibias / 2, R_B_DROP, R_B_DROP
+    i_pb, i_pl, vsd11, vsd11l = ibias, ibias / 2, drop, drop
     for _ in range(8):
         vsg11 = vgs(p, i_pb / 2, wp, lp, vsd11)
         vbp2 = vdd - vsg11 - r_b * i_pb
@@ -206,19 +237,19 @@ def _currents(corner, ibias, w1_um, l1_um, step):
     share = STAND_IN["share_top"] * (1 if step == "top" else 10 ** (-STAND_IN["span_db"] / 20))
     i_exp_port = share * I_BREF_PER_IBIAS * ibias
     # each amplifier holds its reference's drain at the tail node, so the tails are exact copies
-    ratio = FINGERS["MT1"] / FINGERS["MTD1"]
-    i_l, v_fold, i_bref = I_L_PER_IBIAS * ibias, vdd - R_B_DROP, I_BREF_PER_IBIAS * ibias
+    ratio = count["MT1"] / count["MTD1"]
+    i_l, v_fold, i_bref = design.get("il_ratio", I_L_PER_IBIAS) * ibias, vdd - drop, I_BREF_PER_IBIAS * ibias
     v_tails, tails, refs = [0.45, 0.45], [0.0, 0.0], [0.0, 0.0]
     for _ in range(4):
-        v_fold = vbp2 + vgs(p, max(i_l, 1e-9) / FINGERS["M7"], wc, lc, v_fold - 0.4, vdd - v_fold)
-        v_xt = vbp2 + vgs(p, i_bref / FINGERS["MPT1C"], wc, lc, v_fold - 0.5, vdd - v_fold)
-        i_bref = FINGERS["MPT1"] * current(p, vsg11, wp, lp, vdd - v_xt)
+        v_fold = vbp2 + vgs(p, max(i_l, 1e-9) / count["M7"], wc, lc, v_fold - 0.4, vdd - v_fold)
+        v_xt = vbp2 + vgs(p, i_bref / count["MPT1C"], wc, lc, v_fold - 0.5, vdd - v_fold)
+        i_bref = count["MPT1"] * current(p, vsg11, wp, lp, vdd - v_xt)
         for index, i_ref in enumerate((i_bref + i_exp_port, i_bref - i_exp_port)):
             refs[index] = i_ref
             tails[index] = ratio * i_ref
             v_tails[index] = VCM - vgs(n, tails[index] / 2, w1_um, l1_um, v_fold - v_tails[index], v_tails[index])
-        i_5 = (FINGERS["M5B"] * current(p, vsg11, wp, lp, vdd - v_fold)
-               + FINGERS["M5L"] * current(p, vsg11l, wp, lp, vdd - v_fold))
+        i_5 = (count["M5B"] * current(p, vsg11, wp, lp, vdd - v_fold)
+               + count["M5L"] * current(p, vsg11l, wp, lp, vdd - v_fold))
         i_l = i_5 - (tails[0] + tails[1]) / 2
     i_amp = AMP_TAIL_PER_IBIAS * ibias
     supply = ibias + i_pb + i_pl + 2 * i_bref + 2 * i_5 + 2 * i_amp + (i_exp_port if step == "top" else 0.0)
@@ -227,22 +258,25 @@ def _currents(corner, ibias, w1_um, l1_um, step):
             "v_tails": tuple(v_tails), "vsg11": vsg11, "supply_a": supply}
 
 
-def _output(corner, ibias, i_l, w9_um, l9_um, v_fold):
+def _output(corner, design, i_l, v_fold):
     """The diode load at I_L and the cascode M7 above it."""
     if i_l <= 0:
         raise gmid.TableError(f"the load current is {i_l * 1e6:.1f} uA: the tails take all of M5's current")
+    count = fingers(design)
     v_out = 0.5
     for _ in range(4):
-        m9 = _device(corner.n, i_l / FINGERS["M9"], w9_um / FINGERS["M9"], l9_um, v_out, 0.0)
+        m9 = _device(corner.n, i_l / count["M9"], design["w9_um"] / count["M9"], design["l9_um"], v_out, 0.0)
         v_out = m9["vgs_v"]
     vsd5 = corner.vdd - v_fold
-    m7 = _device(corner.p, i_l / FINGERS["M7"], family_widths(ibias)["pcascode"], FAMILY_DENSITY["pcascode"]["l_um"],
+    m7 = _device(corner.p, i_l / count["M7"], family_widths(design["ibias"])["pcascode"], FAMILY_DENSITY["pcascode"]["l_um"],
                  v_fold - v_out, vsd5)
-    return {"v_out": v_out, "m9": _scaled(m9, FINGERS["M9"]), "m7": _scaled(m7, FINGERS["M7"])}
+    return {"v_out": v_out, "m9": _scaled(m9, count["M9"]), "m7": _scaled(m7, count["M7"])}
 
 
-def _quad(corner, ibias, w1_um, l1_um, flow):
+def _quad(corner, design, flow):
     """M1, M3, the fold sources and tail 1 at the currents that the mirrors give."""
+    ibias, w1_um, l1_um = design["ibias"], design["w1_um"], design["l1_um"]
+    count = fingers(design)
     v_fold = flow["v_fold"]
     devices = {}
     for name, index in (("m1", 0), ("m3", 1)):
@@ -250,25 +284,23 @@ def _quad(corner, ibias, w1_um, l1_um, flow):
         devices[name] = {**_device(corner.n, flow["tails"][index] / 2, w1_um, l1_um, v_fold - v_tail, v_tail),
                          "v_tail": v_tail}
     widths = family_widths(ibias)
-    source = FAMILY_DENSITY["psource"]
-    fingers = FINGERS["M5B"] + FINGERS["M5L"]
-    m5 = _device(corner.p, flow["i_5"] / fingers, widths["psource"], source["l_um"], flow["vsd5"], 0.0)
-    devices["m5"] = _scaled(m5, fingers)
+    sources = count["M5B"] + count["M5L"]
+    m5 = _device(corner.p, flow["i_5"] / sources, widths["psource"], source_length(design), flow["vsd5"], 0.0)
+    devices["m5"] = _scaled(m5, sources)
     tail = FAMILY_DENSITY["tail"]
-    devices["mt1"] = _device(corner.n, flow["tails"][0] / FINGERS["MT1"], widths["tail"], tail["l_um"],
+    devices["mt1"] = _device(corner.n, flow["tails"][0] / count["MT1"], widths["tail"], tail["l_um"],
                              devices["m1"]["v_tail"], 0.0)
     return devices
 
 
 def operating_point(corner, design, step):
     """Currents, voltages and small-signal figures of one half of the core at one gain step."""
-    ibias = design["ibias"]
-    flow = _cached(corner, ("flow", ibias, design["w1_um"], design["l1_um"], step),
-                   lambda: _currents(corner, ibias, design["w1_um"], design["l1_um"], step))
-    quad = _cached(corner, ("quad", ibias, design["w1_um"], design["l1_um"], step),
-                   lambda: _quad(corner, ibias, design["w1_um"], design["l1_um"], flow))
-    output = _cached(corner, ("output", ibias, design["w9_um"], design["l9_um"], design["w1_um"], design["l1_um"], step),
-                     lambda: _output(corner, ibias, flow["i_l"], design["w9_um"], design["l9_um"], flow["v_fold"]))
+    shared = (design["ibias"], design["w1_um"], design["l1_um"], design.get("tail_ratio"), design.get("il_ratio"),
+              design.get("lp_um"), design.get("rb_drop_v"), step)
+    flow = _cached(corner, ("flow",) + shared, lambda: _currents(corner, design, step))
+    quad = _cached(corner, ("quad",) + shared, lambda: _quad(corner, design, flow))
+    output = _cached(corner, ("output", design["w9_um"], design["l9_um"]) + shared,
+                     lambda: _output(corner, design, flow["i_l"], flow["v_fold"]))
     return {"flow": flow, "i_l": flow["i_l"], "vsd5": flow["vsd5"], "v_fold": flow["v_fold"], "v_out": output["v_out"],
             "m1": quad["m1"], "m3": quad["m3"], "m5": quad["m5"], "m7": output["m7"], "m9": output["m9"],
             "mt1": quad["mt1"]}
@@ -341,11 +373,15 @@ def predict(corner, design, cl_f, wired=None):
 # the committed sizes
 
 def design_from_sizes(core_path=ROOT / "design" / "vga_core.sizes.json", quad_path=ROOT / "design" / "vga_quad.sizes.json"):
-    """The model's view of committed sizes: ibias, the quad and the load."""
+    """The model's view of committed sizes: ibias, the ratios, the quad, the load, the sources' length and R_B."""
     core, quad = sizes.load_core(core_path), sizes.load(quad_path)
-    ibias = core["conditions"]["ibias_ua"] * 1e-6
+    conditions = core["conditions"]
+    ibias = conditions["ibias_ua"] * 1e-6
+    r_b = core["resistors"]["RB"]["l_um"] / core["resistors"]["RB"]["w_um"] * RPPD_OHM_PER_SQ
     return {"ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
-            "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"], "r_b_ohm": R_B_DROP / ibias}
+            "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"], "r_b_ohm": r_b,
+            "tail_ratio": conditions["tail_ratio"], "il_ratio": round(conditions["i_l_ua"] / conditions["ibias_ua"] * 2) / 2,
+            "lp_um": core["devices"]["M5B"]["l_um"], "rb_drop_v": r_b * ibias}
 
 
 # the tail references' amplifiers and their loops
@@ -371,9 +407,10 @@ def loop_parts(corner, design):
     i_ref = min(flow["refs"])
     index = flow["refs"].index(i_ref)
     v_port = flow["v_tails"][index]
-    ratio = FINGERS["MT1"] / FINGERS["MTD1"]
-    mtd = _scaled(_device(n, i_ref / FINGERS["MTD1"], wt, lt, v_port, 0.0), FINGERS["MTD1"])
-    mt = _scaled(_device(n, ratio * i_ref / FINGERS["MT1"], wt, lt, v_port, 0.0), FINGERS["MT1"])
+    count = fingers(design)
+    ratio = count["MT1"] / count["MTD1"]
+    mtd = _scaled(_device(n, i_ref / count["MTD1"], wt, lt, v_port, 0.0), count["MTD1"])
+    mt = _scaled(_device(n, ratio * i_ref / count["MT1"], wt, lt, v_port, 0.0), count["MT1"])
     i_half = flow["i_amp"] / 2
     # the tables stop at L = 2 um: the load's V_GS is read there at the same W / L, which sets MAS's V_SD only
     l_table = min(AMP_LOAD["l_um"], max(n.axes["l_um"]))
@@ -385,7 +422,7 @@ def loop_parts(corner, design):
         vsg = pair["vgs_v"]
         vsb = max(corner.vdd - v_port - vsg, 0.0)
     pair = _scaled(pair, FINGERS["MAS1"])
-    tail = _device(p, flow["i_amp"], amp_tail_finger(design["ibias"]), FAMILY_DENSITY["psource"]["l_um"],
+    tail = _device(p, flow["i_amp"], amp_tail_finger(design["ibias"]), source_length(design),
                    max(corner.vdd - v_port - vsg, 0.01), 0.0)
     return {"i_ref": i_ref, "v_port": v_port, "gm_a": pair["gm"], "gm_d": mtd["gm"], "c_g": mtd["cgg"] + mt["cgg"],
             "vsg_pair": vsg, "vsd_tail": corner.vdd - v_port - vsg, "vdsat_tail": tail["vdss"]}

@@ -4,7 +4,7 @@ from pathlib import Path
 from .core_model import (FINGERS, I_B_PER_IBIAS, I_BREF_PER_IBIAS, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
                          RPPD_W_UM, STAND_IN, SizeError, wiring, gm_for_noise, iip3_from_vdsat, on_grid,
                          operating_point, predict)
-from .core_sizes import device_sizes
+from .core_sizes import device_sizes, first_pass_notes
 
 BINDING = (("gain_max", "ac.gain_max_db", "dB", ">= 18"), ("gain_min", "ac.gain_min_db", "dB", "<= -6"),
            ("bw_min", "ac.bw_min_mhz", "MHz", ">= 100"), ("bw_spread", "ac.bw_spread_pct", "%", "<= 20"),
@@ -44,10 +44,12 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("figures are the procedure's own, from the tables, and the measured ones name their run.")
     add("")
     add("The procedure is the VGA paper's Section 3 in gm/ID form, binding rows first (architecture, section 4).")
-    add("Every current of the core is a fixed multiple of ibias, because the layout's arrays fix each device's")
-    add("fingers (I_B = 40 ibias, I_L = I_Bref = 2 ibias). The procedure chooses L and V_DSAT of the quad, the")
-    add("load M9 and ibias. The mirror, cascode and tail families keep a stated density, so their finger widths")
-    add("scale with ibias. For each candidate the tables give the operating point at every corner, with each")
+    add("In this first pass every current of the core is a fixed multiple of ibias (I_B = 40 ibias from a tail")
+    add("ratio of 20, I_L = I_Bref = 2 ibias); the layout's arrays follow whatever fingers the sizes file gives,")
+    add("and `katis refine vga_core` takes N, I_L, the sources' length and R_B's drop as variables from here. The")
+    add("procedure chooses L and V_DSAT of the quad, the load M9 and ibias. The mirror, cascode and tail families")
+    add("keep a stated density, so their finger widths scale with ibias. For each candidate the tables give the")
+    add("operating point at every corner, with each")
     add("mirror at its own drain voltage, and from it rows 1, 2, 4 and 5.")
     add("")
     add("## Targets")
@@ -94,7 +96,7 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("| device | model | W (um) | L (um) | fingers | set by |")
     add("|---|---|---|---|---|---|")
     add(f"| M1 to M4 | sg13_lv_nmos | {design['w1_um']:g} | {design['l1_um']:g} | {QUAD_FINGERS} | Eq. (9) V_DSAT {candidate.vdsat_v:.3f} V at tt, capped by rows 1 and 2 |")
-    sizes = device_sizes(design, entry, goals)
+    sizes = device_sizes(design, first_pass_notes(design, entry))
     for name, size in sizes.items():
         short = size["reason"].split(";")[0]
         add(f"| {name} | {size['model']} | {size['w_um']:g} | {size['l_um']:g} | {size['ng']} | {short} |")
@@ -196,3 +198,4 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add(f"benches' stand-in, {STAND_IN['share_top']:g} I_Bref at vctrl_hi and {STAND_IN['span_db']:g} dB below it at vctrl_lo. The tail references' amplifiers")
     add("are taken as ideal in the tails' currents: their offset and finite gain are left to the tailref bench.")
     return "\n".join(lines) + "\n"
+

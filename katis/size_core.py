@@ -4,7 +4,7 @@ from pathlib import Path
 from . import gmid, spec
 from .core_model import (I_B_PER_IBIAS, I_L_PER_IBIAS, L1_CHOICES, R_B_DROP, ROOT, STAND_IN, Corner,
                          SizeError, components, figures, headroom, reference_loop, vdsat_from_iip3)
-from .core_sizes import settle, write_sizes
+from .core_sizes import first_pass_words, settle, write_sizes
 from .report import read_measured, why_report
 
 VDSAT_STEP = 0.02
@@ -190,19 +190,14 @@ def choose(assessed):
     return max(near, key=lambda entry: (entry["candidate"].vdsat_v, -entry["candidate"].w1_per_ibias)), False
 
 
-def run(limits_path=spec.LIMITS, tables=gmid.TABLES, core_path=ROOT / "design" / "vga_core.sizes.json",
-        quad_path=ROOT / "design" / "vga_quad.sizes.json", report_path=ROOT / "design" / "vga_core.sizing.md",
-        measured=(ROOT / "design" / "measured" / "first_sizes.csv", ROOT / "design" / "measured" / "procedure.csv"),
-        progress=print):
-    locked = spec.read(limits_path, gmid.TableError)
+def first_pass(limits_path=spec.LIMITS, tables=gmid.TABLES, progress=print):
+    """The procedure's choice, written nowhere: the design, its assessment and whether it meets every row."""
+    locked = spec.locked(limits_path, gmid.TableError)
     if locked.kit != gmid.KIT:
         raise SizeError(f"kit {locked.kit!r}: the procedure knows the devices of {gmid.KIT} only")
     rows = limits(locked)
     goals = targets(rows)
     corners = {name: Corner(name, tables, locked) for name in locked.corners}
-    if not Path(quad_path).is_file():
-        raise SizeError(f"{quad_path}: no quad sizes file to update")
-    measured_figures = tuple(read_measured(path) for path in measured)
 
     found = candidates(corners["tt"], goals)
     if not found:
@@ -216,7 +211,18 @@ def run(limits_path=spec.LIMITS, tables=gmid.TABLES, core_path=ROOT / "design" /
     entry, feasible = choose(assessed)
     design = settle(entry)
     design["loop"] = reference_loop(corners, design)
-    write_sizes(design, entry, goals, core_path, quad_path)
+    return design, entry, feasible, goals, rows, corners
+
+
+def run(limits_path=spec.LIMITS, tables=gmid.TABLES, core_path=ROOT / "design" / "vga_core.sizes.json",
+        quad_path=ROOT / "design" / "vga_quad.sizes.json", report_path=ROOT / "design" / "vga_core.sizing.md",
+        measured=(ROOT / "design" / "measured" / "first_sizes.csv", ROOT / "design" / "measured" / "procedure.csv"),
+        progress=print):
+    if not Path(quad_path).is_file():
+        raise SizeError(f"{quad_path}: no quad sizes file to update")
+    measured_figures = tuple(read_measured(path) for path in measured)
+    design, entry, feasible, goals, rows, corners = first_pass(limits_path, tables, progress)
+    write_sizes(design, first_pass_words(design, entry, goals), core_path, quad_path)
     text = why_report(design, entry, goals, rows, corners, rows["cl_f"], measured_figures)
     tmp = Path(str(report_path) + ".tmp")
     tmp.write_text(text)

@@ -22,7 +22,11 @@ def test_committed_families_follow_their_densities():
         for name in devices:
             device = core["devices"][name]
             assert device["w_um"] == pytest.approx(widths[family] * device["ng"], abs=1e-6), name
-            assert device["l_um"] == core_model.FAMILY_DENSITY[family]["l_um"], name
+            length = core_model.source_length(design) if family == "psource" else core_model.FAMILY_DENSITY[family]["l_um"]
+            assert device["l_um"] == length, name
+    # the tails, fold sources and cascodes follow N and I_L over ibias
+    for name, count in core_model.fingers(design).items():
+        assert core["devices"][name]["ng"] == count, name
 
 
 @pytest.mark.parametrize("bench", ["benches/ac.sp", "benches/idd.sp", "benches/noise.sp", "benches/mc.sp", "benches/tailref.sp",
@@ -38,11 +42,10 @@ def test_benches_feed_the_committed_ibias(bench):
     assert float(top[1]) == pytest.approx(core_model.STAND_IN["share_top"] * core_model.I_BREF_PER_IBIAS)
 
 
-def test_tailref_takes_the_load_target_from_ibias():
-    core = json.loads(CORE_SIZES.read_text())
+def test_tailref_takes_the_load_target_from_the_sizes():
     text = (ROOT / "benches" / "tailref.sp").read_text()
-    factor = float(re.search(r"^\.param il_target = \{([0-9.]+) \* ibias\}$", text, re.M)[1])
-    assert factor * core["conditions"]["ibias_ua"] == pytest.approx(core["conditions"]["i_l_ua"])
+    assert re.search(r"^\.param il_target = \{i_l\}$", text, re.M)
+    assert len(re.findall(r"^\* tail conditions$", text, re.M)) == 1
 
 
 def test_settle_takes_ibias_down_and_the_widths_onto_the_grid():

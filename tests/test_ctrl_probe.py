@@ -246,7 +246,8 @@ def test_script_at_tt(tmp_path):
     assert list(values) == list(ctrl.FIGURES), res.stdout
     assert all(math.isfinite(float(value)) for value in values.values()), res.stdout
     deck = (tmp_path / "ctrl.sp").read_text()
-    assert deck.count("  let vce") == len(emit.CTRL_HBTS) and "compose port1_v values 0.502943 " in deck
+    tt_step1 = next(line for line in ctrl.PORTS.read_text().splitlines() if line.startswith("tt,1,"))
+    assert deck.count("  let vce") == len(emit.CTRL_HBTS) and f"compose port1_v values {tt_step1.split(',')[3]} " in deck
     assert float(values["chip_redraw_na"]) == 0 and float(values["clamp_step"]) > 8
 
 

@@ -235,18 +235,21 @@ def test_schematic_keeps_tail2_alive_at_vdd(tmp_path):
 def test_conditions_come_from_the_sizes_file(tmp_path):
     sizes = json.loads(mc_probe.SIZES.read_text())
     assert mc_probe.condition_lines() == [f".param i_b = {sizes['conditions']['i_b_ua']:g}u",
+                                          f".param i_l = {sizes['conditions']['i_l_ua']:g}u",
                                           f".param tail_ratio = {sizes['conditions']['tail_ratio']}"]
     path = tmp_path / "sizes.json"
-    path.write_text(json.dumps({"conditions": {"i_b_ua": 640.5, "tail_ratio": 16}}))
-    assert mc_probe.condition_lines(path) == [".param i_b = 640.5u", ".param tail_ratio = 16"]
+    path.write_text(json.dumps({"conditions": {"i_b_ua": 640.5, "i_l_ua": 60.3, "tail_ratio": 16}}))
+    assert mc_probe.condition_lines(path) == [".param i_b = 640.5u", ".param i_l = 60.3u", ".param tail_ratio = 16"]
 
 
 @pytest.mark.parametrize("text, says", [
     (None, "can't read"),
     ("{ conditions", "no conditions.i_b_ua"),
-    ('{"conditions": {"tail_ratio": 20}}', "no conditions.i_b_ua"),
-    ('{"conditions": {"i_b_ua": -812, "tail_ratio": 20}}', "must be positive"),
-], ids=["missing", "garbled", "no i_b", "negative"])
+    ('{"conditions": {"tail_ratio": 20, "i_l_ua": 40.6}}', "no conditions.i_b_ua"),
+    ('{"conditions": {"i_b_ua": 812, "tail_ratio": 20}}', "no conditions.i_b_ua"),
+    ('{"conditions": {"i_b_ua": -812, "i_l_ua": 40.6, "tail_ratio": 20}}', "must be positive"),
+    ('{"conditions": {"i_b_ua": 812, "i_l_ua": 40.6, "tail_ratio": 20.5}}', "not a whole number"),
+], ids=["missing", "garbled", "no i_b", "no i_l", "negative", "fractional ratio"])
 def test_bad_conditions_fail(tmp_path, text, says):
     path = tmp_path / "sizes.json"
     if text is not None:

@@ -26,11 +26,12 @@ def test_measured_values_hold_every_binding_row_at_every_corner():
         assert where == ({"ss_lv_cold", "ss_lv_hot"} if name == "mc_yield" else set(corners)), name
 
 
-def test_report_and_sizes_name_the_demand_that_set_ibias():
+def test_refine_report_names_what_set_the_sizes():
     text = (ROOT / "design" / "vga_core.sizing.md").read_text()
     core = json.loads(CORE_SIZES.read_text())
-    rows = re.findall(r"^\| ibias, (row \d \(\w+\)) \| tables, every corner \| ([0-9.]+) uA \|$", text, re.M)
-    assert len(rows) == 2
-    setter = max(rows, key=lambda row: float(row[1]))[0]
-    assert f"{setter} demands" in core["conditions"]["reason"]
-    assert re.search(r"^\| ibias taken \| (the greatest demand|row 5 caps the greatest demand) \|", text, re.M)
+    assert text.startswith("# vga_core: sizes from katis refine")
+    assert f"{core['refine']['evaluations']} evaluations" in core["conditions"]["reason"]
+    for name in core["devices"]:
+        assert re.search(rf"^\| {name} \| ", text, re.M), name
+    for corner in core["refine"]["figures"]:
+        assert re.search(rf"^\| {corner} \| ", text, re.M), corner

@@ -74,7 +74,10 @@ def test_standin_follows_the_generator(deck):
     values = parameters(ROOT / deck)
     top = re.fullmatch(r"\{([0-9.]+) \* ibias\}", values["iexp_top"])
     assert top, f"{deck}: iexp_top is {values['iexp_top']}, not a multiple of ibias"
-    ibias_ua = float(re.search(r"(?m)^\.param ibias = ([0-9.]+)u$", (ROOT / deck).read_text())[1])
+    # refine's deck takes ibias from the point it evaluates, the committed sizes' when katis check runs it
+    typed = re.search(r"(?m)^\.param ibias = ([0-9.]+)u$", (ROOT / deck).read_text())
+    ibias_ua = float(typed[1]) if typed else json.loads((ROOT / "design" / "vga_core.sizes.json").read_text())["conditions"]["ibias_ua"]
+    assert typed or deck == "benches/refine.sp", f"{deck} sets no .param ibias"
     assert float(top[1]) * ibias_ua == pytest.approx(generator()["clamp_ua"], abs=1e-6)
     assert values["Bexp1_clamp"] == values["Bexp2_clamp"] == "iexp_top"
     assert float(values["share_top"]) == 0.3

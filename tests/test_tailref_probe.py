@@ -49,7 +49,7 @@ def reduced(steps=None, loops=LOOPS, tran=TRAN, shares="top iexp2_ua 36.54\nshar
             budget=None, vdd=VDD):
     text = (steps or steps_text()) + shares + vdd
     return tailref.reduce(tailref.read_steps(text), *tailref.read_shares(text), tailref.read_loops(loops),
-                          tailref.read_tran(tran), tailref.read_budget(budget or budget_text()), tailref.read_vdd(text))
+                          tailref.read_tran(tran), tailref.read_budget(budget or budget_text()), tailref.read_vdd(text), 20)
 
 
 # reductions
@@ -199,11 +199,13 @@ def test_schematic_meets_the_rows(folder):
     assert values["tail2_vdd_ua"] >= row_min("tail2_alive") and values["port2_vdd_v"] >= row_min("port2_compliance")
 
 
-# at V_ctrl = VDD the clamp holds I_EXP2, and MTD2 carries what is left of I_Bref
+# at V_ctrl = VDD the clamp holds I_EXP2, as at the top step, and MTD2 carries what is left of the
+# feeder's current; the feeder MPT2 is taken from the operating point at the top step, because at
+# I_Bref - clamp = 8.6 uA a 1.5 % error of the feeder against I_Bref is 8 % of the difference
 def test_tail2_at_vdd_by_hand(folder):
-    values, _ = schematic_tt(folder)
+    values, op = schematic_tt(folder)
     conditions = json.loads((ROOT / "design" / "vga_ctrl.sizes.json").read_text())["conditions"]
-    hand = conditions["ibref_ua"] - conditions["clamp_ua"]
+    hand = op["ids_mpt2_ua"] - conditions["clamp_ua"]
     print(f"tail 2's reference at VDD: tailref {values['tail2_vdd_ua']:.3f} uA, hand {hand:.3f} uA")
     assert close(values["tail2_vdd_ua"], hand, 0.05)
 

@@ -1,7 +1,7 @@
 core_op_tt: vga_core operating point at vctrl_hi, the figures behind the hand checks of the ac, noise and idd benches
 * stand-in for vga_ctrl exactly as in benches/ac.sp, held at the top step
 .param vcm = 0.9
-.param ibias = 20.3u
+.param ibias = 22.8u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
