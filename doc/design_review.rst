@@ -339,8 +339,8 @@ first gave for it. Issue 18 answered all four (``doc/reports/tail-reference.md``
      - at the bottom step 2 % of each tail is 12.5 % of I_L
      - (dT1 + dT2) / 2 on each fold node within 5 % of I_L's target at every step and corner,
        systematic only
-     - project row ``tail_fold_share``, max 5 %, in % of 2 ibias; mismatch stays with
-       ``tail_match`` and ``katis:row:il_per_corner``
+     - project row ``tail_fold_share``, max 5 %, in % of I_L's target (il_ratio ibias, from the
+       sizes); mismatch stays with ``tail_match`` and ``katis:row:il_per_corner``
    * - r10
      - I_L's error budget left out the control's ports
      - minor

@@ -29,6 +29,8 @@ def main(argv=None):
     p_size.add_argument("cell")
     p_size.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
     p_size.add_argument("--limits", default=str(spec.LIMITS), help="the locked specification")
+    p_size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="candidates assessed at once (vga_core; default %(default)s)")
     p_refine = sub.add_parser("refine", help="refine a cell's sizes against the worst corner in ngspice (COBYLA)")
     p_refine.add_argument("cell")
     p_refine.add_argument("--max-evals", type=int, default=refine.MAX_EVALS, help="evaluations at most (default %(default)s)")
@@ -46,7 +48,7 @@ def main(argv=None):
     if args.step in ("refine", "check") and args.cell != "vga_core":
         print(f"katis {args.step}: no bench for cell {args.cell!r}; known: vga_core", file=sys.stderr)
         return 2
-    if args.step in ("refine", "check") and args.jobs < 1:
+    if args.step in ("refine", "check", "size") and args.jobs < 1:
         print(f"katis {args.step}: --jobs {args.jobs} must be at least 1", file=sys.stderr)
         return 2
     if args.step == "refine":
@@ -98,7 +100,7 @@ def main(argv=None):
             return 2
         try:
             design, entry, feasible = size_core.run(args.limits, args.tables,
-                                                    progress=lambda line: print(line, flush=True))
+                                                    progress=lambda line: print(line, flush=True), jobs=args.jobs)
         except (core_model.SizeError, gmid.TableError) as err:
             print(f"katis size: {err}", file=sys.stderr)
             return 2
@@ -107,6 +109,8 @@ def main(argv=None):
         print(f"w1_um = {design['w1_um']:g}")
         print(f"l1_um = {design['l1_um']:g}")
         print(f"w9_um = {design['w9_um']:g}")
+        print(f"tail_ratio = {design['tail_ratio']:g}")
+        print(f"il_ratio = {design['il_ratio']:g}")
         print(f"rows_met = {1 if feasible else 0}")
         return 0
     if args.step == "backannotate":

@@ -6,8 +6,8 @@ from . import gmid, parasitics, sizes, spec
 ROOT = Path(__file__).resolve().parent.parent
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
-# fingers of the first pass: I_B = 40 ibias, I_L = I_Bref = 2 ibias; refine moves the tail ratio N and I_L over
-# ibias, and fingers_for() gives the arrays that follow them
+# fingers at N = 20 (I_B = 40 ibias) and I_L = I_Bref = 2 ibias; the first pass and refine choose the tail ratio N
+# and I_L over ibias, and fingers_for() gives the arrays that follow them
 FINGERS = {
     "MB0": 2, "MNB": 2, "MNL": 1, "M11": 2, "M12": 4, "M11L": 1, "M12L": 2, "M5B": 80, "M5L": 4,
     "M6B": 80, "M6L": 4, "M7": 8, "M8": 8, "M9": 2, "M10": 2, "MPT1": 4, "MPT1C": 8, "MPT2": 4,
@@ -41,6 +41,7 @@ TAIL_RATIO = 20               # I_B over I_Bref
 I_B_PER_IBIAS = 40
 I_L_PER_IBIAS = 2
 I_BREF_PER_IBIAS = 2
+LEVER_MAX = 12.0              # (I_B + I_L) / I_L, the tails' error times this reaches I_L (issue 20)
 STAND_IN = {"share_top": 0.8125, "span_db": 30.0, "budget_a": 0.329e-3}   # I_EXP at vctrl_hi over I_Bref
 # each tail reference's amplifier (issue 18): its tail is a copy of M11 at this share of ibias, its
 # PMOS pair runs in weak inversion for the least V_SG under the port's highest voltage, and its
@@ -61,6 +62,9 @@ RPPD_OHM_PER_SQ = 260.0
 RPPD_W_UM = 0.5
 
 L1_CHOICES = (0.35, 0.5, 0.7)
+# the tail ratio N, each with the least I_L that the lever allows and one ibias more (architecture section 4)
+TAIL_RATIO_CHOICES = (12, 16, 20, 24)
+IL_STEPS_OVER_LEAST = (0.0, 1.0)
 L9_FIRST = 0.5
 
 
@@ -78,6 +82,13 @@ def fingers_for(tail_ratio=TAIL_RATIO, il_ratio=I_L_PER_IBIAS):
     cascode = round(il_ratio / FAMILY_DENSITY["pcascode"]["per_finger"])
     found.update({"MT1": tail, "MT2": tail, "M5B": source, "M6B": source, "M5L": leg, "M6L": leg, "M7": cascode, "M8": cascode})
     return found
+
+
+def least_il_ratio(tail_ratio):
+    """The least I_L, in steps of 0.5 ibias (one fold-source finger), that keeps the lever (I_B + I_L) / I_L within
+    LEVER_MAX at tail ratio N, where I_B = N I_Bref."""
+    i_b = tail_ratio * I_BREF_PER_IBIAS
+    return math.ceil(2 * i_b / (LEVER_MAX - 1) - 1e-9) / 2
 
 
 def fingers(design):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import emit
 from .core_model import (AMP_LOAD, AMP_PAIR, AMP_TAIL_PER_IBIAS, FAMILIES, FAMILY_DENSITY, FINGERS, I_BREF_PER_IBIAS,
-                         I_L_PER_IBIAS, L1_CHOICES, NMOS, PMOS, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
+                         I_L_PER_IBIAS, L1_CHOICES, LEVER_MAX, NMOS, PMOS, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
                          RPPD_W_UM, VCM, SizeError, amp_tail_finger, cmim_area_cap, family_widths, fingers, on_grid,
                          source_length)
 
@@ -24,6 +24,7 @@ def settle(entry):
     w9_finger = on_grid(candidate.w9_per_ibias * ibias / FINGERS["M9"])
     return {"ibias": ibias, "w1_um": w1_finger * QUAD_FINGERS, "l1_um": candidate.l1_um,
             "w9_um": w9_finger * FINGERS["M9"], "l9_um": 0.5, "r_b_ohm": R_B_DROP / ibias,
+            "tail_ratio": candidate.tail_ratio, "il_ratio": candidate.il_ratio,
             "w1_finger_um": w1_finger, "w9_finger_um": w9_finger}
 
 
@@ -87,7 +88,9 @@ def first_pass_words(design, entry, goals):
     return {
         **first_pass_notes(design, entry),
         "conditions": f"set by the procedure: {entry['setter']} demands {entry['demands'][entry['setter']] * 1e6:.2f} uA and row 5 "
-                      f"allows {entry['ibias_cap'] * 1e6:.2f} uA with its 10 % margin",
+                      f"allows {entry['ibias_cap'] * 1e6:.2f} uA with its 10 % margin; N = {candidate.tail_ratio} and "
+                      f"I_L = {candidate.il_ratio:g} ibias are the pair of current ratios, among those whose lever (I_B + I_L) / I_L "
+                      f"is at most {LEVER_MAX:g}, whose candidate the procedure chose",
         "quad_w": (f"Eq. (9) asks V_DSAT = {goals['vdsat_eq9_v']:.3f} V at minimum gain for row 8; "
                    f"the procedure took {candidate.vdsat_v:.3f} V (2 I_D / g_m at I_B / 2, tt), because larger ones leave rows 1 and 2 shorter"),
         "quad_l": (f"of {', '.join(f'{l:g}' for l in L1_CHOICES)} um, the length whose quad shares "

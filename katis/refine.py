@@ -7,7 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from . import core_bench, gmid, size_core, spec
-from .core_model import (FAMILY_DENSITY, I_BREF_PER_IBIAS, I_L_PER_IBIAS, QUAD_FINGERS, R_B_DROP, TAIL_RATIO, Corner,
+from .core_model import (FAMILY_DENSITY, I_BREF_PER_IBIAS, I_L_PER_IBIAS, LEVER_MAX, QUAD_FINGERS, R_B_DROP, TAIL_RATIO, Corner,
                          SizeError, design_from_sizes, on_grid, reference_loop)
 from .core_sizes import write_sizes
 
@@ -19,7 +19,6 @@ RUNS = ROOT / "build" / "refine"
 GAIN_MARGIN_DB = 1.0
 MARGIN = 0.10
 IL_WINDOW_PCT = 15.0
-LEVER_MAX = 12.0
 HEADROOM_MV = 50.0
 # mismatch as a margin, from row 6's 40 samples of the extracted core (signoff run of 2026-12-24 04:22 UTC):
 # M7's V_DS less V_DSAT at ss_lv_hot had a sigma of 7.6 mV and a mean 9.0 mV under the schematic's, so the
@@ -116,10 +115,10 @@ def design_of(point, tt):
             "rb_drop_v": point["rb_drop_v"], "r_b_ohm": point["rb_drop_v"] / ibias}
 
 
-def first_pass_point(limits, tables, progress):
+def first_pass_point(limits, tables, progress, jobs=2):
     """Where refine starts: the first pass's choice (katis size vga_core), computed afresh and written nowhere."""
     try:
-        design, entry, _, _, _, corners = size_core.first_pass(limits, tables, progress)
+        design, entry, _, _, _, corners = size_core.first_pass(limits, tables, progress, jobs)
     except (SizeError, gmid.TableError) as err:
         raise RefineError(f"the first pass failed: {err}") from None
     return point_of(design, corners["tt"])
@@ -447,7 +446,7 @@ def run(limits=spec.LIMITS, tables=gmid.TABLES, max_evals=MAX_EVALS, jobs=2, fol
     locked, corners = prepare(limits, tables, progress)
     goals = targets(locked)
     wired = core_bench.wiring()
-    start = first_pass_point(locked, tables, progress)
+    start = first_pass_point(locked, tables, progress, jobs)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -552,7 +551,7 @@ def baseline(limits=spec.LIMITS, tables=gmid.TABLES, max_evals=MAX_EVALS, jobs=2
     goals = targets(locked)
     plain = at_limits(locked)
     wired = core_bench.wiring()
-    start = first_pass_point(locked, tables, progress)
+    start = first_pass_point(locked, tables, progress, jobs)
     searches = {}
     for name in ("cobyla", "de"):
         where = Path(folder) / name

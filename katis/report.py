@@ -1,8 +1,8 @@
 import csv
 from pathlib import Path
 
-from .core_model import (FINGERS, I_B_PER_IBIAS, I_BREF_PER_IBIAS, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
-                         RPPD_W_UM, STAND_IN, SizeError, wiring, gm_for_noise, iip3_from_vdsat, on_grid,
+from .core_model import (I_BREF_PER_IBIAS, LEVER_MAX, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
+                         RPPD_W_UM, STAND_IN, IL_STEPS_OVER_LEAST, TAIL_RATIO_CHOICES, SizeError, wiring, gm_for_noise, iip3_from_vdsat, on_grid,
                          operating_point, predict)
 from .core_sizes import device_sizes, first_pass_notes
 
@@ -44,12 +44,14 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("figures are the procedure's own, from the tables, and the measured ones name their run.")
     add("")
     add("The procedure is the VGA paper's Section 3 in gm/ID form, binding rows first (architecture, section 4).")
-    add("In this first pass every current of the core is a fixed multiple of ibias (I_B = 40 ibias from a tail")
-    add("ratio of 20, I_L = I_Bref = 2 ibias); the layout's arrays follow whatever fingers the sizes file gives,")
-    add("and `katis refine vga_core` takes N, I_L, the sources' length and R_B's drop as variables from here. The")
-    add("procedure chooses L and V_DSAT of the quad, the load M9 and ibias. The mirror, cascode and tail families")
-    add("keep a stated density, so their finger widths scale with ibias. For each candidate the tables give the")
-    add("operating point at every corner, with each")
+    add(f"Every current of the core is a multiple of ibias: I_Bref = {I_BREF_PER_IBIAS:g} ibias, the tails I_B = N I_Bref and the")
+    add(f"fold sources I_L. The procedure tries N = {', '.join(str(n) for n in TAIL_RATIO_CHOICES)}, each with the least I_L (in steps of")
+    add(f"0.5 ibias, one fold-source finger) that keeps the lever (I_B + I_L) / I_L within {LEVER_MAX:g} and with")
+    add(f"{IL_STEPS_OVER_LEAST[-1]:g} ibias more, because the tails' error times the lever reaches I_L; the layout's arrays follow whatever")
+    add("fingers the sizes file gives. For each pair it chooses L and V_DSAT of the quad, the load M9 and ibias;")
+    add("the sources' length and R_B's drop stay at the first sizes' values here, and `katis refine vga_core` frees")
+    add("them. The mirror, cascode and tail families keep a stated density, so their finger widths scale with")
+    add("ibias. For each candidate the tables give the operating point at every corner, with each")
     add("mirror at its own drain voltage, and from it rows 1, 2, 4 and 5.")
     add("")
     add("## Targets")
@@ -77,7 +79,7 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     for name, value in entry["demands"].items():
         add(f"| ibias, {name} | tables, every corner | {value * 1e6:.2f} uA |")
     add(f"| ibias, greatest allowed | row 5 with its margin, worst corner | {entry['ibias_cap'] * 1e6:.2f} uA |")
-    add(f"| ibias taken | {'the greatest demand' if entry['ibias'] < entry['ibias_cap'] else 'row 5 caps the greatest demand'} | {design['ibias'] * 1e6:.1f} uA, I_B = {I_B_PER_IBIAS * design['ibias'] * 1e6:.0f} uA |")
+    add(f"| ibias taken | {'the greatest demand' if entry['ibias'] < entry['ibias_cap'] else 'row 5 caps the greatest demand'} | {design['ibias'] * 1e6:.1f} uA, I_B = {design['tail_ratio'] * I_BREF_PER_IBIAS * design['ibias'] * 1e6:.0f} uA, I_L = {design['il_ratio'] * design['ibias'] * 1e6:.1f} uA |")
     add(f"| I_EXP at vctrl_lo, port level | Eq. (7): at low gain the gain follows I_EXP; row 1's {goals['gain_min_db']:g} dB | at most {i_exp_min * 1e6:.2f} uA |")
     add("")
     if entry["shortfalls"]:
@@ -141,7 +143,7 @@ def why_report(design, entry, goals, rows, corners, cl_f, measured, generator="k
     add("")
     add("Each tail MTk and its reference MTDk share a gate gtk, which an amplifier drives so that the reference's")
     add("drain, the iexp port, sits at the tail node tk. The tails are then exact copies of their references in the")
-    add(f"model, {FINGERS['MT1'] // FINGERS['MTD1']} times I_Bref +- I_EXP. The amplifier is a PMOS pair MASk (gate at the port) and MARk")
+    add(f"model, N = {design['tail_ratio']:g} times I_Bref +- I_EXP. The amplifier is a PMOS pair MASk (gate at the port) and MARk")
     add("(gate at tk) on the mirror MADk, MAOk, with its tail MATk from vbp1. The loop runs from gtk through MTDk")
     add("to the port and back through MASk; CCk in series with RZk from the port to gtk splits its poles.")
     add(f"C_c = {POLE_SPLIT:g} gm_a C_g / gm_d and R_z = 1 / gm_d, at the top step, where tail 2's reference carries its")

@@ -1,9 +1,12 @@
 import math
+import multiprocessing
+import os
 from pathlib import Path
 
 from . import gmid, spec
-from .core_model import (I_B_PER_IBIAS, I_L_PER_IBIAS, L1_CHOICES, R_B_DROP, ROOT, STAND_IN, Corner,
-                         SizeError, components, figures, headroom, reference_loop, vdsat_from_iip3)
+from .core_model import (I_BREF_PER_IBIAS, I_L_PER_IBIAS, IL_STEPS_OVER_LEAST, L1_CHOICES, R_B_DROP, ROOT, STAND_IN,
+                         TAIL_RATIO, TAIL_RATIO_CHOICES, Corner,
+                         SizeError, components, figures, headroom, least_il_ratio, reference_loop, vdsat_from_iip3)
 from .core_sizes import first_pass_words, settle, write_sizes
 from .report import read_measured, why_report
 
@@ -64,9 +67,9 @@ def targets(rows):
 
 # the procedure
 
-def design_for(ibias, l1_um, w1_per_ibias, w9_per_ibias, l9_um=0.5):
+def design_for(ibias, l1_um, w1_per_ibias, w9_per_ibias, l9_um=0.5, tail_ratio=TAIL_RATIO, il_ratio=I_L_PER_IBIAS):
     return {"ibias": ibias, "w1_um": w1_per_ibias * ibias, "l1_um": l1_um, "w9_um": w9_per_ibias * ibias,
-            "l9_um": l9_um, "r_b_ohm": R_B_DROP / ibias}
+            "l9_um": l9_um, "r_b_ohm": R_B_DROP / ibias, "tail_ratio": tail_ratio, "il_ratio": il_ratio}
 
 
 def _worst(per_corner, key, least):
@@ -87,12 +90,14 @@ def _least_ibias(holds, low, high):
 
 
 class Candidate:
-    def __init__(self, l1_um, vdsat_v, gm_id9, w1_per_ibias, w9_per_ibias):
+    def __init__(self, l1_um, vdsat_v, gm_id9, w1_per_ibias, w9_per_ibias, tail_ratio=TAIL_RATIO, il_ratio=I_L_PER_IBIAS):
         self.l1_um, self.vdsat_v, self.gm_id9 = l1_um, vdsat_v, gm_id9
         self.w1_per_ibias, self.w9_per_ibias = w1_per_ibias, w9_per_ibias
+        self.tail_ratio, self.il_ratio = tail_ratio, il_ratio
 
     def design(self, ibias):
-        return design_for(ibias, self.l1_um, self.w1_per_ibias, self.w9_per_ibias)
+        return design_for(ibias, self.l1_um, self.w1_per_ibias, self.w9_per_ibias,
+                          tail_ratio=self.tail_ratio, il_ratio=self.il_ratio)
 
 
 def _sweep_density(table, gm_id, l_um, vds, vsb):
@@ -102,21 +107,31 @@ def _sweep_density(table, gm_id, l_um, vds, vsb):
         return None
 
 
-def candidates(tt, goals, l1_choices=L1_CHOICES, gm_id9_choices=GM_ID9_CHOICES):
-    """Quad and load shapes, Eq. (9)'s V_DSAT first and lower ones after it, each at tt."""
+def current_ratios(tail_ratios=TAIL_RATIO_CHOICES, il_steps=IL_STEPS_OVER_LEAST):
+    """(N, I_L over ibias) pairs: each N with the least I_L that keeps the lever within its bound, and more."""
+    return [(n, least_il_ratio(n) + step) for n in tail_ratios for step in il_steps]
+
+
+def candidates(tt, goals, l1_choices=L1_CHOICES, gm_id9_choices=GM_ID9_CHOICES, ratios=None):
+    """Quad and load shapes at each pair of current ratios, Eq. (9)'s V_DSAT first and lower ones after it, each
+    at tt."""
+    ratios = current_ratios() if ratios is None else ratios
     found = []
-    for l1 in l1_choices:
-        vdsat = goals["vdsat_eq9_v"]
-        while vdsat >= 0.08 - 1e-9:
-            # V_DSAT = 2 I_D / g_m at minimum gain, where M1 carries I_B / 2 (Eq. (8a))
-            density1 = _sweep_density(tt.n, 2 / vdsat, l1, 0.4, 0.45)
-            if density1:
-                w1 = (I_B_PER_IBIAS / 2) / density1
-                for gm_id9 in gm_id9_choices:
-                    density9 = _sweep_density(tt.n, float(gm_id9), 0.5, 0.4, 0.0)
-                    if density9:
-                        found.append(Candidate(l1, round(vdsat, 4), gm_id9, w1, (I_L_PER_IBIAS / 2) / density9))
-            vdsat -= VDSAT_STEP
+    for tail_ratio, il_ratio in ratios:
+        i_b = tail_ratio * I_BREF_PER_IBIAS
+        for l1 in l1_choices:
+            vdsat = goals["vdsat_eq9_v"]
+            while vdsat >= 0.08 - 1e-9:
+                # V_DSAT = 2 I_D / g_m at minimum gain, where M1 carries I_B / 2 (Eq. (8a))
+                density1 = _sweep_density(tt.n, 2 / vdsat, l1, 0.4, 0.45)
+                if density1:
+                    w1 = (i_b / 2) / density1
+                    for gm_id9 in gm_id9_choices:
+                        density9 = _sweep_density(tt.n, float(gm_id9), 0.5, 0.4, 0.0)
+                        if density9:
+                            found.append(Candidate(l1, round(vdsat, 4), gm_id9, w1, (il_ratio / 2) / density9,
+                                                   tail_ratio, il_ratio))
+                vdsat -= VDSAT_STEP
     return found
 
 
@@ -167,12 +182,13 @@ def assess(corners, cl_f, goals, candidate, wired=None):
     score = min(10 ** ((gain[0] - goals["gain_max_db"]) / 20), bw[0] / goals["bw_min_mhz"])
     return {"candidate": candidate, "ibias": chosen, "demands": demands, "setter": setter, "ibias_cap": ibias_cap,
             "per_corner": per_corner, "gain": gain, "bw": bw, "noise": _worst(per_corner, "noise_nv", False),
-            "tail_headroom": tail, "m1_headroom": m1, "spread": spread, "shortfalls": shortfalls, "score": score}
+            "tail_headroom": tail, "m1_headroom": m1, "spread": spread, "supply": _worst(per_corner, "supply_ma", False),
+            "shortfalls": shortfalls, "score": score}
 
 
 def choose(assessed):
     """Binding rows first: the largest V_DSAT (Eq. (9)) that meets every binding row, then the least
-    current. Where none meets them all, the candidates within 2 % of the best shared margin of rows 1
+    supply current at its worst corner. Where none meets them all, the candidates within 2 % of the best shared margin of rows 1
     and 2 are taken as equal, and among them the largest V_DSAT, then the smallest quad. Headroom is
     never traded."""
     # headroom and row 3, which the first sizes met, are never traded: a candidate short of either is out
@@ -184,14 +200,25 @@ def choose(assessed):
     if feasible:
         best_vdsat = max(entry["candidate"].vdsat_v for entry in feasible)
         return min((entry for entry in feasible if entry["candidate"].vdsat_v == best_vdsat),
-                   key=lambda entry: entry["ibias"]), True
+                   key=lambda entry: entry["supply"][0]), True
     best = max(entry["score"] for entry in usable)
     near = [entry for entry in usable if entry["score"] >= (1 - SCORE_TIE) * best]
     return max(near, key=lambda entry: (entry["candidate"].vdsat_v, -entry["candidate"].w1_per_ibias)), False
 
 
-def first_pass(limits_path=spec.LIMITS, tables=gmid.TABLES, progress=print):
+_SHARED = None
+
+
+def _assess_shared(candidate):
+    corners, cl_f, goals = _SHARED
+    return assess(corners, cl_f, goals, candidate)
+
+
+def first_pass(limits_path=spec.LIMITS, tables=gmid.TABLES, progress=print, jobs=None):
     """The procedure's choice, written nowhere: the design, its assessment and whether it meets every row."""
+    jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
+    if not isinstance(jobs, int) or jobs < 1:
+        raise SizeError(f"jobs {jobs!r} must be a whole number of at least 1")
     locked = spec.locked(limits_path, gmid.TableError)
     if locked.kit != gmid.KIT:
         raise SizeError(f"kit {locked.kit!r}: the procedure knows the devices of {gmid.KIT} only")
@@ -202,12 +229,19 @@ def first_pass(limits_path=spec.LIMITS, tables=gmid.TABLES, progress=print):
     found = candidates(corners["tt"], goals)
     if not found:
         raise SizeError("no quad or load shape reaches its gm/ID in the tables at tt")
-    progress(f"katis size: {len(found)} candidates at {len(corners)} corners")
+    progress(f"katis size: {len(found)} candidates at {len(corners)} corners, {jobs} at once")
     assessed = []
-    for index, candidate in enumerate(found, 1):
-        assessed.append(assess(corners, rows["cl_f"], goals, candidate))
-        if index % 80 == 0 or index == len(found):
-            progress(f"katis size: {index} of {len(found)} assessed")
+    global _SHARED
+    _SHARED = (corners, rows["cl_f"], goals)
+    try:
+        # fork: the workers share the tables that the corners have read; each assessment is the same as in one process
+        with multiprocessing.get_context("fork").Pool(jobs) as pool:
+            for entry in pool.imap(_assess_shared, found, chunksize=16):
+                assessed.append(entry)
+                if len(assessed) % 480 == 0 or len(assessed) == len(found):
+                    progress(f"katis size: {len(assessed)} of {len(found)} assessed")
+    finally:
+        _SHARED = None
     entry, feasible = choose(assessed)
     design = settle(entry)
     design["loop"] = reference_loop(corners, design)
@@ -217,11 +251,11 @@ def first_pass(limits_path=spec.LIMITS, tables=gmid.TABLES, progress=print):
 def run(limits_path=spec.LIMITS, tables=gmid.TABLES, core_path=ROOT / "design" / "vga_core.sizes.json",
         quad_path=ROOT / "design" / "vga_quad.sizes.json", report_path=ROOT / "design" / "vga_core.sizing.md",
         measured=(ROOT / "design" / "measured" / "first_sizes.csv", ROOT / "design" / "measured" / "procedure.csv"),
-        progress=print):
+        progress=print, jobs=None):
     if not Path(quad_path).is_file():
         raise SizeError(f"{quad_path}: no quad sizes file to update")
     measured_figures = tuple(read_measured(path) for path in measured)
-    design, entry, feasible, goals, rows, corners = first_pass(limits_path, tables, progress)
+    design, entry, feasible, goals, rows, corners = first_pass(limits_path, tables, progress, jobs)
     write_sizes(design, first_pass_words(design, entry, goals), core_path, quad_path)
     text = why_report(design, entry, goals, rows, corners, rows["cl_f"], measured_figures)
     tmp = Path(str(report_path) + ".tmp")

@@ -49,9 +49,10 @@ def test_tailref_takes_the_load_target_from_the_sizes():
 
 
 def test_settle_takes_ibias_down_and_the_widths_onto_the_grid():
-    candidate = SimpleNamespace(l1_um=0.35, w1_per_ibias=1.234567e6, w9_per_ibias=0.4321e6)
+    candidate = SimpleNamespace(l1_um=0.35, w1_per_ibias=1.234567e6, w9_per_ibias=0.4321e6, tail_ratio=16, il_ratio=3.5)
     design = core_sizes.settle({"candidate": candidate, "ibias": 20.39e-6})
     assert design["ibias"] == pytest.approx(20.3e-6, rel=1e-12)
+    assert (design["tail_ratio"], design["il_ratio"]) == (16, 3.5)
     for finger in ("w1_finger_um", "w9_finger_um"):
         steps = design[finger] / sizes.GRID_UM
         assert steps == pytest.approx(round(steps), abs=1e-9)

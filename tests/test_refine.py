@@ -222,6 +222,8 @@ def test_cli_refuses_bad_input():
     assert done.returncode == 2 and "--max-evals 3" in done.stderr
     done = run_katis("check", "vga_core", "--jobs", "0")
     assert done.returncode == 2 and "--jobs 0" in done.stderr
+    done = run_katis("size", "vga_core", "--jobs", "0")
+    assert done.returncode == 2 and "katis size: --jobs 0" in done.stderr
 
 
 def test_check_fails_on_a_sizes_file_without_a_record(tmp_path):

@@ -54,9 +54,10 @@ def test_greatest_refuses_no_or_garbled_demands(demands):
         size_core.greatest(demands)
 
 
-def entry(vdsat, ibias, score, shortfalls=(), w1=3.0):
+def entry(vdsat, ibias, score, shortfalls=(), w1=3.0, supply_ma=None):
     candidate = size_core.Candidate(0.5, vdsat, 10, w1 * 1e6, 0.4e6)
-    return {"candidate": candidate, "ibias": ibias, "score": score, "shortfalls": list(shortfalls)}
+    supply = (ibias * 1e5 if supply_ma is None else supply_ma, "tt")
+    return {"candidate": candidate, "ibias": ibias, "score": score, "shortfalls": list(shortfalls), "supply": supply}
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
@@ -66,6 +67,14 @@ def test_choose_takes_the_largest_vdsat_then_the_least_current(first, second):
     chosen, feasible = size_core.choose(pool)
     assert feasible
     assert chosen["candidate"].vdsat_v == 0.2 and chosen["ibias"] == 17e-6
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_choose_takes_the_least_supply_not_the_least_ibias(first, second):
+    # other current ratios: the lower ibias can draw more in all
+    pool = [entry(0.2, 18e-6, 1.1, supply_ma=2.50), entry(0.2, 17e-6, 1.0, supply_ma=2.51)]
+    chosen, _ = size_core.choose([pool[first], pool[second]])
+    assert chosen["ibias"] == 18e-6
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
@@ -165,3 +174,32 @@ def test_unknown_cell_fails():
     result = subprocess.run([sys.executable, "-m", "katis.cli", "size", "vga_quad"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "no procedure for cell 'vga_quad'; known: vga_core, vga_ctrl" in result.stderr
+
+
+# the current ratios the first pass tries
+
+@pytest.mark.parametrize("tail_ratio, least", [(12, 2.5), (16, 3.0), (20, 4.0), (24, 4.5)])
+def test_least_il_keeps_the_lever_within_its_bound(tail_ratio, least):
+    lever = lambda il: (tail_ratio * core_model.I_BREF_PER_IBIAS + il) / il
+    assert core_model.least_il_ratio(tail_ratio) == least
+    assert lever(least) <= core_model.LEVER_MAX < lever(least - 0.5)
+
+
+def test_candidates_carry_their_ratios_into_the_widths(built, goals):
+    tt = core_model.Corner("tt", built)
+    pairs = [(16, 3.0), (24, 5.5)]
+    shapes = size_core.candidates(tt, goals, l1_choices=(0.35,), gm_id9_choices=(10,), ratios=pairs)
+    assert {(shape.tail_ratio, shape.il_ratio) for shape in shapes} == set(pairs)
+    low = next(shape for shape in shapes if shape.tail_ratio == 16)
+    high = next(shape for shape in shapes if shape.tail_ratio == 24 and shape.vdsat_v == low.vdsat_v)
+    # the quad carries I_B / 2 and M9 I_L / 2 at the same densities
+    assert high.w1_per_ibias / low.w1_per_ibias == pytest.approx(24 / 16)
+    assert high.w9_per_ibias / low.w9_per_ibias == pytest.approx(5.5 / 3.0)
+    design = high.design(20e-6)
+    assert (design["tail_ratio"], design["il_ratio"]) == (24, 5.5)
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, "2"])
+def test_first_pass_refuses_a_bad_job_count(jobs):
+    with pytest.raises(size_core.SizeError, match="jobs"):
+        size_core.first_pass(jobs=jobs)

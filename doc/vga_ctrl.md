@@ -50,27 +50,31 @@ that mismatch leaves c3 inside its window.
 
 ## Rows
 
-`signoff run` of 2026-12-24 01:13 UTC, on the schematic (the cell has no layout yet, so each row
-stays in signoff/pending as not judged after extraction).
+`signoff run` of 2026-12-24 06:40 UTC, on the schematic of the generator sized for the refined
+core's ibias of 22.8 uA (the cell has no layout yet, so each row stays in signoff/pending as not
+judged after extraction).
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
-| c1 `ctrl_span` | `ctrl.span_db` | 25.75 dB | ff_hv_hot | at least 24 dB |
-| c2 `ctrl_match` | `ctrl.match_pct` | 1.42 % | ff_hv_hot | at most 2 % |
-| c3 `ctrl_match_mc` | `ctrl.match_signed_pct`, mean +- 3 sigma of 40 samples | -3.45 % to +2.63 % | tt | within +-4 % |
+| c1 `ctrl_span` | `ctrl.span_db` | 25.80 dB | ff_hv_hot | at least 24 dB |
+| c2 `ctrl_match` | `ctrl.match_pct` | 1.41 % | ff_hv_hot | at most 2 % |
+| c3 `ctrl_match_mc` | `ctrl.match_signed_pct`, mean +- 3 sigma of 40 samples | -3.26 % to +2.10 % | tt | within +-4 % |
 | c4 `ctrl_overdrive` | `ctrl.overdrive_pct` | 0.54 % | ss_lv_cold | at most 5 % |
-| c5 `ctrl_vce` | `ctrl.vce_max_v` | 0.805 V | ff_hv_cold | at most 1.0 V |
+| c5 `ctrl_vce` | `ctrl.vce_max_v` | 0.798 V | ff_hv_cold | at most 1.0 V |
 | `ctrl_one_chip_per_sample` | `ctrl.chip_redraw_na` | 0 nA in every sample | tt | at most 1 nA |
 
-The span is largest cold (43.1 dB at ss_lv_cold), because the drive's scale V_T / k is PTAT. The
-clamp engages between step 9 and V_ctrl = VDD at every corner (`clamp_step` 9).
+The span is largest cold (42.45 dB at ss_lv_cold, same run), because the drive's scale V_T / k is
+PTAT. The clamp engages between step 9 and V_ctrl = VDD at every corner (`clamp_step` 9); in 11 of
+the 40 samples at tt I_EXP1 still rises by over 1 % from step 9 to V_ctrl = VDD (`clamp_step` 10),
+the samples whose overdrive is over 1 % (signoff/pending, `katis:row:ctrl_overdrive_mc`).
 
 ## Supply current
 
 The `ctrl` bench prints `idd_ua`, the cell's current from vdd with its own ibias and without
-I_EXP1, greatest over the steps and at 0 V and VDD. Its greatest over the corners is 328.6 uA at
-ff_hv_hot (same run). The core's benches take 0.329 mA as the stand-in's budget and draw I_EXP1
-on top of it, so row 5 counts the generator.
+I_EXP1, greatest over the steps and at 0 V and VDD. Its greatest over the corners is 360.9 uA at
+ff_hv_hot (same run), 32 uA over the 0.329 mA budget that the core's benches take for the stand-in
+(signoff/pending, `vga_core:stand_in:supply_current`). Those benches draw I_EXP1 on top of the
+budget, so row 5 counts the generator at its budget, not at its measured current.
 
 ## c1, c4 and row 7 with the core
 

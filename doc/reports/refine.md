@@ -36,6 +36,15 @@ per uA of ibias and its length, the PMOS sources' length and R_B's drop. Every e
 snapped to what the layout can draw (N even, I_L in steps of 0.5 ibias taken up so that the
 lever stays at or under 12, widths on the 5 nm grid), and the arrays follow the finger counts.
 
+Refine starts at the first pass, `katis size vga_core`, which takes the same current ratios: it
+tries N = 12, 16, 20 and 24, each with the least I_L (in steps of 0.5 ibias) that keeps the lever
+within 12 and with 1 ibias more, and for each pair the quad's L and V_DSAT, the load's gm/ID and
+ibias, 3840 candidates assessed on the gm/ID tables at every corner. Among the candidates that
+meet rows 1 to 5 in the model it takes the largest V_DSAT and then the least supply current at
+the worst corner (the least ibias is not the least current once the ratios differ); where none
+meets them, as now, the candidate with the best shared margin of rows 1 and 2. The sources'
+length and R_B's drop stay at 1 um and 0.26 V in the first pass, and refine frees them.
+
 COBYLA works in the unit cube of the variables' ranges. Phase 1 raises the least relative margin
 of rows 1 to 4 (1 dB on the gains, 10 % of the limit otherwise), with row 5, I_L's window, the
 lever, both headrooms and tail_match's bound held by an exact penalty of ten times each
@@ -125,7 +134,7 @@ Row 1's gain_max is the one row of vga_core still short, by 0.20 dB at one corne
 
 ## Why the short bounds are out of reach
 
-Seven runs of refine were recorded, each of 200 evaluations at most, on the schematic with the
+Eight runs of refine were recorded, each of 200 evaluations at most, on the schematic with the
 same wiring. The figures are each run's chosen point.
 
 | attempt | what changed | gain_max | bw_min | I_L's window | cascode at ss_lv_hot |
@@ -137,6 +146,15 @@ same wiring. The figures are each run's chosen point.
 | 5 (ended 04:05) | L1 from 0.18 um, sources to 3 um, drop from 0.10 V | 18.42 dB | 101.6 MHz | 16.9 % | 43.3 mV |
 | 6 (ended 04:50) | margins for mismatch on the cascode and tail_match | 17.60 dB | 111.1 MHz | 17.7 % | 81.4 mV |
 | 7 (ended 05:10) | a guard that no point holds is set aside in the choice (committed) | 17.96 dB | 119.9 MHz | 17.9 % | 82.1 mV |
+| 8 (ended 06:25) | start at the first pass that chooses N and I_L (N = 24, I_L = 4.5 ibias, ibias 19.6 uA); 146 evaluations | 17.81 dB | 124.1 MHz | 19.2 % | 99.0 mV |
+
+Attempt 8's point (ibias 17.5 uA, N = 24, I_L = 4.5 ibias, the quad 0.3 um long at V_DSAT 0.103 V)
+draws 2.458 mA at ff_hv_cold, 0.23 mA under attempt 7, and holds 99 mV of cascode headroom, but
+its gain_max is 0.15 dB lower, and row 1's gain_max is the row still short; tail_match's bound
+sat at its limit there as in attempt 7 (9.42 % against 9.4 %). The committed sizes are therefore
+attempt 7's, whose start was the first pass as it then was, with N = 20 and I_L = 2 ibias held
+(refine took I_L up to 4 ibias for the lever). `katis refine vga_core` run now starts at the
+present first pass and writes attempt 8's sizes, not the committed ones; signoff/pending lists it.
 
 Attempt 4 reached 18.29 dB, but its layout missed two project rows that the previous sizes met:
 tail_match (9.40 % against a bound of 8.3 %) and cascode_headroom_mc (33.6 mV at ss_lv_hot,
@@ -160,4 +178,6 @@ about 7 %.
 
 ## Against differential evolution
 
-BASELINE
+`make bench-refine` (COBYLA and seeded differential evolution from the same start, 200
+evaluations each) has not yet finished a run on this code; this section gets its figures from
+the first run that does.
