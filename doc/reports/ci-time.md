@@ -141,4 +141,7 @@ benchmark's variants changed with them, and it was not run again.
 Later clean-clone runs on two cores: 774 s on c316904 (the tail references of issue 18) and 759 s
 on 4047f19, which adds `vga_ctrl`'s netlist, the `ctrl` bench at ten corners and in c3's 40
 samples, and the tail-2 rows at V_ctrl = VDD in the `tailref` and `mc` benches. The signoff run
-took 485 s of the 759 in its spec group.
+took 485 s of the 759 in its spec group. 922 s on c4e36fc (refine's sizes, `katis check` and the core laid out
+from the refined sizes), 2026-12-24 07:01 to 07:16 UTC, while `make bench-refine` ran on five
+other cores of the machine: the tests took 164 s, `katis check` 3 s and the signoff run 730 s,
+593 s of them in its spec group.

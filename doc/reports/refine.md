@@ -178,6 +178,26 @@ about 7 %.
 
 ## Against differential evolution
 
-`make bench-refine` (COBYLA and seeded differential evolution from the same start, 200
-evaluations each) has not yet finished a run on this code; this section gets its figures from
-the first run that does.
+Run: `katis refine vga_core --baseline --max-evals 200 --jobs 5` (the command of `make
+bench-refine`, with five workers), 2026-12-24 from 06:57 to 07:22 UTC, on the code of c4e36fc.
+Both searches start at the first pass (N = 24, I_L = 4.5 ibias, ibias 19.6 uA), on the same
+bench, bounds and phase-1 score; differential evolution is scipy's, seed 1, population 6 per
+variable, and stops at the first point that meets every bound.
+
+| figure | COBYLA | differential evolution |
+|---|---|---|
+| evaluations run | 146 (two restarts in a row found nothing better) | 200 (the bound) |
+| first point meeting every bound | none | none |
+| first point meeting rows 1 to 5 at the limits, with every guard that some point held | none | none |
+| best phase-1 score (lower is better) | +1.854 (evaluation 67) | +0.476 (evaluation 160) |
+
+Neither search reached a point that meets every bound, so there is no ratio of evaluations to
+give. The scores rank the two best points differently from a designer. COBYLA's best holds every
+guard but I_L's window (17.45 % against 15 %) and reaches 16.83 dB of gain_max at ff_lv_hot at
+2.348 mA; its score carries ten times the window's shortfall. Differential evolution's best holds
+the window to 15.006 % and every other guard, but its gain_max is 13.46 dB, 5 dB under the
+target. In that run 13 points, all of differential evolution's, reached 15.08 % or less, every
+one at a lever between 6.3 and 6.8 (I_L between 5 and 8.5 ibias), and the greatest gain_max among
+them was 15.86 dB. In this run and in refine's attempts, the window held only at a short lever,
+and gain_max came within 1 dB of its limit only at a long one (COBYLA's best: 9.8; the committed
+sizes: 11).
