@@ -247,7 +247,8 @@ Findings of the review of the core's free ratios
      - headroom held at every corner, step and sample
      - project rows ``cascode_headroom_mc`` and ``cascode_headroom_top_mc``: the ``mc`` bench prints
        M7's and M8's least V_DS less V_DSAT at vctrl_lo and at V_ctrl = VDD in row 6's 40 samples
-       at ss_lv_cold and ss_lv_hot (60.7 mV least, signoff run of 2026-12-24 05:12 UTC); refine's
+       at ss_lv_cold and ss_lv_hot (57.5 mV least, signoff run of 2026-12-24 07:37 UTC on the extracted
+       core); refine's
        bench holds it at every step and corner on the schematic, 50 mV plus 32 mV for mismatch and
        extraction (``doc/reports/refine.md``)
    * - r2
@@ -258,7 +259,10 @@ Findings of the review of the core's free ratios
      - ``katis/core_model.py`` ``fingers_for``: M7 and M8 take 4 fingers an ibias of I_L, the
        tails 2 N, the fold sources 4 N and 2 I_L / ibias, and ``layout/vga_core.py`` draws the
        arrays from those counts; ``tests/test_core_sizes.py`` holds the committed sizes to them;
-       I_L at every corner is in ``design/vga_core.sizing.md``, pending ``katis:row:il_per_corner``
+       I_L at every corner is in ``design/vga_core.sizing.md`` (schematic with the wiring) and, after
+       extraction, in the ``tailref`` bench's ``il_min_ua`` and ``il_max_ua`` (90.2 uA at
+       ss_lv_cold to 100.8 uA at ff_hv_cold against 91.2 uA, signoff run of 2026-12-24 07:37 UTC),
+       pending ``katis:row:il_per_corner``
    * - r3
      - the clamp could draw tail 2's reference to zero at the slow corners
      - serious
@@ -381,9 +385,9 @@ Checks and what they leave out
      -
    * - ``[[fault]] open_cascode_gate``
      - row 2 with the M7, M8 gate on a net of its own (bw_min 1.5 to 46 MHz in the run of
-       ``doc/reports/core-extracted.md``)
-     - no catch counts while row 2 fails on the clean design (pending
-       ``vga:faults:open_cascode_gate``)
+       ``doc/reports/core-extracted.md``); caught since row 2 holds on the clean design (faults 2
+       of 2 in the signoff run of 2026-12-24 07:37 UTC)
+     - other faults of the cascode's bias (its gate on a rail, R_B open), which no patch plants
    * - ``ac``, ``idd``, ``noise``, ``mc`` benches
      - vga_core's extracted netlist at every corner, driven by a stand-in for ``vga_ctrl`` in the
        benches, whose top is ``vga_ctrl``'s clamp (1.625 ibias) and whose budget is its supply

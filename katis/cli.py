@@ -37,6 +37,8 @@ def main(argv=None):
     p_refine.add_argument("--jobs", type=int, default=2, help="corners simulated at once (default %(default)s)")
     p_refine.add_argument("--tables", default=str(gmid.TABLES), help="folder of the gm/ID tables (default build/gmid)")
     p_refine.add_argument("--limits", default=str(spec.LIMITS), help="the locked specification")
+    p_refine.add_argument("--start", choices=refine.STARTS, default="first-pass",
+                          help="start at the first pass (default) or at the committed sizes, after a back-annotation")
     p_refine.add_argument("--baseline", action="store_true",
                           help="benchmark: COBYLA and seeded differential evolution from the same start, writing no sizes")
     p_check = sub.add_parser("check", help="simulate the committed core sizes once a corner and compare with refine's record")
@@ -59,7 +61,8 @@ def main(argv=None):
                     print(f"{name} = {value}")
                 return 0
             result, goals, corners, history = refine.run(args.limits, args.tables, args.max_evals, args.jobs,
-                                                         progress=lambda line: print(line, flush=True))
+                                                         progress=lambda line: print(line, flush=True),
+                                                         start_at=args.start)
             refine_report.write(result, goals, corners, history)
         except (refine.RefineError, core_model.SizeError, core_bench.BenchError, gmid.TableError, sizes.SizesError,
                 emit.EmitError) as err:

@@ -125,11 +125,11 @@ def first_pass_point(limits, tables, progress, jobs=2):
 
 
 def sizes_point(tt, core=CORE_SIZES, quad=QUAD_SIZES):
-    """A pair of sizes files as a point."""
+    """A pair of sizes files as a point: where refine starts again after the wiring was back-annotated."""
     try:
         design = design_from_sizes(core, quad)
-    except Exception as err:
-        raise RefineError(f"can't read the sizes {core} and {quad}: {err}") from None
+    except (OSError, ValueError, KeyError, TypeError, SizeError) as err:
+        raise RefineError(f"can't read the sizes {core} and {quad} as a start: {err}") from None
     return point_of(design, tt)
 
 
@@ -439,14 +439,24 @@ def prepare(limits, tables, progress):
     return locked, corners
 
 
+STARTS = ("first-pass", "sizes")
+
+
 def run(limits=spec.LIMITS, tables=gmid.TABLES, max_evals=MAX_EVALS, jobs=2, folder=RUNS, core_path=CORE_SIZES,
-        quad_path=QUAD_SIZES, progress=print):
+        quad_path=QUAD_SIZES, progress=print, start_at="first-pass"):
+    """COBYLA from start_at: the first pass computed afresh, or the sizes files at core_path and quad_path (after a
+    back-annotation), which it then overwrites."""
     if max_evals < len(VARIABLES) + 2:
         raise RefineError(f"--max-evals {max_evals} is under the {len(VARIABLES) + 2} evaluations of COBYLA's first simplex")
+    if start_at not in STARTS:
+        raise RefineError(f"--start {start_at!r}: known starts are {', '.join(STARTS)}")
     locked, corners = prepare(limits, tables, progress)
     goals = targets(locked)
     wired = core_bench.wiring()
-    start = first_pass_point(locked, tables, progress, jobs)
+    if start_at == "sizes":
+        start = sizes_point(corners["tt"], core_path, quad_path)
+    else:
+        start = first_pass_point(locked, tables, progress, jobs)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -454,6 +464,7 @@ def run(limits=spec.LIMITS, tables=gmid.TABLES, max_evals=MAX_EVALS, jobs=2, fol
     progress(f"katis refine: {len(VARIABLES)} variables, {len(corners)} corners, at most {max_evals} evaluations")
     chosen = cobyla(search, start)
     result = summary(search, chosen, goals, start)
+    result["start_at"] = start_at
     write_point(chosen["point"], result, corners["tt"], corners, core_path, quad_path)
     return result, goals, corners, search.history
 

@@ -47,7 +47,8 @@ def text(result, goals, corners, history, generator="katis refine vga_core"):
     add("")
     add("## Variables")
     add("")
-    add("| variable | least | greatest | start (first pass) | taken |")
+    started = "the sizes files before this run" if result.get("start_at") == "sizes" else "first pass"
+    add(f"| variable | least | greatest | start ({started}) | taken |")
     add("|---|---|---|---|---|")
     for name, low, high, _ in VARIABLES:
         add(f"| {name} | {low:.4g} | {high:.4g} | {result['start'][name]:.4g} | {result['point'][name]:.4g} |")

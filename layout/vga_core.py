@@ -38,11 +38,11 @@ ARRAYS = [
      "devices": {"A": "MB0", "B": "MNB", "C": "MNL"},
      "rows": ["ABCBA"]},
     {"name": "rb", "resistor": "RB"},
-    {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True,
+    {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True, "wide": ["fp", "fn"],
      "devices": {"A": "M7", "B": "M8"},
      "pattern": {"rows": 1, "fill": ["AB"]}},
     # M5B and M6B fill whole rows, so that each fold node's track runs through two rows only
-    {"name": "m56", "kind": "pmos", "fingers": 2, "matched": True, "tracks": "row",
+    {"name": "m56", "kind": "pmos", "fingers": 2, "matched": True, "tracks": "row", "wide": ["fp", "fn"],
      "devices": {"A": "M5B", "B": "M6B", "p": "MPT1", "q": "MPT2"},
      "pattern": {"rows": 4, "fill": ["A", "B"], "centre": "pq"}},
     # the I_L leg's reference and its copies on one piece of vdd
@@ -72,6 +72,7 @@ TRACK_MARGIN = 100             # Metal2 track to the Activ edge
 TRACK_GAP = 250
 MAX_TRACK_GAP = 1000
 SIGNAL_TRACK_H = 400
+WIDE_TRACK_H = 2000            # a fold node's track in the fold sources' and cascodes' rows (spec key "wide")
 RAIL_TRACK_MIN = 400
 BUS_H = 400
 BUS_GAP = 300
@@ -85,7 +86,10 @@ PSD_OVER = 180
 ARRAY_GAP = 3000
 WELL_GAP = 5000                # NMOS rings to the first NWell
 CHANNEL_GAP = 2000
-TRUNK_W = {"vdd": 4000, "vss": 4000, "fp": 1200, "fn": 1200, "t1": 1200, "t2": 1200}
+# The fold nodes' tracks and trunks and the tails' trunks are wide, because their resistance costs gain:
+# I_L follows the fold sources' drain voltage times the lever, the cascode's source resistance lowers eta,
+# and the tails' resistance degenerates the quad (doc/reports/core-extracted.md, section "Wiring resistance").
+TRUNK_W = {"vdd": 4000, "vss": 4000, "fp": 4000, "fn": 4000, "t1": 2400, "t2": 2400}
 NARROW_TRUNK_W = 600
 TRUNK_SPACE = 600
 UNDER_GAP = 400                # Activ to the first track under it
@@ -138,9 +142,10 @@ def read_netlist(path, cell):
     return devices, resistors, capacitors, subcells
 
 
-def track_layout(name, act, nets, rail, rail_min, under=False):
+def track_layout(name, act, nets, rail, rail_min, under=False, wide=()):
     """Metal2 tracks over the active: the rail at the bottom and as wide as the rest leaves, then
-    narrow signal tracks spread apart, to keep the signal nets' wiring capacitance low.
+    narrow signal tracks spread apart, to keep the signal nets' wiring capacitance low; the nets in wide
+    get WIDE_TRACK_H instead, where their resistance costs more than their capacitance.
     Under, for fingers too narrow to hold them all, the signal tracks go under the active and the rail below them."""
     signals = [n for n in ordered(nets) if n != rail]
     if under:
@@ -151,17 +156,18 @@ def track_layout(name, act, nets, rail, rail_min, under=False):
         tracks[rail] = (y - max(rail_min, RAIL_TRACK_MIN), y)
         return tracks
     avail = act.height() - 2 * TRACK_MARGIN
-    spare = avail - len(signals) * SIGNAL_TRACK_H - rail_min
+    height = {net: WIDE_TRACK_H if net in wide else SIGNAL_TRACK_H for net in signals}
+    spare = avail - sum(height.values()) - rail_min
     gap = max(TRACK_GAP, min(MAX_TRACK_GAP, spare // max(len(signals), 1) // 10 * 10))
-    rail_h = avail - len(signals) * (SIGNAL_TRACK_H + gap)
+    rail_h = avail - sum(height.values()) - len(signals) * gap
     if rail_h < rail_min:
         raise LayoutError(f"array {name}: fingers of {act.height()} nm are too narrow for {len(signals)} signal tracks "
                           f"and a rail track of {rail_min} nm")
     tracks, y = {rail: (act.bottom + TRACK_MARGIN, act.bottom + TRACK_MARGIN + rail_h)}, act.bottom + TRACK_MARGIN + rail_h
     for net in signals:
         y += gap
-        tracks[net] = (y, y + SIGNAL_TRACK_H)
-        y += SIGNAL_TRACK_H
+        tracks[net] = (y, y + height[net])
+        y += height[net]
     return tracks
 
 
@@ -291,7 +297,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
     else:
         row_devices = [list(letters.values())] * len(spec["rows"])
     row_tracks = [track_layout(name, act, [n for d in devs for n in (nets[d][2], nets[d][0])], rail,
-                               spec.get("rail_min", RAIL_TRACK_MIN), spec.get("tracks_under", False))
+                               spec.get("rail_min", RAIL_TRACK_MIN), spec.get("tracks_under", False), spec.get("wide", ()))
                   for devs in row_devices]
     buses_y, y = {}, pad.top + BUS_START
     for net in bus_nets:

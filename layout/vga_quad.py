@@ -20,7 +20,10 @@ NETS = {
 TRACKS = ["t1", "fp", "fn", "t2"]   # Metal2 over the active, bottom to top
 BUSES = ["vinp", "vinn"]            # Metal2 above the gate straps, bottom to top
 
-TRACK_H = 1300                         # Metal2 track over the active
+# Metal2 tracks over the active, as high as the fingers allow up to TRACK_H_MAX: the tails' tracks carry
+# the pairs' difference current between M1's and M2's fingers, so their resistance degenerates the quad
+TRACK_H_MIN = 1300
+TRACK_H_MAX = 5000
 TRACK_GAP = 500
 BUS_H = 500
 BUS_GAP = 500
@@ -59,13 +62,14 @@ def draw_quad(ly, lay, data, sizes_path):
     tie_x = tie_dummy(dummy, lay, act, stripes, pad)
 
     tracks_y = {}
-    span = len(TRACKS) * TRACK_H + (len(TRACKS) - 1) * TRACK_GAP
-    if span > act.height() - 2 * VIA_ENC:
-        raise LayoutError(f"fingers of {act.height()} nm are too narrow for {len(TRACKS)} tracks of {TRACK_H} nm")
+    track_h = min(TRACK_H_MAX, (act.height() - 2 * VIA_ENC - (len(TRACKS) - 1) * TRACK_GAP) // len(TRACKS) // 10 * 10)
+    if track_h < TRACK_H_MIN:
+        raise LayoutError(f"fingers of {act.height()} nm are too narrow for {len(TRACKS)} tracks of {TRACK_H_MIN} nm")
+    span = len(TRACKS) * track_h + (len(TRACKS) - 1) * TRACK_GAP
     y = act.bottom + 5 * ((act.height() - span) // 10)     # centred on the 5 nm grid
     for net in TRACKS:
-        tracks_y[net] = (y, y + TRACK_H)
-        y += TRACK_H + TRACK_GAP
+        tracks_y[net] = (y, y + track_h)
+        y += track_h + TRACK_GAP
     buses_y = {}
     y = pad.top + 700
     for net in BUSES:

@@ -275,3 +275,30 @@ def test_first_meeting_takes_the_specification_limits_and_the_guards_named():
     assert refine.first_meeting(history, plain, ()) == 2
     assert refine.first_meeting(history[:1], plain, ()) is None
     assert refine.first_meeting([{"index": 1, "failed": "ngspice"}] + history[1:], plain, ()) == 2
+
+
+# refine's start at the committed sizes, after a back-annotation
+def test_sizes_point_reads_the_committed_sizes_as_their_recorded_point():
+    from katis import core_model
+    recorded = json.loads((ROOT / "design" / "vga_core.sizes.json").read_text())["refine"]["point"]
+    found = refine.sizes_point(core_model.Corner("tt"))
+    for name, *_ in refine.VARIABLES:
+        assert found[name] == pytest.approx(recorded[name], abs=1e-9), name
+    assert found["il_ratio"] == recorded["il_ratio"]
+
+
+@pytest.mark.parametrize("text", [None, "{ devices"], ids=["missing", "garbled"])
+def test_sizes_point_fails_on_a_missing_or_garbled_sizes_file(tmp_path, text):
+    from katis import core_model
+    path = tmp_path / "vga_core.sizes.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(refine.RefineError, match="can't read the sizes .* as a start"):
+        refine.sizes_point(core_model.Corner("tt"), path)
+
+
+def test_an_unknown_start_fails_before_any_run():
+    with pytest.raises(refine.RefineError, match="known starts are first-pass, sizes"):
+        refine.run(start_at="elsewhere")
+    done = run_katis("refine", "vga_core", "--start", "elsewhere")
+    assert done.returncode == 2 and "invalid choice: 'elsewhere'" in done.stderr

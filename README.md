@@ -12,7 +12,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
-| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis refine vga_core` from the first pass of `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 (gain_min), 2, 3, 4, 5 (on the stand-in) and 6 met after extraction at every corner; row 1's gain_max short at one corner (17.80 dB at ff_lv_hot); tail references held by one amplifier a tail (`doc/reports/tail-reference.md`, `doc/reports/refine.md`) |
+| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis refine vga_core` from the first pass of `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 to 6 met after extraction at every corner, row 5 on the stand-in and row 1's gain_max by 0.03 dB (18.03 dB at ff_lv_hot); tail references held by one amplifier a tail (`doc/reports/tail-reference.md`, `doc/reports/refine.md`) |
 | `vga_ctrl` | HBT control generator: npn13G2 pair on a bandgap-referenced drive, current clamp, cascoded ports (`doc/vga_ctrl.md`) | `cells/vga_ctrl.spice` (emitted, sized by `katis size vga_ctrl`) | not yet | rows c1 to c5 met on the schematic; layout pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
@@ -46,7 +46,7 @@ the apt packages, then the layout check and the sign-off.
 | `design/vga_core.sizing.md` | the why-report of `katis refine vga_core`: the variables, every bound at its worst corner, eta, I_L and the lever predicted and simulated, and what set every size (generated) |
 | `design/measured/` | signoff's values of the binding rows on the schematic, first sizes and the procedure's, for the why-report |
 | `doc/reports/first-sizes.md` | the hand equations behind the first sizes, which the procedure replaced |
-| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path); `katis size vga_ctrl` sizes the control generator, calibrating V0, its drive ratio and the bandgap in ngspice; `katis backannotate vga_core` writes `design/vga_core.parasitics.json` (generated) from signoff's extraction, which the procedure reads for the wiring; `katis refine vga_core` refines the first pass with COBYLA against the worst corner, one ngspice run a corner on the schematic with that wiring (`benches/refine.sp`, `katis/core_bench.py`), and writes both sizes files, the figures it measured and the why-report; `katis check vga_core` simulates the committed sizes again and compares them with those figures (in CI). The core's procedure is `katis/spec.py` (one reading of the locked specification), `core_model.py`, `core_sizes.py`, `report.py` and `size_core.py`, and its refinement `core_bench.py`, `refine.py` and `refine_report.py` |
+| `katis/` | the `katis` command: `katis tables` builds the gm/ID tables, `katis paper` runs the VGA paper's procedure in square-law mode on `tests/cases/paper_inputs.toml` (gates nothing), `katis size vga_core` sizes the core by the procedure on the tables (`katis/size_core.py`) and writes both sizes files and the why-report, `katis emit CELL` writes `cells/CELL.spice` from the sizes (Jinja2 path); `katis size vga_ctrl` sizes the control generator, calibrating V0, its drive ratio and the bandgap in ngspice; `katis backannotate vga_core` writes `design/vga_core.parasitics.json` (generated) from signoff's extraction, which the procedure reads for the wiring; `katis refine vga_core` refines the first pass (with `--start sizes`, the committed sizes, for a pass after a back-annotation) with COBYLA against the worst corner, one ngspice run a corner on the schematic with that wiring (`benches/refine.sp`, `katis/core_bench.py`), and writes both sizes files, the figures it measured and the why-report; `katis check vga_core` simulates the committed sizes again and compares them with those figures (in CI). The core's procedure is `katis/spec.py` (one reading of the locked specification), `core_model.py`, `core_sizes.py`, `report.py` and `size_core.py`, and its refinement `core_bench.py`, `refine.py` and `refine_report.py` |
 | `katis/gmid.py`, `katis/templates/gmid.spice.j2` | the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every locked corner (`make tables`, into `build/gmid/CORNER/`) and their lookup; `doc/reports/tables.md` |
 | `scripts/bench_tables.sh` | the tables' benchmark (`make bench-tables`), not part of CI |
 | `make bench-refine` | COBYLA against seeded differential evolution on refine's bench, from the same start, writing no sizes (`doc/reports/refine.md`); not part of CI |

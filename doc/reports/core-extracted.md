@@ -19,6 +19,62 @@ The figures below are from `build/signoff/vga/spec/values.csv` and
 whose quad differs only in where each unit's gate riser sits, printed the same worst figures
 (bw_min 85.3499 MHz against 85.3497 MHz) in 38 min on two cores.
 
+## The refined sizes, redrawn (issue 21)
+
+The sections from "The procedure's sizes" on describe earlier sizes and layouts. The present
+core carries the sizes of `katis refine vga_core` (doc/reports/refine.md). Its rows after
+extraction, at every corner and in row 6's samples, are in doc/reports/refine.md, section "After
+extraction" (`signoff run` of 2026-12-24 07:37 UTC): every row of vga_core is met, row 1's
+gain_max by 0.03 dB at ff_lv_hot.
+
+| layout | run | cell (signoff's area) | fp, fn | voutp, voutn | t1, t2 | gain_max at ff_lv_hot |
+|---|---|---|---|---|---|---|
+| first draw of the refined sizes (959595a) | clean-clone CI of c4e36fc, 07:16 UTC | 165.2 um by 347.6 um, 57,427 um2 | 212.9 fF, 218.4 fF | 53.2 fF, 48.2 fF | 229.8 fF, 224.3 fF | 17.80 dB |
+| redrawn: wide fold and tail wiring | `signoff run`, 07:37 UTC | 173.2 um by 347.6 um, 60,208 um2 | 263.5 fF, 271.9 fF | 58.7 fF, 53.0 fF | 263.2 fF, 263.0 fF | 18.03 dB |
+
+The capacitances are each net's wiring to everything else, as `katis backannotate vga_core` sums
+them. The redraw adds 51 fF to 53 fF on each fold node (+24 %), 5 fF on each output and 2.8 %
+to the area, and costs no row: bw_min rose from 111.3 MHz to 111.5 MHz at ss_lv_hot_rc_best,
+because the same resistance that cost gain also slowed the fold nodes.
+
+## Wiring resistance
+
+In the first draw of the refined sizes, row 1's gain_max lost 0.16 dB at ff_lv_hot between
+refine's bench (the schematic with the wiring capacitance) and signoff's extraction. Scratch runs
+located the loss; they are not committed. Each is the `ac` deck of the CI run of 07:16 UTC at
+ff_lv_hot, top step, with the extracted netlist edited as named (2026-12-24, 07:20 to 07:35 UTC):
+
+| extracted netlist | gain_max (dB) | bw at the top step (MHz) |
+|---|---|---|
+| as extracted | 17.80 | 120.7 |
+| every wiring capacitor removed | 17.80 | 134.3 |
+| every wire resistor set to 1 mOhm | 17.96 | 126.7 |
+| the fold nodes' resistors at 1 mOhm | 18.04 | 123.8 |
+| the tails' resistors at 1 mOhm | 17.88 | 120.6 |
+| the outputs' resistors at 1 mOhm | 17.77 | 121.0 |
+| the rails' resistors at 1 mOhm | 17.66 | 121.5 |
+
+The gain's loss is the fold nodes' and the tails' resistance; the capacitance costs bandwidth
+only. At the top step, at one terminal of each, a fold source's drain sat 8.7 mV above a cascode's
+source and a quad drain 5.1 mV below it, where the fold node is one voltage with the resistors
+shorted. On the schematic, 5 mV and 10 mV in series with the fold
+sources' drains cost 0.05 dB and 0.11 dB of gain there (1.7 uA less in M5B and M5L, which the
+lever of 11 makes 1.9 % of I_L). The cascodes' source resistance lowers eta, and the tails'
+resistance carries the pairs' difference current between M1's and M2's fingers, so it
+degenerates the quad.
+
+The redraw, step by step, at the same corner (scratch runs of `signoff run --only lvs,pex` and
+the same deck, 07:25 to 07:35 UTC):
+
+| change | gain_max (dB) |
+|---|---|
+| first draw | 17.80 |
+| the cascode array moved next to the quad | 17.77, not kept |
+| fold tracks of 2 um in the fold sources' rows (`"wide"` in `layout/vga_core.py`), fold trunks 2.4 um | 17.92 |
+| and fold tracks of 2 um in the cascodes' row | 17.96 |
+| and the quad's tracks as high as its 23.7 um fingers allow, at most 5 um (`layout/vga_quad.py`) | 18.01 |
+| and fold trunks of 4 um, tail trunks of 2.4 um (committed) | 18.03 |
+
 ## The procedure's sizes
 
 Since the gm/ID procedure (`katis size vga_core`, why-report `design/vga_core.sizing.md`) the core

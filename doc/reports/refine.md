@@ -12,8 +12,8 @@ RC extraction.
 
 `benches/refine.sp` holds the `ac` bench's stand-in for `vga_ctrl` and drives the core
 differentially, as the `noise` bench does. `katis/core_bench.py` puts each corner's model
-libraries, temperature, supply, load, steps, ibias and wiring (160 fF on each fold node and 42 fF
-on each output, `design/vga_core.parasitics.json`) ahead of the deck, emits the candidate's
+libraries, temperature, supply, load, steps, ibias and wiring (272 fF on each fold node and 59 fF
+on each output since attempt 9, `design/vga_core.parasitics.json`) ahead of the deck, emits the candidate's
 netlists and reduces the printed lines. One run takes about 0.4 s; ten corners on two workers
 take about 3 s.
 
@@ -43,7 +43,8 @@ ibias, 3840 candidates assessed on the gm/ID tables at every corner. Among the c
 meet rows 1 to 5 in the model it takes the largest V_DSAT and then the least supply current at
 the worst corner (the least ibias is not the least current once the ratios differ); where none
 meets them, as now, the candidate with the best shared margin of rows 1 and 2. The sources'
-length and R_B's drop stay at 1 um and 0.26 V in the first pass, and refine frees them.
+length and R_B's drop stay at 1 um and 0.26 V in the first pass, and refine frees them. After a
+back-annotation, `katis refine vga_core --start sizes` starts at the committed sizes instead.
 
 COBYLA works in the unit cube of the variables' ranges. Phase 1 raises the least relative margin
 of rows 1 to 4 (1 dB on the gains, 10 % of the limit otherwise), with row 5, I_L's window, the
@@ -82,6 +83,10 @@ greatest least margin of rows 1 to 4.
 | tail headroom | >= 50 mV at ss_lv_cold | 175 mV | ss_lv_cold |
 | tail_match's bound | >= 9.4 % | 9.40 % | ss_lv_cold |
 
+Attempt 9 simulated the same sizes with the redrawn layout's wiring (section "Back-annotation"):
+bw_min 115.6 MHz at ss_lv_hot_rc_best and bw_spread 1.78 % at ss_lv_hot, every other bound as in
+the table. Its figures are the ones that the sizes file records and `katis check` compares.
+
 Every row of the specification but row 1's gain_max (17.96 dB at ff_lv_hot) holds on the
 schematic with the wiring. Refine's own targets are further off: gain_max misses its 1 dB margin
 by 1.04 dB, and I_L's window misses 15 % by 2.9 %. The taken point is ibias 22.8 uA, N = 20, I_L = 4 ibias, the
@@ -113,29 +118,70 @@ In the same run row 6 held in all 40 samples at both corners, and tail_match rea
 
 ## After extraction
 
-Run: `signoff run signoff/vga.toml` of 2026-12-24 05:12 UTC on the layout drawn from the refined
-sizes (RC extraction, the stand-in for `vga_ctrl`).
+Run: `signoff run signoff/vga.toml` of 2026-12-24 07:37 UTC (RC extraction, the stand-in for
+`vga_ctrl`) on the committed sizes and the layout redrawn with wide fold and tail wiring
+(section "Back-annotation"), with the run of 05:12 UTC on the first layout of the refined sizes
+beside it. The clean-clone CI run of c4e36fc (07:16 UTC) repeated the 05:12 figures.
 
-| row | limit | worst | at | before (run of 01:13 UTC) |
+| row | limit | worst | at | run of 05:12 UTC |
 |---|---|---|---|---|
-| 1 gain_max | >= 18 dB | 17.80 dB (1 of 10 corners under 18) | ff_lv_hot | 15.59 dB (9 of 10) |
-| 1 gain_min | <= -6 dB | -11.24 dB | ss_lv_cold | met |
-| 2 bw_min | >= 100 MHz | 111.3 MHz | ss_lv_hot_rc_best | 97.94 MHz |
-| 3 bw_spread | <= 20 % | 1.76 % | ss_lv_hot_rc_best | met |
-| 4 noise_in | <= 10 nV/rtHz | 3.77 nV/rtHz | ff_hv_hot | met |
-| 5 supply_current | <= 3 mA | 2.656 mA | ff_hv_cold | 2.293 mA |
-| 6 mc_yield | >= 0.9 | 1.0 at both corners | | 0 and 0.8 |
-| tail_match | 0 to 9.4 % | 2.38 to 7.77 % | ss_lv_cold | met (bound 14 %) |
-| cascode_headroom_mc | >= 50 mV | 60.7 mV | ss_lv_hot, sample 31 | 148 mV |
-| tailref_step | <= 10 % | 4.85 % | ff_hv_cold | 11.06 % |
+| 1 gain_max | >= 18 dB | 18.03 dB | ff_lv_hot | 17.80 dB (1 of 10 corners under 18) |
+| 1 gain_min | <= -6 dB | -11.07 dB | ss_lv_cold | -11.24 dB |
+| 2 bw_min | >= 100 MHz | 111.5 MHz | ss_lv_hot_rc_best | 111.3 MHz |
+| 3 bw_spread | <= 20 % | 1.83 % | ss_lv_hot | 1.76 % |
+| 4 noise_in | <= 10 nV/rtHz | 3.74 nV/rtHz | ff_hv_hot | 3.77 nV/rtHz |
+| 5 supply_current | <= 3 mA | 2.656 mA | ff_hv_cold | 2.656 mA |
+| 6 mc_yield | >= 0.9 | 1.0 at both corners | | 1.0 at both corners |
+| tail_match | 0 to 9.4 % | 2.39 to 7.77 % | ss_lv_cold | 2.38 to 7.77 % |
+| cascode_headroom_mc | >= 50 mV | 57.5 mV | ss_lv_hot, sample 31 | 60.7 mV |
+| tailref_step | <= 10 % | 4.90 % | ff_hv_cold | 4.85 % |
 
-Row 1's gain_max is the one row of vga_core still short, by 0.20 dB at one corner. The fault
-`open_cascode_gate` is now caught, because row 2 holds on the clean design.
+| corner | gain_max (dB) | gain_min (dB) | bw_min (MHz) | bw_spread (%) | noise_in (nV/rtHz) | supply (mA) |
+|---|---|---|---|---|---|---|
+| tt | 19.21 | -11.71 | 135.6 | 1.40 | 3.09 | 2.536 |
+| ss_lv_cold | 20.04 | -11.07 | 138.2 | 1.68 | 2.71 | 2.400 |
+| ss_lv_hot | 19.32 | -11.80 | 114.2 | 1.83 | 3.44 | 2.427 |
+| ff_hv_cold | 18.89 | -11.88 | 149.7 | 1.10 | 2.98 | 2.656 |
+| ff_hv_hot | 18.55 | -12.26 | 122.0 | 1.20 | 3.74 | 2.649 |
+| sf_lv_hot | 18.83 | -12.17 | 116.7 | 1.59 | 3.55 | 2.486 |
+| fs_lv_cold | 19.23 | -11.75 | 143.9 | 1.59 | 2.76 | 2.458 |
+| ff_lv_hot | 18.03 | -12.84 | 121.0 | 1.42 | 3.62 | 2.538 |
+| ss_lv_hot_rc_best | 18.94 | -12.13 | 111.5 | 1.81 | 3.50 | 2.441 |
+| ff_lv_hot_rc_worst | 18.23 | -12.67 | 124.4 | 1.33 | 3.59 | 2.525 |
+
+Every row of vga_core holds after extraction at every corner, row 6 in all 40 samples at both
+corners; row 1's gain_max by 0.03 dB at ff_lv_hot. The fault `open_cascode_gate` is caught,
+because row 2 holds on the clean design. Row 5 counts the stand-in's budget, not `vga_ctrl`'s
+own current (signoff/pending, `vga_core:stand_in:supply_current`).
+
+## Back-annotation
+
+The first layout of the refined sizes (959595a) had more wiring than refine had assumed from the
+layout before it: `katis backannotate vga_core` on the extraction of the clean-clone CI run of
+c4e36fc read 218 fF on the fold nodes and 53 fF on the outputs, against the 160 fF and 42 fF of
+`design/vga_core.parasitics.json` (+37 % and +26 %). That run's 0.16 dB between refine's
+gain_max at ff_lv_hot (17.96 dB, schematic with wiring capacitance) and signoff's (17.80 dB) came
+from the wiring's resistance, which refine's bench leaves out, not from its capacitance. The
+layout was redrawn for it (doc/reports/core-extracted.md, section "Wiring resistance").
+
+| pass | what ran | fold nodes (fF) | outputs (fF) | wiring refine assumed (fF) | gain_max at ff_lv_hot after extraction |
+|---|---|---|---|---|---|
+| layout of 959595a | CI run of c4e36fc, 07:16 UTC | 218.4 | 53.2 | 160.0 and 42.1 | 17.80 dB |
+| redrawn layout, same sizes | `signoff run`, 07:37 UTC | 271.9 | 58.7 | 160.0 and 42.1 | 18.03 dB |
+| attempt 9: `katis backannotate vga_core` from the 07:37 run, then `katis refine vga_core --start sizes` | refine run of 07:38 to 07:39 UTC, 42 evaluations | | | 271.9 and 58.7 | |
+
+Attempt 9 started at the committed sizes with the new wiring and kept them: no evaluation in its
+two restarts did better on refine's score. On the schematic with the new wiring its bw_min fell
+from 119.9 MHz to 115.6 MHz at ss_lv_hot_rc_best, and the gains, noise and supply stayed as they
+were (`design/vga_core.sizing.md`). The sizes, and so the layout drawn from them and its wiring,
+are those of the 07:37 run: the wiring that refine now assumes and the layout's differ by 0 % on
+the fold nodes and the outputs, and back-annotation is closed. `katis check vga_core` compares
+the committed sizes with attempt 9's record.
 
 ## Why the short bounds are out of reach
 
-Eight runs of refine were recorded, each of 200 evaluations at most, on the schematic with the
-same wiring. The figures are each run's chosen point.
+Nine runs of refine were recorded, each of 200 evaluations at most, on the schematic with the
+same wiring (160 fF and 42 fF) but the ninth, which took the redrawn layout's (272 fF and 59 fF). The figures are each run's chosen point.
 
 | attempt | what changed | gain_max | bw_min | I_L's window | cascode at ss_lv_hot |
 |---|---|---|---|---|---|
@@ -147,6 +193,7 @@ same wiring. The figures are each run's chosen point.
 | 6 (ended 04:50) | margins for mismatch on the cascode and tail_match | 17.60 dB | 111.1 MHz | 17.7 % | 81.4 mV |
 | 7 (ended 05:10) | a guard that no point holds is set aside in the choice (committed) | 17.96 dB | 119.9 MHz | 17.9 % | 82.1 mV |
 | 8 (ended 06:25) | start at the first pass that chooses N and I_L (N = 24, I_L = 4.5 ibias, ibias 19.6 uA); 146 evaluations | 17.81 dB | 124.1 MHz | 19.2 % | 99.0 mV |
+| 9 (ended 07:39) | start at the committed sizes (attempt 7's), with the redrawn layout's wiring; 42 evaluations, kept the start | 17.96 dB | 115.6 MHz | 17.9 % | 82.1 mV |
 
 Attempt 8's point (ibias 17.5 uA, N = 24, I_L = 4.5 ibias, the quad 0.3 um long at V_DSAT 0.103 V)
 draws 2.458 mA at ff_hv_cold, 0.23 mA under attempt 7, and holds 99 mV of cascode headroom, but
