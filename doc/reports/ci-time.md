@@ -144,4 +144,6 @@ samples, and the tail-2 rows at V_ctrl = VDD in the `tailref` and `mc` benches. 
 took 485 s of the 759 in its spec group. 922 s on c4e36fc (refine's sizes, `katis check` and the core laid out
 from the refined sizes), 2026-12-24 07:01 to 07:16 UTC, while `make bench-refine` ran on five
 other cores of the machine: the tests took 164 s, `katis check` 3 s and the signoff run 730 s,
-593 s of them in its spec group.
+593 s of them in its spec group. 814 s on a24ca7a (the redrawn core layout, every row of vga_core met after
+extraction), 2026-12-24 07:51 to 08:05 UTC, while `signoff sim` ran the crossings on other cores:
+the tests took 137 s, `katis check` 3 s and the signoff run 654 s, 524 s of them in its spec group.

@@ -75,6 +75,33 @@ the same deck, 07:25 to 07:35 UTC):
 | and the quad's tracks as high as its 23.7 um fingers allow, at most 5 um (`layout/vga_quad.py`) | 18.01 |
 | and fold trunks of 4 um, tail trunks of 2.4 um (committed) | 18.03 |
 
+## Crossings of the redrawn core
+
+Once, outside CI, on the extracted netlist of the redrawn layout: `signoff sim` of the `ac` and
+`idd` benches on a copy of `signoff/vga.toml` with nine crossings added as corners (hbt as res),
+2026-12-24 07:40 to 08:05 UTC, commit a24ca7a's layout. The copy is not committed. The `ac` bench
+also ran its 40 mismatch samples at each crossing.
+
+| crossing | gain_max (dB) | gain_min (dB) | bw_min (MHz) | bw_spread (%) | supply (mA) | samples meeting rows 1 to 3 |
+|---|---|---|---|---|---|---|
+| ss, 1.32 V, 0 C, rc wcs | 20.05 | -10.91 | 142.5 | 1.10 | 2.541 | 40 of 40 |
+| ss, 1.08 V, 0 C, rc bcs | 19.69 | -11.38 | 134.9 | 1.66 | 2.415 | 40 of 40 |
+| ff, 1.08 V, 0 C, rc bcs | 18.74 | -12.14 | 146.4 | 1.47 | 2.525 | 40 of 40 |
+| ff, 1.08 V, 0 C, rc wcs | 19.02 | -11.88 | 149.9 | 1.47 | 2.509 | 40 of 40 |
+| ss, 1.32 V, 85 C, rc wcs | 19.60 | -11.40 | 116.7 | 1.31 | 2.549 | 40 of 40 |
+| ff, 1.32 V, 85 C, rc wcs | 18.87 | -11.96 | 124.9 | 1.19 | 2.638 | 40 of 40 |
+| ff, 1.32 V, 0 C, rc wcs | 19.17 | -11.63 | 153.1 | 1.08 | 2.642 | 40 of 40 |
+| ff, 1.08 V, 85 C, res wcs, cap bcs | 18.23 | -12.67 | 124.4 | 1.33 | 2.525 | 38 of 40 |
+| ff, 1.08 V, 85 C, res bcs, cap wcs | 18.03 | -12.84 | 121.0 | 1.42 | 2.538 | 29 of 40 |
+
+The core works at every crossing and meets rows 1 to 5 there at nominal; no crossing is worse
+than the specification's worst corner of a row. The passives move the gain, not the
+capacitance: res bcs (the lower R_B) sets ff_lv_hot's 18.03 dB whatever the cap corner. With
+mismatch, the fast, hot, low-supply corner is where gain_max is thin: 11 of 40 samples at res
+bcs and 2 of 40 at res wcs fall under 18 dB. Row 6 counts samples at ss_lv_cold and ss_lv_hot
+only, so no row of the specification fails; signoff/pending lists it
+(`katis:row:gain_max_mc_ff_lv_hot`). Noise was not run at the crossings.
+
 ## The procedure's sizes
 
 Since the gm/ID procedure (`katis size vga_core`, why-report `design/vga_core.sizing.md`) the core
@@ -241,7 +268,7 @@ while row 2 fails on the clean design too, so the fault stays pending as
 
 - Antenna and density rules: signoff runs neither on this cell (density only on finished
   tiles).
-- Six crossings beyond the ten corners were run once on the extracted netlist, outside CI, with
+- For the first sizes, six crossings beyond the ten corners were run once on the extracted netlist, outside CI, with
   the `ac` and `idd` benches (`signoff sim` on a copy of `signoff/vga.toml` with the corners added,
   commit 663bc73, no mismatch). The core works at each of them, and no row is worse there than at
   the table's worst corner. Rows 1 (gain_max) and 2 stay short as elsewhere, so the corners are
