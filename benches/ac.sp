@@ -4,7 +4,7 @@ ac: vga_core gain and -3 dB bandwidth at every gain step, with a stand-in for vg
 * 1.625 ibias as vga_ctrl's clamp is, the same at every corner, and vga_ctrl's greatest supply
 * current over the corners, 0.329 mA, drawn from vdd so that row 5 counts it
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -43,6 +43,7 @@ Vsteps vsteps 0 {vctrl_n}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 * the steps move the vctrl source by alter: no reset, so the netlist is set up once and the
@@ -74,6 +75,9 @@ repeat $steps
   meas ac m_bw when gain_mag_db=m_edge fall=1
   let m_bw_mhz = m_bw / 1e6
   echo "step $k vctrl $vc gain_db $&m_gain_db gain_re $&m_gain_re bw_mhz $&m_bw_mhz"
+  meas ac m_peak_db max gain_mag_db
+  let peaking_db = m_peak_db - m_gain_db
+  echo "peak $k peaking_db $&peaking_db"
   let next = $k + 1
   set k = "$&next"
 end

@@ -68,6 +68,31 @@ def parse(text, n):
     return [found[k] for k in sorted(found)], (chip_v["first"][0], chip_v["last"][0])
 
 
+def peaks(text, n):
+    found = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("peak "):
+            continue
+        words = line.split()
+        if len(words) != 4 or words[2] != "peaking_db":
+            raise Invalid(f"line {line_number} does not parse as a peak: {line.strip()!r}")
+        k = number(words[1], f"the peak's step number on line {line_number}")
+        if k != int(k) or not 1 <= k <= n:
+            raise Invalid(f"line {line_number} has the peak of step {words[1]}, not a whole number from 1 to {n}")
+        if int(k) in found:
+            raise Invalid(f"the peak of step {int(k)} repeats on line {line_number}")
+        peaking_db = number(words[3], f"peaking_db of step {int(k)}")
+
+        # the sweep starts at the 1 MHz point, so its greatest gain can't fall below the gain there
+        if peaking_db < 0:
+            raise Invalid(f"peaking_db of step {int(k)} is {words[3]}, below 0: the sweep lacks the 1 MHz point")
+        found[int(k)] = peaking_db
+
+    if len(found) != n:
+        raise Invalid(f"{len(found)} peak lines, SIGNOFF_VCTRL_N is {n}")
+    return [found[k] for k in sorted(found)]
+
+
 def check_grid(steps, vctrl_lo, vctrl_hi):
     n = len(steps)
     for k, step in enumerate(steps):
@@ -136,6 +161,7 @@ def main(argv=None):
             steps, chip_v = parse(text, n)
             check_grid(steps, values["vctrl_lo"], values["vctrl_hi"])
             result = figures(steps, values, chip_v)
+            result["peaking_db"] = max(peaks(text, n))
         except Invalid as error:
             raise Invalid(f"{path}: {error}") from None
     except Invalid as error:

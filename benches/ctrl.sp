@@ -1,6 +1,6 @@
 ctrl: vga_ctrl output currents over the gain steps and at both ends of V_ctrl
 * benches/ctrl_probe.py fills in the lines "* port voltages" and "* transistor voltages"
-.param ibias = 22.8u
+.param ibias = 22u
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Vctrl vctrl 0 {vctrl_lo}

@@ -2,7 +2,7 @@ idd: vga_core supply current at every gain step, with the stand-in for vga_ctrl 
 * the stand-in draws its 0.329 mA budget and I_EXP1 from vdd, and ibias comes from vdd, so that
 * idd_ma is row 5's core, control and bias reference together
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -39,6 +39,7 @@ Vsteps vsteps 0 {vctrl_n}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 * the steps move the vctrl source by alter, without reset, as in the ac bench

@@ -1,10 +1,11 @@
 mc: vga_core tail currents and load current at vctrl_lo, and tail 2's reference at V_ctrl = VDD, one mismatch sample a run
-* run by benches/mc_probe.py, which finds the fingers of MT1, MT2, M10 and MTD2 in the netlist by their nets
+* run by benches/mc_probe.py, which finds the fingers of MT1, MT2, M7 to M10 and MTD2 in the netlist by their nets
 * and writes the currents i_t1, i_t2 and i_l in place of the line "* finger currents", MTD2's, i_r2,
 * in place of "* reference currents", the least V_DS less V_DSAT of M7's and M8's fingers in place of
-* "* cascode margins", and I_B and the tail ratio of design/vga_core.sizes.json in place of "* tail conditions"
+* "* cascode margins", that of M9's and M10's in place of "* load margins", and I_B and the tail ratio
+* of design/vga_core.sizes.json in place of "* tail conditions"
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 Vctrl vctrl 0 {vctrl_lo}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -41,6 +42,7 @@ Vn vn 0 {tail_ratio}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 set num_threads=1
@@ -58,6 +60,9 @@ echo "il_ua = $&il_ua"
 * cascode margins
 let cascode_lo_mv = cascode_margin * 1e3
 echo "cascode_lo_mv = $&cascode_lo_mv"
+* load margins
+let load_lo_mv = load_margin * 1e3
+echo "load_lo_mv = $&load_lo_mv"
 
 * tail 2 at V_ctrl = VDD, after the figures above and by alter, so that the sample's draw stays
 let top = @vdd[dc]
@@ -72,5 +77,8 @@ echo "port2_vdd_v = $&port2_vdd_v"
 * cascode margins
 let cascode_vdd_mv = cascode_margin * 1e3
 echo "cascode_vdd_mv = $&cascode_vdd_mv"
+* load margins
+let load_vdd_mv = load_margin * 1e3
+echo "load_vdd_mv = $&load_vdd_mv"
 .endc
 .end

@@ -16,8 +16,11 @@ PLACEHOLDER = "* finger currents"
 REFERENCE_PLACEHOLDER = "* reference currents"
 CASCODE_PLACEHOLDER = "* cascode margins"
 CONDITIONS_PLACEHOLDER = "* tail conditions"
-MARKS = {PLACEHOLDER: 1, REFERENCE_PLACEHOLDER: 1, CASCODE_PLACEHOLDER: 2, CONDITIONS_PLACEHOLDER: 1}
-FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua", "cascode_lo_mv", "tail2_vdd_ua", "port2_vdd_v", "cascode_vdd_mv")
+LOAD_PLACEHOLDER = "* load margins"
+MARKS = {PLACEHOLDER: 1, REFERENCE_PLACEHOLDER: 1, CASCODE_PLACEHOLDER: 2, CONDITIONS_PLACEHOLDER: 1, LOAD_PLACEHOLDER: 2}
+FIGURES = ("tail_net_pct", "tail_mismatch_pct", "il_ua", "cascode_lo_mv", "tail2_vdd_ua", "port2_vdd_v", "cascode_vdd_mv",
+           "load_lo_mv", "load_vdd_mv")
+PRINTED = FIGURES + ("load_sat_mv",)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                            r"no such (vector|device|command)|unable to open|undefined parameter|too (few|many) parameters|"
@@ -27,11 +30,14 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|
 PROBED = {
     "i_t1": ("t1", "gt1", "vss"),
     "i_t2": ("t2", "gt2", "vss"),
-    "i_l": ("voutp", "voutp", "vss"),
+    # I_L is the cascode M8's current: the load M10 also carries the level shift's
+    "i_l": ("voutp", "vbp2", "fn"),
 }
 REFERENCE = {"i_r2": ("iexp2", "gt2", "vss")}
 # M7 and M8, whose least V_DS less V_DSAT over the fingers is the cascode's margin
 CASCODES = (("voutn", "vbp2", "fp"), ("voutp", "vbp2", "fn"))
+# M9 and M10, on the level shift's nodes g9 and g10
+LOADS = {"m9": ("voutn", "g9", "vss"), "m10": ("voutp", "g10", "vss")}
 
 Device = namedtuple("Device", "name drain gate source bulk model")
 
@@ -92,13 +98,17 @@ def fingers(found, drain, gate, source):
             and sorted((base(device.drain), base(device.source))) == sorted((drain, source))]
 
 
+def described(nets):
+    return f"drain, gate and source on {', '.join(nets)}"
+
+
 def probes(text, cell=CELL, probed=PROBED):
     found = devices(text, cell)
     lines = []
     for current, (drain, gate, source) in probed.items():
         chosen = fingers(found, drain, gate, source)
         if not chosen:
-            raise Invalid(f"no MOS device in {cell} has drain, gate and source on {drain}, {gate}, {source}, so {current} has no fingers")
+            raise Invalid(f"no MOS device in {cell} has {described((drain, gate, source))}, so {current} has no fingers")
 
         # psp103 reports ids positive whichever terminal acts as drain, so a swapped finger adds with the same sign
         lines.append(f"let {current} = 0")
@@ -106,19 +116,29 @@ def probes(text, cell=CELL, probed=PROBED):
     return lines
 
 
-def cascode_lines(text, cell=CELL):
-    found = devices(text, cell)
-    chosen = [device for nets in CASCODES for device in fingers(found, *nets)]
-    missing = [nets for nets in CASCODES if not fingers(found, *nets)]
-    if missing:
-        raise Invalid(f"no MOS device in {cell} has drain, gate and source on {', '.join(missing[0])}, so the cascode has no fingers")
-
+def least_lines(name, chosen):
     # psp103's vsat is V_DS less V_DSAT, positive in saturation for either polarity
-    lines = ["let cascode_margin = 10"]
+    lines = [f"let {name} = 10"]
     for device in chosen:
         lines += [f"let margin = @n.{INSTANCE}.{device.name}.n{device.model}[vsat]",
-                  "let cascode_margin = cascode_margin * (cascode_margin le margin) + margin * (cascode_margin gt margin)"]
+                  f"let {name} = {name} * ({name} le margin) + margin * ({name} gt margin)"]
     return lines
+
+
+def margin_lines(text, name, group, what, cell=CELL):
+    found = devices(text, cell)
+    missing = [nets for nets in group if not fingers(found, *nets)]
+    if missing:
+        raise Invalid(f"no MOS device in {cell} has {described(missing[0])}, so {what} has no fingers")
+    return least_lines(name, [device for nets in group for device in fingers(found, *nets)])
+
+
+def cascode_lines(text, cell=CELL):
+    return margin_lines(text, "cascode_margin", CASCODES, "the cascode", cell)
+
+
+def load_lines(text, cell=CELL):
+    return margin_lines(text, "load_margin", LOADS.values(), "the load", cell)
 
 
 def condition_lines(path=SIZES):
@@ -189,6 +209,9 @@ def figures(text):
         if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
             raise Invalid(f"ngspice printed {name} = {word}, not a finite number")
         values[name] = word
+
+    # the op at vctrl_lo and the op at V_ctrl = VDD
+    values["load_sat_mv"] = min(values["load_lo_mv"], values["load_vdd_mv"], key=float)
     return values
 
 
@@ -208,7 +231,7 @@ def main():
             raise Invalid(f"can't read {netlist}: {error.strerror}") from None
         try:
             replace = {PLACEHOLDER: probes(netlist_text), REFERENCE_PLACEHOLDER: probes(netlist_text, probed=REFERENCE),
-                       CASCODE_PLACEHOLDER: cascode_lines(netlist_text)}
+                       CASCODE_PLACEHOLDER: cascode_lines(netlist_text), LOAD_PLACEHOLDER: load_lines(netlist_text)}
         except Invalid as error:
             raise Invalid(f"{netlist}: {error}") from None
         replace[CONDITIONS_PLACEHOLDER] = condition_lines()

@@ -36,6 +36,9 @@ Cwfp x1.fp 0 {c_fold_wiring}
 Cwfn x1.fn 0 {c_fold_wiring}
 Cwop voutp 0 {c_out_wiring}
 Cwon voutn 0 {c_out_wiring}
+* the loads' gates: with R_LS in series, their wiring sets where the load turns inductive
+Cwg9 x1.g9 0 {c_load_gate_wiring}
+Cwg10 x1.g10 0 {c_load_gate_wiring}
 Vlo vlo 0 {vctrl_lo}
 Vhi vhi 0 {vctrl_hi}
 Vsteps vsteps 0 {vctrl_n}
@@ -44,6 +47,7 @@ Vsteps vsteps 0 {vctrl_n}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 set num_threads=1
@@ -54,7 +58,7 @@ set lo = "$&lo"
 set hi = "$&hi"
 set steps = "$&steps"
 
-* every step: supply, headroom, gain and bandwidth
+* every step: supply, headroom, gain, bandwidth and peaking
 set k = 1
 repeat $steps
   let vc = $lo + ($k - 1) * ($hi - $lo) / ($steps - 1)
@@ -70,7 +74,10 @@ repeat $steps
   let tail_mv = 1e3 * (t1 * (t1 le t2) + t2 * (t1 gt t2))
   let t1_ua = @n.x1.xmt1.nsg13_lv_nmos[ids] * 1e6
   let t2_ua = @n.x1.xmt2.nsg13_lv_nmos[ids] * 1e6
-  echo "headroom $k idd_ma $&idd_ma cascode_mv $&cascode_mv tail_mv $&tail_mv t1_ua $&t1_ua t2_ua $&t2_ua"
+  let m9 = @n.x1.xm9.nsg13_lv_nmos[vsat]
+  let m10 = @n.x1.xm10.nsg13_lv_nmos[vsat]
+  let load_mv = 1e3 * (m9 * (m9 le m10) + m10 * (m9 gt m10))
+  echo "headroom $k idd_ma $&idd_ma cascode_mv $&cascode_mv tail_mv $&tail_mv t1_ua $&t1_ua t2_ua $&t2_ua load_mv $&load_mv"
   ac dec 25 1meg 3g
   let gain = v(voutp) - v(voutn)
   let gain_mag_db = db(gain)
@@ -81,6 +88,9 @@ repeat $steps
   meas ac m_bw when gain_mag_db=m_edge fall=1
   let m_bw_mhz = m_bw / 1e6
   echo "step $k vctrl $vc gain_db $&m_gain_db gain_re $&m_gain_re bw_mhz $&m_bw_mhz"
+  meas ac m_peak_db max gain_mag_db
+  let peaking_db = m_peak_db - m_gain_db
+  echo "peak $k peaking_db $&peaking_db"
   let next = $k + 1
   set k = "$&next"
 end
@@ -91,7 +101,8 @@ let gm7 = @n.x1.xm7.nsg13_lv_pmos[gm] + @n.x1.xm7.nsg13_lv_pmos[gmb]
 let g_fold = @n.x1.xq.xm1.nsg13_lv_nmos[gds] + @n.x1.xq.xm3.nsg13_lv_nmos[gds]
 + + @n.x1.xm5b.nsg13_lv_pmos[gds] + @n.x1.xm5l.nsg13_lv_pmos[gds]
 let eta_top = gm7 / (gm7 + g_fold)
-let il_top_ua = @n.x1.xm9.nsg13_lv_nmos[ids] * 1e6
+* I_L is what the cascode carries: the load also takes the level shift's current
+let il_top_ua = @n.x1.xm7.nsg13_lv_pmos[ids] * 1e6
 let i_b_top_ua = (@n.x1.xmt1.nsg13_lv_nmos[ids] + @n.x1.xmt2.nsg13_lv_nmos[ids]) * 1e6 / 2
 let lever_top = (i_b_top_ua + il_top_ua) / il_top_ua
 echo "eta_top = $&eta_top"
@@ -101,13 +112,13 @@ echo "lever_top = $&lever_top"
 * I_L on both sides with I_EXP2 at 0.98 and at 1.02 of I_EXP1
 alter vexp2_share dc = 0.98
 op
-let il_p_ua = @n.x1.xm9.nsg13_lv_nmos[ids] * 1e6
-let il_n_ua = @n.x1.xm10.nsg13_lv_nmos[ids] * 1e6
+let il_p_ua = @n.x1.xm7.nsg13_lv_pmos[ids] * 1e6
+let il_n_ua = @n.x1.xm8.nsg13_lv_pmos[ids] * 1e6
 echo "load share 0.98 il_p_ua $&il_p_ua il_n_ua $&il_n_ua"
 alter vexp2_share dc = 1.02
 op
-let il_p_ua = @n.x1.xm9.nsg13_lv_nmos[ids] * 1e6
-let il_n_ua = @n.x1.xm10.nsg13_lv_nmos[ids] * 1e6
+let il_p_ua = @n.x1.xm7.nsg13_lv_pmos[ids] * 1e6
+let il_n_ua = @n.x1.xm8.nsg13_lv_pmos[ids] * 1e6
 echo "load share 1.02 il_p_ua $&il_p_ua il_n_ua $&il_n_ua"
 alter vexp2_share dc = 1
 

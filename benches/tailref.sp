@@ -1,10 +1,10 @@
 tailref: vga_core tail references, operating point at every gain step
 * run by benches/tailref_probe.py, which writes the sums over the fingers of the tails, their
-* references and the load, and the operating points of single devices, in place of the line
-* "* device probes", the load's alone in place of "* load saves" and "* load probes", and tail 2's
-* reference alone in place of "* reference probes"
+* references and the load, the operating points of single devices and the least V_DS less V_DSAT
+* over M9's and over M10's fingers in place of the line "* device probes", the load's current alone
+* in place of "* load saves" and "* load probes", and tail 2's reference alone in place of "* reference probes"
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -47,6 +47,7 @@ Vilt vilt 0 {il_target}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 set num_threads=1
@@ -74,7 +75,7 @@ repeat $steps
   let port2_v = v(iexp2)
   let node1_v = v(x1.t1)
   let node2_v = v(x1.t2)
-  echo "step $k vctrl $vc il_ua $&il_ua fold_share_pct $&fold_share_pct tail1_err_pct $&tail1_err_pct tail2_err_pct $&tail2_err_pct ref1_ua $&ref1_ua ref2_ua $&ref2_ua port1_v $&port1_v port2_v $&port2_v node1_v $&node1_v node2_v $&node2_v mat1_sat_v $&mat1_sat mat2_sat_v $&mat2_sat mptc1_sat_v $&mptc1_sat mptc2_sat_v $&mptc2_sat mt1_sat_v $&mt1_sat mt2_sat_v $&mt2_sat"
+  echo "step $k vctrl $vc il_ua $&il_ua fold_share_pct $&fold_share_pct tail1_err_pct $&tail1_err_pct tail2_err_pct $&tail2_err_pct ref1_ua $&ref1_ua ref2_ua $&ref2_ua port1_v $&port1_v port2_v $&port2_v node1_v $&node1_v node2_v $&node2_v mat1_sat_v $&mat1_sat mat2_sat_v $&mat2_sat mptc1_sat_v $&mptc1_sat mptc2_sat_v $&mptc2_sat mt1_sat_v $&mt1_sat mt2_sat_v $&mt2_sat m9_sat_v $&m9_sat m10_sat_v $&m10_sat"
   let sources_ua = (i_6b + i_6l) * 1e6
   let feeders_ua = -ratio / 2 * (i_f1 + i_f2) * 1e6
   let ports_ua = -ratio / 2 * (@bexp1[i] - @bexp2[i]) * 1e6

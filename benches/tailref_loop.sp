@@ -5,7 +5,7 @@ tailref_loop: vga_core tail reference loops, loop gain at the end steps
 * across the amplifier's inputs (port, or MAS's gate, less the tail node), because the tail's own path
 * from gt through MT and the tail node back to MAR is a positive loop of gain well above 1 on its own
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -45,6 +45,7 @@ Vhi vhi 0 {vctrl_hi}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 set num_threads=1

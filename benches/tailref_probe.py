@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import mc_probe
-from mc_probe import Invalid, INSTANCE, base, fingers
+from mc_probe import Invalid, INSTANCE, LOADS, base, described, fingers, least_lines
 
 HERE = Path(__file__).resolve().parent
 DECKS = {name: HERE / f"{name}.sp" for name in ("tailref", "tailref_loop", "tailref_step")}
@@ -23,7 +23,7 @@ SUMMED = {
     "i_t2": ("t2", "gt2", "vss"),
     "i_r1": ("iexp1", "gt1", "vss"),
     "i_r2": ("iexp2", "gt2", "vss"),
-    "i_l": ("voutp", "voutp", "vss"),
+    "i_l": mc_probe.PROBED["i_l"],
     "i_6b": ("fn", "vbp1", "vdd"),
     "i_6l": ("fn", "vbl", "vdd"),
     "i_f1": ("iexp1", "vbp2", "xt1"),
@@ -42,10 +42,11 @@ SINGLE = {
 BREAKS = {"brks1": ("na1", "iexp1", "sa1"), "brks2": ("na2", "iexp2", "sa2")}
 
 STEP_KEYS = ("vctrl", "il_ua", "fold_share_pct", "tail1_err_pct", "tail2_err_pct", "ref1_ua", "ref2_ua", "port1_v", "port2_v",
-             "node1_v", "node2_v", "mat1_sat_v", "mat2_sat_v", "mptc1_sat_v", "mptc2_sat_v", "mt1_sat_v", "mt2_sat_v")
+             "node1_v", "node2_v", "mat1_sat_v", "mat2_sat_v", "mptc1_sat_v", "mptc2_sat_v", "mt1_sat_v", "mt2_sat_v",
+             "m9_sat_v", "m10_sat_v")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("tail_fold_share_pct", "tail_fold_signed_pct", "tail1_err_pct", "tail2_err_pct", "il_min_ua", "il_max_ua",
-           "port1_min_v", "port1_max_v", "port2_min_v", "port2_max_v", "mat_sat_min_mv", "mptc_sat_min_mv", "mt_sat_min_mv",
+           "port1_min_v", "port1_max_v", "port2_min_v", "port2_max_v", "mat_sat_min_mv", "mptc_sat_min_mv", "mt_sat_min_mv", "load_sat_min_mv",
            "il_share_lo_ua", "il_share_hi_ua", "il_budget_err_ua", "il_exp2_sens_ua", "il_exp2_hand_ua", "tailref_loop_dc_db", "tailref_unity_min_mhz",
            "tailref_unity_max_mhz", "tailref_phase_margin_deg", "tailref_step_pct", "tail2_vdd_ua", "port2_vdd_v")
 
@@ -53,7 +54,7 @@ FIGURES = ("tail_fold_share_pct", "tail_fold_signed_pct", "tail1_err_pct", "tail
 def chosen(found, nets, what):
     picked = fingers(found, *nets)
     if not picked:
-        raise Invalid(f"no MOS device in {mc_probe.CELL} has drain, gate and source on {', '.join(nets)}, so {what} has no fingers")
+        raise Invalid(f"no MOS device in {mc_probe.CELL} has {described(nets)}, so {what} has no fingers")
     return picked
 
 
@@ -66,6 +67,8 @@ def probe_lines(found):
     for margin, nets in SINGLE.items():
         device = chosen(found, nets, margin)[0]
         lines.append(f"let {margin} = @n.{INSTANCE}.{device.name}.n{device.model}[vsat]")
+    for load, nets in LOADS.items():
+        lines += least_lines(f"{load}_sat", chosen(found, nets, f"{load}_sat"))
     return lines
 
 
@@ -308,6 +311,7 @@ def reduce(steps, iexp2_ua, shares, loops, responses, budget, vdd, tail_ratio):
         "mat_sat_min_mv": 1e3 * min(min(row["mat1_sat_v"], row["mat2_sat_v"]) for row in rows),
         "mptc_sat_min_mv": 1e3 * min(min(row["mptc1_sat_v"], row["mptc2_sat_v"]) for row in rows),
         "mt_sat_min_mv": 1e3 * min(min(row["mt1_sat_v"], row["mt2_sat_v"]) for row in rows),
+        "load_sat_min_mv": 1e3 * min(min(row["m9_sat_v"], row["m10_sat_v"]) for row in rows),
         "il_share_lo_ua": shares[SHARES[0]],
         "il_share_hi_ua": shares[SHARES[1]],
         "il_budget_err_ua": budget_error_ua(budget),

@@ -4,7 +4,7 @@ tailref_step: vga_core tail reference loops, the tails' currents over a step of 
 * extraction's wire resistors shorted and its capacitances kept: with them the timestep fell to a
 * few ps and 4 us took over 5 minutes a corner
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 .param vctrl_from = {vctrl_lo + (vctrl_n - 2) * (vctrl_hi - vctrl_lo) / (vctrl_n - 1)}
 Vctrl vctrl 0 pwl(0 {vctrl_from} 0.5u {vctrl_from} 0.52u {vctrl_hi})
 .param iexp_top = {1.625 * ibias}
@@ -41,6 +41,7 @@ Cn voutn 0 {cl}
 + v(x1.zc1)=0.5 v(x1.zc2)=0.5 v(x1.fp)={vdd-0.29} v(x1.fn)={vdd-0.29} v(voutp)=0.42 v(voutn)=0.42
 + v(x1.vbp1)={vdd-0.52} v(x1.vbp2)={vdd-0.78} v(ibias)=0.42 v(x1.vbl)={vdd-0.53} v(x1.sa1)=0.9 v(x1.sa2)=0.9
 + v(x1.na1)=0.3 v(x1.na2)=0.3 v(x1.xt1)={vdd-0.29} v(x1.xt2)={vdd-0.29} v(x1.x11)={vdd-0.29} v(x1.x11l)={vdd-0.29}
++ v(x1.g9)=0.55 v(x1.g10)=0.55
 
 .control
 set num_threads=1

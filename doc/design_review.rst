@@ -5,7 +5,8 @@ The plan (Katis: architecture) and the specification have been read three times.
 review, "Design review of the Katis plan", gave eleven findings. A second reading gave three
 cases, studied below with short ngspice runs. A third reading covered the rewritten control
 generator, "Design review of the Katis plan", section on ``vga_ctrl``, and gave four findings.
-The review of the tail reference gave r8 to r10 after probes had found r7.
+The review of the tail reference gave r8 to r10 after probes had found r7, and the review of the
+gain margin gave g1 to g4.
 Every finding is fixed in the plan or the locked specification, and none eases a limit.
 
 Each row below names the failing case, its severity, the fix (or the reason for none) and what
@@ -355,6 +356,73 @@ first gave for it. Issue 18 answered all four (``doc/reports/tail-reference.md``
        the fold node's share, from the operating point; refine's bench takes I_L at both shares at
        every corner and holds it within 15 % (17.9 % reached), pending ``katis:row:il_per_corner``
 
+Findings of the review of the gain margin
+-----------------------------------------
+
+The fourth review ("Design review of the Katis plan", section "Review of the gain margin") found
+that the diode loads' V_GS takes the cascode's headroom at 1.08 V. Issue 29 studied both ways of
+giving it back on refine's bench and drew the level shift (``doc/reports/gain-margin.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 22 24
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - g1
+     - The plan's 19.35 dB came from an ideal shift, and a drawn shift gives much of it back
+     - serious
+     - ff_lv_hot, top step: an ideal 0.25 V shift 19.35 dB, a diode-connected NMOS shift with its
+       body on vss 18.53 dB
+     - every probe and refine simulate the drawn shift: MLS1 and MLS2 (PMOS at vbp1, M11's
+       density) feed RLS1 and RLS2 (rppd) from each load's gate to its output
+     - ``studies/gain_margin/study.py`` and refine's bench (``benches/refine.sp``) run the
+       emitted netlist with the drawn devices; signoff's ``ac``, ``noise``, ``idd``, ``mc`` and
+       ``tailref`` benches run the extracted core; rows ``load_saturation`` and
+       ``load_saturation_mc``
+   * - g2
+     - Setting aside a bound that no point holds would drop the guards of binding rows
+     - serious
+     - rppd shift, started from a shifted point: ``tail_match``'s bound set aside, V_DSAT
+       0.085 V taken, about 3 of 40 samples over -6 dB at ss_lv_cold
+     - the binding guards (row 5 at 3 mA, ``gain_polarity``, ``tail_match``, the cascode's, the
+       tails' and the loads' saturation, peaking) are never set aside, and refine stops and names
+       them where no point holds them; only I_L's window and the lever may be set aside;
+       ``tail_match``'s upper figure is the extracted core's 7.77 %
+     - ``tests/test_refine.py`` (``test_a_point_just_past_a_binding_guard_is_never_chosen``,
+       ``test_two_points_each_past_a_different_binding_guard``,
+       ``test_soft_guards_that_no_guarded_point_holds_are_set_aside_and_named``,
+       ``test_margins_without_a_guard_fail``); the signoff row ``tail_match`` measures the
+       figure again on every run
+   * - g3
+     - No span of the drawn ``vga_ctrl`` fits the bottom window
+     - serious
+     - N (I_EXP1 + I_EXP2) / I_B at vctrl_lo 1.18 % at ss_lv_cold against 5.13 % on the
+       stand-in, so samples turn over
+     - the window stated per corner in the why-report (``design/vga_core.sizing.md``) and
+       measured with ``vga_ctrl``'s schematic at every corner; the control is mended in the next
+       issue
+     - ``make study-ctrl`` (part *bottom_window*, ``tests/test_ctrl_study.py``) and
+       ``tests/test_refine.py`` (``test_bottom_window_against_a_hand_computation``); pending
+       ``katis:row:ctrl_polarity_bound``
+   * - g4
+     - A resistor in the load's gate path is a zero of the load, not a pole
+     - minor
+     - 25 kohm rppd shift at ff_lv_hot: up to 0.7 dB of peaking
+     - peaking bounded at 1 dB at every corner and step, and with the passives crossed against the
+       transistors, where R_LS at res wcs against fast, cold devices peaked most (1.45 dB at ff,
+       1.32 V, 0 C, res and cap wcs, before the fix); refine's bench takes the loads' gate wiring
+       from the extraction and that crossing, and holds 0.2 dB for the extraction
+     - rows ``peaking`` (``ac.peaking_db``, ``benches/ac_post.py``, ``tests/test_ac_post.py``) and
+       ``peaking_crossed`` (``benches/crossed_probe.py``, ``tests/test_crossed_probe.py``);
+       ``tests/test_peaking_check.py`` compares the bench's reduction with the closed form of a
+       second-order low-pass at Q = 1 (1.25 dB), ``tests/test_peaking_second.py`` the extracted
+       core's figure at ss_lv_cold with a second, denser simulation; refine's guard ``peaking``
+
 Checks and what they leave out
 ------------------------------
 
@@ -411,7 +479,9 @@ Checks and what they leave out
        generator's ports
    * - ``mc`` bench (``benches/mc_probe.py``)
      - tail and load currents per sample, summed over the fingers whose drain, gate and source
-       nets are those of MT1, MT2 and M10, on the schematic or the extracted netlist
+       nets are those of MT1, MT2 and M8 (I_L is the cascode's current, since the loads also
+       carry the level shift's), and the least saturation margin of M7, M8, M9 and M10, on the
+       schematic or the extracted netlist
      - a net that loses its name in the layout stops the bench rather than being measured; on the
        extracted netlist every finger has its own mismatch draw
 

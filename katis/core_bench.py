@@ -18,8 +18,14 @@ AC_POST = ROOT / "benches" / "ac_post.py"
 # that is never found leaves its figures unprinted, which reduce() refuses
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|no convergence|doAnalyses:", re.I)
 RUN_LIMIT_S = 300
-HEADROOM_WORDS = ["idd_ma", "cascode_mv", "tail_mv", "t1_ua", "t2_ua"]
+HEADROOM_WORDS = ["idd_ma", "cascode_mv", "tail_mv", "t1_ua", "t2_ua", "load_mv"]
 TOP_FIGURES = ("eta_top", "il_top_ua", "lever_top", "vn_in_nv")
+
+
+# the passives crossed against the transistors where the loads peak most: ff, 1.32 V, 0 C with res and cap wcs
+# peaked 1.45 dB after extraction against 0.62 dB at ff_hv_cold (studies/gain_margin/crossings.py), so refine's
+# bench takes it as well, for the peaking only
+CROSSED = {"ff_hv_cold_rc_wcs": ("ff_hv_cold", {"res": "wcs", "cap": "wcs"})}
 
 
 class BenchError(Exception):
@@ -57,7 +63,8 @@ def header(corner, ibias_ua, wired):
         f".temp {corner['temp']:g}",
         f".param vdd = {corner['vdd']:g} cl = {corner['cl']:g} vctrl_lo = {corner['vctrl_lo']:g} "
         f"vctrl_hi = {corner['vctrl_hi']:g} vctrl_n = {int(corner['vctrl_n'])}",
-        f".param ibias = {ibias_ua:g}u c_fold_wiring = {wired['fold']:.6g} c_out_wiring = {wired['out']:.6g}",
+        f".param ibias = {ibias_ua:g}u c_fold_wiring = {wired['fold']:.6g} c_out_wiring = {wired['out']:.6g} "
+        f"c_load_gate_wiring = {wired['load_gate']:.6g}",
     ]) + "\n"
 
 
@@ -123,15 +130,23 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
         raise BenchError(f"{where}: {err}") from None
 
     headroom = {}
+    peaks = {}
     shares = {}
     single = {}
     for line in text.splitlines():
         words = line.split()
         if line.startswith("headroom "):
-            if len(words) != 12 or words[2::2] != HEADROOM_WORDS:
+            if len(words) != 2 + 2 * len(HEADROOM_WORDS) or words[2::2] != HEADROOM_WORDS:
                 raise BenchError(f"{where}: unparsed headroom line {line.strip()!r}")
             headroom[int(_number(words[1], "a headroom step"))] = {key: _number(word, f"{key} in {where}")
                                                                   for key, word in zip(words[2::2], words[3::2])}
+        elif line.startswith("peak "):
+            if len(words) != 4 or words[2] != "peaking_db":
+                raise BenchError(f"{where}: unparsed peak line {line.strip()!r}")
+            step = int(_number(words[1], "a peak step"))
+            if step in peaks:
+                raise BenchError(f"{where}: peak line for step {step} twice")
+            peaks[step] = _number(words[3], f"peaking_db in {where}")
         elif line.startswith("load share "):
             if len(words) != 7 or words[3::2] != ["il_p_ua", "il_n_ua"]:
                 raise BenchError(f"{where}: unparsed load line {line.strip()!r}")
@@ -144,6 +159,8 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
                 single[match[1]] = _number(match[2], f"{match[1]} in {where}")
     if sorted(headroom) != list(range(1, n + 1)):
         raise BenchError(f"{where}: headroom lines for steps {sorted(headroom)}, not 1 to {n}")
+    if sorted(peaks) != list(range(1, n + 1)):
+        raise BenchError(f"{where}: peak lines for steps {sorted(peaks)}, not 1 to {n}")
     if sorted(shares) != ["0.98", "1.02"]:
         raise BenchError(f"{where}: load lines for shares {sorted(shares)}, not 0.98 and 1.02")
     missing = [name for name in TOP_FIGURES if name not in single]
@@ -158,6 +175,8 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
         "noise_nv": single["vn_in_nv"], "supply_ma": max(step["idd_ma"] for step in headroom.values()),
         "cascode_mv": min(step["cascode_mv"] for step in headroom.values()),
         "tail_mv": min(step["tail_mv"] for step in headroom.values()),
+        "load_mv": min(step["load_mv"] for step in headroom.values()),
+        "peaking_db": max(peaks.values()),
         "il_low_pct": 100 * (min(loads) / il_target_ua - 1), "il_high_pct": 100 * (max(loads) / il_target_ua - 1),
         "eta_top": single["eta_top"], "il_top_ua": single["il_top_ua"], "lever_top": single["lever_top"],
         "tail_net_lo_pct": 100 * (first["t1_ua"] - first["t2_ua"]) / i_b_ua,
@@ -180,13 +199,17 @@ def wiring(path=parasitics.PARASITICS):
         found = parasitics.wiring(path)
     except parasitics.InputError as err:
         raise BenchError(str(err)) from None
-    return {"fold": found["fold"], "out": found["out"]}
+    return {"fold": found["fold"], "out": found["out"], "load_gate": found["load_gate"]}
 
 
 def evaluate(core_sizes, quad_sizes, folder, limits=spec.LIMITS, jobs=2, wired=None):
     """Every corner of the specification on the schematic of a pair of sizes files, one ngspice run a corner."""
     folder = Path(folder)
     found = corners(limits)
+    for name, (base, passives) in CROSSED.items():
+        if base not in found:
+            raise BenchError(f"the crossing {name} is taken from corner {base}, which the specification lacks")
+        found[name] = {**found[base], **passives, "name": name}
     wired = wired or wiring()
     ibias_ua, il_ua, tail_ratio = conditions(core_sizes)
     netlists = emit_cells(core_sizes, quad_sizes, folder / "cells")

@@ -13,6 +13,7 @@ FINGERS = {
     "M6B": 80, "M6L": 4, "M7": 8, "M8": 8, "M9": 2, "M10": 2, "MPT1": 4, "MPT1C": 8, "MPT2": 4,
     "MPT2C": 8, "MTD1": 2, "MTD2": 2, "MT1": 40, "MT2": 40,
     "MAT1": 1, "MAS1": 2, "MAR1": 2, "MAD1": 2, "MAO1": 2, "MAT2": 1, "MAS2": 2, "MAR2": 2, "MAD2": 2, "MAO2": 2,
+    "MLS1": 2, "MLS2": 2,
 }
 QUAD_FINGERS = 8
 FAMILIES = {
@@ -24,6 +25,7 @@ FAMILIES = {
     "amp_tail": ("MAT1", "MAT2"),
     "amp_pair": ("MAS1", "MAR1", "MAS2", "MAR2"),
     "amp_load": ("MAD1", "MAO1", "MAD2", "MAO2"),
+    "shift": ("MLS1", "MLS2"),
 }
 # per finger at ibias = 20 uA: width and length, and current in units of ibias
 FAMILY_DENSITY = {
@@ -33,8 +35,10 @@ FAMILY_DENSITY = {
                 "reason": "the first sizes' 1.25 uA/um at L = 1 um, whose V_SD headroom under I_PB R_B was checked at ss_lv_cold"},
     "pcascode": {"w_um": 8.0, "l_um": 0.5, "per_finger": 0.25,
                  "reason": "the first sizes' 0.625 uA/um at L = 0.5 um: gm7 near its most for I_L, and M12, M7 and MPT1C at one density"},
-    "tail": {"w_um": 4.0, "l_um": 2.0, "per_finger": 1.0,
-             "reason": "the first sizes' 5 uA/um at L = 2 um, whose area meets tail_match"},
+    "tail": {"w_um": 8.0, "l_um": 4.0, "per_finger": 1.0,
+             "reason": "2.5 uA/um at L = 4 um, the first sizes' W/L at four times their area: the references' mismatch "
+                       "sets tail_match, and in row 6's 40 samples at ss_lv_cold on the schematic twice the width alone "
+                       "took its sigma from 1.12 to 1.06 % of I_B, twice the width and length from 1.10 to 0.64 %"},
 }
 FIRST_IBIAS = 20e-6
 TAIL_RATIO = 20               # I_B over I_Bref
@@ -60,6 +64,11 @@ VCM = 0.9
 R_B_DROP = 0.26               # I_PB R_B, the wide-swing source-drain allowance of M11 and M5
 RPPD_OHM_PER_SQ = 260.0
 RPPD_W_UM = 0.5
+# each load's gate sits V_LS = I_LS R_LS above its drain: a copy of M11 at SHIFT_RATIO ibias feeds an rppd of
+# SHIFT_SQUARES squares, so that V(out) = V_GS9 - V_LS gives the cascode its headroom back at 1.08 V; the first
+# pass starts from the gain-margin study's best point (doc/reports/gain-margin.md) and refine sizes both
+SHIFT_RATIO = 0.3
+SHIFT_SQUARES = 70.0
 
 L1_CHOICES = (0.35, 0.5, 0.7)
 # the tail ratio N, each with the least I_L that the lever allows and one ibias more (architecture section 4)
@@ -93,6 +102,20 @@ def least_il_ratio(tail_ratio):
 
 def fingers(design):
     return fingers_for(design.get("tail_ratio", TAIL_RATIO), design.get("il_ratio", I_L_PER_IBIAS))
+
+
+def shift_ratio(design):
+    return design.get("shift_ratio", SHIFT_RATIO)
+
+
+def shift_squares(design):
+    return design.get("shift_squares", SHIFT_SQUARES)
+
+
+def shift_finger(design):
+    """MLSk's finger: M11's density at I_LS = shift_ratio ibias over the family's fingers."""
+    per_device = shift_ratio(design) / FAMILY_DENSITY["psource"]["per_finger"]
+    return on_grid(family_widths(design["ibias"])["psource"] * per_device / FINGERS["MLS1"])
 
 
 def source_length(design):
@@ -263,25 +286,36 @@ def _currents(corner, design, step):
                + count["M5L"] * current(p, vsg11l, wp, lp, vdd - v_fold))
         i_l = i_5 - (tails[0] + tails[1]) / 2
     i_amp = AMP_TAIL_PER_IBIAS * ibias
-    supply = ibias + i_pb + i_pl + 2 * i_bref + 2 * i_5 + 2 * i_amp + (i_exp_port if step == "top" else 0.0)
+    i_shift = shift_ratio(design) * ibias
+    supply = (ibias + i_pb + i_pl + 2 * i_bref + 2 * i_5 + 2 * i_amp + 2 * i_shift
+              + (i_exp_port if step == "top" else 0.0))
     return {"i_pb": i_pb, "i_pl": i_pl, "i_bref": i_bref, "i_5": i_5, "i_l": i_l, "tails": tuple(tails),
             "refs": tuple(refs), "i_amp": i_amp, "v_fold": v_fold, "vsd5": vdd - v_fold,
             "v_tails": tuple(v_tails), "vsg11": vsg11, "supply_a": supply}
 
 
 def _output(corner, design, i_l, v_fold):
-    """The diode load at I_L and the cascode M7 above it."""
+    """The load at I_L and the shift's current, its gate V_LS above its drain, and the cascode M7 above it."""
     if i_l <= 0:
         raise gmid.TableError(f"the load current is {i_l * 1e6:.1f} uA: the tails take all of M5's current")
     count = fingers(design)
+    i_shift = shift_ratio(design) * design["ibias"]
+    v_shift = i_shift * shift_squares(design) * corner.rppd_ohm_per_sq
     v_out = 0.5
     for _ in range(4):
-        m9 = _device(corner.n, i_l / count["M9"], design["w9_um"] / count["M9"], design["l9_um"], v_out, 0.0)
-        v_out = m9["vgs_v"]
+        m9 = _device(corner.n, (i_l + i_shift) / count["M9"], design["w9_um"] / count["M9"], design["l9_um"],
+                     max(v_out, 0.05), 0.0)
+        v_out = m9["vgs_v"] - v_shift
     vsd5 = corner.vdd - v_fold
     m7 = _device(corner.p, i_l / count["M7"], family_widths(design["ibias"])["pcascode"], FAMILY_DENSITY["pcascode"]["l_um"],
                  v_fold - v_out, vsd5)
-    return {"v_out": v_out, "m9": _scaled(m9, count["M9"]), "m7": _scaled(m7, count["M7"])}
+    found = {"v_out": v_out, "v_shift": v_shift, "r_shift": shift_squares(design) * corner.rppd_ohm_per_sq,
+             "m9": _scaled(m9, count["M9"]), "m7": _scaled(m7, count["M7"]), "mls": None}
+    if i_shift > 0:
+        mls = _device(corner.p, i_shift / count["MLS1"], shift_finger(design), source_length(design),
+                      corner.vdd - v_out - v_shift, 0.0)
+        found["mls"] = _scaled(mls, count["MLS1"])
+    return found
 
 
 def _quad(corner, design, flow):
@@ -307,19 +341,42 @@ def _quad(corner, design, flow):
 def operating_point(corner, design, step):
     """Currents, voltages and small-signal figures of one half of the core at one gain step."""
     shared = (design["ibias"], design["w1_um"], design["l1_um"], design.get("tail_ratio"), design.get("il_ratio"),
-              design.get("lp_um"), design.get("rb_drop_v"), step)
+              design.get("lp_um"), design.get("rb_drop_v"), shift_ratio(design), step)
     flow = _cached(corner, ("flow",) + shared, lambda: _currents(corner, design, step))
     quad = _cached(corner, ("quad",) + shared, lambda: _quad(corner, design, flow))
-    output = _cached(corner, ("output", design["w9_um"], design["l9_um"]) + shared,
+    output = _cached(corner, ("output", design["w9_um"], design["l9_um"], shift_ratio(design), shift_squares(design)) + shared,
                      lambda: _output(corner, design, flow["i_l"], flow["v_fold"]))
     return {"flow": flow, "i_l": flow["i_l"], "vsd5": flow["vsd5"], "v_fold": flow["v_fold"], "v_out": output["v_out"],
             "m1": quad["m1"], "m3": quad["m3"], "m5": quad["m5"], "m7": output["m7"], "m9": output["m9"],
-            "mt1": quad["mt1"]}
+            "mls": output["mls"], "r_shift": output["r_shift"], "mt1": quad["mt1"]}
 
 
 def headroom(op):
     """Tail and M1 saturation margins at the top step, against the model's own saturation voltage."""
     return {"tail_v": op["mt1"]["vds_v"] - op["mt1"]["vdss"], "m1_v": op["m1"]["vds_v"] - op["m1"]["vdss"]}
+
+
+def shifted_load_bandwidth(g_m, g_ds, c_out, tau_gate, f_fold, scan=(1e6, 1e11, 4000)):
+    """-3 dB frequency of 1 / Y(s) times the fold pole, with the level-shifted load Y = g_m / (1 + s tau) + g_ds + s C:
+    the gate follows the output through R_LS and the load's gate capacitance, so the load turns inductive."""
+    low, high, count = scan
+
+    def magnitude(f):
+        s = 2j * math.pi * f
+        return abs(1 / ((g_m / (1 + s * tau_gate) + g_ds + s * c_out) * (1 + 1j * f / f_fold)))
+
+    edge = magnitude(low) / math.sqrt(2)
+    ratio = (high / low) ** (1 / count)
+    f = low
+    for _ in range(count):
+        if magnitude(f * ratio) < edge:
+            a, b = f, f * ratio
+            for _ in range(60):
+                middle = math.sqrt(a * b)
+                a, b = (middle, b) if magnitude(middle) >= edge else (a, middle)
+            return math.sqrt(a * b)
+        f *= ratio
+    raise gmid.TableError(f"the gain stays within 3 dB up to {high:g} Hz")
 
 
 def two_pole_bandwidth(first, second):
@@ -333,15 +390,19 @@ def components(corner, design):
     parts = {}
     for step in ("top", "bottom"):
         op = operating_point(corner, design, step)
-        m1, m3, m5, m7, m9 = op["m1"], op["m3"], op["m5"], op["m7"], op["m9"]
+        m1, m3, m5, m7, m9, mls = op["m1"], op["m3"], op["m5"], op["m7"], op["m9"], op["mls"]
         g_fold = m1["gds"] + m3["gds"] + m5["gds"]
         g_cascode = m7["gm"] + m7["gmb"]
+        # the shift source's noise and R_LS's, gm9 times its thermal voltage, reach the output as load current
+        kt = gmid.BOLTZMANN * (corner.temp_c + 273.15)
+        s_shift = (mls["sid"] + m9["gm"] ** 2 * 4 * kt * op["r_shift"]) if mls else 0.0
         parts[step] = {
             "op": op, "g_fold": g_fold, "g_cascode": g_cascode, "eta": g_cascode / (g_cascode + g_fold),
-            "gm_eff": m1["gm"] - m3["gm"], "g_out": m9["gm"] + m9["gds"],
-            "c_out_devices": m9["cgg"] + m9["cdd"] - 2 * m9["cgd"] + m7["cdd"],
+            "gm_eff": m1["gm"] - m3["gm"], "g_out": m9["gm"] + m9["gds"], "gm9": m9["gm"], "gds9": m9["gds"],
+            "tau_gate": op["r_shift"] * (m9["cgg"] - m9["cgd"]) if mls else 0.0,
+            "c_out_devices": (m9["cdd"] + m7["cdd"]) if mls else m9["cgg"] + m9["cdd"] - 2 * m9["cgd"] + m7["cdd"],
             "c_fold_devices": m1["cdd"] + m3["cdd"] + m5["cdd"] + m7["cgs"] + (m7["cdd"] - m7["cgd"]),
-            "s_fold": m1["sid"] + m3["sid"] + m5["sid"], "s_out": m9["sid"], "s_cascode": m7["sid"],
+            "s_fold": m1["sid"] + m3["sid"] + m5["sid"], "s_out": m9["sid"] + s_shift, "s_cascode": m7["sid"],
         }
     parts["ibias"] = design["ibias"]
     parts["supply_a"] = operating_point(corner, design, "top")["flow"]["supply_a"]
@@ -360,7 +421,11 @@ def figures(parts, ibias, cl_f, wired=None):
         c_fold = wired["fold"] + part["c_fold_devices"] * scale
         f_out = part["g_out"] * scale / (2 * math.pi * c_out)
         f_fold = (part["g_cascode"] + part["g_fold"]) * scale / (2 * math.pi * c_fold)
-        result[step] = {"gain": gain, "f_out": f_out, "f_fold": f_fold, "bw_hz": two_pole_bandwidth(f_out, f_fold),
+        if part["tau_gate"] > 0:
+            bw = shifted_load_bandwidth(part["gm9"] * scale, part["gds9"] * scale, c_out, part["tau_gate"] * scale, f_fold)
+        else:
+            bw = two_pole_bandwidth(f_out, f_fold)
+        result[step] = {"gain": gain, "f_out": f_out, "f_fold": f_fold, "bw_hz": bw,
                         "c_out": c_out, "c_fold": c_fold, "eta": part["eta"]}
     top = parts["top"]
     eta = top["eta"]
@@ -389,7 +454,12 @@ def design_from_sizes(core_path=ROOT / "design" / "vga_core.sizes.json", quad_pa
     conditions = core["conditions"]
     ibias = conditions["ibias_ua"] * 1e-6
     r_b = core["resistors"]["RB"]["l_um"] / core["resistors"]["RB"]["w_um"] * RPPD_OHM_PER_SQ
-    return {"ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
+    shift = {"shift_ratio": 0.0, "shift_squares": 0.0}
+    if "MLS1" in core["devices"] and "RLS1" in core["resistors"]:
+        finger = family_widths(ibias)["psource"] / FAMILY_DENSITY["psource"]["per_finger"]
+        shift = {"shift_ratio": round(core["devices"]["MLS1"]["w_um"] / finger, 4),
+                 "shift_squares": round(core["resistors"]["RLS1"]["l_um"] / core["resistors"]["RLS1"]["w_um"], 3)}
+    return {**shift, "ibias": ibias, "w1_um": quad["devices"]["M1"]["w_um"], "l1_um": quad["devices"]["M1"]["l_um"],
             "w9_um": core["devices"]["M9"]["w_um"], "l9_um": core["devices"]["M9"]["l_um"], "r_b_ohm": r_b,
             "tail_ratio": conditions["tail_ratio"], "il_ratio": round(conditions["i_l_ua"] / conditions["ibias_ua"] * 2) / 2,
             "lp_um": core["devices"]["M5B"]["l_um"], "rb_drop_v": r_b * ibias}

@@ -6,7 +6,7 @@ from . import emit
 from .core_model import (AMP_LOAD, AMP_PAIR, AMP_TAIL_PER_IBIAS, FAMILIES, FAMILY_DENSITY, FINGERS, I_BREF_PER_IBIAS,
                          I_L_PER_IBIAS, L1_CHOICES, LEVER_MAX, NMOS, PMOS, POLE_SPLIT, QUAD_FINGERS, R_B_DROP, RPPD_OHM_PER_SQ,
                          RPPD_W_UM, VCM, SizeError, amp_tail_finger, cmim_area_cap, family_widths, fingers, on_grid,
-                         source_length)
+                         shift_finger, shift_ratio, shift_squares, source_length)
 
 CORE_ORDER = tuple(emit.CORE_NETS)
 MODELS = {name: PMOS if nets[3] == "vdd" else NMOS for name, nets in emit.CORE_NETS.items()}
@@ -59,6 +59,11 @@ def device_sizes(design, notes):
         elif family == "load":
             w, l = design["w9_um"], design["l9_um"]
             reason = f"{number} fingers of {design['w9_um'] / number:g} um: {notes['load']}"
+        elif family == "shift":
+            w, l = shift_finger(design) * number, source_length(design)
+            reason = (f"{number} fingers of {shift_finger(design):g} um by {l:g} um at M11's density, "
+                      f"I_LS = {shift_ratio(design):g} ibias ({shift_ratio(design) * ibias_uA(design):.2f} uA) into RLS: "
+                      f"{notes.get('shift', 'the level shift that lifts the load gate above its output')}")
         elif family == "amp_tail":
             w, l = amp_tail_finger(design["ibias"]), source_length(design)
             reason = (f"1 finger of {w:g} um by {l:g} um, a copy of M11's finger at {AMP_TAIL_PER_IBIAS:g} ibias "
@@ -129,7 +134,13 @@ def write_sizes(design, words, core_path, quad_path, generator="katis size vga_c
                                           f"{RPPD_OHM_PER_SQ:g} ohm/sq, with gm_d the reference's at its least current "
                                           f"({loop['parts'][loop['r_corner']]['i_ref'] * 1e6:.2f} uA, top step, {loop['r_corner']}): "
                                           "the zero that C_c makes across the reference moves to infinity"}
-                         for name in ("RZ1", "RZ2")}},
+                         for name in ("RZ1", "RZ2")},
+                      **{name: {"model": "rppd", "w_um": RPPD_W_UM, "l_um": round(on_grid(shift_squares(design) * RPPD_W_UM), 3),
+                                "reason": f"R_LS = {shift_squares(design):g} squares, "
+                                          f"{shift_squares(design) * RPPD_OHM_PER_SQ / 1e3:.2f} kohm at {RPPD_OHM_PER_SQ:g} ohm/sq: "
+                                          f"V_LS = I_LS R_LS = {shift_ratio(design) * ibias * shift_squares(design) * RPPD_OHM_PER_SQ * 1e3:.0f} mV "
+                                          f"between the load's gate and its output; {words.get('shift', 'the level shift')}"}
+                         for name in ("RLS1", "RLS2")}},
         "capacitors": {name: {"model": "cap_cmim", "w_um": round(loop["side_um"], 3), "l_um": round(loop["side_um"], 3),
                               "reason": f"C_c = {POLE_SPLIT:g} gm_a C_g / gm_d = {loop['c_c_f'] * 1e12:.2f} pF at {loop['c_corner']}'s "
                                         f"top step (gm_a {loop['parts'][loop['c_corner']]['gm_a'] * 1e6:.2f} uS, C_g "

@@ -33,8 +33,11 @@ CORE_NETS = {
     "M6L": ("fn", "vbl", "vdd", "vdd"),
     "M7": ("voutn", "vbp2", "fp", "vdd"),
     "M8": ("voutp", "vbp2", "fn", "vdd"),
-    "M9": ("voutn", "voutn", "vss", "vss"),
-    "M10": ("voutp", "voutp", "vss", "vss"),
+    # each load's gate g9, g10 sits V_LS above its drain: MLSk feeds RLSk from g to the output
+    "M9": ("voutn", "g9", "vss", "vss"),
+    "M10": ("voutp", "g10", "vss", "vss"),
+    "MLS1": ("g9", "vbp1", "vdd", "vdd"),
+    "MLS2": ("g10", "vbp1", "vdd", "vdd"),
     "MPT1": ("xt1", "vbp1", "vdd", "vdd"),
     "MPT1C": ("iexp1", "vbp2", "xt1", "vdd"),
     "MPT2": ("xt2", "vbp1", "vdd", "vdd"),
@@ -59,7 +62,8 @@ CORE_NETS = {
 }
 
 # terminal 1, terminal 2, substrate
-CORE_RESISTORS = {"RB": ("vbp1", "vbp2", "vss"), "RZ1": ("zc1", "iexp1", "vss"), "RZ2": ("zc2", "iexp2", "vss")}
+CORE_RESISTORS = {"RB": ("vbp1", "vbp2", "vss"), "RZ1": ("zc1", "iexp1", "vss"), "RZ2": ("zc2", "iexp2", "vss"),
+                  "RLS1": ("g9", "voutn", "vss"), "RLS2": ("g10", "voutp", "vss")}
 
 # top plate, bottom plate: each reference loop's compensation, in series with RZk from the port to gtk
 CORE_CAPACITORS = {"CC1": ("zc1", "gt1"), "CC2": ("zc2", "gt2")}

@@ -25,8 +25,8 @@ DEVICES = {
 }
 FORMAT = 2
 
-# grid; lengths are dense where the device changes fastest and hold the design's 0.5, 1 and 2 um
-LENGTHS_UM = ("0.13", "0.15", "0.18", "0.25", "0.35", "0.5", "0.7", "1", "1.4", "2")
+# grid; lengths are dense where the device changes fastest and hold the design's 0.5, 1, 2 and 4 um
+LENGTHS_UM = ("0.13", "0.15", "0.18", "0.25", "0.35", "0.5", "0.7", "1", "1.4", "2", "3", "4")
 VSBS_V = ("0", "0.1", "0.2", "0.3", "0.4", "0.5", "0.6")
 VGS_STEP_V = 0.01
 VDS_STEP_V = 0.04

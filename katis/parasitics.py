@@ -17,6 +17,7 @@ GROUPS = {
     "bias": ("vbp1", "vbp2", "vbl"),
     "tail_gate": ("gt1", "gt2"),
     "port": ("iexp1", "iexp2"),
+    "load_gate": ("g9", "g10"),
 }
 
 

@@ -7,8 +7,8 @@ import numpy as np
 from scipy import optimize
 
 from . import core_bench, gmid, size_core, spec
-from .core_model import (FAMILY_DENSITY, I_BREF_PER_IBIAS, I_L_PER_IBIAS, LEVER_MAX, QUAD_FINGERS, R_B_DROP, TAIL_RATIO, Corner,
-                         SizeError, design_from_sizes, on_grid, reference_loop)
+from .core_model import (FAMILY_DENSITY, I_BREF_PER_IBIAS, I_L_PER_IBIAS, LEVER_MAX, QUAD_FINGERS, R_B_DROP, SHIFT_RATIO,
+                         SHIFT_SQUARES, TAIL_RATIO, Corner, SizeError, design_from_sizes, on_grid, reference_loop)
 from .core_sizes import write_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,17 +20,29 @@ GAIN_MARGIN_DB = 1.0
 MARGIN = 0.10
 IL_WINDOW_PCT = 15.0
 HEADROOM_MV = 50.0
-# mismatch as a margin, from row 6's 40 samples of the extracted core (signoff run of 2026-12-24 04:22 UTC):
-# M7's V_DS less V_DSAT at ss_lv_hot had a sigma of 7.6 mV and a mean 9.0 mV under the schematic's, so the
-# schematic holds 3 sigma and that shift over the mc rows' 50 mV; the net tail difference at vctrl_lo reached
-# 9.4 % of I_B at mean + 3 sigma (ss_lv_cold), which tail_match's derived bound must clear
-CASCODE_MISMATCH_MV = 32.0
-TAIL_NET_UPPER_PCT = 9.4
+LOAD_MARGIN_MV = 50.0
+PEAKING_DB = 1.0
+# the extracted core peaked 0.16 dB more than refine's bench at ss_lv_cold (1.06 against 0.90 dB, signoff sim
+# of the ac bench at 2026-12-24 16:47 UTC, attempt 13's layout), from wiring on the loads' gates that the bench leaves out
+PEAKING_EXTRACTION_DB = 0.2
+# mismatch as a margin, from row 6's 40 samples of the extracted core with the level shift (signoff run of
+# 2026-12-24 16:25 UTC, ibias 21.1 uA): M7's V_DS less V_DSAT at ss_lv_hot had a sigma of 8.6 mV and a mean
+# 13.6 mV under the schematic's, so the schematic holds 3 sigma and that shift over the mc rows' 50 mV.
+# The net tail difference at vctrl_lo read a sigma of 1.27 % of I_B at ss_lv_cold with the tails at 2 um (signoff
+# run of 17:10 UTC, ibias 22 uA). The tails at 4 um and twice the width took the schematic's sigma from 1.10 to
+# 0.64 %, so the extracted one is taken as 0.74 % and tail_match's derived bound must clear the mean of 5.2 %
+# plus 3 sigma. Sigma is scaled as one over the root of ibias, which the tails' widths follow; signoff's
+# tail_match row measures it again on every run
+TAIL_IBIAS_UA = 22.0
+CASCODE_MISMATCH_MV = 40.0
+TAIL_NET_UPPER_PCT = 7.42
+SUPPLY_LIMIT_MA = 3.0
 TAIL_CORNER = "ss_lv_cold"
 TAIL_MATCH_CORNERS = ("ss_lv_cold", "ss_lv_hot")
 MAX_EVALS = 200
 TOLERANCE = {"gain_max_db": 0.02, "gain_min_db": 0.02, "bw_min_mhz": 0.2, "bw_spread_pct": 0.1, "noise_nv": 0.02,
-             "supply_ma": 0.002, "cascode_mv": 1.0, "tail_mv": 1.0, "il_low_pct": 0.2, "il_high_pct": 0.2}
+             "supply_ma": 0.002, "cascode_mv": 1.0, "tail_mv": 1.0, "il_low_pct": 0.2, "il_high_pct": 0.2,
+             "load_mv": 1.0, "peaking_db": 0.02}
 
 # the variables of architecture section 4: name, least, greatest, grid. The sources' length stops at the
 # tables' longest L (2 um), so that the model can still predict the point. A run with L1 from 0.18 um, the
@@ -45,6 +57,8 @@ VARIABLES = (
     ("l9_um", 0.3, 1.0, 0.01),
     ("lp_um", 0.5, 2.0, 0.05),
     ("rb_drop_v", 0.15, 0.40, 0.005),
+    ("shift_ratio", 0.1, 1.5, 0.01),
+    ("shift_squares", 10.0, 120.0, 1.0),
 )
 
 
@@ -64,6 +78,7 @@ def targets(limits=spec.LIMITS):
         "noise_nv": bound("noise_in", "max") * (1 - MARGIN),
         "supply_ma": bound("supply_current", "max") * (1 - MARGIN),
         "gain_min_limit_db": bound("gain_min", "max"),
+        "supply_limit_ma": bound("supply_current", "max"),
     }
 
 
@@ -112,7 +127,8 @@ def design_of(point, tt):
     w9_finger = on_grid(point["w9_um_per_ua"] * point["ibias_ua"] / 2)
     return {"ibias": ibias, "w1_um": w1_finger * QUAD_FINGERS, "l1_um": point["l1_um"], "w9_um": w9_finger * 2,
             "l9_um": point["l9_um"], "tail_ratio": tail_ratio, "il_ratio": point["il_ratio"], "lp_um": point["lp_um"],
-            "rb_drop_v": point["rb_drop_v"], "r_b_ohm": point["rb_drop_v"] / ibias}
+            "rb_drop_v": point["rb_drop_v"], "r_b_ohm": point["rb_drop_v"] / ibias,
+            "shift_ratio": point["shift_ratio"], "shift_squares": point["shift_squares"]}
 
 
 def first_pass_point(limits, tables, progress, jobs=2):
@@ -136,12 +152,21 @@ def sizes_point(tt, core=CORE_SIZES, quad=QUAD_SIZES):
 def point_of(design, tt):
     design = {"tail_ratio": TAIL_RATIO, "il_ratio": I_L_PER_IBIAS, "lp_um": FAMILY_DENSITY["psource"]["l_um"],
               "rb_drop_v": R_B_DROP, **design}
+    # a diode load, as the sizes before the level shift hold, starts the shift at the first pass's values
+    if not design.get("shift_ratio") or not design.get("shift_squares"):
+        design.update(shift_ratio=SHIFT_RATIO, shift_squares=SHIFT_SQUARES)
     i_b = design["tail_ratio"] * I_BREF_PER_IBIAS * design["ibias"]
     return snap({"ibias_ua": design["ibias"] * 1e6, "tail_ratio": design["tail_ratio"],
                  "il_share": design["il_ratio"] / design["tail_ratio"],
                  "l1_um": design["l1_um"], "vdsat_v": vdsat_of(tt, design["w1_um"], design["l1_um"], i_b),
                  "w9_um_per_ua": design["w9_um"] / (design["ibias"] * 1e6), "l9_um": design["l9_um"], "lp_um": design["lp_um"],
-                 "rb_drop_v": design["rb_drop_v"]})
+                 "rb_drop_v": design["rb_drop_v"], "shift_ratio": design["shift_ratio"],
+                 "shift_squares": design["shift_squares"]})
+
+
+def unset(worst, key, unit, form=".0f"):
+    value, corner = worst.get(key, (math.nan, ""))
+    return f"{value:{form}} {unit} at {corner}" if math.isfinite(value) else "not yet simulated"
 
 
 def words(point, result):
@@ -159,6 +184,10 @@ def words(point, result):
                    "V_DSAT for row 8 leaves rows 1 and 2 short"),
         "quad_l": f"chosen by katis refine from {VARIABLES[3][1]:g} to {VARIABLES[3][2]:g} um",
         "rb": f"chosen by katis refine: the fold node sits about this far under vdd, which M5's and M7's headroom share",
+        "shift": (f"I_LS and R_LS chosen by katis refine: V_LS takes the load's output down so that the cascode keeps "
+                  f"its headroom (least {unset(worst, 'cascode_headroom', 'mV')}) while the load keeps its own saturation "
+                  f"(least {unset(worst, 'load_saturation', 'mV')}) and peaking stays at most {PEAKING_DB:g} dB "
+                  f"(greatest {unset(worst, 'peaking', 'dB', '.2f')})"),
     }
 
 
@@ -180,8 +209,33 @@ def write_point(point, result, tt, corners, core_path=CORE_SIZES, quad_path=QUAD
 
 # margins
 
+# the bench's figures that margins() reads at every corner
+MARGIN_FIGURES = ("gain_max_db", "gain_min_db", "bw_min_mhz", "bw_spread_pct", "noise_nv", "supply_ma", "il_low_pct",
+                  "il_high_pct", "gain_polarity", "load_mv", "peaking_db", "cascode_mv", "tail_mv", "tail_net_lo_pct")
+
+
+def checked_figures(figures, names=MARGIN_FIGURES):
+    if not figures:
+        raise RefineError("no corner's figures")
+    for corner, entry in figures.items():
+        missing = [name for name in names if name not in entry]
+        if missing:
+            raise RefineError(f"the figures at {corner} have no {', '.join(missing)}")
+        for name in names:
+            value = entry[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise RefineError(f"the figures at {corner} give {name} as {value!r}, not a number")
+    return figures
+
+
 def margins(figures, goals, point):
-    """Relative margin of every bound at its worst corner: positive where it holds."""
+    """Relative margin of every bound at its worst corner: positive where it holds. The crossings of the passives
+    count for the peaking only."""
+    every = checked_figures(figures)
+    figures = {name: entry for name, entry in figures.items() if name not in core_bench.CROSSED}
+    if not figures:
+        raise RefineError("no corner of the specification among the figures")
+
     def worst(key, least):
         pick = min if least else max
         return pick(((entry[key], name) for name, entry in figures.items()), key=lambda pair: pair[0])
@@ -198,11 +252,18 @@ def margins(figures, goals, point):
     found["noise_in"] = (1 - noise[0] / goals["noise_nv"], noise)
     supply = worst("supply_ma", False)
     found["supply_current"] = (1 - supply[0] / goals["supply_ma"], supply)
+    found["supply_limit"] = (1 - supply[0] / goals.get("supply_limit_ma", SUPPLY_LIMIT_MA), supply)
     low, high = worst("il_low_pct", True), worst("il_high_pct", False)
     il = max((-low[0], low[1]), (high[0], high[1]), key=lambda pair: pair[0])
     found["il_window"] = (1 - il[0] / IL_WINDOW_PCT, il)
     lever = (2 * point["tail_ratio"] + point["il_ratio"]) / point["il_ratio"]
     found["lever"] = (1 - lever / LEVER_MAX, (lever, "all"))
+    polarity = worst("gain_polarity", True)
+    found["gain_polarity"] = (polarity[0] - 1, polarity)
+    load = worst("load_mv", True)
+    found["load_saturation"] = (load[0] / LOAD_MARGIN_MV - 1, load)
+    peak = max(((entry["peaking_db"], name) for name, entry in every.items()), key=lambda pair: pair[0])
+    found["peaking"] = (1 - peak[0] / (PEAKING_DB - PEAKING_EXTRACTION_DB), peak)
     cascode = worst("cascode_mv", True)
     found["cascode_headroom"] = (cascode[0] / (HEADROOM_MV + CASCODE_MISMATCH_MV) - 1, cascode)
     if TAIL_CORNER in figures:
@@ -210,7 +271,7 @@ def margins(figures, goals, point):
         found["tail_headroom"] = (tail[0] / HEADROOM_MV - 1, tail)
     if all(name in figures for name in TAIL_MATCH_CORNERS):
         bound = tail_match_bound(figures, goals["gain_min_limit_db"], floor=False)
-        found["tail_match"] = (bound[0] / TAIL_NET_UPPER_PCT - 1, bound)
+        found["tail_match"] = (bound[0] / tail_net_upper(point["ibias_ua"]) - 1, bound)
     return found
 
 
@@ -227,6 +288,35 @@ def tail_match_bound(figures, limit_db, where=TAIL_MATCH_CORNERS, floor=True):
         bounds.append((entry["tail_net_lo_pct"] * 10 ** ((limit_db - entry["gain_min_db"]) / 20), name))
     value, name = min(bounds)
     return (math.floor(value * 10) / 10 if floor else value), name
+
+
+# tails' mismatch at ss_lv_cold, % of I_B, estimated for the 4 um tails as above
+TAIL_SIGMA_PCT = 0.74
+
+
+def tail_net_upper(ibias_ua):
+    """The net tail difference's mean + 3 sigma at ss_lv_cold, with sigma scaled from the measured ibias."""
+    return TAIL_NET_UPPER_PCT + 3 * TAIL_SIGMA_PCT * (math.sqrt(TAIL_IBIAS_UA / ibias_ua) - 1)
+
+
+def bottom_window(figures, limit_db, sigma_pct=TAIL_SIGMA_PCT):
+    """Per corner, the window on N (I_EXP1 + I_EXP2) / I_B at vctrl_lo, in % of I_B: the floor keeps the net tail
+    difference positive at 3 sigma of the tails' mismatch, the ceiling keeps gain_min under its limit at 3 sigma.
+    The bottom gain is proportional to the net difference, so the limit's difference is the nominal one scaled by
+    the gain still left."""
+    if not (isinstance(sigma_pct, (int, float)) and sigma_pct > 0 and math.isfinite(sigma_pct)):
+        raise RefineError(f"the tails' mismatch sigma is {sigma_pct!r} % of I_B, not a positive number")
+    checked_figures(figures, ("tail_net_lo_pct", "gain_min_db"))
+    found = {}
+    for name, entry in figures.items():
+        if name in core_bench.CROSSED:
+            continue
+        nominal = entry["tail_net_lo_pct"]
+        if nominal <= 0:
+            raise RefineError(f"the nominal net tail difference at {name} is {nominal:.2f} %, not positive")
+        at_limit = nominal * 10 ** ((limit_db - entry["gain_min_db"]) / 20)
+        found[name] = {"share_pct": nominal, "floor_pct": 3 * sigma_pct, "ceiling_pct": at_limit - 3 * sigma_pct}
+    return found
 
 
 # the search
@@ -276,7 +366,7 @@ class Search:
         self.cache[key] = entry
         if "margins" in entry:
             least = min(entry["margins"].items(), key=lambda item: item[1][0])
-            self.progress(f"katis refine: evaluation {index}: rows 1 to 4 {least_margin(entry):+.3f}, least of all "
+            self.progress(f"katis refine: evaluation {index}: rows 1 to 5 {least_margin(entry):+.3f}, least of all "
                           f"{least[1][0]:+.3f} ({least[0]}), supply {entry['margins']['supply_current'][1][0]:.3f} mA")
         return entry
 
@@ -287,16 +377,30 @@ class Exhausted(Exception):
 
 FAILED = -1.0
 ROWS = ("gain_max", "gain_min", "bw_min", "bw_spread", "noise_in")
-GUARDS = ("supply_current", "il_window", "lever", "cascode_headroom", "tail_headroom", "tail_match")
+# rows 1 to 5 with their margins: the least of these is what phase 1 raises
+ROWS_WITH_SUPPLY = ROWS + ("supply_current",)
+# guards that stand for a binding row: a point that misses one is never chosen
+BINDING_GUARDS = ("supply_limit", "gain_polarity", "tail_match", "cascode_headroom", "tail_headroom",
+                  "load_saturation", "peaking")
+# bounds that stand for no row, left out of the choice when no evaluated point holds them
+SOFT_GUARDS = ("il_window", "lever")
+GUARDS = BINDING_GUARDS + SOFT_GUARDS
 RESTARTS_WITHOUT_GAIN = 2
 RHO_STARTS = (0.1, 0.05)
 
 
-def least_margin(entry, names=ROWS):
-    """The least relative margin of rows 1 to 4, or of the bounds named."""
+def named_margins(entry, names):
+    missing = [name for name in names if name not in entry["margins"]]
+    if missing:
+        raise RefineError(f"evaluation {entry.get('index')}: no margin for {', '.join(missing)}")
+    return [entry["margins"][name][0] for name in names]
+
+
+def least_margin(entry, names=ROWS_WITH_SUPPLY):
+    """The least relative margin of rows 1 to 5, or of the bounds named."""
     if "margins" not in entry:
         return FAILED
-    return min(value for name, (value, _) in entry["margins"].items() if name in names)
+    return min(named_margins(entry, names))
 
 
 def supply_margin(entry):
@@ -307,36 +411,63 @@ def feasible(entry):
     return "margins" in entry and all(value >= 0 for value, _ in entry["margins"].values())
 
 
-def holdable(done):
-    """The guards that at least one evaluated point holds; a guard that none holds is out of reach of the search."""
-    return tuple(name for name in GUARDS if any(entry["margins"].get(name, (0.0,))[0] >= 0 for entry in done))
+def holdable(done, names=GUARDS):
+    """The guards that at least one evaluated point holds."""
+    return tuple(name for name in names if any(named_margins(entry, (name,))[0] >= 0 for entry in done))
 
 
-def best(history):
-    """A feasible point of least supply; else, of the points that hold every guard that some point holds, the one
-    with the greatest least margin of rows 1 to 4; else the greatest least margin over rows and guards."""
+def binding_held(entry):
+    return least_margin(entry, BINDING_GUARDS) >= 0
+
+
+def best(history, strict=True):
+    """A feasible point of least supply; else, of the points that hold every binding guard and every soft guard
+    that some such point holds, the one with the greatest least margin of rows 1 to 5. A point that misses a
+    binding guard is never taken: where no evaluated point holds them all, refine stops and names them. The search
+    itself restarts from the point of least phase-one score while no point holds them (strict False)."""
     done = [entry for entry in history if "margins" in entry]
     if not done:
         raise RefineError("every evaluation failed")
+    # a missing margin fails here, before feasible() could pass it over
+    for entry in done:
+        named_margins(entry, ROWS_WITH_SUPPLY + GUARDS)
+
     meeting = [entry for entry in done if feasible(entry)]
     if meeting:
         return min(meeting, key=lambda entry: (entry["margins"]["supply_current"][1][0], entry["index"]))
-    names = holdable(done)
-    held = [entry for entry in done if least_margin(entry, names) >= 0] if names else []
-    if held:
-        return max(held, key=lambda entry: (least_margin(entry), -entry["index"]))
-    return max(done, key=lambda entry: (least_margin(entry, ROWS + GUARDS), -entry["index"]))
+    guarded = [entry for entry in done if binding_held(entry)]
+    if not guarded and not strict:
+        return min(done, key=lambda entry: (phase_one_score(entry), entry["index"]))
+    if not guarded:
+        never = [name for name in BINDING_GUARDS if name not in holdable(done, BINDING_GUARDS)]
+        counts = {name: sum(1 for entry in done if entry["margins"][name][0] < 0) for name in BINDING_GUARDS}
+        closest = max(done, key=lambda entry: (least_margin(entry, BINDING_GUARDS), -entry["index"]))
+        missed = [f"{name} {closest['margins'][name][0]:+.3f} at {closest['margins'][name][1][1]}"
+                  for name in BINDING_GUARDS if closest["margins"][name][0] < 0]
+        raise RefineError(
+            f"no evaluated point holds every binding guard ({len(done)} evaluated); "
+            + (f"none holds {', '.join(never)}; " if never else "each is held by some point but never together; ")
+            + ", ".join(f"{count} miss {name}" for name, count in counts.items() if count)
+            + f"; the closest, evaluation {closest['index']}, misses {'; '.join(missed)}")
+
+    # take the soft guards in turn and set one aside where no point still in the running holds it. Where il_window
+    # and lever are each held but never together, il_window stays, as the first of SOFT_GUARDS
+    held = guarded
+    for name in SOFT_GUARDS:
+        holding = [entry for entry in held if entry["margins"][name][0] >= 0]
+        held = holding or held
+    return max(held, key=lambda entry: (least_margin(entry), -entry["index"]))
 
 
 PENALTY = 10.0
 
 
 def shortfall(entry, names):
-    return sum(max(0.0, -entry["margins"][name][0]) for name in names if name in entry["margins"])
+    return sum(max(0.0, -value) for value in named_margins(entry, names))
 
 
 def phase_one_score(entry):
-    """Minus the least margin of rows 1 to 4, plus PENALTY times every guard's shortfall."""
+    """Minus the least margin of rows 1 to 5, plus PENALTY times every guard's shortfall."""
     if "margins" not in entry:
         return PENALTY
     return -least_margin(entry) + PENALTY * shortfall(entry, GUARDS)
@@ -346,17 +477,18 @@ def phase_two_score(entry, goals):
     """Supply current over row 5's target, plus PENALTY times every bound's shortfall."""
     if "margins" not in entry:
         return PENALTY
-    return entry["margins"]["supply_current"][1][0] / goals["supply_ma"] + PENALTY * shortfall(entry, ROWS + GUARDS)
+    return entry["margins"]["supply_current"][1][0] / goals["supply_ma"] + PENALTY * shortfall(entry, ROWS_WITH_SUPPLY + GUARDS)
 
 
 def choice(entry, history):
-    """Which of best()'s three rules took the point, and the guards that no point held."""
-    done = [item for item in history if "margins" in item]
-    names = holdable(done)
-    out_of_reach = tuple(name for name in GUARDS if name not in names)
-    if feasible(entry):
-        return "feasible", out_of_reach
-    return ("guarded" if least_margin(entry, names) >= 0 else "all"), out_of_reach
+    """Whether the point taken meets every bound, and the soft guards set aside at it: those that no guarded point
+    held, and one that best() gave up for another held by different points."""
+    if "margins" not in entry or not binding_held(entry):
+        raise RefineError(f"evaluation {entry.get('index')} misses a binding guard and can't be taken")
+    guarded = [item for item in history if "margins" in item and binding_held(item)]
+    reachable = holdable(guarded, SOFT_GUARDS)
+    set_aside = tuple(name for name in SOFT_GUARDS if name not in reachable or entry["margins"][name][0] < 0)
+    return ("feasible" if feasible(entry) else "guarded"), set_aside
 
 
 def cobyla(search, start):
@@ -375,7 +507,7 @@ def cobyla(search, start):
     def restarts(score):
         quiet, turn = 0, 0
         while quiet < RESTARTS_WITHOUT_GAIN and len(search.history) < search.max_evals:
-            before = best(search.history)
+            before = best(search.history, strict=False)
             try:
                 optimize.minimize(lambda x: score(search.evaluate(search.point(x))), search.unit(before["point"]),
                                   method="COBYLA", constraints=cube,
@@ -384,7 +516,7 @@ def cobyla(search, start):
             except (Exhausted, Reached):
                 return
             turn += 1
-            quiet = quiet + 1 if best(search.history)["index"] == before["index"] else 0
+            quiet = quiet + 1 if best(search.history, strict=False)["index"] == before["index"] else 0
 
     def first(entry):
         if feasible(entry):
@@ -393,7 +525,7 @@ def cobyla(search, start):
 
     search.evaluate(start)
     restarts(first)
-    if not feasible(best(search.history)):
+    if not feasible(best(search.history, strict=False)):
         return best(search.history)
     restarts(lambda entry: phase_two_score(entry, search.goals))
     return best(search.history)

@@ -31,13 +31,22 @@ ARRAYS = [
      "devices": {"A": "MT1", "B": "MT2", "C": "MTD1", "D": "MTD2"},
      "pattern": {"rows": 4, "fill": ["AB", "BA"], "centre": "CD"}},
     {"name": "quad"},
-    {"name": "load", "kind": "nmos", "fingers": 1, "matched": True,
-     "devices": {"A": "M9", "B": "M10"},
-     "rows": ["ABBA"]},
     {"name": "nbias", "kind": "nmos", "fingers": 1, "matched": True,
      "devices": {"A": "MB0", "B": "MNB", "C": "MNL"},
      "rows": ["ABCBA"]},
     {"name": "rb", "resistor": "RB"},
+    # the load, its level shift and the shift's sources side by side, because each gate's wiring with R_LS sets
+    # where the load turns inductive
+    # the shifted loads' gates are a net of their own, which narrow fingers cannot hold over the active
+    {"name": "load", "kind": "nmos", "fingers": 1, "matched": True, "tracks_under": True,
+     "devices": {"A": "M9", "B": "M10"},
+     "rows": ["ABBA"]},
+    {"name": "rls1", "resistor": "RLS1"},
+    {"name": "rls2", "resistor": "RLS2"},
+    # the loads' level-shift sources, a copy of M11's density each
+    {"name": "shift", "kind": "pmos", "fingers": 1, "matched": True,
+     "devices": {"A": "MLS1", "B": "MLS2"},
+     "rows": ["ABBA"]},
     {"name": "m78", "kind": "pmos", "fingers": 2, "matched": True, "wide": ["fp", "fn"],
      "devices": {"A": "M7", "B": "M8"},
      "pattern": {"rows": 1, "fill": ["AB"]}},

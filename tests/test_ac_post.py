@@ -2,6 +2,7 @@ import importlib.util
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -20,15 +21,16 @@ VCTRL_V = [0.2 + 0.075 * k for k in range(9)]
 GAIN_DB = [-10 + 3.75 * k for k in range(9)]
 GAIN_RE = [10 ** (gain / 20) for gain in GAIN_DB]
 BW_MHZ = [120, 121, 122, 125, 126, 128, 131, 133, 135]
+PEAKING_DB = [0, 0, 0, 0.02, 0.05, 0.1, 0.2, 0.35, 0.5]
 LIMITS = {"lim_gain_max_db": 18, "lim_gain_min_db": -6, "lim_bw_min_mhz": 100, "lim_bw_spread_pct": 20}
 ENV = {"SIGNOFF_VCTRL_N": "9", "SIGNOFF_VCTRL_LO": "0.2", "SIGNOFF_VCTRL_HI": "0.8",
        "SIGNOFF_LIM_GAIN_MAX_DB": "18", "SIGNOFF_LIM_GAIN_MIN_DB": "-6",
        "SIGNOFF_LIM_BW_MIN_MHZ": "100", "SIGNOFF_LIM_BW_SPREAD_PCT": "20"}
 
 
-def run_log(gain_db=GAIN_DB, bw_mhz=BW_MHZ, gain_re=GAIN_RE, vctrl_v=VCTRL_V, chip_v=(0.45, 0.45)):
-    steps = [f"step {k} vctrl {v:.6e} gain_db {g:.6e} gain_re {r:.6e} bw_mhz {b:.6e}"
-             for k, (v, g, r, b) in enumerate(zip(vctrl_v, gain_db, gain_re, bw_mhz), 1)]
+def run_log(gain_db=GAIN_DB, bw_mhz=BW_MHZ, gain_re=GAIN_RE, vctrl_v=VCTRL_V, chip_v=(0.45, 0.45), peaking_db=PEAKING_DB):
+    steps = [f"step {k} vctrl {v:.6e} gain_db {g:.6e} gain_re {r:.6e} bw_mhz {b:.6e}\npeak {k} peaking_db {p:g}"
+             for k, (v, g, r, b, p) in enumerate(zip(vctrl_v, gain_db, gain_re, bw_mhz, peaking_db), 1)]
     lines = ["Circuit: vga_core ac bench", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
              steps[0], f"chip first {chip_v[0]:.6e}", *steps[1:], f"chip last {chip_v[1]:.6e}", "ngspice-45 done"]
     return "\n".join(lines) + "\n"
@@ -90,10 +92,10 @@ def test_subprocess_prints_every_figure(tmp_path):
     for res in (post(tmp_path, run_log()), post(tmp_path, args=[str(tmp_path / "run.log")], SIGNOFF_DIR=None)):
         assert res.returncode == 0 and res.stderr == "", res.stderr
         printed = FIGURE.findall(res.stdout)
-        assert [name for name, _ in printed] == NAMES
-        assert len(res.stdout.splitlines()) == len(NAMES)
+        assert [name for name, _ in printed] == NAMES + ["peaking_db"]
+        assert len(res.stdout.splitlines()) == len(NAMES) + 1
         assert all(ac_post.NUMBER.fullmatch(value) for _, value in printed)
-        assert dict(printed)["rows123_pass"] == "1"
+        assert dict(printed)["rows123_pass"] == "1" and dict(printed)["peaking_db"] == "0.5"
 
 
 # each limit of rows 1 to 3, just past it and at it
@@ -168,6 +170,38 @@ def test_chip_redraw(chip_v, redraw_uv):
     assert measure(chip_v=chip_v)["chip_redraw_uv"] == pytest.approx(redraw_uv, abs=1e-6)
 
 
+# peaking, greatest over the steps
+
+def peaking_printed(tmp_path, peaking_db):
+    res = post(tmp_path, run_log(peaking_db=peaking_db))
+    assert res.returncode == 0, res.stderr
+    return float(dict(FIGURE.findall(res.stdout))["peaking_db"])
+
+
+def row_max(name):
+    config = tomllib.loads((ROOT / "signoff" / "vga.toml").read_text())
+    return next(row["max"] for row in config["spec"] if row["name"] == name)
+
+
+@pytest.mark.parametrize("top_db, passes", [(1.01, False), (0.99, True)], ids=["just past 1 dB", "just under"])
+def test_peaking_just_past_and_under_the_row(tmp_path, top_db, passes):
+    peaking_db = peaking_printed(tmp_path, PEAKING_DB[:4] + [top_db] + PEAKING_DB[5:])
+    assert peaking_db == top_db
+    assert (peaking_db <= row_max("peaking")) == passes
+
+
+@pytest.mark.parametrize("peaking_db", [[0.8, 0.3] + [0] * 7, [0] * 7 + [0.3, 0.8]], ids=["greatest first", "greatest last"])
+def test_peaking_greatest_in_both_orders(tmp_path, peaking_db):
+    assert peaking_printed(tmp_path, peaking_db) == 0.8
+
+
+def test_peak_lines_stay_optional_for_parse():
+    steps, _ = ac_post.parse(without(TEXT, "peak "), 9)
+    assert len(steps) == 9
+    with pytest.raises(ac_post.Invalid, match="0 peak lines, SIGNOFF_VCTRL_N is 9"):
+        ac_post.peaks(without(TEXT, "peak "), 9)
+
+
 # missing or garbled input
 
 TEXT = run_log()
@@ -182,8 +216,16 @@ TEXT = run_log()
     (TEXT.replace("vctrl 5.000000e-01", "vctrl 5.001000e-01"), "step 5 has vctrl 0.5001 V"),
     (without(TEXT, "chip last"), "0 'chip last' lines"),
     (TEXT + "chip first 4.5e-01\n", "2 'chip first' lines"),
+    (without(TEXT, "peak 6 "), "8 peak lines, SIGNOFF_VCTRL_N is 9"),
+    (TEXT.replace("peak 6 ", "peak 2 "), "the peak of step 2 repeats"),
+    (TEXT.replace("peak 6 ", "peak 0 "), "the peak of step 0, not a whole number from 1 to 9"),
+    (TEXT.replace("peak 6 peaking_db 0.1", "peak 6 peaking_db"), "does not parse as a peak"),
+    (TEXT.replace("peak 6 peaking_db 0.1", "peak 6 peak_db 0.1"), "does not parse as a peak"),
+    (TEXT.replace("peak 6 peaking_db 0.1", "peak 6 peaking_db 0.1dB"), "peaking_db of step 6 is '0.1dB'"),
+    (TEXT.replace("peak 6 peaking_db 0.1", "peak 6 peaking_db -0.1"), "below 0"),
 ], ids=["eight steps", "repeated step", "step out of range", "garbled step", "nan", "vctrl off grid",
-        "no chip last", "two chip first"])
+        "no chip last", "two chip first", "eight peaks", "repeated peak", "peak out of range", "peak without value",
+        "peak misnamed", "peak with unit", "negative peak"])
 def test_bad_run_log_fails(tmp_path, text, says):
     assert_fails(post(tmp_path, text), says)
 

@@ -101,7 +101,11 @@ def test_noise_vctrl_hi(folder):
     # fold sources reach the differential output in full, the loads through 1/eta, the cascodes through (1 - eta)/eta
     fold_nodes = sum(density(d, "nmos") for d in ("m1", "m2", "m3", "m4")) + \
         sum(density(d, "pmos") for d in ("m5b", "m5l", "m6b", "m6l"))
-    loads = (density("m9", "nmos") + density("m10", "nmos")) / eta ** 2
+    # each level shift's source and R_LS reach the output as load current, R_LS's noise voltage times gm9
+    # (uS squared times kohm is 1e-9 S)
+    shifts = density("mls1", "pmos") + density("mls2", "pmos") + FOUR_KT * 1e-9 * (
+        op["gm_m9_us"] ** 2 * op["v_ls1_mv"] / op["ids_mls1_ua"] + op["gm_m10_us"] ** 2 * op["v_ls2_mv"] / op["ids_mls2_ua"])
+    loads = (density("m9", "nmos") + density("m10", "nmos") + shifts) / eta ** 2
     cascodes = (density("m7", "pmos") + density("m8", "pmos")) * ((1 - eta) / eta) ** 2
     hand_nv = math.sqrt(fold_nodes + loads + cascodes) / (g_diff_us * 1e-6) * 1e9
     print(f"noise: bench {vn_nv:.3f} nV/rtHz, hand {hand_nv:.3f} nV/rtHz, ratio {vn_nv / hand_nv:.3f}")
@@ -126,10 +130,13 @@ def test_load_current(folder):
     op, *_ = simulate(folder)
     kcl_ua = op["ids_m6b_ua"] + op["ids_m6l_ua"] - op["ids_m2_ua"] - op["ids_m4_ua"]
     design_ua = json.loads((ROOT / "design" / "vga_core.sizes.json").read_text())["conditions"]["i_l_ua"]
-    measured = op["ids_m10_ua"]
-    print(f"I_L: M10 {measured:.2f} uA, KCL at fn {kcl_ua:.2f} uA, design {design_ua:.1f} uA,"
+    measured = op["ids_m8_ua"]
+    print(f"I_L: M8 {measured:.2f} uA, KCL at fn {kcl_ua:.2f} uA, design {design_ua:.1f} uA,"
           f" ratio to design {measured / design_ua:.3f}")
-    assert close(measured, kcl_ua, 0.01), f"M10 carries {measured:.2f} uA, KCL at fn gives {kcl_ua:.2f} uA"
+    assert close(measured, kcl_ua, 0.01), f"M8 carries {measured:.2f} uA, KCL at fn gives {kcl_ua:.2f} uA"
+    # the load takes I_L and the level shift's current
+    assert close(op["ids_m10_ua"], measured + op["ids_mls2_ua"], 0.01), \
+        f"M10 carries {op['ids_m10_ua']:.2f} uA, M8 and MLS2 {measured + op['ids_mls2_ua']:.2f} uA"
     assert close(measured, design_ua, 0.25), f"I_L {measured:.2f} uA (op, tt) against {design_ua:.1f} uA designed"
 
 

@@ -42,7 +42,7 @@ def test_committed_sizes_draw(tmp_path):
     res, out = draw(tmp_path)
     assert res.returncode == 0, res.stderr
     assert out.is_file() and not (tmp_path / "vga_core.gds.part.gds").exists()
-    assert "16 blocks, 28 trunks" in res.stdout
+    assert "19 blocks, 30 trunks" in res.stdout
 
 
 TODAY = {
@@ -173,11 +173,11 @@ def test_missing_sizes_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("XM9 voutn voutn vss vss sg13_lv_nmos", "XM9 voutn", "cannot read 'XM9 voutn"),
+    ("XM9 voutn g9 vss vss sg13_lv_nmos", "XM9 voutn", "cannot read 'XM9 voutn"),
     ("XM7 voutn vbp2 fp vdd", "XM7 voutn vbp2 fp fp",
      "array m78: M7 is sg13_lv_pmos with bulk fp, the array is sg13_lv_pmos with bulk vdd"),
     ("XCC2 zc2 gt2 cap_cmim", "* XCC2 zc2 gt2 cap_cmim",
-     "has resistors and capacitors ['CC1', 'RB', 'RZ1', 'RZ2'], "),
+     "has resistors and capacitors ['CC1', 'RB', 'RLS1', 'RLS2', 'RZ1', 'RZ2'], "),
 ], ids=["garbled line", "pmos bulk off the well", "capacitor missing"])
 def test_netlists_that_cannot_be_drawn_fail(tmp_path, old, new, says):
     bad = tmp_path / "bad.spice"

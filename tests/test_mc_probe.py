@@ -26,6 +26,17 @@ HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cor
           ".param vdd=1.2 cl=0.5e-12 vctrl_lo=0.2 vctrl_hi=0.8 vctrl_n=9"]
 
 
+# the core as it was before the level shift, with M9 and M10 diode-connected
+def diode_loaded(text):
+    assert "XM9 voutn g9 vss vss " in text and "XM10 voutp g10 vss vss " in text
+    return text.replace("XM9 voutn g9 ", "XM9 voutn voutn ").replace("XM10 voutp g10 ", "XM10 voutp voutp ")
+
+
+def loads(text):
+    found = mc_probe.devices(text)
+    return {load: [device.name for device in mc_probe.fingers(found, *nets)] for load, nets in mc_probe.LOADS.items()}
+
+
 def chosen(text):
     found = mc_probe.devices(text)
     return {current: [device.name for device in mc_probe.fingers(found, *nets)] for current, nets in mc_probe.PROBED.items()}
@@ -38,11 +49,11 @@ def without_line(text, start):
 # finder
 def test_flat_netlist_fingers():
     fingers = chosen(FLAT.read_text())
-    assert [len(fingers[current]) for current in ("i_t1", "i_t2", "i_l")] == [40, 40, 2]
+    assert [len(fingers[current]) for current in ("i_t1", "i_t2", "i_l")] == [40, 40, 3]
     assert "x5" in fingers["i_t1"], "the finger written over three lines is missed"
     assert "x0" in fingers["i_t2"], "the finger written in upper case is missed"
     assert "x3" in fingers["i_t2"], "the finger with drain and source swapped is missed"
-    assert fingers["i_l"] == ["x73", "x113"]
+    assert fingers["i_l"] == ["x15", "x16", "x115"], "M8's fingers are not all read"
 
 
 def test_flat_netlist_dummies_excluded():
@@ -53,11 +64,23 @@ def test_flat_netlist_dummies_excluded():
 
 
 def test_schematic_netlist():
-    assert chosen(CORE.read_text()) == {"i_t1": ["xmt1"], "i_t2": ["xmt2"], "i_l": ["xm10"]}
+    assert chosen(CORE.read_text()) == {"i_t1": ["xmt1"], "i_t2": ["xmt2"], "i_l": ["xm8"]}
     lines = mc_probe.probes(CORE.read_text())
     assert "let i_t1 = i_t1 + @n.x1.xmt1.nsg13_lv_nmos[ids]" in lines
+    assert "let i_l = i_l + @n.x1.xm8.nsg13_lv_pmos[ids]" in lines
     assert mc_probe.probes(CORE.read_text(), probed=mc_probe.REFERENCE) == [
         "let i_r2 = 0", "let i_r2 = i_r2 + @n.x1.xmtd2.nsg13_lv_nmos[ids]"]
+
+
+def test_loads_found_on_g9_and_g10():
+    assert loads(CORE.read_text()) == {"m9": ["xm9"], "m10": ["xm10"]}
+    assert loads(FLAT.read_text()) == {"m9": ["x76"], "m10": ["x73", "x113"]}
+
+
+def test_load_margin_leaves_out_a_dummy_on_the_output():
+    text = CORE.read_text().replace(".ends vga_core", "XDUMMY voutp vss vss vss sg13_lv_nmos w=1u l=1u ng=1\n.ends vga_core")
+    assert loads(text) == {"m9": ["xm9"], "m10": ["xm10"]}
+    assert not any(".xdummy." in line for line in mc_probe.load_lines(text))
 
 
 def test_missing_reference_fails():
@@ -67,7 +90,7 @@ def test_missing_reference_fails():
 
 def test_missing_device_fails():
     with pytest.raises(mc_probe.Invalid, match="i_l has no fingers"):
-        mc_probe.probes(without_line(CORE.read_text(), "XM10 "))
+        mc_probe.probes(without_line(CORE.read_text(), "XM8 "))
 
 
 @pytest.mark.parametrize("garble, says", [
@@ -106,7 +129,7 @@ def run_script(folder, script=SCRIPT, **change):
 def figures(res):
     assert res.returncode == 0, res.stderr
     values = {name: float(value) for name, value in FIGURE.findall(res.stdout)}
-    assert sorted(values) == sorted(mc_probe.FIGURES) and all(map(math.isfinite, values.values())), res.stdout
+    assert sorted(values) == sorted(mc_probe.PRINTED) and all(map(math.isfinite, values.values())), res.stdout
     return values
 
 
@@ -143,7 +166,7 @@ def test_fingers_sum_to_whole_device(tmp_path):
 def test_flat_netlist_simulates(tmp_path):
     figures(run_script(run_folder(tmp_path, FLAT.read_text())))
     deck = (tmp_path / "mc.sp").read_text()
-    assert deck.count("@n.x1.") == 87 and "@n.x1.x113.nsg13_lv_nmos[ids]" in deck
+    assert deck.count("@n.x1.") == 98 and "@n.x1.x115.nsg13_lv_pmos[ids]" in deck and "@n.x1.x113.nsg13_lv_nmos[vsat]" in deck
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -156,7 +179,8 @@ def test_absent_device_fails(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, CORE.read_text())
     probe_lines = ["let i_t1 = 0", "let i_t1 = i_t1 + @n.x1.xnone.nsg13_lv_nmos[ids]", "let i_t2 = 0", "let i_l = 0"]
     replace = {mc_probe.PLACEHOLDER: probe_lines, mc_probe.REFERENCE_PLACEHOLDER: ["let i_r2 = 0"],
-               mc_probe.CASCODE_PLACEHOLDER: ["let cascode_margin = 0"], mc_probe.CONDITIONS_PLACEHOLDER: mc_probe.condition_lines()}
+               mc_probe.CASCODE_PLACEHOLDER: ["let cascode_margin = 0"], mc_probe.LOAD_PLACEHOLDER: ["let load_margin = 0"],
+               mc_probe.CONDITIONS_PLACEHOLDER: mc_probe.condition_lines()}
     text = mc_probe.deck(mc_probe.DECK.read_text(), folder / "header.spice", folder / "cells.spice", replace)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.setenv("PDK", "ihp-sg13g2")
@@ -189,7 +213,7 @@ def row_min(name):
 
 def printed(**change):
     values = {"tail_net_pct": "4.81", "tail_mismatch_pct": "-0.004", "il_ua": "43.4", "cascode_lo_mv": "120", "tail2_vdd_ua": "10.2",
-              "port2_vdd_v": "0.568", "cascode_vdd_mv": "140"}
+              "port2_vdd_v": "0.568", "cascode_vdd_mv": "140", "load_lo_mv": "150", "load_vdd_mv": "160"}
     values.update(change)
     return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
 
@@ -214,10 +238,11 @@ def test_deck_without_vdd_point_fails(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, CORE.read_text())
     template = mc_probe.DECK.read_text()
     template = (template[:template.index("* tail 2 at V_ctrl = VDD")] + mc_probe.REFERENCE_PLACEHOLDER + "\n"
-                + mc_probe.CASCODE_PLACEHOLDER + "\n.endc\n.end\n")
+                + mc_probe.CASCODE_PLACEHOLDER + "\n" + mc_probe.LOAD_PLACEHOLDER + "\n.endc\n.end\n")
     replace = {mc_probe.PLACEHOLDER: mc_probe.probes(CORE.read_text()),
                mc_probe.REFERENCE_PLACEHOLDER: mc_probe.probes(CORE.read_text(), probed=mc_probe.REFERENCE),
                mc_probe.CASCODE_PLACEHOLDER: mc_probe.cascode_lines(CORE.read_text()),
+               mc_probe.LOAD_PLACEHOLDER: mc_probe.load_lines(CORE.read_text()),
                mc_probe.CONDITIONS_PLACEHOLDER: mc_probe.condition_lines()}
     text = mc_probe.deck(template, folder / "header.spice", folder / "cells.spice", replace)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
@@ -278,3 +303,48 @@ def test_least_margin_in_both_orders(tmp_path, first, second):
                     'echo "least = $&cascode_margin"\n.endc\n.end\n')
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
     assert "least = 0.05" in done.stdout
+
+
+# the load's margin, over M9's and M10's fingers and both operating points
+def test_load_lines_take_the_least_over_m9_and_m10():
+    lines = mc_probe.load_lines(CORE.read_text())
+    assert lines[0] == "let load_margin = 10"
+    assert [line for line in lines if line.startswith("let margin = ")] == [
+        "let margin = @n.x1.xm9.nsg13_lv_nmos[vsat]", "let margin = @n.x1.xm10.nsg13_lv_nmos[vsat]"]
+    assert sum(line.startswith("let margin = ") for line in mc_probe.load_lines(FLAT.read_text())) == 3
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda text: without_line(text, "XM9 "), "voutn, g9, vss"),
+    (lambda text: without_line(text, "XM10 "), "voutp, g10, vss"),
+    (diode_loaded, "voutn, g9, vss"),
+], ids=["no m9", "no m10", "diode loads"])
+def test_missing_load_fails(garble, says):
+    with pytest.raises(mc_probe.Invalid, match=f"{says}, so the load has no fingers"):
+        mc_probe.load_lines(garble(CORE.read_text()))
+
+
+@pytest.mark.parametrize("lo, vdd", [("49.9", "120"), ("120", "49.9")], ids=["least at vctrl_lo", "least at VDD"])
+def test_load_sat_takes_the_lesser_point_just_past_the_row(lo, vdd):
+    values = mc_probe.figures(printed(load_lo_mv=lo, load_vdd_mv=vdd))
+    assert values["load_sat_mv"] == "49.9"
+    assert float(values["load_sat_mv"]) < row_min("load_saturation_mc")
+    assert float(mc_probe.figures(printed(load_lo_mv="50.1"))["load_sat_mv"]) >= row_min("load_saturation_mc")
+
+
+@pytest.mark.parametrize("change, says", [
+    (dict(load_vdd_mv=None), "printed load_vdd_mv 0 times"),
+    (dict(load_lo_mv="nan"), "load_lo_mv = nan, not a finite number"),
+    (dict(load_lo_mv="-"), "load_lo_mv = -, not a finite number"),
+], ids=["missing", "nan", "garbled"])
+def test_missing_or_garbled_load_margin_fails(change, says):
+    with pytest.raises(mc_probe.Invalid, match=re.escape(says)):
+        mc_probe.figures(printed(**change))
+
+
+def test_level_shifted_load_simulates(tmp_path):
+    values = figures(run_script(run_folder(tmp_path, CORE.read_text())))
+    deck = (tmp_path / "mc.sp").read_text()
+    assert deck.count("@n.x1.xm9.nsg13_lv_nmos[vsat]") == 2 and "@n.x1.xm8.nsg13_lv_pmos[ids]" in deck
+    assert "@n.x1.xm10.nsg13_lv_nmos[ids]" not in deck
+    assert values["load_sat_mv"] == min(values["load_lo_mv"], values["load_vdd_mv"])

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT, run_deck
 from test_core_hand import HEADER as HAND_HEADER, OP_DECK, close, fold
-from test_mc_probe import row_min, run_folder, run_script as mc_run_script
+from test_mc_probe import diode_loaded, row_min, run_folder, run_script as mc_run_script, without_line
 
 sys.path.insert(0, str(ROOT / "benches"))
 SCRIPT = ROOT / "benches" / "tailref_probe.py"
@@ -65,6 +65,19 @@ def test_headroom_takes_the_least_margin_either_tail():
     assert low1["mat_sat_min_mv"] == low2["mat_sat_min_mv"] == pytest.approx(-89)
 
 
+@pytest.mark.parametrize("at, least", [
+    ({2: {"m9_sat_v": 0.0499}, 8: {"m10_sat_v": 0.0501}}, 49.9),
+    ({2: {"m10_sat_v": 0.0501}, 8: {"m9_sat_v": 0.0499}}, 49.9),
+    ({2: {"m10_sat_v": 0.0499}, 8: {"m9_sat_v": 0.0501}}, 49.9),
+    ({2: {"m9_sat_v": 0.0501}, 8: {"m10_sat_v": 0.0499}}, 49.9),
+    ({5: {"m9_sat_v": 0.0501, "m10_sat_v": 0.0501}}, 50.1),
+], ids=["m9 early", "m9 late", "m10 early", "m10 late", "just inside"])
+def test_load_saturation_takes_the_least_over_steps_and_loads(at, least):
+    values = reduced(steps_text(at))
+    assert values["load_sat_min_mv"] == pytest.approx(least)
+    assert (values["load_sat_min_mv"] >= row_min("load_saturation")) == (least > 50)
+
+
 def test_phase_margin_takes_the_least_loop_either_order():
     first = LOOPS.replace("loop bottom tail 1 dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -90",
                           "loop bottom tail 1 dc_db 66 dc_re 2000 unity_mhz 0.9 phase_deg -120.1")
@@ -116,6 +129,9 @@ def test_positive_feedback_fails():
     (steps_text().replace("step 5 vctrl 0.5 il_ua 40", "step 5 vctrl 0.5 il_ua nan"), "il_ua of step 5"),
     (steps_text().replace("fold_share_pct -1 tail1_err_pct", "fold_share_pct tail1_err_pct", 1), "does not parse as a step"),
     (steps_text().replace("step 10", "step 10").replace("step 9 ", "step 10 "), "not a whole number from 1 to 9"),
+    (steps_text({4: {"m10_sat_v": math.nan}}), "m10_sat_v of step 4 is 'nan'"),
+    (steps_text().replace("m10_sat_v 0.5\n", "m10_sat_v 0.5V\n", 1), "m10_sat_v of step 1 is '0.5V'"),
+    (steps_text().replace(" m10_sat_v 0.5\n", "\n", 1), "does not parse as a step"),
 ])
 def test_garbled_steps_fail(text, says):
     with pytest.raises(tailref.Invalid, match=says):
@@ -151,6 +167,9 @@ def test_flat_netlist_fingers():
     assert sum("let i_t1 = i_t1 +" in line for line in lines) == 40
     assert sum("let i_r2 = i_r2 +" in line for line in lines) == 1
     assert "let mat2_sat = @n.x1.xmat2.nsg13_lv_pmos[vsat]" in lines
+    assert sum("let i_l = i_l +" in line for line in lines) == 3
+    assert sum(line == "let m9_sat = m9_sat * (m9_sat le margin) + margin * (m9_sat gt margin)" for line in lines) == 1
+    assert sum(line == "let m10_sat = m10_sat * (m10_sat le margin) + margin * (m10_sat gt margin)" for line in lines) == 2
 
 
 def test_reference_probe_sums_mtd2():
@@ -165,6 +184,27 @@ def test_deck_without_reference_probes_fails():
     template = tailref.DECKS["tailref"].read_text().replace(tailref.REFERENCE_PROBES + "\n", "")
     with pytest.raises(tailref.Invalid, match="0 lines '\\* reference probes' in tailref.sp, not 1"):
         tailref.marks(template, "tailref", {tailref.REFERENCE_PROBES: 1})
+
+
+def test_load_probes_read_m8_and_the_loads_on_g9_and_g10():
+    found = tailref.mc_probe.devices(CORE.read_text())
+    lines = tailref.probe_lines(found)
+    assert [line for line in lines if line.startswith("let i_l = i_l +")] == ["let i_l = i_l + @n.x1.xm8.nsg13_lv_pmos[ids]"]
+    assert lines[lines.index("let m9_sat = 10") + 1] == "let margin = @n.x1.xm9.nsg13_lv_nmos[vsat]"
+    assert lines[lines.index("let m10_sat = 10") + 1] == "let margin = @n.x1.xm10.nsg13_lv_nmos[vsat]"
+    assert tailref.load_lines(found) == (["save @n.x1.xm8.nsg13_lv_pmos[ids]"],
+                                         ["let i_l = 0", "let i_l = i_l + @n.x1.xm8.nsg13_lv_pmos[ids]"])
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda text: without_line(text, "XM8 "), "i_l has no fingers"),
+    (lambda text: without_line(text, "XM9 "), "voutn, g9, vss, so m9_sat has no fingers"),
+    (lambda text: without_line(text, "XM10 "), "voutp, g10, vss, so m10_sat has no fingers"),
+    (diode_loaded, "so m9_sat has no fingers"),
+], ids=["no m8", "no m9", "no m10", "diode loads"])
+def test_missing_load_fails(garble, says):
+    with pytest.raises(tailref.Invalid, match=says):
+        tailref.probe_lines(tailref.mc_probe.devices(garble(CORE.read_text())))
 
 
 def test_missing_amplifier_fails():

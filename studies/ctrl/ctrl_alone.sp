@@ -1,16 +1,15 @@
 ctrl_alone: vga_ctrl with its ports held at the core's voltages
 .include corner.inc
+.include sizes.inc
 .include ports.inc
 .include ../../cells/vga_ctrl.spice
-.param ibias = 20.3u
 .csparam supply_v = {vdd}
 .csparam vctrl_lo = {vctrl_lo}
 .csparam vctrl_hi = {vctrl_hi}
 .csparam vctrl_n = {vctrl_n}
-.csparam ibias_a = {ibias}
 
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Ibias vdd ibias {ctrl_ibias}
 Vctrl vctrl 0 {vctrl_hi}
 Xctrl vdd 0 vctrl ibias iexp1 iexp2 vga_ctrl
 
@@ -45,6 +44,7 @@ repeat $&points
   alter vctrl dc = $&vc
   alter vport1 dc = $&p1
   alter vport2 dc = $&p2
+  echo "point = $k"
   op
   let iexp1_ua = i(vport1) * 1e6
   let iexp2_ua = -i(vport2) * 1e6

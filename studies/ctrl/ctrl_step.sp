@@ -1,11 +1,11 @@
 ctrl_step: vga_ctrl powering up at vctrl_hi, then V_ctrl stepped to VDD
 .include corner.inc
+.include sizes.inc
 .include ports.inc
 .include ../../cells/vga_ctrl.spice
-.param ibias = 20.3u
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Ibias vdd ibias {ibias}
+Ibias vdd ibias {ctrl_ibias}
 Vctrl vctrl 0 pwl(0 {vctrl_hi} 20u {vctrl_hi} 20.1u {vdd})
 Xctrl vdd 0 vctrl ibias iexp1 iexp2 vga_ctrl
 Vport1 iexp1 0 {port1_v_top}

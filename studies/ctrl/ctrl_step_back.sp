@@ -1,12 +1,12 @@
 ctrl_step_back: vga_ctrl powering up at vctrl_hi, V_ctrl stepped down to step 8 and back
 .include corner.inc
+.include sizes.inc
 .include ports.inc
 .include ../../cells/vga_ctrl.spice
-.param ibias = 20.3u
 .param vctrl_step8 = {vctrl_lo + (vctrl_n - 2) * (vctrl_hi - vctrl_lo) / (vctrl_n - 1)}
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Ibias vdd ibias {ibias}
+Ibias vdd ibias {ctrl_ibias}
 Vctrl vctrl 0 pwl(0 {vctrl_hi} 20u {vctrl_hi} 20.1u {vctrl_step8} 40u {vctrl_step8} 40.1u {vctrl_hi})
 Xctrl vdd 0 vctrl ibias iexp1 iexp2 vga_ctrl
 Vport1 iexp1 0 {port1_v_top}

@@ -7,19 +7,25 @@ py=${PYTHON:-python3}
 case $py in /*) ;; */*) py=$root/$py ;; esac
 : "${PDK_ROOT:?run.sh: PDK_ROOT is not set}"
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
-rm -rf "$out"; mkdir -p "$out/cells"
-cp "$root"/cells/vga_quad.spice "$root"/cells/vga_core.spice "$root"/cells/vga_ctrl.spice "$out/cells/"
+rm -rf "$out"; mkdir -p "$out"
 "$py" "$here/runs.py" lay_out "$out"
 
 # Keep ngspice's notes on stderr apart, because they land in the middle of printed lines otherwise.
-# ngspice exits 0 on some failed analyses, so tables.py checks every figure it needs.
-spice() { ngspice -b "$1" > "${1%.sp}.log" 2> "${1%.sp}.err" || { echo "run.sh: ngspice failed on $1 in $(pwd)" >&2; exit 1; }; }
+# A failed run does not stop the study: its exit status stays beside the log, and tables.py lists it
+# with the runs that did not converge (ngspice exits 0 on some failed analyses).
+spice() {
+  local status=0
+  ngspice -b "$1" > "${1%.sp}.log" 2> "${1%.sp}.err" || status=$?
+  echo "$status" > "${1%.sp}.rc"
+  [ "$status" = 0 ] || echo "run.sh: ngspice exit $status on $1 in $(pwd)" >&2
+}
 
 declare -A seconds
 run_part() {
   local started=$SECONDS run deck
   for run in "$out/$1"/*/; do
     cd "$run"
+    if [ -e not_run ]; then echo "run.sh: $(cat not_run), so $run is not run" >&2; continue; fi
     for deck in *.sp; do spice "$deck"; done
   done
   cd "$out"
@@ -33,8 +39,14 @@ run_part drive_core
 run_part crossings
 run_part ctrl_step
 
-for part in drive_core clamp_finding crossings ctrl_step; do
-  echo "== $part (ngspice ${seconds[$part]} s)"
-  "$py" "$here/tables.py" "$part" "$out" | tee "$out/$part.txt"
+status=0
+for part in drive_core bottom_window clamp_finding crossings ctrl_step; do
+  case $part in
+    bottom_window) echo "== $part (drive_core's runs)" ;;
+    *) echo "== $part (ngspice ${seconds[$part]} s)" ;;
+  esac
+  "$py" "$here/tables.py" "$part" "$out" | tee "$out/$part.txt" || status=1
 done
 echo "== make study-ctrl: $SECONDS s"
+[ "$status" = 0 ] || echo "run.sh: some runs failed, did not converge or gave no table; see above" >&2
+exit "$status"

@@ -1,7 +1,7 @@
 core_op_tt: vga_core operating point at vctrl_hi, the figures behind the hand checks of the ac, noise and idd benches
 * stand-in for vga_ctrl exactly as in benches/ac.sp, held at the top step
 .param vcm = 0.9
-.param ibias = 22.8u
+.param ibias = 22u
 Vctrl vctrl 0 {vctrl_hi}
 .param iexp_top = {1.625 * ibias}
 .param share_top = 0.3
@@ -52,7 +52,12 @@ print ibias_ua ctrl_ua iexp1_ua ids_m11_ua ids_m11l_ua ids_mpt1_ua ids_mpt2_ua i
 let ids_m2_ua = abs(@n.x1.xq.xm2.nsg13_lv_nmos[ids]) * 1e6
 let ids_m4_ua = abs(@n.x1.xq.xm4.nsg13_lv_nmos[ids]) * 1e6
 let ids_m10_ua = abs(@n.x1.xm10.nsg13_lv_nmos[ids]) * 1e6
-print ids_m2_ua ids_m4_ua ids_m10_ua
+let ids_m8_ua = abs(@n.x1.xm8.nsg13_lv_pmos[ids]) * 1e6
+let ids_mls1_ua = abs(@n.x1.xmls1.nsg13_lv_pmos[ids]) * 1e6
+let ids_mls2_ua = abs(@n.x1.xmls2.nsg13_lv_pmos[ids]) * 1e6
+let v_ls1_mv = (v(x1.g9) - v(voutn)) * 1e3
+let v_ls2_mv = (v(x1.g10) - v(voutp)) * 1e3
+print ids_m2_ua ids_m4_ua ids_m10_ua ids_m8_ua ids_mls1_ua ids_mls2_ua v_ls1_mv v_ls2_mv
 
 * transconductances
 let gm_m1_us = @n.x1.xq.xm1.nsg13_lv_nmos[gm] * 1e6
@@ -69,7 +74,9 @@ let gm_m9_us = @n.x1.xm9.nsg13_lv_nmos[gm] * 1e6
 let gm_m10_us = @n.x1.xm10.nsg13_lv_nmos[gm] * 1e6
 let gmb_m7_us = @n.x1.xm7.nsg13_lv_pmos[gmb] * 1e6
 let gm_mas2_us = @n.x1.xmas2.nsg13_lv_pmos[gm] * 1e6
-print gm_m1_us gm_m2_us gm_m3_us gm_m4_us gm_m5b_us gm_m5l_us gm_m6b_us gm_m6l_us gm_m7_us gm_m8_us gm_m9_us gm_m10_us gmb_m7_us gm_mas2_us
+let gm_mls1_us = @n.x1.xmls1.nsg13_lv_pmos[gm] * 1e6
+let gm_mls2_us = @n.x1.xmls2.nsg13_lv_pmos[gm] * 1e6
+print gm_m1_us gm_m2_us gm_m3_us gm_m4_us gm_m5b_us gm_m5l_us gm_m6b_us gm_m6l_us gm_m7_us gm_m8_us gm_m9_us gm_m10_us gmb_m7_us gm_mas2_us gm_mls1_us gm_mls2_us
 
 * conductances at fp and voutn
 let gds_m1_us = @n.x1.xq.xm1.nsg13_lv_nmos[gds] * 1e6
@@ -103,6 +110,8 @@ let flicker_m7_pa2hz = @n.x1.xm7.nsg13_lv_pmos[sfl] * 1e17
 let flicker_m8_pa2hz = @n.x1.xm8.nsg13_lv_pmos[sfl] * 1e17
 let flicker_m9_pa2hz = @n.x1.xm9.nsg13_lv_nmos[sfl] * 1e17
 let flicker_m10_pa2hz = @n.x1.xm10.nsg13_lv_nmos[sfl] * 1e17
-print fnt_nmos fnt_pmos flicker_m1_pa2hz flicker_m2_pa2hz flicker_m3_pa2hz flicker_m4_pa2hz flicker_m5b_pa2hz flicker_m5l_pa2hz flicker_m6b_pa2hz flicker_m6l_pa2hz flicker_m7_pa2hz flicker_m8_pa2hz flicker_m9_pa2hz flicker_m10_pa2hz
+let flicker_mls1_pa2hz = @n.x1.xmls1.nsg13_lv_pmos[sfl] * 1e17
+let flicker_mls2_pa2hz = @n.x1.xmls2.nsg13_lv_pmos[sfl] * 1e17
+print fnt_nmos fnt_pmos flicker_m1_pa2hz flicker_m2_pa2hz flicker_m3_pa2hz flicker_m4_pa2hz flicker_m5b_pa2hz flicker_m5l_pa2hz flicker_m6b_pa2hz flicker_m6l_pa2hz flicker_m7_pa2hz flicker_m8_pa2hz flicker_m9_pa2hz flicker_m10_pa2hz flicker_mls1_pa2hz flicker_mls2_pa2hz
 .endc
 .end

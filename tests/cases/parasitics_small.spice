@@ -13,6 +13,8 @@ C10 gt1__1 vss 10f
 C11 gt2__1 vss 11f
 C12 iexp1__1 vss 12f
 C13 iexp2__1 vss 13f
+C14 g9__1 vss 14f
+C15 g10__1 vss 15f
 C100 fn__2 fp 0.5f
 C101 voutp__3 voutp__4 7f
 .ends

@@ -17,7 +17,8 @@ X11 vss__label2xt71 gt2 t2 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u 
 X12 t1__30 gt1__30 vss__label2xt32 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X13 t1 gt1 vss__label0xt39 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X14 t2 gt2 vss__label1xt55 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
-X15 voutp vbp2 fn vdd sg13_lv_pmos w=64u l=0.5u ng=8
+X15 voutp vbp2 fn vdd sg13_lv_pmos w=16u l=0.5u ng=2
+X16 fn vbp2__label0xt5 voutp__5 vdd sg13_lv_pmos w=16u l=0.5u ng=2
 X17 fn vbl vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 X18 vss__label2xt68 gt2__26 t2__26 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X19 t1__label1xt19 gt1__label1xt19 vss vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
@@ -73,10 +74,10 @@ X69 iexp2 vbp2 xt2 vdd sg13_lv_pmos w=64u l=0.5u ng=8
 X70 t1__10 gt1__10 vss__label0xt12 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X71 vss__62 gt2__label2xt20 t2__label2xt20 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X72 t1__label1xt40 gt1__label1xt40 vss__42 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
-X73 voutp voutp__2 vss vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=0.5u pre_layout=0
+X73 voutp g10__2 vss vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=0.5u pre_layout=0
 X74 t2__label1xt28 gt2__label1xt28 vss__70 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X75 vss__10 gt1__label2xt8 t1__label2xt8 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
-X76 voutn voutn vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+X76 voutn g9 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 X77 vss__label2xt44 gt2__2 t2__2 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X78 vbp2 ibias vss vss sg13_lv_nmos w=8u l=1u ng=2
 X79 t2__label1xt19 gt2__label1xt19 vss vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
@@ -111,8 +112,15 @@ X109 x11l vbl vdd vdd sg13_lv_pmos w=8u l=1u ng=1
 X110 vbl ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 X111 vss__label2xt56 gt2__14 t2__14 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
 X112 t1 gt1 vss__label2xt23 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
-X113 vss__2 voutp__label0xt3 voutp__label1xt4 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=0.5u pre_layout=0
+X113 vss__2 g10__label0xt3 voutp__label1xt4 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=0.5u pre_layout=0
 X114 t1__label0xt12 gt1__label0xt12 vss__14 vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=4u l=2u pre_layout=0
+X115 VOUTP VBP2
++ FN VDD SG13_LV_PMOS
++ W=32U L=0.5U NG=4
+X116 g9 vbp1 vdd vdd sg13_lv_pmos w=5u l=1u ng=2
+X117 g9 voutn vss rppd w=0.5u l=35.5u b=0
+X118 g10 vbp1 vdd vdd sg13_lv_pmos w=5u l=1u ng=2
+X119 g10 voutp vss rppd w=0.5u l=35.5u b=0
 Rw0 gt1 gt1__2 0.2
 Rw1 gt1 gt1__label0xt3 0.2
 Rw2 gt1 gt1__label1xt4 0.2
@@ -237,8 +245,8 @@ Rw120 t2 t2__38 0.2
 Rw121 t2 t2__label0xt39 0.2
 Rw122 t2 t2__label1xt40 0.2
 C123 t2__label1xt40 vss 1f
-Rw124 voutp voutp__2 0.2
-Rw125 voutp voutp__label0xt3 0.2
+Rw124 g10 g10__2 0.2
+Rw125 g10 g10__label0xt3 0.2
 Rw126 voutp voutp__label1xt4 0.2
 C127 voutp__label1xt4 vss 1f
 Rw128 vss vss__2 0.2
@@ -303,6 +311,8 @@ Rw186 vss vss__label1xt79 0.2
 Rw187 vss vss__label2xt80 0.2
 Rw188 vss vss__82 0.2
 C189 vss__82 vss 1f
+Rw190 vbp2 vbp2__label0xt5 0.2
+Rw191 voutp voutp__5 0.2
 XMAT1 sa1 vbp1 vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1
 XMAS1 na1 iexp1 sa1 vdd sg13_lv_pmos w=8u l=2u ng=2
 XMAR1 gt1 t1 sa1 vdd sg13_lv_pmos w=8u l=2u ng=2

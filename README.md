@@ -12,7 +12,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
 | `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
-| `vga_core` | the VGA paper's Fig. 1 core, with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis refine vga_core` from the first pass of `katis size vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows 1 to 6 met after extraction at every corner, row 5 on the stand-in and row 1's gain_max by 0.03 dB (18.03 dB at ff_lv_hot); tail references held by one amplifier a tail (`doc/reports/tail-reference.md`, `doc/reports/refine.md`) |
+| `vga_core` | the VGA paper's Fig. 1 core, each diode load's gate lifted by a level shift (a PMOS source at vbp1 into an rppd to the output), with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis refine vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows after extraction in `doc/reports/gain-margin.md`; tail references held by one amplifier a tail (`doc/reports/tail-reference.md`, `doc/reports/refine.md`) |
 | `vga_ctrl` | HBT control generator: npn13G2 pair on a bandgap-referenced drive, current clamp, cascoded ports (`doc/vga_ctrl.md`) | `cells/vga_ctrl.spice` (emitted, sized by `katis size vga_ctrl`) | not yet | rows c1 to c5 met on the schematic; layout pending |
 
 Everything not met or not built stands in `signoff/pending`, with its reason.
@@ -63,4 +63,5 @@ the apt packages, then the layout check and the sign-off.
 | `doc/design_review.rst` | the review record: every finding of the plan's reviews, its fix and what covers it, and the studies of the second reading |
 | `studies/ctrl/` | `vga_ctrl` driving the core's schematic, the clamp over the corners, 24 crossings and transients (`make study-ctrl`, about 3.5 minutes); not part of CI |
 | `scripts/ctrl_ports.py` | writes `benches/ctrl_ports.csv`, the core's iexp port voltages per corner and step, from signoff's `tailref` runs |
+| `studies/gain_margin/` | `study.py`, the level shift against the resistive share of the loads on refine's bench, and `crossings.py`, the extracted core at the crossings of the specification's ranges (`doc/reports/gain-margin.md`); not part of CI |
 | `studies/review2/` | the short simulations behind those cases (`make study-review2`); not part of the product or of CI |

@@ -79,8 +79,11 @@ budget, so row 5 counts the generator at its budget, not at its measured current
 ## c1, c4 and row 7 with the core
 
 The study's runs in this and the following sections (drive_core, clamp_finding, crossings,
-ctrl_step) are of the sizes before the core's refinement, with ibias 20.3 uA. `make study-ctrl`
-was not run again on the generator re-sized for the refined core's 22.8 uA.
+ctrl_step) are of the sizes before the core's refinement, with ibias 20.3 uA. The study now reads
+ibias, N, I_B and I_L from the sizes files, and its run on the core with the level shift and the
+generator re-sized for 22 uA (2026-12-24 18:44 UTC) is summarized in `doc/reports/gain-margin.md`,
+section "The control's bottom step", with the bottom window per corner; the tables below were not
+replaced.
 
 `make study-ctrl`, run *drive_core*: `vga_ctrl` drives the `vga_core` schematic (no wiring
 capacitance), both with ibias 20.3 uA, on the sizes before the core's refinement (the study was not

@@ -223,6 +223,35 @@ to 1 uA, `design/vga_core.sizing.md`), because the tails' feeders and the fold s
 different drain voltages and the lever of 11 multiplies their error. The ports' 2 % then add
 about 7 %.
 
+## Attempts with the level shift
+
+Issue 29 gave each load a level shift (`doc/reports/gain-margin.md`) and refine two more variables,
+I_LS over ibias and R_LS's squares. Each attempt below started at the committed sizes of the one
+before (`katis refine vga_core --start sizes`), on the wiring of the latest extraction; the
+figures are each run's chosen point on refine's bench, worst over the ten corners (peaking also
+over the crossing that attempt 17 added). The 2026-12-24 times are when each run ended.
+
+| attempt | what changed | gain_max | bw_min | supply | cascode | peaking | tail_match bound |
+|---|---|---|---|---|---|---|---|
+| 10 (15:57 UTC) | shift at I_LS 0.3 ibias and 70 squares, start at the study's best point; I_L read from the cascode | 19.39 dB | 137.9 MHz | 2.580 mA | 82.6 mV | 0.00 dB | 7.9 % |
+| 11 (16:14) | wiring of the shifted layout | 19.51 dB | 134.9 MHz | 2.540 mA | 83.2 mV | 0.00 dB | 7.8 % |
+| 12 (16:36) | the loads' gate wiring (47 fF), cascode margin 40 mV, tail_match's figure 8.46 % from the extracted samples | 18.10 dB | 111.4 MHz | 1.690 mA | 101.1 mV | 0.33 dB | 9.1 % |
+| 13 (16:44) | start with I_LS 0.6 ibias and 37 squares | 18.87 dB | 161.9 MHz | 2.667 mA | 95.4 mV | 0.90 dB | 8.4 % |
+| 14 (16:51) | peaking held 0.2 dB under its row for the extraction | 18.85 dB | 159.6 MHz | 2.634 mA | 95.2 mV | 0.76 dB | 8.4 % |
+| 15 (17:00) | wiring of attempt 14's layout | 18.89 dB | 159.4 MHz | 2.655 mA | 93.1 mV | 0.71 dB | 8.3 % |
+| 16 (17:14) | tails at 4 um and twice the width, tail_match's figure 7.42 % | 19.22 dB | 156.3 MHz | 2.633 mA | 90.6 mV | 0.75 dB | 7.9 % |
+| 17 (17:56) | peaking also at ff, 1.32 V, 0 C with res and cap wcs | 18.64 dB | 153.3 MHz | 2.655 mA | 90.5 mV | 0.78 dB | 8.0 % |
+| 18 (18:15) | wiring of attempt 17's layout | 18.75 dB | 153.1 MHz | 2.655 mA | 90.5 mV | 0.76 dB | 7.7 % |
+| 19 (18:29) | wiring of attempt 18's layout (committed) | 18.89 dB | 153.6 MHz | 2.655 mA | 90.5 mV | 0.76 dB | 7.5 % |
+
+Attempt 12 shows what the guards cost when none of them is set aside: started from attempt 11's
+point, which peaked by 3.5 dB with the gate wiring and missed tail_match's new figure, COBYLA
+left for a low current and stopped at 18.10 dB. Attempt 13 started from a shorter R_LS at more
+current instead. Attempts 17 to 19 each moved the quad (L from 0.47 to 0.42 um, V_DSAT from
+0.107 to 0.100 V), which widens it and adds 1.5 to 2.6 % of fold wiring at the next extraction,
+so the back-annotation did not close within this issue (signoff/pending,
+`katis:step:backannotation`). I_L's window stays out of reach at 17.0 % (ff_hv_cold), as before.
+
 ## Against differential evolution
 
 Run: `katis refine vga_core --baseline --max-evals 200 --jobs 5` (the command of `make
