@@ -147,3 +147,8 @@ other cores of the machine: the tests took 164 s, `katis check` 3 s and the sign
 593 s of them in its spec group. 814 s on a24ca7a (the redrawn core layout, every row of vga_core met after
 extraction), 2026-12-24 07:51 to 08:05 UTC, while `signoff sim` ran the crossings on other cores:
 the tests took 137 s, `katis check` 3 s and the signoff run 654 s, 524 s of them in its spec group.
+1035 s on 2c2222b (the level shift in the loads, the tails at 4 um, the rows load_saturation,
+peaking and peaking_crossed with the `crossed` bench at ten corners, and the test of the peaking
+against a second simulation), 2026-12-24 19:04 to 19:21 UTC, on a clean clone pinned to two cores
+with an empty HOME: the tests took 214 s (760 passed), `katis check` 4 s and the signoff run
+791 s, 672 s of them in its spec group and 119 s in its faults group.
