@@ -129,8 +129,11 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
     except AC.Invalid as err:
         raise BenchError(f"{where}: {err}") from None
 
+    try:
+        peaks = AC.peaks(text, n)
+    except AC.Invalid as err:
+        raise BenchError(f"{where}: {err}") from None
     headroom = {}
-    peaks = {}
     shares = {}
     single = {}
     for line in text.splitlines():
@@ -140,13 +143,6 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
                 raise BenchError(f"{where}: unparsed headroom line {line.strip()!r}")
             headroom[int(_number(words[1], "a headroom step"))] = {key: _number(word, f"{key} in {where}")
                                                                   for key, word in zip(words[2::2], words[3::2])}
-        elif line.startswith("peak "):
-            if len(words) != 4 or words[2] != "peaking_db":
-                raise BenchError(f"{where}: unparsed peak line {line.strip()!r}")
-            step = int(_number(words[1], "a peak step"))
-            if step in peaks:
-                raise BenchError(f"{where}: peak line for step {step} twice")
-            peaks[step] = _number(words[3], f"peaking_db in {where}")
         elif line.startswith("load share "):
             if len(words) != 7 or words[3::2] != ["il_p_ua", "il_n_ua"]:
                 raise BenchError(f"{where}: unparsed load line {line.strip()!r}")
@@ -159,8 +155,6 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
                 single[match[1]] = _number(match[2], f"{match[1]} in {where}")
     if sorted(headroom) != list(range(1, n + 1)):
         raise BenchError(f"{where}: headroom lines for steps {sorted(headroom)}, not 1 to {n}")
-    if sorted(peaks) != list(range(1, n + 1)):
-        raise BenchError(f"{where}: peak lines for steps {sorted(peaks)}, not 1 to {n}")
     if sorted(shares) != ["0.98", "1.02"]:
         raise BenchError(f"{where}: load lines for shares {sorted(shares)}, not 0.98 and 1.02")
     missing = [name for name in TOP_FIGURES if name not in single]
@@ -176,7 +170,7 @@ def reduce(text, corner, il_target_ua, i_b_ua, where):
         "cascode_mv": min(step["cascode_mv"] for step in headroom.values()),
         "tail_mv": min(step["tail_mv"] for step in headroom.values()),
         "load_mv": min(step["load_mv"] for step in headroom.values()),
-        "peaking_db": max(peaks.values()),
+        "peaking_db": max(peaks),
         "il_low_pct": 100 * (min(loads) / il_target_ua - 1), "il_high_pct": 100 * (max(loads) / il_target_ua - 1),
         "eta_top": single["eta_top"], "il_top_ua": single["il_top_ua"], "lever_top": single["lever_top"],
         "tail_net_lo_pct": 100 * (first["t1_ua"] - first["t2_ua"]) / i_b_ua,

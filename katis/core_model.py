@@ -66,9 +66,10 @@ RPPD_OHM_PER_SQ = 260.0
 RPPD_W_UM = 0.5
 # each load's gate sits V_LS = I_LS R_LS above its drain: a copy of M11 at SHIFT_RATIO ibias feeds an rppd of
 # SHIFT_SQUARES squares, so that V(out) = V_GS9 - V_LS gives the cascode its headroom back at 1.08 V; the first
-# pass starts from the gain-margin study's best point (doc/reports/gain-margin.md) and refine sizes both
-SHIFT_RATIO = 0.3
-SHIFT_SQUARES = 70.0
+# pass starts at the gain-margin study's best case with the loads' gate wiring (doc/reports/gain-margin.md) and
+# refine sizes both
+SHIFT_RATIO = 0.8
+SHIFT_SQUARES = 35.0
 
 L1_CHOICES = (0.35, 0.5, 0.7)
 # the tail ratio N, each with the least I_L that the lever allows and one ibias more (architecture section 4)
@@ -131,12 +132,12 @@ class SizeError(Exception):
 
 
 def wiring():
-    """The fold nodes' and outputs' wiring, back-annotated from the last extraction (design/vga_core.parasitics.json)."""
+    """The fold nodes', outputs' and load gates' wiring, back-annotated from the last extraction (design/vga_core.parasitics.json)."""
     try:
         found = parasitics.wiring()
     except parasitics.InputError as err:
         raise SizeError(str(err)) from None
-    return {"fold": found["fold"], "out": found["out"]}
+    return {"fold": found["fold"], "out": found["out"], "load_gate": found["load_gate"]}
 
 
 # the paper's equations
@@ -399,7 +400,7 @@ def components(corner, design):
         parts[step] = {
             "op": op, "g_fold": g_fold, "g_cascode": g_cascode, "eta": g_cascode / (g_cascode + g_fold),
             "gm_eff": m1["gm"] - m3["gm"], "g_out": m9["gm"] + m9["gds"], "gm9": m9["gm"], "gds9": m9["gds"],
-            "tau_gate": op["r_shift"] * (m9["cgg"] - m9["cgd"]) if mls else 0.0,
+            "tau_gate": op["r_shift"] * (m9["cgg"] - m9["cgd"]) if mls else 0.0, "r_shift": op["r_shift"] if mls else 0.0,
             "c_out_devices": (m9["cdd"] + m7["cdd"]) if mls else m9["cgg"] + m9["cdd"] - 2 * m9["cgd"] + m7["cdd"],
             "c_fold_devices": m1["cdd"] + m3["cdd"] + m5["cdd"] + m7["cgs"] + (m7["cdd"] - m7["cgd"]),
             "s_fold": m1["sid"] + m3["sid"] + m5["sid"], "s_out": m9["sid"] + s_shift, "s_cascode": m7["sid"],
@@ -422,7 +423,8 @@ def figures(parts, ibias, cl_f, wired=None):
         f_out = part["g_out"] * scale / (2 * math.pi * c_out)
         f_fold = (part["g_cascode"] + part["g_fold"]) * scale / (2 * math.pi * c_fold)
         if part["tau_gate"] > 0:
-            bw = shifted_load_bandwidth(part["gm9"] * scale, part["gds9"] * scale, c_out, part["tau_gate"] * scale, f_fold)
+            tau = part["tau_gate"] * scale + part["r_shift"] * wired["load_gate"]
+            bw = shifted_load_bandwidth(part["gm9"] * scale, part["gds9"] * scale, c_out, tau, f_fold)
         else:
             bw = two_pole_bandwidth(f_out, f_fold)
         result[step] = {"gain": gain, "f_out": f_out, "f_fold": f_fold, "bw_hz": bw,

@@ -36,7 +36,7 @@ PEAKING_EXTRACTION_DB = 0.2
 TAIL_IBIAS_UA = 22.0
 CASCODE_MISMATCH_MV = 40.0
 TAIL_NET_UPPER_PCT = 7.42
-SUPPLY_LIMIT_MA = 3.0
+TAIL_SIGMA_PCT = 0.74
 TAIL_CORNER = "ss_lv_cold"
 TAIL_MATCH_CORNERS = ("ss_lv_cold", "ss_lv_hot")
 MAX_EVALS = 200
@@ -164,7 +164,7 @@ def point_of(design, tt):
                  "shift_squares": design["shift_squares"]})
 
 
-def unset(worst, key, unit, form=".0f"):
+def figure_at(worst, key, unit, form=".0f"):
     value, corner = worst.get(key, (math.nan, ""))
     return f"{value:{form}} {unit} at {corner}" if math.isfinite(value) else "not yet simulated"
 
@@ -185,9 +185,9 @@ def words(point, result):
         "quad_l": f"chosen by katis refine from {VARIABLES[3][1]:g} to {VARIABLES[3][2]:g} um",
         "rb": f"chosen by katis refine: the fold node sits about this far under vdd, which M5's and M7's headroom share",
         "shift": (f"I_LS and R_LS chosen by katis refine: V_LS takes the load's output down so that the cascode keeps "
-                  f"its headroom (least {unset(worst, 'cascode_headroom', 'mV')}) while the load keeps its own saturation "
-                  f"(least {unset(worst, 'load_saturation', 'mV')}) and peaking stays at most {PEAKING_DB:g} dB "
-                  f"(greatest {unset(worst, 'peaking', 'dB', '.2f')})"),
+                  f"its headroom (least {figure_at(worst, 'cascode_headroom', 'mV')}) while the load keeps its own saturation "
+                  f"(least {figure_at(worst, 'load_saturation', 'mV')}) and peaking stays at most {PEAKING_DB:g} dB "
+                  f"(greatest {figure_at(worst, 'peaking', 'dB', '.2f')})"),
     }
 
 
@@ -252,7 +252,7 @@ def margins(figures, goals, point):
     found["noise_in"] = (1 - noise[0] / goals["noise_nv"], noise)
     supply = worst("supply_ma", False)
     found["supply_current"] = (1 - supply[0] / goals["supply_ma"], supply)
-    found["supply_limit"] = (1 - supply[0] / goals.get("supply_limit_ma", SUPPLY_LIMIT_MA), supply)
+    found["supply_limit"] = (1 - supply[0] / goals["supply_limit_ma"], supply)
     low, high = worst("il_low_pct", True), worst("il_high_pct", False)
     il = max((-low[0], low[1]), (high[0], high[1]), key=lambda pair: pair[0])
     found["il_window"] = (1 - il[0] / IL_WINDOW_PCT, il)
@@ -288,10 +288,6 @@ def tail_match_bound(figures, limit_db, where=TAIL_MATCH_CORNERS, floor=True):
         bounds.append((entry["tail_net_lo_pct"] * 10 ** ((limit_db - entry["gain_min_db"]) / 20), name))
     value, name = min(bounds)
     return (math.floor(value * 10) / 10 if floor else value), name
-
-
-# tails' mismatch at ss_lv_cold, % of I_B, estimated for the 4 um tails as above
-TAIL_SIGMA_PCT = 0.74
 
 
 def tail_net_upper(ibias_ua):
@@ -669,7 +665,7 @@ def at_limits(limits=spec.LIMITS):
     return {"gain_max_db": bound("gain_max", "min"), "gain_min_db": bound("gain_min", "max"),
             "bw_min_mhz": bound("bw_min", "min"), "bw_spread_pct": bound("bw_spread", "max"),
             "noise_nv": bound("noise_in", "max"), "supply_ma": bound("supply_current", "max"),
-            "gain_min_limit_db": bound("gain_min", "max")}
+            "gain_min_limit_db": bound("gain_min", "max"), "supply_limit_ma": bound("supply_current", "max")}
 
 
 def first_meeting(history, limits, names):

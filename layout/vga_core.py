@@ -36,8 +36,7 @@ ARRAYS = [
      "rows": ["ABCBA"]},
     {"name": "rb", "resistor": "RB"},
     # the load, its level shift and the shift's sources side by side, because each gate's wiring with R_LS sets
-    # where the load turns inductive
-    # the shifted loads' gates are a net of their own, which narrow fingers cannot hold over the active
+    # where the load turns inductive; the gates' tracks run under the load, whose fingers are too narrow for them
     {"name": "load", "kind": "nmos", "fingers": 1, "matched": True, "tracks_under": True,
      "devices": {"A": "M9", "B": "M10"},
      "rows": ["ABBA"]},

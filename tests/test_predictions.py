@@ -8,7 +8,7 @@ from katis import core_model, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "ss_lv_hot"
-SCHEMATIC = {"fold": 0.0, "out": 0.0}
+SCHEMATIC = {"fold": 0.0, "out": 0.0, "load_gate": 0.0}
 
 
 def simulated(bench, *extra):

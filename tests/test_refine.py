@@ -73,7 +73,7 @@ def test_rows_and_tail_difference_from_the_steps():
 
 @pytest.mark.parametrize("drop, says", [
     (("headroom 5",), "headroom lines for steps"),
-    (("peak 4",), "peak lines for steps"),
+    (("peak 4",), "8 peak lines, SIGNOFF_VCTRL_N is 9"),
     (("load share 1.02",), "load lines for shares"),
     (("vn_in_nv",), "no vn_in_nv"),
     (("step 3",), "step lines"),
@@ -90,9 +90,9 @@ def test_a_missing_line_fails(drop, says):
     ("load_mv 120.0", "load_mv", "unparsed headroom line"),
     ("load_mv 120.0", "load_mv high", "not a finite number"),
     ("peak 3 peaking_db 0.2", "peak 3 peaking_db x", "not a finite number"),
-    ("peak 3 peaking_db 0.2", "peak 3 peaking 0.2", "unparsed peak line"),
-    ("peak 3 peaking_db 0.2", "peak 3 peaking_db 0.2 dB", "unparsed peak line"),
-    ("peak 3 peaking_db 0.2", "peak 2 peaking_db 0.2", "peak line for step 2 twice"),
+    ("peak 3 peaking_db 0.2", "peak 3 peaking 0.2", "does not parse as a peak"),
+    ("peak 3 peaking_db 0.2", "peak 3 peaking_db 0.2 dB", "does not parse as a peak"),
+    ("peak 3 peaking_db 0.2", "peak 2 peaking_db 0.2", "the peak of step 2 repeats"),
     ("peak 3 peaking_db 0.2", "peak three peaking_db 0.2", "not a finite number"),
 ], ids=["nan", "name", "no load_mv", "load_mv bare", "load_mv word", "peak word", "peak name", "peak extra",
         "peak twice", "peak step"])
@@ -559,7 +559,7 @@ def test_scores_add_the_penalty_for_every_shortfall():
 
 def test_first_meeting_takes_the_specification_limits_and_the_guards_named():
     plain = {"gain_max_db": 18.0, "gain_min_db": -6.0, "bw_min_mhz": 100.0, "bw_spread_pct": 20.0, "noise_nv": 10.0,
-             "supply_ma": 3.0, "gain_min_limit_db": -6.0}
+             "supply_ma": 3.0, "gain_min_limit_db": -6.0, "supply_limit_ma": 3.0}
     evaluated = scored
     # 18.5 dB misses refine's 19 dB but meets the limit; 17.9 dB misses both
     history = [evaluated(1, gain_max_db=17.9), evaluated(2, gain_max_db=18.5, cascode_mv=60.0), evaluated(3, gain_max_db=18.5)]

@@ -1,9 +1,3 @@
-"""The extracted core at the crossings that the specification's ranges allow, once, outside CI.
-
-A copy of signoff/vga.toml whose corners are the crossings is written under build/studies/crossings and
-`signoff sim` runs its ac and idd benches there on the extracted netlist, with the ac bench's mismatch
-samples at the crossings named in SAMPLED.
-"""
 import argparse
 import re
 import subprocess

@@ -1,11 +1,3 @@
-"""Gain margin at 1.08 V: the level shift and the resistive share of the loads on refine's bench.
-
-Every case starts from the diode-load core of commit cc20dbc (its design/vga_core.sizes.json and
-design/vga_quad.sizes.json, read from git), moves I_L and M9 as its row of CASES says, and draws its
-load: the level shift as the emitter writes it (MLSk at vbp1 into RLSk from the load's gate to its
-output), the diode with the gate on the output, or the share, a diode with an rppd from each output
-to vss. Each case is one ngspice run a corner of benches/refine.sp.
-"""
 import argparse
 import concurrent.futures
 import json
@@ -21,6 +13,7 @@ from katis import core_bench, core_model, gmid, refine, spec  # noqa: E402
 from katis.core_sizes import write_sizes  # noqa: E402
 
 OUT = ROOT / "build" / "studies" / "gain_margin"
+# the diode-load core that every case starts from
 START_COMMIT = "cc20dbc"
 # tail_match's upper figure of the review of the gain margin: the extracted diode-load core's mean + 3 sigma
 TAIL_UPPER_PCT = 7.77
