@@ -152,3 +152,5 @@ peaking and peaking_crossed with the `crossed` bench at ten corners, and the tes
 against a second simulation), 2026-12-24 19:04 to 19:21 UTC, on a clean clone pinned to two cores
 with an empty HOME: the tests took 214 s (760 passed), `katis check` 4 s and the signoff run
 791 s, 672 s of them in its spec group and 119 s in its faults group.
+1171 s on f62ef74 (the reread of 2c2222b: no change to any bench's figures), 2026-12-24 19:54 to
+20:14 UTC, the same way; 760 tests passed and the verdict is the same.
