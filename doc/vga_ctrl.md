@@ -11,7 +11,7 @@ netlist `cells/vga_ctrl.spice` is emitted from `design/vga_ctrl.sizes.json`, whi
 | port | direction | what |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
-| `vctrl` | input voltage | 0 V to vdd from a low-impedance source; the gain steps run from 0.2 V to 0.8 V |
+| `vctrl` | input voltage | 0 V to vdd; the gain steps run from 0.2 V to 0.8 V |
 | `ibias` | input current | 22 uA sourced from vdd, the same reference as the core's |
 | `iexp1` | output current | sourced into the core's `iexp1` node, at reference level |
 | `iexp2` | output current | drawn from the core's `iexp2` node, at reference level |
@@ -70,10 +70,10 @@ after extraction).
 | c5 `ctrl_vce` | `ctrl.vce_max_v` | 0.800 V | ff_hv_cold | at most 1.0 V |
 | `ctrl_one_chip_per_sample` | `ctrl.chip_redraw_na` | 0 nA in every sample | tt | at most 1 nA |
 
-The span is largest cold (42.64 dB at ss_lv_cold in the last pass of the why-report, "Sizing of
-vga_ctrl", section "Every corner", with the ports at 0.5 V), because the drive's scale V_T / k is
-PTAT. c4 is under 1 % at every corner, so I_EXP1 rises by less than 1 % from step 9 to
-V_ctrl = VDD. Under mismatch it can rise by more (see Mismatch beyond c3).
+The span is largest at ss_lv_cold, 42.64 dB in the last pass of the why-report ("Sizing of
+vga_ctrl", section "Every corner", ports at 0.5 V). c4 is under 1 % at every corner, so I_EXP1
+rises by less than 1 % from step 9 to V_ctrl = VDD. Under mismatch it can rise by more (see
+Mismatch beyond c3).
 
 ## Supply current
 
