@@ -435,7 +435,9 @@ Checks and what they leave out
      - leaves out
    * - ``signoff run`` drc
      - the kit's KLayout deck on ``vga_quad`` and ``vga_core``
-     - density rules (neither cell is a finished tile), antenna rules
+     - density rules (neither cell is a finished tile), antenna rules; the deck's LU.b passes an
+       n+ Activ shape once any part of it lies within 20 um of a p+ tie, so the middle of a long
+       finger or row far from every tie passes it (``make check-layout`` checks every part)
    * - ``signoff run`` lvs
      - devices, nets, ports and their order, W and L of every transistor, on both cells
      - the finger count (only ``m`` multiplies there), which ``make check-layout`` counts against
@@ -443,8 +445,13 @@ Checks and what they leave out
    * - ``make check-layout``
      - on both cells: each device's centroid within 5 nm of its array's in every matched array
        (the tail mirrors among them), a dummy at each row end, every transistor inside a closed
-       ring of its kind (p+ for NMOS, n+ in NWell for PMOS), finger counts against the sizes files
-     - that a dummy is tied off (LVS drops only shorted dummies, so an untied one fails LVS);
+       ring of its kind (p+ for NMOS, n+ in NWell for PMOS), finger counts against the sizes files;
+       on the whole cell, every part of n+ Activ outside NWell within 20 um of a p+ tie and every
+       part of p+ Activ in NWell within 20 um of an n+ tie (the kit's LU.b and LU.a), a tie being
+       Activ of its kind with a contact (``tests/test_check_layout.py``: each just inside and just
+       past 20 um, a diagonal, a ring's hole, and the built cells with their inner ties deleted)
+     - that a tie is wired to its rail; the kit's other latch-up rules;
+       that a dummy is tied off (LVS drops only shorted dummies, so an untied one fails LVS);
        the amplifier tails' array ``amp_tail`` (MAT1 and MAT2, one finger each), which cannot be
        common centroid, gets no centroid or dummy check
    * - ``[[fault]] guard_ring_gap``

@@ -8,6 +8,13 @@ from collections import namedtuple
 import klayout.db as db
 
 CENTROID_LIMIT_NM = 5.0
+# The kit's latch-up rules LU.a and LU.b (SG13G2 layout rules, section 7.2): every part of p+ Activ in NWell
+# within 20 um of an n+ NWell tie, every part of n+ Activ outside NWell within 20 um of a p+ substrate tie.
+# The reach of a tie is its Minkowski sum with a polygon of LATCHUP_SIDES sides inside the 20 um circle, so
+# the check errs on the strict side by at most 20 um (1 - cos(pi / 64)), 24 nm.
+LATCHUP_REACH_UM = 20.0
+LATCHUP_SIDES = 64
+CONT = (6, 0)
 UNIT_NAME = re.compile(r"^(?P<array>[a-z0-9]+(?:_[a-z0-9]+)*)_(?P<device>[a-z0-9]+)_(?P<role>unit|part)$")
 ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
 RINGS = {"nmos": "p+ ring (Activ and pSD, outside NWell)", "pmos": "n+ ring (Activ in NWell, not pSD)"}
@@ -229,6 +236,46 @@ def check_guard_rings(name, units, holes, dbu_nm):
     return lines, faults
 
 
+def latchup_reach(ties, radius_dbu):
+    """The region within radius of the ties, taken piece by convex piece so that no hole of a ring is filled."""
+    step = 2.0 * math.pi / LATCHUP_SIDES
+    pen = db.Polygon([db.Point(round(radius_dbu * math.cos(k * step)), round(radius_dbu * math.sin(k * step)))
+                      for k in range(LATCHUP_SIDES)])
+    reach = db.Region()
+    for poly in ties.merged().each():
+        for piece in poly.decompose_convex():
+            reach.insert(db.Polygon(piece).minkowski_sum(pen, False))
+    return reach.merged()
+
+
+def check_latchup(layout, top, dbu_nm):
+    """LU.a and LU.b of the kit over the whole flattened layout. A tie is Activ of its kind with a contact on it."""
+    act, psd, nwell, cont = (flat(layout, top, layer) for layer in (ACTIV, PSD, NWELL, CONT))
+    if act.is_empty():
+        return [], ["latch-up: the layout has no Activ (1/0), so LU.a and LU.b cannot be judged"]
+    rules = [("LU.b", "n+ Activ outside NWell", (act - psd) - nwell,
+              "a p+ substrate tie (Activ and pSD outside NWell, with a contact)", ((act & psd) - nwell).interacting(cont)),
+             ("LU.a", "p+ Activ in NWell", (act & psd) & nwell,
+              "an n+ NWell tie (Activ in NWell, not pSD, with a contact)", ((act - psd) & nwell).interacting(cont))]
+    radius = int(round(LATCHUP_REACH_UM * 1000.0 / dbu_nm))
+    lines, faults = [], []
+    for rule, what, diffusion, tie, ties in rules:
+        if diffusion.is_empty():
+            lines.append(f"latch-up {rule}: no {what} in the layout, nothing to judge")
+            continue
+        far = (diffusion - latchup_reach(ties, radius)).merged()
+        if far.is_empty():
+            lines.append(f"latch-up {rule}: every part of {what} lies within {LATCHUP_REACH_UM:.1f} um of {tie} "
+                         f"({ties.merged().count()} ties)")
+            continue
+        spots = sorted(((b.center().y, b.center().x) for b in (p.bbox() for p in far.each())))
+        listed = ", ".join(f"({x * dbu_nm / 1000:.3f}, {y * dbu_nm / 1000:.3f})" for y, x in spots[:4])
+        more = f" and {len(spots) - 4} more" if len(spots) > 4 else ""
+        faults.append(f"latch-up {rule}: {len(spots)} parts of {what} lie more than {LATCHUP_REACH_UM:.1f} um from "
+                      f"{tie}, {far.area() * (dbu_nm / 1000) ** 2:.2f} um2 in all, around {listed}{more} um")
+    return lines, faults
+
+
 def fingers(n):
     return f"{n} gate finger{'' if n == 1 else 's'}"
 
@@ -283,7 +330,8 @@ def check_loose_gates(layout, top, units, dbu_nm):
 def main(argv=None):
     ap = argparse.ArgumentParser(
         description="Layout check of unit arrays: common centroid and end dummies of matched arrays, "
-                    "a closed guard ring of the right kind round every unit, finger counts against the sizes files.")
+                    "a closed guard ring of the right kind round every unit, finger counts against the sizes files, "
+                    "and the kit's latch-up rules LU.a and LU.b (every part of an Activ within 20 um of a tie).")
     ap.add_argument("gds")
     ap.add_argument("--top")
     ap.add_argument("--sizes", action="append", default=[],
@@ -330,6 +378,10 @@ def main(argv=None):
     else:
         print("finger counts not checked: no --sizes given")
     faults += check_loose_gates(layout, top, units, dbu_nm)
+    lines, found = check_latchup(layout, top, dbu_nm)
+    for line in lines:
+        print(line)
+    faults += found
 
     for f in faults:
         print(f"check_layout: FAIL {f}")

@@ -75,7 +75,6 @@ RAIL_PINS = {"vdd": "m56", "vss": "tail"}
 FOLD_NODES = ["fp", "fn"]
 
 UNIT_GAP = 600                 # Activ to Activ between units
-ROW_GAP = 800
 TRACK_MARGIN = 100             # Metal2 track to the Activ edge
 TRACK_GAP = 250
 MAX_TRACK_GAP = 1000
@@ -88,7 +87,7 @@ BUS_START = 500                # gate pad top to the first bus
 RING_CLEAR = 1200
 TAPS = {"nmos": ("ptap1", 800, "vss"), "pmos": ("ntap1", 1000, "vdd")}
 TIE_END_GAP = 600              # the tie stripe's Activ to the ring's, joined in Metal1 only
-WELL_TIE_GAP = 600             # a row's buses or pSD to the n+ tie stripe between PMOS rows
+ROW_TIE_GAP = 600              # a row's buses or pSD to the tie stripe between rows, and the stripe to the next row
 NWELL_OVER_RING = 400
 PSD_OVER = 180
 ARRAY_GAP = 3000
@@ -325,7 +324,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
     cell = ly.create_cell(f"vga_core_{name}")
     pitch = act.width() + UNIT_GAP
     row_bottom = min([act.bottom] + [ya for tracks in row_tracks for ya, _ in tracks.values()]) - 300
-    row_gap = ROW_GAP if kind == "nmos" else 2 * WELL_TIE_GAP + tap_w
+    row_gap = 2 * ROW_TIE_GAP + tap_w
     row_pitch = buses_y[bus_nets[-1]][1] - row_bottom + row_gap
     width = max(len(row) for row in spec["rows"]) + 2
     lines = []
@@ -351,14 +350,14 @@ def draw_array(ly, lay, spec, sizes, netlist):
                    tap_w, tap)
     sides = ring(ly, lay, cell, x0, y0, x1, y1, tap_w, tap)
 
-    # PMOS rows also get an n+ tie between them, joined to the ring in Metal1 at both ends, to keep
-    # every p+ Activ within the 20 um of the kit's latch-up rule (LU.a).
-    if kind == "pmos":
-        for r in range(1, len(spec["rows"])):
-            ty = (r - 1) * row_pitch + buses_y[bus_nets[-1]][1] + WELL_TIE_GAP
-            metal = tap_stripe(ly, lay, cell, x0 + tap_w + TIE_END_GAP, ty, x1 - x0 - 2 * (tap_w + TIE_END_GAP),
-                               tap_w, tap)
-            box(cell, lay["m1"], sides[2].left, metal.bottom, sides[3].right, metal.top)
+    # A tie stripe of the ring's kind between every two rows, joined to the ring in Metal1 at both ends,
+    # keeps every Activ of the array within the 20 um of the kit's latch-up rules: p+ in NWell of an n+ tie
+    # (LU.a), n+ outside NWell of a p+ tie (LU.b). Every row then sees a tie, or the ring, above and below it.
+    for r in range(1, len(spec["rows"])):
+        ty = (r - 1) * row_pitch + buses_y[bus_nets[-1]][1] + ROW_TIE_GAP
+        metal = tap_stripe(ly, lay, cell, x0 + tap_w + TIE_END_GAP, ty, x1 - x0 - 2 * (tap_w + TIE_END_GAP),
+                           tap_w, tap)
+        box(cell, lay["m1"], sides[2].left, metal.bottom, sides[3].right, metal.top)
     strap = rail_strap(cell, lay, sides[1], x1)
     lines.append((rail, strap))
     if kind == "pmos":

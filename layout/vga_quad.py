@@ -7,7 +7,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from draw import (LayoutError, M1_PAD_W, VIA_ENC, box, clean_top, label, make_unit, new_layout, ring,  # noqa: E402
-                  write_gds)
+                  tap_stripe, write_gds)
 
 # drain, gate, source (VGA paper, Fig. 1)
 # Change these only together with QUAD_NETS in katis/emit.py, which writes the netlist.
@@ -29,7 +29,8 @@ BUS_H = 500
 BUS_GAP = 500
 UNIT_GAP = 600                         # Activ to Activ between units
 RING_W = 500                           # ptap1 width
-RING_CLEAR = 1200                      # from the drawn row to the ring's Activ
+RING_CLEAR = 1200                      # from the drawn row to the ring's Activ, and to the centre tie's
+TIE_END_GAP = 600                      # the centre tie's Activ to the ring's, joined in Metal1 only
 
 
 def tie_dummy(cell, lay, act, stripes, pad):
@@ -81,19 +82,37 @@ def draw_quad(ly, lay, data, sizes_path):
                              tracks_y, buses_y)[0]
              for name in NETS}
 
+    # The row is split at its centre by a p+ tie from the ring's bottom side to its top, so that no part of a
+    # finger lies more than 20 um from a substrate tie (the kit's latch-up rule LU.b): the fingers are too tall
+    # for the ring's top and bottom sides to reach their middle, and the row too long for its left and right.
+    # A dummy on each side of the tie gives the units beside it the neighbours that the inner ones have.
+    # Each half holds as many units of each device as the other, so that every centroid stays the array's.
+    half = len(pattern) // 2
+    left, right = list(pattern[:half]), list(pattern[half:])
+    unbalanced = [name for name in sorted(NETS) if left.count(name) != right.count(name)]
+    if unbalanced:
+        raise LayoutError(f"{sizes_path}: the pattern's halves hold unequal units of {', '.join(unbalanced)}, "
+                          f"so the centre tie would move their centroids")
     pitch = act.width() + UNIT_GAP
     per_end = data["dummies"]["per_row_end"]
-    row = ["dummy"] * per_end + list(pattern) + ["dummy"] * per_end
-    xs = [i * pitch for i in range(len(row))]
-    for i, (name, x) in enumerate(zip(row, xs)):
+    tie_reach = act.left - tie_x                  # a dummy's tie Metal1 beyond its Activ
+    # (name, x, mirrored): dummies face their tie, the ring at the row's ends and the centre tie in the middle
+    row, x = [], 0
+    for name in ["dummy"] * per_end + left + ["dummy"]:
+        row.append((name, x, name == "dummy" and len(row) >= per_end))
+        x += pitch
+    centre_x0 = row[-1][1] + act.right + tie_reach + RING_CLEAR
+    x = centre_x0 + RING_W + RING_CLEAR - tie_x
+    for i, name in enumerate(["dummy"] + right + ["dummy"] * per_end):
+        row.append((name, x, name == "dummy" and i > 0))
+        x += pitch
+    for name, x, mirrored in row:
         if name == "dummy":
-            if i < len(row) / 2:
-                trans = db.Trans(x, 0)
-            else:   # mirrored, so that its tie faces the ring on the right
-                trans = db.Trans(db.Trans.M90, x + act.left + act.right, 0)
+            trans = db.Trans(db.Trans.M90, x + act.left + act.right, 0) if mirrored else db.Trans(x, 0)
             top.insert(db.CellInstArray(dummy.cell_index(), trans))
         else:
             top.insert(db.CellInstArray(units[name].cell_index(), db.Trans(x, 0)))
+    xs = [x for _, x, _ in row]
 
     # tracks and buses
     first = xs[per_end] + stripes[0][0] - M1_PAD_W
@@ -110,9 +129,14 @@ def draw_quad(ly, lay, data, sizes_path):
     ry0 = act.bottom - 560 - RING_CLEAR - RING_W
     ry1 = clean_top(ly, lay, ry0, buses_y[BUSES[-1]][1] + RING_CLEAR + RING_W, RING_W)
     sides = ring(ly, lay, top, rx0, ry0, rx1, ry1, RING_W)
+    centre = tap_stripe(ly, lay, top, centre_x0, ry0 + RING_W + TIE_END_GAP, RING_W,
+                        ry1 - ry0 - 2 * (RING_W + TIE_END_GAP))
+    box(top, lay["m1"], centre.left, sides[0].bottom, centre.right, sides[1].top)
     tie_y0, tie_y1 = act.bottom - 560, act.bottom - 300
     box(top, lay["m1"], rx0 + 170, tie_y0, xs[0] + tie_x + 10, tie_y1)
     box(top, lay["m1"], xs[-1] + act.left + act.right - tie_x - 10, tie_y0, rx1 - 170, tie_y1)
+    inner_left, inner_right = xs[per_end + half], xs[per_end + half + 1]
+    box(top, lay["m1"], inner_left + act.left + act.right - tie_x - 10, tie_y0, inner_right + tie_x + 10, tie_y1)
     label(top, lay, "vss", lay["m1pin"], lay["m1text"], rx0 + RING_W // 2, 5 * ((ry0 + ry1) // 10), half=70)
     return top, lines, db.Box(rx0, ry0, rx1, ry1), sides, len(row), pitch
 

@@ -59,11 +59,12 @@ def delete_ring_segment(src, dst, which="left", holder=None, tap="ptap1"):
     cell = _holder(ly, parents, holder, f"{tap} stripes")
     taps = [i for i in cell.each_inst() if i.cell_index in tap_cells]
 
-    # tie stripes between rows are wide too, but never the lowest or highest
+    # tie stripes between rows are wide too, but never the lowest or highest; the quad's centre tie is tall,
+    # but never the leftmost or rightmost
     tall = [i for i in taps if i.bbox().height() > i.bbox().width()]
     wide = [i for i in taps if i.bbox().width() > i.bbox().height()]
-    if len(tall) != 2 or len(wide) < 2:
-        raise AssertionError(f"{cell.name}: expected 2 tall and at least 2 wide {tap} stripes, "
+    if len(tall) < 2 or len(wide) < 2:
+        raise AssertionError(f"{cell.name}: expected at least 2 tall and 2 wide {tap} stripes, "
                              f"found {len(tall)} and {len(wide)}")
     pick = {"left": lambda: min(tall, key=lambda i: i.bbox().left),
             "right": lambda: max(tall, key=lambda i: i.bbox().right),
@@ -72,6 +73,28 @@ def delete_ring_segment(src, dst, which="left", holder=None, tap="ptap1"):
     pick().delete()
     ly.write(str(dst))
     return dst
+
+
+def delete_inner_ties(src, dst, holder, tap="ptap1"):
+    """Deletes the tie stripes inside a ring of ptap1 or ntap1 stripes in holder (between its rows, or across
+    its row's centre), leaving the ring's four sides. Returns dst and how many it deleted."""
+    ly, _ = _read(src)
+    variant = re.compile(rf"^{tap}(\$\d+)?$")
+    tap_cells = {c.cell_index() for c in ly.each_cell() if variant.match(c.name)}
+    parents = sorted({p for t in tap_cells for p in ly.cell(t).each_parent_cell()})
+    cell = _holder(ly, parents, holder, f"{tap} stripes")
+    taps = [i for i in cell.each_inst() if i.cell_index in tap_cells]
+    ring_box = taps[0].bbox()
+    for inst in taps[1:]:
+        ring_box += inst.bbox()
+    inner = [i for i in taps if i.bbox().left > ring_box.left and i.bbox().right < ring_box.right
+             and i.bbox().bottom > ring_box.bottom and i.bbox().top < ring_box.top]
+    if not inner:
+        raise AssertionError(f"{cell.name}: no {tap} stripe inside its ring")
+    for inst in inner:
+        inst.delete()
+    ly.write(str(dst))
+    return dst, len(inner)
 
 
 def place_cell(src, dst, cell_name, x_nm, y_nm):

@@ -25,7 +25,9 @@ def test_built_quad_passes(capsys, quad_gds):
     rc, out = run(capsys, quad_gds, "--sizes", SIZES)
     assert rc == 0, out
     assert "check_layout: PASS vga_quad" in out
-    assert "guard ring closed around 18 units" in out
+    assert "guard ring closed around 20 units" in out
+    assert "latch-up LU.b: every part of n+ Activ outside NWell lies within 20.0 um of a p+ substrate tie" in out
+    assert "latch-up LU.a: no p+ Activ in NWell in the layout, nothing to judge" in out
 
 
 # Moving one M1 unit by +d and one M2 unit by -d keeps the array's centroid and moves M1 and M2 by d / 4,
@@ -144,6 +146,8 @@ def test_built_core_passes(capsys, core_gds):
     assert "vga_core_amp_tail: MAT2 has 1 gate finger, as the sizes file says" in out
     assert "vga_core_tail: MT1 has 40 gate fingers, as the sizes file says" in out
     assert "vga_quad: M1 has 8 gate fingers, as the sizes file says" in out
+    assert "latch-up LU.b: every part of n+ Activ outside NWell lies within 20.0 um of a p+ substrate tie" in out
+    assert "latch-up LU.a: every part of p+ Activ in NWell lies within 20.0 um of an n+ NWell tie" in out
 
 
 # The tail holds 84 device units of one size, 2 of them MTD1. Moving one MTD1 unit by d moves MTD1 by d / 2
@@ -245,3 +249,96 @@ def test_transistor_outside_every_unit_fails(capsys, core_gds, tmp_path):
     rc, out = run(capsys, gds, *BOTH)
     assert rc == 1, out
     assert "transistor gates outside every unit and part cell: 1," in out
+
+
+# The kit's latch-up rules LU.a and LU.b, on the built cells with their inner ties deleted and on small drawn cases.
+
+def test_quad_without_its_centre_tie_fails_lu_b(capsys, quad_gds, tmp_path):
+    gds, deleted = edits.delete_inner_ties(quad_gds, tmp_path / "notie.gds", "vga_quad")
+    assert deleted == 1
+    rc, out = run(capsys, gds)
+    assert rc == 1, out
+    fails = [line for line in out.splitlines() if line.startswith("check_layout: FAIL")]
+    assert len(fails) == 1, out
+    assert re.search(r"latch-up LU\.b: \d+ parts of n\+ Activ outside NWell lie more than 20\.0 um from a p\+ "
+                     r"substrate tie", fails[0])
+
+
+@pytest.mark.parametrize("holder, tap, rule", [
+    ("vga_core_tail", "ptap1", "LU.b: "),
+    ("vga_core_m56", "ntap1", "LU.a: "),
+])
+def test_core_array_without_its_row_ties_fails(capsys, core_gds, tmp_path, holder, tap, rule):
+    gds, deleted = edits.delete_inner_ties(core_gds, tmp_path / "notie.gds", holder, tap)
+    assert deleted == 3
+    rc, out = run(capsys, gds, *BOTH)
+    assert rc == 1, out
+    fails = [line for line in out.splitlines() if line.startswith("check_layout: FAIL")]
+    assert len(fails) == 1 and f"latch-up {rule}" in fails[0], out
+
+
+def drawn_case(shapes):
+    """A layout of boxes (layer, x0, y0, x1, y1) in um on one top cell, for check_latchup."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("case")
+    for layer, *xy in shapes:
+        top.shapes(ly.layer(*layer)).insert(db.DBox(*xy))
+    return check_layout.check_latchup(ly, top, 1.0)
+
+
+ACT, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
+PTAP = [(ACT, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1), (CONT, 0.42, 0.42, 0.58, 0.58)]
+
+
+# Every part of the Activ counts, so each case's Activ runs from 1 um past the tie out to d um from it:
+# n+ Activ to the right of a p+ tie, and p+ Activ in NWell to the right of an n+ tie.
+@pytest.mark.parametrize("d_um, faulty", [(19.9, False), (20.1, True)])
+def test_lu_b_just_inside_and_just_past_the_limit(d_um, faulty):
+    lines, faults = drawn_case(PTAP + [(ACT, 2, 0, 1 + d_um, 1)])
+    assert bool(faults) == faulty, (lines, faults)
+    assert "latch-up LU.a: no p+ Activ in NWell in the layout, nothing to judge" in lines
+    if faulty:
+        assert faults[0].startswith("latch-up LU.b: 1 parts of n+ Activ outside NWell lie more than 20.0 um")
+        assert "0.10 um2 in all, around (21.050, 0.500)" in faults[0]
+
+
+@pytest.mark.parametrize("d_um, faulty", [(19.9, False), (20.1, True)])
+def test_lu_a_just_inside_and_just_past_the_limit(d_um, faulty):
+    lines, faults = drawn_case([(NWELL, -2, -2, 30, 3), (ACT, 0, 0, 1, 1), (CONT, 0.42, 0.42, 0.58, 0.58),
+                                (ACT, 2, 0, 1 + d_um, 1), (PSD, 1.9, -0.1, 1.1 + d_um, 1.1)])
+    assert bool(faults) == faulty, (lines, faults)
+    assert "latch-up LU.b: no n+ Activ outside NWell in the layout, nothing to judge" in lines
+    if faulty:
+        assert faults[0].startswith("latch-up LU.a: 1 parts of p+ Activ in NWell lie more than 20.0 um")
+        assert "0.10 um2 in all, around (21.050, 0.500)" in faults[0]
+
+
+# Corner to corner at 45 degrees: 14.0 um each way is 19.80 um, 14.2 um is 20.08 um. A tie's reach grown as a
+# square would take both; the rule's distance is a straight line.
+@pytest.mark.parametrize("d_um, faulty", [(14.0, False), (14.2, True)])
+def test_lu_b_measures_straight_line_distance(d_um, faulty):
+    _, faults = drawn_case(PTAP + [(ACT, 2, 2, 1 + d_um, 1 + d_um)])
+    assert bool(faults) == faulty, faults
+
+
+def test_a_ring_reaches_only_20_um_into_its_hole():
+    # a closed p+ ring 60 um across, 1 um wide, with contacts; n+ Activ 5 um from its inner edge and at its centre
+    sides = [(0, 0, 60, 1), (0, 59, 60, 60), (0, 0, 1, 60), (59, 0, 60, 60)]
+    ring = [(ACT, *side) for side in sides] + [(PSD, *side) for side in sides] + [(CONT, 0.42, 0.42, 0.58, 0.58)]
+    lines, faults = drawn_case(ring + [(ACT, 6, 29, 8, 31)])
+    assert not faults, faults
+    _, faults = drawn_case(ring + [(ACT, 6, 29, 8, 31), (ACT, 29, 29, 31, 31)])
+    assert len(faults) == 1 and faults[0].startswith("latch-up LU.b: 1 parts of n+ Activ") \
+        and "around (30.000, 30.000)" in faults[0], faults
+
+
+def test_a_tie_without_a_contact_is_no_tie():
+    _, faults = drawn_case(PTAP[:2] + [(ACT, 6, 0, 8, 1)])
+    assert len(faults) == 1 and faults[0].startswith("latch-up LU.b: 1 parts"), faults
+
+
+def test_a_layout_without_activ_cannot_be_judged():
+    lines, faults = drawn_case([(PSD, 0, 0, 1, 1)])
+    assert faults == ["latch-up: the layout has no Activ (1/0), so LU.a and LU.b cannot be judged"]

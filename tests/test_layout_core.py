@@ -188,6 +188,19 @@ def test_netlists_that_cannot_be_drawn_fail(tmp_path, old, new, says):
     assert not out.exists()
 
 
+def test_quad_pattern_whose_halves_differ_fails(tmp_path):
+    # the centre tie splits the quad's row in two halves, which must hold each device alike
+    data = json.loads(QUAD_SIZES.read_text())
+    data["pattern"] = ["M1", "M1", "M1", "M2", "M3", "M4", "M4", "M3", "M2", "M2", "M1", "M3", "M4", "M4", "M3", "M2"]
+    quad = tmp_path / "quad.json"
+    quad.write_text(json.dumps(data))
+    res, out = draw(tmp_path, quad_sizes=quad)
+    assert res.returncode == 2, res.stdout + res.stderr
+    assert "the pattern's halves hold unequal units of M1, M2, so the centre tie would move their centroids" \
+        in res.stderr
+    assert not out.exists()
+
+
 def test_missing_netlist_fails(tmp_path):
     res, out = draw(tmp_path, netlist=tmp_path / "absent.spice")
     assert res.returncode == 2

@@ -11,7 +11,7 @@ signed off to the locked specification in `signoff/vga.limits.toml`.
 
 | cell | what | schematic | layout | signed off |
 |---|---|---|---|---|
-| `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
+| `vga_quad` | input quad M1 to M4, common centroid, end dummies, p+ guard ring, and a p+ tie across the row's centre with a dummy on each side | `cells/vga_quad.spice` (emitted) | `layout/vga_quad.py` | DRC, LVS, extraction pass; no row of the specification bears on it alone |
 | `vga_core` | the VGA paper's Fig. 1 core, each diode load's gate lifted by a level shift (a PMOS source at vbp1 into an rppd to the output), with `vga_quad` as a subcell and a bench-only stand-in for `vga_ctrl` | `cells/vga_core.spice` (emitted, sized by `katis refine vga_core`) | `layout/vga_core.py` | DRC and LVS clean; rows after extraction in `doc/reports/gain-margin.md`; tail references held by one amplifier a tail (`doc/reports/tail-reference.md`, `doc/reports/refine.md`) |
 | `vga_ctrl` | HBT control generator: npn13G2 pair on a bandgap-referenced drive, current clamp, cascoded ports (`doc/vga_ctrl.md`) | `cells/vga_ctrl.spice` (emitted, sized by `katis size vga_ctrl`) | not yet | rows c1 to c5 met on the schematic; layout pending |
 
@@ -55,7 +55,7 @@ the apt packages, then the layout check and the sign-off.
 | `cells/*.spice` | emitted schematic netlists, committed; `[[rebuilt]]` compares them with fresh ones |
 | `layout/vga_quad.py`, `layout/vga_core.py` | KLayout Python that draws each cell from its sizes file (the core also reads its committed netlist for the connections); `layout/draw.py` holds what both draw with |
 | `layout/net_caps.py` | wiring capacitance of named nets in an extracted netlist, for reports |
-| `layout/check_layout.py` | `make check-layout` on both cells: common centroid within 5 nm in every matched array, a dummy at each row end, every transistor inside a closed p+ or n+ ring of its kind, finger counts against the sizes files |
+| `layout/check_layout.py` | `make check-layout` on both cells: common centroid within 5 nm in every matched array, a dummy at each row end, every transistor inside a closed p+ or n+ ring of its kind, finger counts against the sizes files, and the kit's latch-up rules LU.a and LU.b on every part of an Activ (signoff's DRC runs the kit's LU.b, which passes a whole Activ shape once any part of it is within 20 um of a tie) |
 | `benches/` | ngspice decks `ac`, `idd`, `noise`, `mc` of the core, the `ac` post script `ac_post.py`, `mc_probe.py`, which runs the `mc` deck with the tail and load fingers found by their nets (so that it also runs on the extracted netlist), and `tailref_probe.py`, which runs the `tailref` decks (the tail references' error, headroom, loop gain and step), and `ctrl_probe.py`, which runs the `ctrl` deck on `vga_ctrl` with the ports held at the core's voltages and reduces rows c1 to c5; the core's decks drive the core from a stand-in whose top is `vga_ctrl`'s clamp and whose budget is its supply current; `benches/probes/` holds the probes behind first sizes |
 | `doc/reports/` | short reports, each naming the run that made its figures |
 | `signoff/` | `vga.toml` (configuration), `vga.limits.toml` (locked specification, unchanged copy), `pending` |
