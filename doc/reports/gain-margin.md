@@ -144,52 +144,57 @@ point just past each guard, two guards missed in both orders and missing figures
 
 ## After extraction
 
-`signoff run signoff/vga.toml` on the committed tree ended at 18:35 UTC (4 min 12 s on eight
-cores) with SIGNOFF OPEN, every row of `vga_core` met and only `vga_ctrl`'s rows open for its
-layout. Every figure below is the worst over the nine steps.
+`signoff run signoff/vga.toml` on the present layout, which has p+ ties between the tail's rows
+and across the quad's centre for the kit's latch-up rule LU.b, ended at 00:56 UTC on 2026-12-26
+(about 4.5 minutes on eight cores, beside other runs) with SIGNOFF OPEN, every row of `vga_core`
+met and only `vga_ctrl`'s rows open for its layout. Every figure below is the worst over the nine
+steps. The run of 18:35 UTC on 2026-12-24, on the layout without those ties, differs from it in
+the first table by at most 0.03 dB in gain and peaking, 0.2 MHz in bandwidth, 0.01 % in spread,
+0.01 nV/rtHz in noise, and not at all in supply current and load margin, as printed.
 
 | corner | gain_max dB | gain_min dB | bw_min MHz | bw_spread % | noise nV/rtHz | supply mA | peaking dB | peaking, passives crossed, dB | load margin mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.89 | -9.97 | 205.3 | 1.15 | 3.52 | 2.510 | 0.25 | 0.54 | 169 |
-| ss_lv_cold | 21.75 | -9.29 | 212.6 | 1.29 | 3.16 | 2.373 | 0.55 | 0.04 | 230 |
-| ss_lv_hot | 20.87 | -10.16 | 166.0 | 1.65 | 3.97 | 2.398 | 0.08 | 0.00 | 180 |
-| ff_hv_cold | 20.67 | -10.09 | 228.9 | 0.87 | 3.33 | 2.630 | 0.25 | 0.96 | 143 |
-| ff_hv_hot | 20.14 | -10.65 | 172.9 | 1.21 | 4.11 | 2.622 | 0.00 | 0.26 | 97 |
-| sf_lv_hot | 20.38 | -10.55 | 166.8 | 1.50 | 4.03 | 2.458 | 0.01 | 0.13 | 164 |
-| fs_lv_cold | 20.99 | -9.92 | 221.0 | 1.19 | 3.21 | 2.431 | 0.41 | 0.75 | 163 |
-| ff_lv_hot | 19.23 | -11.51 | 172.8 | 0.71 | 4.16 | 2.510 | 0.00 | 0.28 | 102 |
-| ss_lv_hot_rc_best | 20.50 | -10.50 | 151.3 | 1.96 | 3.84 | 2.412 | 0.00 | 0.08 | 206 |
-| ff_lv_hot_rc_worst | 18.81 | -11.85 | 190.1 | 0.15 | 4.55 | 2.497 | 0.28 | 0.00 | 75 |
+| tt | 20.89 | -9.99 | 205.2 | 1.14 | 3.52 | 2.510 | 0.25 | 0.54 | 169 |
+| ss_lv_cold | 21.75 | -9.31 | 212.5 | 1.29 | 3.16 | 2.373 | 0.54 | 0.04 | 230 |
+| ss_lv_hot | 20.87 | -10.17 | 165.9 | 1.66 | 3.97 | 2.398 | 0.07 | 0.00 | 180 |
+| ff_hv_cold | 20.66 | -10.12 | 228.7 | 0.86 | 3.33 | 2.630 | 0.24 | 0.95 | 143 |
+| ff_hv_hot | 20.14 | -10.67 | 172.7 | 1.20 | 4.11 | 2.622 | 0.00 | 0.26 | 97 |
+| sf_lv_hot | 20.37 | -10.56 | 166.6 | 1.50 | 4.03 | 2.458 | 0.01 | 0.13 | 164 |
+| fs_lv_cold | 20.99 | -9.94 | 220.8 | 1.19 | 3.22 | 2.431 | 0.41 | 0.75 | 163 |
+| ff_lv_hot | 19.23 | -11.53 | 172.7 | 0.71 | 4.17 | 2.510 | 0.00 | 0.28 | 102 |
+| ss_lv_hot_rc_best | 20.49 | -10.52 | 151.2 | 1.96 | 3.85 | 2.412 | 0.00 | 0.07 | 206 |
+| ff_lv_hot_rc_worst | 18.81 | -11.87 | 190.0 | 0.14 | 4.55 | 2.497 | 0.28 | 0.00 | 75 |
 
 | row | worst | limit |
 |---|---|---|
 | gain_max | 18.81 dB at ff_lv_hot_rc_worst | at least 18 dB (18.5 dB asked of this issue) |
 | mc_yield | 40 of 40 at ss_lv_cold and ss_lv_hot | at least 36 of 40 |
-| tail_match | 3.34 to 7.02 %, mean +- 3 sigma at ss_lv_cold | 0 to 7.5 % |
-| cascode_headroom_mc, top | 70.9 mV, 67.1 mV at ss_lv_hot | at least 50 mV |
-| load_saturation, load_saturation_mc | 74.5 mV at ff_lv_hot_rc_worst, 171.1 mV at ss_lv_hot | at least 50 mV |
-| peaking, peaking_crossed | 0.55 dB at ss_lv_cold, 0.96 dB at ff_hv_cold with the passives at wcs | at most 1 dB |
-| faults | open_cascode_gate and guard_ring_gap caught, 72 s | |
+| tail_match | 2.97 to 7.13 %, mean +- 3 sigma at ss_lv_cold (3.34 to 7.02 % on the layout without the ties) | 0 to 7.5 % |
+| cascode_headroom_mc, top | 72.7 mV, 68.1 mV at ss_lv_hot | at least 50 mV |
+| load_saturation, load_saturation_mc | 74.5 mV at ff_lv_hot_rc_worst, 170.9 mV at ss_lv_hot | at least 50 mV |
+| peaking, peaking_crossed | 0.54 dB at ss_lv_cold, 0.95 dB at ff_hv_cold with the passives at wcs | at most 1 dB |
+| faults | open_cascode_gate and guard_ring_gap caught, 102 s | |
 
 The output common mode falls by V_LS, 148 mV at the typical sheet resistance; it was not printed in these runs, and the datasheet (issue 34) is to print it.
 
 ## Crossings
 
-Once, outside CI, `studies/gain_margin/crossings.py` ran the `ac` and `idd` benches on the
-extracted core at nine crossings of the specification's ranges, ending at 18:52 UTC (10.5 min).
+Outside CI, `studies/gain_margin/crossings.py --jobs 6` ran the `ac` and `idd` benches on the
+extracted present layout at nine crossings of the specification's ranges, ending at 01:11 UTC on
+2026-12-26 (9 min).
 Both crossings at ff, 1.08 V, 85 C ran their 40 mismatch samples.
 
 | crossing | gain_max dB | gain_min dB | bw_min MHz | bw_spread % | peaking dB | supply mA |
 |---|---|---|---|---|---|---|
-| ss, 1.32 V, 0 C, rc wcs | 21.76 | -9.13 | 221.9 | 0.81 | 0.68 | 2.515 |
-| ss, 1.08 V, 0 C, rc bcs | 21.40 | -9.60 | 198.9 | 1.54 | 0.04 | 2.388 |
-| ff, 1.08 V, 0 C, rc bcs | 20.51 | -10.34 | 221.1 | 1.15 | 0.18 | 2.498 |
-| ff, 1.08 V, 0 C, rc wcs | 20.79 | -10.07 | 233.2 | 0.99 | 0.85 | 2.483 |
-| ss, 1.32 V, 85 C, rc wcs | 21.08 | -9.83 | 172.8 | 1.21 | 0.13 | 2.522 |
-| ff, 1.32 V, 85 C, rc wcs | 20.44 | -10.37 | 186.3 | 1.02 | 0.26 | 2.611 |
-| ff, 1.32 V, 0 C, rc wcs | 20.92 | -9.86 | 240.3 | 0.78 | 0.96 | 2.616 |
-| ff, 1.08 V, 85 C, res wcs, cap bcs, 40 samples | 18.26 to 19.26 | | 183.6 to 195.3 | | | 2.497 |
-| ff, 1.08 V, 85 C, res bcs, cap wcs, 40 samples | 18.95 to 19.51 | | 167.6 to 177.9 | | | 2.510 |
+| ss, 1.32 V, 0 C, rc wcs | 21.75 | -9.15 | 221.7 | 0.80 | 0.68 | 2.515 |
+| ss, 1.08 V, 0 C, rc bcs | 21.40 | -9.62 | 198.7 | 1.54 | 0.04 | 2.388 |
+| ff, 1.08 V, 0 C, rc bcs | 20.51 | -10.36 | 220.9 | 1.15 | 0.18 | 2.498 |
+| ff, 1.08 V, 0 C, rc wcs | 20.79 | -10.09 | 233.0 | 0.98 | 0.85 | 2.483 |
+| ss, 1.32 V, 85 C, rc wcs | 21.08 | -9.84 | 172.6 | 1.20 | 0.13 | 2.522 |
+| ff, 1.32 V, 85 C, rc wcs | 20.44 | -10.39 | 186.2 | 1.02 | 0.25 | 2.611 |
+| ff, 1.32 V, 0 C, rc wcs | 20.92 | -9.88 | 240.1 | 0.77 | 0.95 | 2.616 |
+| ff, 1.08 V, 85 C, res wcs, cap bcs, 40 samples | 18.23 to 19.17 | | 186.0 to 193.9 | | | 2.497 |
+| ff, 1.08 V, 85 C, res bcs, cap wcs, 40 samples | 18.90 to 19.52 | | 168.8 to 176.5 | | | 2.510 |
 
 Every sample at both 40-sample crossings meets rows 1 to 3; none reads gain_max under 18 dB,
 against 11 of 40 at res bcs with the diode loads. In the first crossing run, on attempt 16's
