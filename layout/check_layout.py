@@ -8,15 +8,12 @@ from collections import namedtuple
 import klayout.db as db
 
 CENTROID_LIMIT_NM = 5.0
-# The kit's latch-up rules LU.a and LU.b (SG13G2 layout rules, section 7.2): every part of p+ Activ in NWell
-# within 20 um of an n+ NWell tie, every part of n+ Activ outside NWell within 20 um of a p+ substrate tie.
-# The reach of a tie is its Minkowski sum with a polygon of LATCHUP_SIDES sides inside the 20 um circle, so
-# the check errs on the strict side by at most 20 um (1 - cos(pi / 64)), 24 nm.
+# A tie reaches as far as a 64-sided polygon inside the 20 um circle of LU.a and LU.b, so the check is
+# strict by at most 24 nm.
 LATCHUP_REACH_UM = 20.0
 LATCHUP_SIDES = 64
-CONT = (6, 0)
 UNIT_NAME = re.compile(r"^(?P<array>[a-z0-9]+(?:_[a-z0-9]+)*)_(?P<device>[a-z0-9]+)_(?P<role>unit|part)$")
-ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 RINGS = {"nmos": "p+ ring (Activ and pSD, outside NWell)", "pmos": "n+ ring (Activ in NWell, not pSD)"}
 
 Unit = namedtuple("Unit", "array device role gates active kind")
@@ -253,10 +250,11 @@ def check_latchup(layout, top, dbu_nm):
     act, psd, nwell, cont = (flat(layout, top, layer) for layer in (ACTIV, PSD, NWELL, CONT))
     if act.is_empty():
         return [], ["latch-up: the layout has no Activ (1/0), so LU.a and LU.b cannot be judged"]
-    rules = [("LU.b", "n+ Activ outside NWell", (act - psd) - nwell,
-              "a p+ substrate tie (Activ and pSD outside NWell, with a contact)", ((act & psd) - nwell).interacting(cont)),
-             ("LU.a", "p+ Activ in NWell", (act & psd) & nwell,
-              "an n+ NWell tie (Activ in NWell, not pSD, with a contact)", ((act - psd) & nwell).interacting(cont))]
+    p_plus, n_plus = act & psd, act - psd
+    rules = [("LU.b", "n+ Activ outside NWell", n_plus - nwell,
+              "a p+ substrate tie (Activ and pSD outside NWell, with a contact)", (p_plus - nwell).interacting(cont)),
+             ("LU.a", "p+ Activ in NWell", p_plus & nwell,
+              "an n+ NWell tie (Activ in NWell, not pSD, with a contact)", (n_plus & nwell).interacting(cont))]
     radius = int(round(LATCHUP_REACH_UM * 1000.0 / dbu_nm))
     lines, faults = [], []
     for rule, what, diffusion, tie, ties in rules:

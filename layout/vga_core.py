@@ -350,9 +350,7 @@ def draw_array(ly, lay, spec, sizes, netlist):
                    tap_w, tap)
     sides = ring(ly, lay, cell, x0, y0, x1, y1, tap_w, tap)
 
-    # A tie stripe of the ring's kind between every two rows, joined to the ring in Metal1 at both ends,
-    # keeps every Activ of the array within the 20 um of the kit's latch-up rules: p+ in NWell of an n+ tie
-    # (LU.a), n+ outside NWell of a p+ tie (LU.b). Every row then sees a tie, or the ring, above and below it.
+    # a tie stripe between rows keeps every Activ within 20 um of a tie (LU.a, LU.b); joined to the ring in Metal1
     for r in range(1, len(spec["rows"])):
         ty = (r - 1) * row_pitch + buses_y[bus_nets[-1]][1] + ROW_TIE_GAP
         metal = tap_stripe(ly, lay, cell, x0 + tap_w + TIE_END_GAP, ty, x1 - x0 - 2 * (tap_w + TIE_END_GAP),

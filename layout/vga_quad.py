@@ -82,11 +82,9 @@ def draw_quad(ly, lay, data, sizes_path):
                              tracks_y, buses_y)[0]
              for name in NETS}
 
-    # The row is split at its centre by a p+ tie from the ring's bottom side to its top, so that no part of a
-    # finger lies more than 20 um from a substrate tie (the kit's latch-up rule LU.b): the fingers are too tall
-    # for the ring's top and bottom sides to reach their middle, and the row too long for its left and right.
-    # A dummy on each side of the tie gives the units beside it the neighbours that the inner ones have.
-    # Each half holds as many units of each device as the other, so that every centroid stays the array's.
+    # The fingers are too tall and the row too long for the ring alone to keep every part within 20 um of a
+    # tie (LU.b), so a p+ tie splits the row at its centre, with a dummy on each side. Both halves must hold
+    # each device alike to keep the centroids.
     half = len(pattern) // 2
     left, right = list(pattern[:half]), list(pattern[half:])
     unbalanced = [name for name in sorted(NETS) if left.count(name) != right.count(name)]

@@ -50,14 +50,19 @@ def delete_unit(src, dst, cell_name, k):
     return dst
 
 
-def delete_ring_segment(src, dst, which="left", holder=None, tap="ptap1"):
-    """Deletes one side of a ring of ptap1 or ntap1 stripes: the one in holder, or in the only cell that has them."""
-    ly, _ = _read(src)
+def _tap_stripes(ly, holder, tap):
+    """The cell that holds the ptap1 or ntap1 stripes (holder, or the only one that has them) and its stripes."""
     variant = re.compile(rf"^{tap}(\$\d+)?$")
     tap_cells = {c.cell_index() for c in ly.each_cell() if variant.match(c.name)}
     parents = sorted({p for t in tap_cells for p in ly.cell(t).each_parent_cell()})
     cell = _holder(ly, parents, holder, f"{tap} stripes")
-    taps = [i for i in cell.each_inst() if i.cell_index in tap_cells]
+    return cell, [i for i in cell.each_inst() if i.cell_index in tap_cells]
+
+
+def delete_ring_segment(src, dst, which="left", holder=None, tap="ptap1"):
+    """Deletes one side of a ring of ptap1 or ntap1 stripes: the one in holder, or in the only cell that has them."""
+    ly, _ = _read(src)
+    cell, taps = _tap_stripes(ly, holder, tap)
 
     # tie stripes between rows are wide too, but never the lowest or highest; the quad's centre tie is tall,
     # but never the leftmost or rightmost
@@ -79,11 +84,7 @@ def delete_inner_ties(src, dst, holder, tap="ptap1"):
     """Deletes the tie stripes inside a ring of ptap1 or ntap1 stripes in holder (between its rows, or across
     its row's centre), leaving the ring's four sides. Returns dst and how many it deleted."""
     ly, _ = _read(src)
-    variant = re.compile(rf"^{tap}(\$\d+)?$")
-    tap_cells = {c.cell_index() for c in ly.each_cell() if variant.match(c.name)}
-    parents = sorted({p for t in tap_cells for p in ly.cell(t).each_parent_cell()})
-    cell = _holder(ly, parents, holder, f"{tap} stripes")
-    taps = [i for i in cell.each_inst() if i.cell_index in tap_cells]
+    cell, taps = _tap_stripes(ly, holder, tap)
     ring_box = taps[0].bbox()
     for inst in taps[1:]:
         ring_box += inst.bbox()

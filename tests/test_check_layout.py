@@ -294,24 +294,22 @@ PTAP = [(ACT, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1), (CONT, 0.42, 0.42, 0.58,
 
 # Every part of the Activ counts, so each case's Activ runs from 1 um past the tie out to d um from it:
 # n+ Activ to the right of a p+ tie, and p+ Activ in NWell to the right of an n+ tie.
-@pytest.mark.parametrize("d_um, faulty", [(19.9, False), (20.1, True)])
-def test_lu_b_just_inside_and_just_past_the_limit(d_um, faulty):
-    lines, faults = drawn_case(PTAP + [(ACT, 2, 0, 1 + d_um, 1)])
-    assert bool(faults) == faulty, (lines, faults)
-    assert "latch-up LU.a: no p+ Activ in NWell in the layout, nothing to judge" in lines
-    if faulty:
-        assert faults[0].startswith("latch-up LU.b: 1 parts of n+ Activ outside NWell lie more than 20.0 um")
-        assert "0.10 um2 in all, around (21.050, 0.500)" in faults[0]
+def activ_past_a_tie(rule, d_um):
+    if rule == "LU.b":
+        return PTAP + [(ACT, 2, 0, 1 + d_um, 1)]
+    return [(NWELL, -2, -2, 30, 3), (ACT, 0, 0, 1, 1), (CONT, 0.42, 0.42, 0.58, 0.58),
+            (ACT, 2, 0, 1 + d_um, 1), (PSD, 1.9, -0.1, 1.1 + d_um, 1.1)]
 
 
+@pytest.mark.parametrize("rule, what, other", [("LU.b", "n+ Activ outside NWell", "LU.a: no p+ Activ in NWell"),
+                                               ("LU.a", "p+ Activ in NWell", "LU.b: no n+ Activ outside NWell")])
 @pytest.mark.parametrize("d_um, faulty", [(19.9, False), (20.1, True)])
-def test_lu_a_just_inside_and_just_past_the_limit(d_um, faulty):
-    lines, faults = drawn_case([(NWELL, -2, -2, 30, 3), (ACT, 0, 0, 1, 1), (CONT, 0.42, 0.42, 0.58, 0.58),
-                                (ACT, 2, 0, 1 + d_um, 1), (PSD, 1.9, -0.1, 1.1 + d_um, 1.1)])
+def test_just_inside_and_just_past_the_limit(rule, what, other, d_um, faulty):
+    lines, faults = drawn_case(activ_past_a_tie(rule, d_um))
     assert bool(faults) == faulty, (lines, faults)
-    assert "latch-up LU.b: no n+ Activ outside NWell in the layout, nothing to judge" in lines
+    assert f"latch-up {other} in the layout, nothing to judge" in lines
     if faulty:
-        assert faults[0].startswith("latch-up LU.a: 1 parts of p+ Activ in NWell lie more than 20.0 um")
+        assert faults[0].startswith(f"latch-up {rule}: 1 parts of {what} lie more than 20.0 um")
         assert "0.10 um2 in all, around (21.050, 0.500)" in faults[0]
 
 
