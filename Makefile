@@ -6,6 +6,9 @@ PYTHON := $(VENV)/bin/python
 KATIS := $(PYTHON) -m katis.cli
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes each module it loads to a fixed name in TMPDIR and deletes it
+# after the import, so klayout runs that share a TMPDIR can delete each other's: each gets its own.
+KLAYOUT_KIT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT)
 CELLS := vga_quad vga_core vga_ctrl
 LAID_OUT := vga_quad vga_core
 
@@ -59,11 +62,11 @@ layout: $(LAID_OUT:%=build/gds/%.gds)
 LAYOUT_COMMON := layout/vga_quad.py layout/draw.py layout/quad_geometry.py
 build/gds/vga_quad.gds: design/vga_quad.sizes.json $(LAYOUT_COMMON)
 	@test -d "$(KIT_KLAYOUT)" || { echo "make: the kit's klayout folder $(KIT_KLAYOUT) is missing (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 2; }
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/vga_quad.py -rd sizes=$< -rd out=$@
+	$(KLAYOUT_KIT) -zz -r layout/vga_quad.py -rd sizes=$< -rd out=$@
 
 build/gds/vga_core.gds: design/vga_core.sizes.json cells/vga_core.spice design/vga_quad.sizes.json layout/vga_core.py $(LAYOUT_COMMON)
 	@test -d "$(KIT_KLAYOUT)" || { echo "make: the kit's klayout folder $(KIT_KLAYOUT) is missing (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 2; }
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/vga_core.py -rd sizes=$< -rd netlist=cells/vga_core.spice \
+	$(KLAYOUT_KIT) -zz -r layout/vga_core.py -rd sizes=$< -rd netlist=cells/vga_core.spice \
 		-rd quad_sizes=design/vga_quad.sizes.json -rd out=$@
 
 # both files checked before make gives up, so that a shared fault shows in each

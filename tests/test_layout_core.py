@@ -19,6 +19,13 @@ NETLIST = ROOT / "cells" / "vga_core.spice"
 QUAD_SIZES = ROOT / "design" / "vga_quad.sizes.json"
 
 
+def klayout_env(tmp_path):
+    """The kit's PCell library and a TMPDIR of the test's own, as make layout gives each run."""
+    tmpdir = tmp_path / "klayout_tmp"
+    tmpdir.mkdir(exist_ok=True)
+    return dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, TMPDIR=str(tmpdir))
+
+
 def draw(tmp_path, sizes=SIZES, netlist=NETLIST, quad_sizes=QUAD_SIZES):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
@@ -26,7 +33,7 @@ def draw(tmp_path, sizes=SIZES, netlist=NETLIST, quad_sizes=QUAD_SIZES):
     res = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "vga_core.py"),
                           "-rd", f"sizes={sizes}", "-rd", f"netlist={netlist}",
                           "-rd", f"quad_sizes={quad_sizes}", "-rd", f"out={out}"],
-                         capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": KIT_KLAYOUT})
+                         capture_output=True, text=True, env=klayout_env(tmp_path))
     return res, out
 
 
@@ -226,7 +233,7 @@ def test_ring_top_moves_up_until_the_corner_contacts_keep_their_space(tmp_path):
     script = tmp_path / "ring_check.py"
     script.write_text(RING_CHECK.format(layout=str(ROOT / "layout")))
     res = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True,
-                         env=dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT))
+                         env=klayout_env(tmp_path))
     words = next(line.split() for line in res.stdout.splitlines() if line.startswith("ring "))
     tight, joint_low, joint_high, clean, top_cells = (int(word) for word in words[1:])
     assert 54360 < tight <= 54360 + 400
