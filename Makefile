@@ -6,8 +6,8 @@ PYTHON := $(VENV)/bin/python
 KATIS := $(PYTHON) -m katis.cli
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-# The kit's PCell library writes each module it loads to a fixed name in TMPDIR and deletes it
-# after the import, so klayout runs that share a TMPDIR can delete each other's: each gets its own.
+# every klayout run gets its own TMPDIR, because the kit's PCell library writes each module it loads
+# to a fixed name there and deletes it after the import, which breaks runs that share one
 KLAYOUT_KIT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT)
 CELLS := vga_quad vga_core vga_ctrl
 LAID_OUT := vga_quad vga_core

@@ -288,7 +288,7 @@ def drawn_case(shapes):
     return check_layout.check_latchup(ly, top, 1.0)
 
 
-ACT, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
+ACT, PSD, NWELL, CONT = check_layout.ACTIV, check_layout.PSD, check_layout.NWELL, check_layout.CONT
 PTAP = [(ACT, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1), (CONT, 0.42, 0.42, 0.58, 0.58)]
 
 

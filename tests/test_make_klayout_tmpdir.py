@@ -1,9 +1,3 @@
-"""make layout gives every klayout run a TMPDIR of its own and removes it afterwards.
-
-The kit's PCell library writes each module it loads to a fixed name in TMPDIR and deletes it
-after the import, so two runs in one TMPDIR can delete each other's file mid-import.
-A stand-in for klayout records the TMPDIR each run of `make -j2 layout` sees.
-"""
 import os
 import shutil
 import subprocess
